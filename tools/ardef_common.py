@@ -1,0 +1,76 @@
+"""ARDEF shared helpers for Python entry points: kit check (nokit), corners, cells, safe writes."""
+import os
+import sys
+import tempfile
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+KNOWN_KITS = ("sky130A",)
+
+
+class ArdefError(Exception):
+    """A clear, named input error (unknown kit, cell or corner; broken view)."""
+
+
+def check_kit(pdk=None, pdk_root=None):
+    """Return (pdk_root, pdk) or raise ArdefError('nokit: ...') naming the kit."""
+    pdk = pdk if pdk is not None else os.environ.get("PDK", "sky130A")
+    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "/opt/pdk")
+    if pdk not in KNOWN_KITS:
+        raise ArdefError(f"nokit: kit '{pdk}' is not known to ARDEF (known: {', '.join(KNOWN_KITS)})")
+    if not os.path.isdir(os.path.join(pdk_root, pdk, "libs.tech")):
+        raise ArdefError(f"nokit: kit '{pdk}' has no set-up under PDK_ROOT={pdk_root}")
+    return pdk_root, pdk
+
+
+def corners(path=None):
+    """Read tech/corners.tsv: {name: dict(section, temp, vdd, rc, ci)} in file order."""
+    path = path or os.path.join(ROOT, "tech", "corners.tsv")
+    out = {}
+    with open(path) as f:
+        for line in f:
+            if not line.strip() or line.startswith("#"):
+                continue
+            name, section, temp, vdd, rc, ci = line.split()
+            out[name] = dict(name=name, section=section, temp=float(temp), vdd=float(vdd),
+                             rc=rc, ci=ci == "1")
+    return out
+
+
+def corner(name):
+    """One corner by name, or ArdefError naming the unknown corner."""
+    c = corners()
+    if name not in c:
+        raise ArdefError(f"unknown corner '{name}' (known: {', '.join(c)})")
+    return c[name]
+
+
+def cells():
+    """Names of the library's cells (one folder a cell under cells/)."""
+    d = os.path.join(ROOT, "cells")
+    return sorted(n for n in os.listdir(d) if n.startswith("ardef_sc__"))
+
+
+def cell(name):
+    """Check a cell name, or ArdefError naming the unknown cell."""
+    if name not in cells():
+        raise ArdefError(f"unknown cell '{name}' (known: {', '.join(cells())})")
+    return name
+
+
+def atomic_write(path, text):
+    """Write text to path through a temporary file, so nothing is left half-written."""
+    d = os.path.dirname(os.path.abspath(path))
+    os.makedirs(d, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=d, prefix=".tmp_")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+
+
+def main_guard(fn):
+    """Run fn(); print an ArdefError as 'error: ...' and exit 2."""
+    try:
+        return fn()
+    except ArdefError as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(2)
