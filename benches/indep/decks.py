@@ -1,0 +1,312 @@
+"""ngspice decks of the independent check (own decks; nothing taken from char/).
+
+Three kinds of deck, each one ngspice process with many instances of the cell:
+  static   CLK->Q of both edges, preset, clear (delays, transitions), CLK internal energy,
+           input pin charge (capacitance); one transient, `meas` statements.
+  leakage  one instance per state, own supply each; gear integration, small gmin, long quiet time.
+  bisect   setup/hold/recovery/removal/min-pulse-width probes, one instance each with its own
+           offset parameter; a control loop bisects all offsets together (alterparam + reset).
+Times in the decks are seconds; every source is a linear ramp whose 20-80 % (Liberty slew
+thresholds) time equals the table transition.
+"""
+import math
+
+import spicerun
+
+HALF_STEP = 5e-12      # tran step (and max step): measured 0.1 ps change against 1 ps
+RESOLUTION = 0.25e-12  # bisection stops at this bracket width
+PERIOD = 3e-9          # spacing of events in the static deck
+
+
+class Thresholds:
+    """Liberty measurement thresholds (fractions) and the full-ramp factor of a table slew."""
+
+    def __init__(self, lib):
+        h = lib.header.attrs
+        self.v_in = float(h.get("input_threshold_pct_rise", 50)) / 100
+        self.v_out = float(h.get("output_threshold_pct_rise", 50)) / 100
+        self.s_lo = float(h.get("slew_lower_threshold_pct_rise", 20)) / 100
+        self.s_hi = float(h.get("slew_upper_threshold_pct_rise", 80)) / 100
+        self.derate = float(h.get("slew_derate_from_library", 1.0))
+
+    def ramp(self, slew):
+        """Full 0-100 % ramp time of an input with table transition slew (s)."""
+        return slew / self.derate / (self.s_hi - self.s_lo)
+
+
+def _pwl(init, changes, vdd, ramp):
+    """PWL text: init level, then (time expr or float, level) ramps centred on each time."""
+    pts = ["0", f"{init * vdd:g}"]
+    level = init
+    for t, new in changes:
+        a = f"{t - ramp / 2:.6e}" if isinstance(t, float) else f"{{{t}-{ramp / 2:.6e}}}"
+        b = f"{t + ramp / 2:.6e}" if isinstance(t, float) else f"{{{t}+{ramp / 2:.6e}}}"
+        pts += [a, f"{level * vdd:g}", b, f"{new * vdd:g}"]
+        level = new
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def instance(tag, pins, sig, vdd, ramp, load, supply="vdd"):
+    """Sources, instance and load; sig: pin -> (init, [(t, level)]); ramp: s, or {pin or '*': s}."""
+    nets = {p: f"{p.lower()}_{tag}" for p in ("CLK", "D", "SET_B", "RESET_B", "Q")}
+    lines = []
+    for p in ("CLK", "D", "SET_B", "RESET_B"):
+        init, changes = sig[p]
+        r = ramp.get(p, ramp.get("*")) if isinstance(ramp, dict) else ramp
+        src = _pwl(init, changes, vdd, r) if changes else f"{init * vdd:g}"
+        lines.append(f"V{p.lower()}_{tag} {nets[p]} 0 {src}")
+    lines.append(spicerun.instance(tag, pins, nets, supply))
+    lines.append(f"Cl_{tag} {nets['Q']} 0 {load:g}")
+    return lines
+
+
+# ---------------------------------------------------------------- static deck
+DELAY_D = [1, 1, 0, 0, 0, 1, 1, 0]  # D at edges r f r f r f r f: Q rises at 1, falls at 3 (rising_edge), 6, 8 (falling)
+
+
+def delay_instance(tag, pins, vdd, ramp, load, th):
+    """Instance running 8 CLK edges, a set and a reset pulse; returns (lines, meas lines, names)."""
+    t0 = 1.5e-9
+    edges = [t0 + (k + 1) * PERIOD for k in range(8)]
+    d_changes, d = [], 0
+    for t, v in zip(edges, DELAY_D):
+        if v != d:
+            d_changes.append((t - PERIOD / 2, v))
+            d = v
+    tp = edges[-1] + PERIOD
+    sig = {"CLK": (0, [(t, (k + 1) % 2) for k, t in enumerate(edges)]), "D": (0, d_changes),
+           "SET_B": (1, [(tp, 0), (tp + PERIOD, 1)]),
+           "RESET_B": (0, [(0.5e-9, 1), (tp + 2 * PERIOD, 0), (tp + 3 * PERIOD, 1)])}
+    vi, vo, lo, hi = th.v_in * vdd, th.v_out * vdd, th.s_lo * vdd, th.s_hi * vdd
+    q, n = f"q_{tag}", {"CLK": f"clk_{tag}", "SET_B": f"set_b_{tag}", "RESET_B": f"reset_b_{tag}"}
+    meas, names = [], {}
+    arcs = [("rising_edge", "cell_rise", "CLK", "RISE", "RISE", edges[0]),
+            ("rising_edge", "cell_fall", "CLK", "RISE", "FALL", edges[2]),
+            ("falling_edge", "cell_rise", "CLK", "FALL", "RISE", edges[5]),
+            ("falling_edge", "cell_fall", "CLK", "FALL", "FALL", edges[7]),
+            ("preset", "cell_rise", "SET_B", "FALL", "RISE", tp),
+            ("clear", "cell_fall", "RESET_B", "FALL", "FALL", tp + 2 * PERIOD)]
+    for k, (ttype, table, pin, edge_in, edge_out, t) in enumerate(arcs):
+        td = t - PERIOD / 2
+        m = f"dl{k}_{tag}"
+        meas.append(f"meas tran {m} TRIG v({n[pin]}) VAL={vi:g} TD={td:.6e} {edge_in}=1 "
+                    f"TARG v({q}) VAL={vo:g} TD={td:.6e} {edge_out}=1")
+        names[(ttype, table)] = (m, 1.0)
+        tr = "rise_transition" if edge_out == "RISE" else "fall_transition"
+        a, b = (lo, hi) if edge_out == "RISE" else (hi, lo)
+        m = f"tr{k}_{tag}"
+        meas.append(f"meas tran {m} TRIG v({q}) VAL={a:g} TD={td:.6e} {edge_out}=1 "
+                    f"TARG v({q}) VAL={b:g} TD={td:.6e} {edge_out}=1")
+        names[(ttype, tr)] = (m, th.derate)
+    return instance(tag, pins, sig, vdd, ramp, load), meas, names
+
+
+def power_instance(tag, pins, vdd, ramp, d):
+    """Instance with its own supply, D=Q=d, CLK rising then falling; energies per edge via meas."""
+    supply = f"vdd_{tag}"
+    t_r, t_f = 5e-9, 10e-9
+    init = {"SET_B": (0, [(0.5e-9, 1)]) if d else (1, []), "RESET_B": (1, []) if d else (0, [(0.5e-9, 1)])}
+    sig = dict(init, CLK=(0, [(t_r, 1), (t_f, 0)]), D=(d, []))
+    lines = [f"Vsup_{tag} {supply} 0 {vdd:g}"] + instance(tag, pins, sig, vdd, ramp, 5e-15, supply)
+    w = ramp + 2e-9
+    meas, names = [], {}
+    for table, t in (("rise_power", t_r), ("fall_power", t_f)):
+        a = t - ramp / 2
+        e, b = f"e_{table[:4]}_{tag}", f"b_{table[:4]}_{tag}"
+        meas.append(f"meas tran {e} INTEG i(Vsup_{tag}) FROM={a:.6e} TO={a + w:.6e}")
+        meas.append(f"meas tran {b} INTEG i(Vsup_{tag}) FROM={a - w:.6e} TO={a:.6e}")
+        names[table] = (e, b)
+    return lines, meas, names
+
+
+def cap_instance(tag, pins, vdd, ramp, pin):
+    """Instance whose pin is ramped down/up (Q unchanged); charge of the pin source via meas."""
+    t1, t2 = 4e-9, 8e-9
+    sig = {"CLK": (0, []), "D": (0, []), "SET_B": (1, []), "RESET_B": (0, [(0.5e-9, 1)])}
+    if pin == "SET_B":
+        sig.update(D=(1, []), SET_B=(0, [(0.5e-9, 1)]), RESET_B=(1, []))
+    first = 0 if pin in ("SET_B", "RESET_B") else 1
+    init = sig[pin]
+    sig[pin] = (init[0], init[1] + [(t1, first), (t2, 1 - first)])
+    lines = instance(tag, pins, sig, vdd, ramp, 5e-15)
+    meas, names = [], {}
+    for k, t in enumerate((t1, t2)):
+        m = f"qc{k}_{tag}"
+        meas.append(f"meas tran {m} INTEG i(V{pin.lower()}_{tag}) FROM={t - ramp / 2:.6e} TO={t + ramp / 2 + 1e-9:.6e}")
+        names["rise" if (first if k == 0 else 1 - first) else "fall"] = m
+    return lines, meas, names
+
+
+def static_deck(head, pins, vdd, th, delay_points, power_slew, cap_slew):
+    """Static deck text and a map of what each meas means. delay_points: {(slew, load): tag}."""
+    body, meas, what = list(head), [], {}
+    for (slew, load), tag in delay_points.items():
+        ln, ms, nm = delay_instance(tag, pins, vdd, th.ramp(slew), load, th)
+        body += ln
+        meas += ms
+        what[("delay", tag)] = nm
+    for d in (0, 1):
+        ln, ms, nm = power_instance(f"pw{d}", pins, vdd, th.ramp(power_slew), d)
+        body += ln
+        meas += ms
+        what[("power", d)] = nm
+    for pin in ("CLK", "D", "SET_B", "RESET_B"):
+        tag = "cp" + pin.replace("_", "").lower()
+        ln, ms, nm = cap_instance(tag, pins, vdd, th.ramp(cap_slew), pin)
+        body += ln
+        meas += ms
+        what[("cap", pin)] = nm
+    tstop = 1.5e-9 + 13 * PERIOD
+    body += [".control", f"tran {HALF_STEP:g} {tstop:.6e}"] + meas + [".endc", ".end"]
+    return "\n".join(body) + "\n", what
+
+
+# ---------------------------------------------------------------- leakage deck
+def parse_when(when):
+    """Liberty when string ('SET_B&!RESET_B&CLK&D&Q&!Q_N') to {pin: 0/1}."""
+    out = {}
+    for lit in when.replace(" ", "").split("&"):
+        neg = lit.startswith("!")
+        out[lit.lstrip("!")] = 0 if neg else 1
+    return out
+
+
+def leakage_instance(tag, pins, vdd, when):
+    """Instance set to one state (set/reset pulse, then the state's levels), own supply."""
+    s = parse_when(when)
+    c, d, sb, rb = (s.get(k, 1) for k in ("CLK", "D", "SET_B", "RESET_B"))
+    q = s.get("Q", 1 if sb == 0 else 0 if rb == 0 else d)
+    if (sb == 0 and q == 0) or (sb == 1 and rb == 0 and q == 1):
+        raise ValueError(f"leakage state '{when}' is impossible for this cell")
+    t_pulse, t_state = 1e-9, 2e-9
+    set_b = (0, [(t_pulse, 1)]) if q else (1, [])
+    reset_b = (1, []) if q else (0, [(t_pulse, 1)])
+    set_b = (set_b[0], set_b[1] + ([(t_state, 0)] if sb == 0 else []))
+    reset_b = (reset_b[0], reset_b[1] + ([(t_state, 0)] if rb == 0 else []))
+    sig = {"CLK": (c, []), "D": (d, []), "SET_B": set_b, "RESET_B": reset_b}
+    supply = f"vdd_{tag}"
+    return [f"Vsup_{tag} {supply} 0 {vdd:g}"] + instance(tag, pins, sig, vdd, 0.1e-9, 5e-15, supply)
+
+
+def leakage_deck(head, pins, vdd, whens, t_from=150e-9, t_to=250e-9):
+    """Leakage deck text and the meas name of each state."""
+    body, meas, names = list(head) + [".options method=gear gmin=1e-15"], [], {}
+    for k, w in enumerate(whens):
+        body += leakage_instance(f"lk{k}", pins, vdd, w)
+        meas.append(f"meas tran il{k} AVG i(Vsup_lk{k}) FROM={t_from:.6e} TO={t_to:.6e}")
+        names[w] = f"il{k}"
+    body += [".control", f"tran 50p {t_to:.6e}"] + meas + [".endc", ".end"]
+    return "\n".join(body) + "\n", names
+
+
+# ---------------------------------------------------------------- bisection deck
+class Probe:
+    """One bisection probe: sources as a function of the offset parameter, pass rule, bracket."""
+
+    def __init__(self, key, sig, te, expect, lo, hi, tend, ref=True):
+        self.key, self.sig, self.te, self.expect = key, sig, te, expect
+        self.lo, self.hi, self.tend, self.ref = lo, hi, tend, ref
+
+
+TE = 2.0e-9
+INIT = 0.3e-9
+
+
+def _init(q0):
+    """SET_B/RESET_B start: a set (q0=1) or reset (q0=0) pulse released at INIT."""
+    if q0:
+        return {"SET_B": (0, [(INIT, 1)]), "RESET_B": (1, [])}
+    return {"SET_B": (1, []), "RESET_B": (0, [(INIT, 1)])}
+
+
+def probe_for(entry, ramps):
+    """The Probe measuring a constraint or min_pulse_width entry ('off' is its offset param)."""
+    r = entry.ref
+    ttype, table, pin = r["ttype"], r["table"], r["pin"]
+    if ttype == "min_pulse_width":
+        return _mpw_probe(entry.key, pin, table, ramps[pin])
+    kind, edge = ttype.split("_")
+    clk0 = 0 if edge == "rising" else 1
+    clk = (clk0, [(TE, 1 - clk0)])
+    if kind in ("setup", "hold"):
+        rise = table == "rise_constraint"
+        if kind == "setup":  # D changes to the new value before the edge; Q starts opposite
+            new = 1 if rise else 0
+            sig = dict(_init(1 - new), CLK=clk, D=(1 - new, [(f"{TE:.6e}-off", new)]))
+            return Probe(entry.key, sig, TE, "rise" if new else "fall", -0.3e-9, 1.2e-9, TE + 2.5e-9)
+        old = 0 if rise else 1  # hold: D leaves the captured value after the edge
+        sig = dict(_init(1 - old), CLK=clk, D=(old, [(f"{TE:.6e}+off", 1 - old)]))
+        return Probe(entry.key, sig, TE, "rise" if old else "fall", -1.0e-9, 1.0e-9, TE + 2.5e-9)
+    forced = 0 if pin == "RESET_B" else 1
+    d = 1 - forced
+    other = "SET_B" if pin == "RESET_B" else "RESET_B"
+    if kind == "recovery":  # release before the edge: the edge must take D
+        sig = {"CLK": clk, "D": (d, []), other: (1, []), pin: (0, [(f"{TE:.6e}-off", 1)])}
+        return Probe(entry.key, sig, TE, "rise" if d else "fall", -0.5e-9, 1.5e-9, TE + 2.5e-9)
+    if kind == "removal":  # release after the edge: the edge must be ignored
+        sig = {"CLK": clk, "D": (d, []), other: (1, []), pin: (0, [(f"{TE:.6e}+off", 1)])}
+        return Probe(entry.key, sig, TE, "stay_high" if forced else "stay_low", -1.0e-9, 1.0e-9,
+                     TE + 2.0e-9, ref=False)
+    raise ValueError(f"no probe for {ttype}")
+
+
+def _mpw_probe(key, pin, table, ramp):
+    """Pulse-width probe: pulse of width off; Q must switch in time and stay (no loss after the pulse)."""
+    lo, hi = ramp + 1e-12, 1.5e-9
+    if pin == "CLK":
+        c0 = 0 if table == "rise_constraint" else 1
+        sig = dict(_init(0), CLK=(c0, [(TE, 1 - c0), (f"{TE:.6e}+off", c0)]), D=(1, []))
+        return Probe(key, sig, TE, "rise", lo, hi, TE + hi + 2e-9)
+    q0 = 0 if pin == "SET_B" else 1
+    sig = dict(_init(q0), CLK=(0, []), D=(q0, []))
+    sig[pin] = (1, sig[pin][1] + [(TE, 0), (f"{TE:.6e}+off", 1)])
+    return Probe(key, sig, TE, "rise" if pin == "SET_B" else "fall", lo, hi, TE + hi + 2e-9)
+
+
+def _check(k, p, vdd, tchk):
+    """Control lines that set variable ok{k} to 1 when probe k passes."""
+    half = vdd / 2
+    if p.expect in ("rise", "stay_high"):
+        fn, cmp_ = "MIN", ">"
+    else:
+        fn, cmp_ = "MAX", "<"
+    frm = tchk if p.expect in ("rise", "fall") else f"{INIT + 0.2e-9:.6e}"
+    return [f"meas tran m{k} {fn} v(q_p{k}) FROM={frm} TO={p.tend:.6e}",
+            f"if m{k} {cmp_} {half:g}", f"set ok{k} = 1", "else", f"set ok{k} = 0", "end"]
+
+
+def _substitute(sig, k):
+    """Replace the generic offset name by the probe's own parameter."""
+    return {p: (i, [(t.replace("off", f"off{k}") if isinstance(t, str) else t, v) for t, v in ch])
+            for p, (i, ch) in sig.items()}
+
+
+def bisect_deck(head, pins, vdd, probes, ramps, load):
+    """Bisection deck text for a list of probes (ramps[k]: full ramp of probe k)."""
+    body = list(head)
+    for k, p in enumerate(probes):
+        body.append(f".param off{k}={p.hi:.6e}")
+        body += instance(f"p{k}", pins, _substitute(p.sig, k), vdd, ramps[k], load)
+    tstop = max(p.tend for p in probes)
+    tran = f"tran {HALF_STEP:g} {tstop:.6e}"
+    ctl = [".control", tran]
+    for k, p in enumerate(probes):
+        ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}"]
+        if p.ref:
+            ctl += [f"meas tran tq{k} WHEN v(q_p{k})={vdd / 2:g} CROSS=LAST",
+                    f"let tchk{k} = {p.te:.6e} + 1.1*(tq{k} - {p.te:.6e})", f'set tchk{k} = "$&tchk{k}"',
+                    f"echo REF {k} $&tq{k}"]
+        ctl += _check(k, p, vdd, f"$tchk{k}" if p.ref else "") + [f"echo HI {k} $ok{k}"]
+    ctl += [f"alterparam off{k} = {p.lo:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
+    for k, p in enumerate(probes):
+        ctl += _check(k, p, vdd, f"$tchk{k}" if p.ref else "") + [f"echo LO {k} $ok{k}"]
+    steps = max(math.ceil(math.log2((p.hi - p.lo) / RESOLUTION)) for p in probes)
+    ctl += ["destroy all", f"repeat {steps}"]
+    for k in range(len(probes)):
+        ctl += [f"let mid{k} = ($lo{k} + $hi{k})/2", f'set mid{k} = "$&mid{k}"', f"alterparam off{k} = $mid{k}"]
+    ctl += ["reset", tran]
+    for k, p in enumerate(probes):
+        ctl += _check(k, p, vdd, f"$tchk{k}" if p.ref else "")
+        ctl += [f"if $ok{k} > 0", f'set hi{k} = "$mid{k}"', "else", f'set lo{k} = "$mid{k}"', "end"]
+    ctl += ["destroy all", "end"] + [f"echo RESULT {k} $lo{k} $hi{k}" for k in range(len(probes))]
+    return "\n".join(body + ctl + [".endc", ".end"]) + "\n"

@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""Independent check of a Liberty: re-measure one entry of every entry type with our own decks.
+
+  indep.py --lib L [--corner C] [--netlist N] [--run build/indep/<run>] [--full]
+      measure (ngspice, parallel decks) -> <run>/measured.json, then compare -> <run>/report.txt
+  indep.py --lib L --measured M.json [--report R]
+      compare only: the Liberty's values at the measured table points against M.json
+
+Entry types: cell_rise/cell_fall/rise_transition/fall_transition of the rising_edge and
+falling_edge CLK->Q arcs; setup/hold rising/falling (D rise and fall); recovery; removal;
+preset and clear delays; CLK min_pulse_width (high and low); CLK internal power rise/fall;
+leakage; input pin capacitance. Tolerances and their reasons: plan.TOL. Exit 1 on a failure,
+2 on bad input. Does not use char/ (the characterizer); shares nothing with it.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches", "verilog"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import decks  # noqa: E402
+import liberty  # noqa: E402
+import plan as planmod  # noqa: E402
+import spicerun  # noqa: E402
+from ardef_common import ArdefError, atomic_write, corners, main_guard  # noqa: E402
+
+CELL = "ardef_sc__tgdetbb_1"
+RC_NETLIST = os.path.join(ROOT, "build", "cells", CELL, "extract", f"{CELL}_rc.spice")
+SI = {"delay": "t", "transition": "t", "constraint": "t", "mpw": "t", "power": "e", "leakage": "p", "cap": "c"}
+UNIT_NAME = {"t": "ns?", "e": "energy", "p": "leak", "c": "cap"}
+
+
+def corner_of(lib_path, given):
+    """Corner named on the command line, else the one in the Liberty's file name."""
+    if given:
+        return given
+    for name in corners():
+        if name in os.path.basename(lib_path):
+            return name
+    raise ArdefError(f"cannot tell the corner of {lib_path}: give --corner")
+
+
+def _si(lib, kind):
+    """SI factor of a library unit for an entry kind."""
+    return {"t": lib.t_unit, "e": lib.e_unit, "p": lib.p_unit, "c": lib.c_unit}[SI[kind]]
+
+
+def _pt_si(lib, entry, var):
+    """A table point coordinate in SI."""
+    v = entry.point[var]
+    return v * (lib.c_unit if var == "total_output_net_capacitance" else lib.t_unit)
+
+
+def build_jobs(lib, entries, c, netlist, folder, load, nproc):
+    """Deck texts for the static, leakage and bisection runs, and how to read them back."""
+    pins = spicerun.subckt_pins(netlist)
+    head, _ = spicerun.header(c["name"], netlist, f"independent check of {os.path.basename(lib.path)}")
+    vdd, th = c["vdd"], decks.Thresholds(lib)
+    delay_pts, tags = {}, {}
+    for e in entries:
+        if e.kind in ("delay", "transition"):
+            key = (_pt_si(lib, e, "input_net_transition"), _pt_si(lib, e, "total_output_net_capacitance"))
+            tags[e.key] = delay_pts.setdefault(key, f"dl{len(delay_pts)}")
+    pw = [e for e in entries if e.kind == "power"]
+    power_slew = _pt_si(lib, pw[0], "input_transition_time") if pw else 0.1e-9
+    static, what = decks.static_deck(head, pins, vdd, th, delay_pts, power_slew, 0.1e-9)
+    leak, leak_names = decks.leakage_deck(head, pins, vdd, planmod.leakage_states(lib))
+    probes, ramps = [], []
+    for e in entries:
+        if e.kind in ("constraint", "mpw"):
+            r = {"*": th.ramp(0.1e-9), e.ref["related"]: th.ramp(_pt_si(lib, e, "related_pin_transition"))}
+            if "constrained_pin_transition" in e.point:
+                r[e.ref["pin"]] = th.ramp(_pt_si(lib, e, "constrained_pin_transition"))
+            probes.append(decks.probe_for(e, r))
+            ramps.append(r)
+    groups = max(1, min(nproc, len(probes)))
+    split = [list(range(k, len(probes), groups)) for k in range(groups)]
+    jobs = [(folder, "static.sp", static), (folder, "leakage.sp", leak)]
+    for g, idx in enumerate(split):
+        jobs.append((folder, f"bisect{g}.sp",
+                     decks.bisect_deck(head, pins, vdd, [probes[i] for i in idx], [ramps[i] for i in idx], load)))
+    return jobs, dict(what=what, tags=tags, leak=leak_names, probes=probes, split=split, vdd=vdd)
+
+
+def _bisect_results(logs, info):
+    """{probe key: (value s or None, note)} from the bisection logs."""
+    out = {}
+    for g, idx in enumerate(info["split"]):
+        log = logs[2 + g]
+        flags = {(m.group(1), int(m.group(2))): m.group(3) for m in re.finditer(r"^(HI|LO) (\d+) (\S+)", log, re.M)}
+        res = {int(m.group(1)): (float(m.group(2)), float(m.group(3)))
+               for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+)", log, re.M)}
+        for k, i in enumerate(idx):
+            p = info["probes"][i]
+            if flags.get(("HI", k)) != "1":
+                out[p.key] = (None, f"fails even at offset {p.hi * 1e9:.3f} ns (bracket)")
+            elif flags.get(("LO", k)) == "1":
+                out[p.key] = (p.lo, f"passes at the lower bracket {p.lo * 1e9:.4f} ns (floor)")
+            elif k not in res:
+                out[p.key] = (None, "no result in log")
+            else:
+                out[p.key] = (res[k][1], f"bracket {res[k][0] * 1e9:.5f}..{res[k][1] * 1e9:.5f} ns")
+    return out
+
+
+def measure(lib, entries, c, netlist, folder, load, nproc):
+    """Run every deck; {entry key: (measured in library units, or list for power, or None, note)}."""
+    jobs, info = build_jobs(lib, entries, c, netlist, folder, load, nproc)
+    logs = spicerun.run_many(jobs, nproc)
+    st, lk = spicerun.meas_values(logs[0]), spicerun.meas_values(logs[1])
+    bis = _bisect_results(logs, info)
+    vdd, out = info["vdd"], {}
+    for e in entries:
+        f = _si(lib, e.kind)
+        if e.kind in ("delay", "transition"):
+            m, scale = info["what"][("delay", info["tags"][e.key])][(e.ref["ttype"], e.ref["table"])]
+            v = st.get(m)
+            out[e.key] = (None if v is None else v * scale / f, "")
+        elif e.kind in ("constraint", "mpw"):
+            v, note = bis[e.key]
+            out[e.key] = (None if v is None else v / f, note)
+        elif e.kind == "power":
+            es = []
+            for d in (0, 1):
+                m, b = info["what"][("power", d)][e.ref["table"]]
+                es.append(-vdd * (st[m] - st[b]) / f)
+            out[e.key] = (es, "D=Q=0, D=Q=1")
+        elif e.kind == "cap":
+            nm = info["what"][("cap", e.ref["pin"])]
+            cr, cf = abs(st[nm["rise"]]) / vdd, abs(st[nm["fall"]]) / vdd
+            out[e.key] = ((cr + cf) / 2 / f, f"rise {cr * 1e15:.3f} fF, fall {cf * 1e15:.3f} fF")
+        elif e.kind == "leakage":
+            p = {w: -vdd * lk[n] / f for w, n in info["leak"].items()}
+            if e.ref["what"] == "cell_leakage":
+                out[e.key] = (sum(p.values()) / len(p), f"mean of {len(p)} states")
+            else:
+                out[e.key] = (p[e.ref["when"]], "")
+    return out
+
+
+def judge(entry, lib_val, meas):
+    """(ok, text) for one entry: |lib - meas| within max(rel*|meas|, abs), power against its span."""
+    rel, ab = entry.tol
+    if meas is None:
+        return False, "not measured"
+    if isinstance(meas, list):
+        lo, hi = min(meas) * (1 - rel), max(meas) * (1 + rel)
+        return lo <= lib_val <= hi, f"span {min(meas):.6g}..{max(meas):.6g} +-{rel:.0%}"
+    lim = max(rel * abs(meas), ab)
+    d = lib_val - meas
+    pct = 100 * d / meas if meas else math.inf
+    return abs(d) <= lim, f"delta {d:+.6g} ({pct:+.2f} %), limit {lim:.4g}"
+
+
+def compare(lib, entries, measured):
+    """Report lines and the number of failing entries."""
+    lines, bad = [], 0
+    for e in entries:
+        m = measured.get(e.key)
+        if m is None:
+            lines.append(f"FAIL {e.key}: no measurement")
+            bad += 1
+            continue
+        lv = planmod.lib_value(lib, e.ref, e.point)
+        ab_lib = e.tol[1] / _si(lib, e.kind)
+        ent = planmod.Entry(e.kind, e.key, e.ref, e.point, (e.tol[0], ab_lib))
+        ok, text = judge(ent, lv, m[0])
+        bad += not ok
+        pt = ", ".join(f"{k}={v:g}" for k, v in e.point.items())
+        mv = m[0] if isinstance(m[0], (list, type(None))) else f"{m[0]:.6g}"
+        lines.append(f"{'PASS' if ok else 'FAIL'} {e.key} [{pt}] liberty {lv:.6g} measured {mv}: {text}"
+                     + (f"; {m[1]}" if m[1] else ""))
+    return lines, bad
+
+
+def _load_lib(path):
+    """The Liberty, or a named input error."""
+    if not os.path.isfile(path):
+        raise ArdefError(f"Liberty not found: {path}")
+    try:
+        return liberty.Library(path, CELL)
+    except liberty.LibertyError as e:
+        raise ArdefError(str(e))
+
+
+def main():
+    """Command line: measure and compare, or compare a stored measurement."""
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--lib", required=True)
+    ap.add_argument("--corner")
+    ap.add_argument("--netlist", default=RC_NETLIST)
+    ap.add_argument("--run", default=os.path.join(ROOT, "build", "indep", "main"))
+    ap.add_argument("--measured", help="compare only, against this measured.json")
+    ap.add_argument("--report")
+    ap.add_argument("--slew", type=float, default=0.1e-9, help="target transition (s) for the table point")
+    ap.add_argument("--load", type=float, default=5e-15, help="target load (F) for the table point")
+    ap.add_argument("--full", action="store_true", help="every recovery/removal arc, SET_B/RESET_B widths")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args()
+    lib = _load_lib(a.lib)
+    try:
+        if a.measured:
+            data = json.load(open(a.measured))
+            entries = [planmod.Entry(d["kind"], d["key"], d["ref"], d["point"], tuple(d["tol"])) for d in data["entries"]]
+            measured = {d["key"]: (d["measured"], d["note"]) for d in data["entries"]}
+            report = a.report
+        else:
+            c = corners().get(corner_of(a.lib, a.corner))
+            if c is None:
+                raise ArdefError(f"unknown corner '{a.corner}'")
+            spicerun.subckt_pins(a.netlist)
+            entries = planmod.plan(lib, a.slew, a.load, a.full)
+            folder = spicerun.run_folder(a.run)
+            measured = measure(lib, entries, c, a.netlist, folder, a.load, a.jobs)
+            data = dict(liberty=os.path.abspath(a.lib), corner=c["name"], netlist=os.path.abspath(a.netlist),
+                        entries=[dict(e.as_dict(), measured=measured[e.key][0], note=measured[e.key][1])
+                                 for e in entries])
+            atomic_write(os.path.join(folder, "measured.json"), json.dumps(data, indent=1) + "\n")
+            report = a.report or os.path.join(folder, "report.txt")
+        lines, bad = compare(lib, entries, measured)
+    except liberty.LibertyError as e:
+        raise ArdefError(str(e))
+    verdict = f"{'FAIL' if bad else 'PASS'}: {bad} of {len(entries)} entries outside tolerance ({a.lib})"
+    if report:
+        atomic_write(report, "\n".join(lines + [verdict]) + "\n")
+    print("\n".join(lines + [verdict]))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main_guard(main))

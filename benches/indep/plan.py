@@ -1,0 +1,185 @@
+"""Which Liberty entries the independent check re-measures, where, and how close they must be.
+
+One entry of every entry type the brief names, each at a TABLE POINT (an index value of the
+table itself, never interpolated or extrapolated): the index nearest (in log) to the target
+transition (default 0.1 ns) and load (default 5 fF). The Liberty value of an entry is read
+only through lib_value(), so a corrupted Liberty is compared against the same measurement.
+"""
+import math
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches", "verilog"))
+import liberty  # noqa: E402
+
+# Tolerances: (relative, absolute in SI units); an entry passes if |lib - meas| <= max(rel*|meas|, abs).
+TOL = {
+    # CLK->Q, preset, clear delays and output transitions: both benches simulate the same
+    # netlist with the same models, ramps and thresholds; what is left is time-step and
+    # crossing interpolation (measured < 1 %). The brief's arc limit, max(5 %, 2 ps), is used.
+    "delay": (0.05, 2e-12),
+    "transition": (0.05, 2e-12),
+    # setup/hold/recovery/removal: bisected boundaries (0.25 ps resolution) of the 10 %
+    # push-out criterion; they differ between benches by the reference-delay definition and
+    # by the reading of "pass" (last crossing, final value): 10 ps or 10 %.
+    "constraint": (0.10, 10e-12),
+    # min_pulse_width: the same kind of boundary, but the pass rule for a pulse (Q right and
+    # staying right after the closing edge) is less standard: 15 % or 15 ps.
+    "mpw": (0.15, 15e-12),
+    # CLK internal energy: depends on the integration window, on leakage subtraction and on the
+    # stored value (D=Q=0 or 1, unknown for the other bench: both are measured, the Liberty value
+    # must lie within the span widened by 15 %).
+    "power": (0.15, 0.0),
+    # leakage: pA currents depend on gmin and integration; 35 % still fails a factor of 2.
+    "leakage": (0.35, 0.0),
+    # pin capacitance: charge integration window and Miller charge of internal nodes: 20 %.
+    "cap": (0.20, 0.0),
+}
+SLEW_VARS = ("input_net_transition", "related_pin_transition", "constrained_pin_transition", "input_transition_time")
+LOAD_VARS = ("total_output_net_capacitance",)
+
+
+class Entry:
+    """One Liberty entry to re-measure: kind, Liberty reference, table point, tolerance."""
+
+    def __init__(self, kind, key, ref, point=None, tol=None):
+        self.kind, self.key, self.ref = kind, key, ref
+        self.point = point or {}
+        self.tol = tol or TOL[kind]
+
+    def as_dict(self):
+        """JSON form (the point in library units, by template variable)."""
+        return dict(kind=self.kind, key=self.key, ref=self.ref, point=self.point, tol=list(self.tol))
+
+
+def _nearest(values, target):
+    """The index value nearest to target in log distance (ties: the smaller)."""
+    pos = [v for v in values if v > 0]
+    if not pos:
+        return float(values[0])
+    return float(min(pos, key=lambda v: (abs(math.log(v / target)), v)))
+
+
+def table_point(table, lib, slew_s, load_f):
+    """Point of a table nearest to the target transition and load: {variable: index value}."""
+    pt = {}
+    for var, idx in zip(table.vars, table.index):
+        if var in SLEW_VARS:
+            pt[var] = _nearest(idx, slew_s / lib.t_unit)
+        elif var in LOAD_VARS:
+            pt[var] = _nearest(idx, load_f / lib.c_unit)
+        else:
+            raise liberty.LibertyError(f"table {table.name}: unknown axis {var}")
+    return pt
+
+
+def lib_value(lib, ref, point):
+    """The Liberty's value of an entry, in library units."""
+    if ref["what"] == "table":
+        grp = _group(lib, ref)
+        return lib.table(grp, ref["table"]).at(**point)
+    if ref["what"] == "pin_attr":
+        v = lib.pin(ref["pin"]).attrs.get(ref["attr"])
+        if v is None:
+            raise liberty.LibertyError(f"{lib.path}: pin {ref['pin']} has no {ref['attr']}")
+        return float(v)
+    if ref["what"] == "cell_leakage":
+        return float(lib.cell.attrs["cell_leakage_power"])
+    if ref["what"] == "leakage_when":
+        for g in lib.cell.find("leakage_power"):
+            if g.attrs.get("when") == ref["when"]:
+                return float(g.attrs["value"])
+        raise liberty.LibertyError(f"{lib.path}: no leakage_power when {ref['when']}")
+    raise ValueError(ref)
+
+
+def _group(lib, ref):
+    """Timing or internal_power group an entry lives in."""
+    if ref["group"] == "timing":
+        return lib.timing(ref["pin"], ref["related"], ref["ttype"])
+    ips = [g for g in lib.pin(ref["pin"]).find("internal_power") if g.attrs.get("when") == ref.get("when")]
+    if not ips:
+        raise liberty.LibertyError(f"{lib.path}: pin {ref['pin']} has no internal_power")
+    return ips[0]
+
+
+def _timing_entry(lib, kind, pin, related, ttype, table, slew, load):
+    """Entry for one table of a timing arc, at its nearest table point."""
+    ref = dict(what="table", group="timing", pin=pin, related=related, ttype=ttype, table=table)
+    t = lib.table(lib.timing(pin, related, ttype), table)
+    return Entry(kind, f"{pin}<-{related} {ttype} {table}", ref, table_point(t, lib, slew, load))
+
+
+def _delay_entries(lib, slew, load):
+    """CLK->Q of both edges (delays and transitions), preset and clear."""
+    out = []
+    for ttype in ("rising_edge", "falling_edge"):
+        for table, kind in (("cell_rise", "delay"), ("cell_fall", "delay"),
+                            ("rise_transition", "transition"), ("fall_transition", "transition")):
+            out.append(_timing_entry(lib, kind, "Q", "CLK", ttype, table, slew, load))
+    out.append(_timing_entry(lib, "delay", "Q", "SET_B", "preset", "cell_rise", slew, load))
+    out.append(_timing_entry(lib, "delay", "Q", "RESET_B", "clear", "cell_fall", slew, load))
+    return out
+
+
+def _constraint_entries(lib, slew, load, full):
+    """Setup/hold of both edges (D rise and fall), recovery/removal, CLK min pulse widths."""
+    out = []
+    for ttype in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
+        for table in ("rise_constraint", "fall_constraint"):
+            out.append(_timing_entry(lib, "constraint", "D", "CLK", ttype, table, slew, load))
+    found = {"recovery": 0, "removal": 0}
+    for kind in ("recovery", "removal"):
+        for pin in ("RESET_B", "SET_B"):
+            for edge in ("rising", "falling"):
+                if lib.has_timing(pin, "CLK", f"{kind}_{edge}") and (full or not found[kind]):
+                    out.append(_timing_entry(lib, "constraint", pin, "CLK", f"{kind}_{edge}",
+                                             "rise_constraint", slew, load))
+                    found[kind] += 1
+    for kind, n in found.items():
+        if not n:
+            raise liberty.LibertyError(f"{lib.path}: no {kind}_rising/_falling arc on SET_B or RESET_B")
+    for table in ("rise_constraint", "fall_constraint"):
+        out.append(_timing_entry(lib, "mpw", "CLK", "CLK", "min_pulse_width", table, slew, load))
+    if full:
+        for pin in ("SET_B", "RESET_B"):
+            if lib.has_timing(pin, pin, "min_pulse_width"):
+                out.append(_timing_entry(lib, "mpw", pin, pin, "min_pulse_width", "fall_constraint", slew, load))
+    return out
+
+
+def _static_entries(lib, slew):
+    """CLK internal energy (rise, fall), leakage, input pin capacitances."""
+    out = []
+    ips = lib.pin("CLK").find("internal_power")
+    if not ips:
+        raise liberty.LibertyError(f"{lib.path}: pin CLK has no internal_power")
+    when = ips[0].attrs.get("when")
+    for table in ("rise_power", "fall_power"):
+        ref = dict(what="table", group="internal_power", pin="CLK", when=when, table=table)
+        t = lib.table(ips[0], table)
+        out.append(Entry("power", f"CLK internal_power {table}", ref, table_point(t, lib, slew, 5e-15)))
+    if "cell_leakage_power" not in lib.cell.attrs:
+        raise liberty.LibertyError(f"{lib.path}: no cell_leakage_power")
+    out.append(Entry("leakage", "cell_leakage_power", dict(what="cell_leakage")))
+    whens = [g.attrs.get("when") for g in lib.cell.find("leakage_power") if g.attrs.get("when")]
+    if whens:
+        out.append(Entry("leakage", f"leakage_power when {whens[0]}", dict(what="leakage_when", when=whens[0])))
+    for pin in ("CLK", "D", "SET_B", "RESET_B"):
+        out.append(Entry("cap", f"{pin} capacitance", dict(what="pin_attr", pin=pin, attr="capacitance")))
+    return out
+
+
+def plan(lib, slew=0.1e-9, load=5e-15, full=False):
+    """All entries to re-measure. full: every recovery/removal arc and SET_B/RESET_B pulse widths."""
+    return _delay_entries(lib, slew, load) + _constraint_entries(lib, slew, load, full) + _static_entries(lib, slew)
+
+
+def leakage_states(lib):
+    """Leakage states to simulate: the Liberty's `when` list, else the 8 CLK/D/Q states."""
+    whens = [g.attrs.get("when") for g in lib.cell.find("leakage_power") if g.attrs.get("when")]
+    if whens:
+        return whens
+    return [f"SET_B&RESET_B&{c}CLK&{d}D&{q}Q" for c in ("!", "") for d in ("!", "") for q in ("!", "")]

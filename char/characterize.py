@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""ARDEF Liberty characterizer: ngspice on a cell netlist -> one library-level Liberty file.
+
+usage: characterize.py --cell CELL --corner CORNER [--netlist SPICE] [--out LIB] [--run-dir DIR]
+                       [--jobs N] [--lib-name NAME]
+The default netlist is the R+C extraction build/cells/<cell>/extract/<cell>_rc.spice.
+"""
+import argparse
+import concurrent.futures as cf
+import os
+import re
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import ardef_common as ac  # noqa: E402
+import bench  # noqa: E402
+import liberty as lb  # noqa: E402
+import sim  # noqa: E402
+
+ROOT = ac.ROOT
+PLACEHOLDER = "ARDEF-PLACEHOLDER"
+EDGE = dict(rise="rising", fall="falling")
+
+
+def cell_profiles():
+    """char/cells.tsv: {cell: dict(edges=[...], lef=spec)}."""
+    out = {}
+    with open(os.path.join(HERE, "cells.tsv")) as f:
+        for line in f:
+            if line.strip() and not line.startswith("#"):
+                name, edges, lef = line.split()[:3]
+                out[name] = dict(edges=["rise", "fall"] if edges == "both" else ["rise"], lef=lef)
+    return out
+
+
+def profile(cell):
+    """The profile of a known cell, or ArdefError naming the unknown cell."""
+    prof = cell_profiles()
+    if cell not in prof:
+        raise ac.ArdefError(f"unknown cell '{cell}' (characterizer knows: {', '.join(prof)})")
+    if cell.startswith("ardef_sc__"):
+        ac.cell(cell)
+    return prof[cell]
+
+
+def lef_candidates(cell, spec, pdk_root, pdk):
+    """LEF files that may give the cell's SIZE, in order of preference."""
+    if spec.startswith("kit:"):
+        return [os.path.join(pdk_root, pdk, "libs.ref", "sky130_fd_sc_hd", "lef", spec[4:])]
+    return [os.path.join(ROOT, "cells", cell, f"{cell}.lef"),
+            os.path.join(ROOT, "build", "cells", cell, f"{cell}.lef")]
+
+
+def lef_area(cell, paths):
+    """(area um2, LEF path) from the MACRO's SIZE in the first LEF that has it, else (None, None)."""
+    for p in paths:
+        if not os.path.exists(p):
+            continue
+        with open(p) as f:
+            text = f.read()
+        m = re.search(r"MACRO\s+" + re.escape(cell) + r"\b(.*?)END\s+" + re.escape(cell), text, re.S)
+        if m:
+            s = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1))
+            if s:
+                return float(s.group(1)) * float(s.group(2)), p
+    return None, None
+
+
+def states(prof):
+    """Leakage states: (CLK, D, Q) with SET_B = RESET_B = 1, then set and reset held."""
+    out = [dict(CLK=c, D=d, Q=q, SET_B=1, RESET_B=1) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+    out += [dict(CLK=0, D=0, Q=1, SET_B=0, RESET_B=1), dict(CLK=0, D=0, Q=0, SET_B=1, RESET_B=0)]
+    return out
+
+
+def when(st):
+    """Liberty 'when' of a leakage state."""
+    return "&".join(("" if st[k] else "!") + k for k in ("CLK", "D", "Q", "RESET_B", "SET_B"))
+
+
+def tasks(cfg, prof):
+    """Every measurement of a cell as {key: (function, args)}; tables of searches first (longest)."""
+    t, edges = {}, prof["edges"]
+    for e in edges:
+        for kind in ("setup", "hold"):
+            for dd in ("rise", "fall"):
+                t[("cons", kind, e, dd)] = (bench.constraint_table, (kind, e, dd))
+        for pin in ("SET_B", "RESET_B"):
+            for kind in ("recovery", "removal"):
+                t[(kind, pin, e)] = (bench.async_table, (kind, pin, e))
+    for level in (1, 0):
+        t[("mpw", "CLK", level)] = (bench.pulse_table, ("CLK", level, cfg["constraint_slews"], tuple(edges)))
+    for pin in ("SET_B", "RESET_B"):
+        t[("mpw", pin, 0)] = (bench.pulse_table, (pin, 0, [cfg["async_slew"]], tuple(edges)))
+    for e in edges:
+        for qd in ("rise", "fall"):
+            for s in cfg["slews"]:
+                for c in cfg["loads"]:
+                    t[("clkq", e, qd, s, c)] = (bench.clk_q, (e, qd, s, c))
+    for pin in ("SET_B", "RESET_B"):
+        for s in cfg["slews"]:
+            for c in cfg["loads"]:
+                t[("async", pin, s, c)] = (bench.async_q, (pin, s, c))
+    for pin in ("CLK", "D", "SET_B", "RESET_B"):
+        for lvl in (0, 1):
+            t[("cap", pin, lvl)] = (bench.pin_cap, (pin, lvl))
+    for s in cfg["slews"]:
+        for q in (0, 1):
+            t[("energy", s, q)] = (bench.clk_energy, (s, q))
+    for i, st in enumerate(states(None)):
+        t[("leak", i)] = (bench.leakage, (st,))
+    return t
+
+
+def run_all(cfg, todo, pool, jobs, verbose=False):
+    """Run every task on `jobs` worker threads (one ngspice each); {key: result}."""
+    def one(key):
+        fn, args = todo[key]
+        sm = pool.sim()
+        n0, t0 = sm.count, time.time()
+        res = fn(sm, cfg, *args)
+        if verbose:
+            print(f"  {key}: {sm.count - n0} runs, {time.time() - t0:.1f} s", flush=True)
+        return key, res
+    out = {}
+    ex = cf.ThreadPoolExecutor(max_workers=jobs)
+    try:
+        for fut in cf.as_completed([ex.submit(one, k) for k in todo]):
+            k, v = fut.result()
+            out[k] = v
+    finally:
+        ex.shutdown(wait=True, cancel_futures=True)
+    return out
+
+
+def templates(cfg):
+    """Table templates of the library: (kind, name, variables, indices)."""
+    s, c, cs = cfg["slews"], cfg["loads"], cfg["constraint_slews"]
+    return [("lu_table_template", f"del_{len(s)}_{len(c)}",
+             ("input_net_transition", "total_output_net_capacitance"), (s, c)),
+            ("lu_table_template", f"vio_{len(cs)}_{len(cs)}",
+             ("related_pin_transition", "constrained_pin_transition"), (cs, cs)),
+            ("lu_table_template", f"vio_{len(cs)}", ("related_pin_transition",), (cs,)),
+            ("power_lut_template", f"pwr_{len(s)}", ("input_transition_time",), (s,))]
+
+
+def cell_group(lib, cell, prof, cfg, r, area, area_note):
+    """The cell group of the library from results r."""
+    s, c, cs = cfg["slews"], cfg["loads"], cfg["constraint_slews"]
+    tdel, tvio2, tvio1, tpwr = (t[1] for t in templates(cfg))
+    edges = prof["edges"]
+    g = lib.group(lb.Group("cell", cell))
+    if area_note:
+        g.items.append(("a", f"/* {area_note} */ area", lb.num(area)))
+    else:
+        g.attr("area", lb.num(area))
+    leaks = [(st, r[("leak", i)]) for i, st in enumerate(states(prof))]
+    g.attr("cell_leakage_power", lb.num(sum(v for _, v in leaks) / len(leaks)))
+    for st, v in leaks:
+        lp = g.group(lb.Group("leakage_power"))
+        lp.attr("value", lb.num(v)).attr("when", f'"{when(st)}"')
+    lb.ff_group(g, ("IQ", "IQ_N"), "CLK")
+    if "fall" in edges:
+        lb.ff_group(g, ("IQ2", "IQ2_N"), "!CLK")
+    lb.pg_pins(g)
+    vio = (("violation_delay_degrade_pct", lb.num(cfg["pushout_pct"])),)
+    # CLK
+    p = input_pin(g, "CLK", r, cfg, clock=True)
+    ip = p.group(lb.Group("internal_power"))
+    for name, k in (("rise_power", 0), ("fall_power", 1)):
+        ip.group(lb.table(name, tpwr, s, [sum(r[("energy", x, q)][k] for q in (0, 1)) / 2 for x in s]))
+    lb.timing(p, "CLK", "min_pulse_width", tables=(
+        lb.table("rise_constraint", tvio1, cs, r[("mpw", "CLK", 1)]),
+        lb.table("fall_constraint", tvio1, cs, r[("mpw", "CLK", 0)])), extra=vio)
+    # D
+    p = input_pin(g, "D", r, cfg)
+    for e in edges:
+        for kind in ("setup", "hold"):
+            lb.timing(p, "CLK", f"{kind}_{EDGE[e]}", tables=[
+                lb.table(f"{dd}_constraint", tvio2, cs, r[("cons", kind, e, dd)], cs)
+                for dd in ("rise", "fall")], extra=vio)
+    # SET_B, RESET_B
+    for pin in ("RESET_B", "SET_B"):
+        p = input_pin(g, pin, r, cfg)
+        for e in edges:
+            for kind in ("recovery", "removal"):
+                lb.timing(p, "CLK", f"{kind}_{EDGE[e]}", tables=(
+                    lb.table("rise_constraint", tvio1, cs, r[(kind, pin, e)]),), extra=vio)
+        mp = lb.Group("fall_constraint", "scalar")
+        mp.cplx("values", f'"{lb.num(r[("mpw", pin, 0)][0])}"')
+        lb.timing(p, pin, "min_pulse_width", tables=(mp,), extra=vio)
+    # Q
+    q = g.group(lb.Group("pin", "Q"))
+    q.attr("direction", '"output"')
+    q.attr("function", '"(CLK&IQ)|(!CLK&IQ2)"' if "fall" in edges else '"IQ"')
+    q.attr("max_capacitance", lb.num(max(c)))
+    q.attr("related_ground_pin", '"VGND"').attr("related_power_pin", '"VPWR"')
+    for e in edges:
+        tabs = []
+        for qd in ("rise", "fall"):
+            tabs.append(lb.table(f"cell_{qd}", tdel, s, [[r[("clkq", e, qd, a, b)][0] for b in c] for a in s], c))
+            tabs.append(lb.table(f"{qd}_transition", tdel, s,
+                                 [[r[("clkq", e, qd, a, b)][1] for b in c] for a in s], c))
+        lb.timing(q, "CLK", f"{EDGE[e]}_edge", "non_unate", tabs)
+    for pin, ttype, sense, qd in (("SET_B", "preset", "negative_unate", "rise"),
+                                  ("RESET_B", "clear", "positive_unate", "fall")):
+        tabs = [lb.table(f"cell_{qd}", tdel, s, [[r[("async", pin, a, b)][0] for b in c] for a in s], c),
+                lb.table(f"{qd}_transition", tdel, s, [[r[("async", pin, a, b)][1] for b in c] for a in s], c)]
+        lb.timing(q, pin, ttype, sense, tabs)
+    if "fall" not in edges:
+        qn = g.group(lb.Group("pin", "Q_N"))
+        qn.attr("direction", '"output"').attr("function", '"IQ_N"')
+        qn.attr("related_ground_pin", '"VGND"').attr("related_power_pin", '"VPWR"')
+    return g
+
+
+def input_pin(cell, name, r, cfg, clock=False):
+    """An input pin group with its measured capacitances (mean over CLK low and high)."""
+    rise = sum(r[("cap", name, lvl)][0] for lvl in (0, 1)) / 2
+    fall = sum(r[("cap", name, lvl)][1] for lvl in (0, 1)) / 2
+    p = cell.group(lb.Group("pin", name))
+    p.attr("capacitance", lb.num((rise + fall) / 2))
+    p.attr("clock", '"true"' if clock else '"false"')
+    p.attr("direction", '"input"')
+    p.attr("fall_capacitance", lb.num(fall))
+    p.attr("max_transition", lb.num(max(cfg["slews"])))
+    p.attr("related_ground_pin", '"VGND"').attr("related_power_pin", '"VPWR"')
+    p.attr("rise_capacitance", lb.num(rise))
+    return p
+
+
+def liberty_text(lib_name, cell, prof, corner, cfg, r, area, area_note, netlist):
+    """Full Liberty file text with its generated header."""
+    lib = lb.header(lib_name, corner, cfg, templates(cfg))
+    lib.items.insert(0, ("c", "define", "violation_delay_degrade_pct, timing, string"))
+    cell_group(lib, cell, prof, cfg, r, area, area_note)
+    rel = os.path.relpath(netlist, ROOT) if os.path.abspath(netlist).startswith(ROOT) else netlist
+    head = (f"/* generated by char/characterize.py, do not edit.\n"
+            f"   cell {cell}, corner {corner['name']} (models {corner['section']}, {corner['temp']:g} C, "
+            f"{corner['vdd']:g} V), netlist {rel}.\n"
+            f"   Constraints: {cfg['pushout_pct']:g} % CLK->Q push-out; removal and pulse width: "
+            f"Q held within {cfg['glitch_pct']:g} % of VDD. */\n")
+    return head + lib.text() + "\n"
+
+
+def default_netlist(cell):
+    """The R+C extracted netlist of a cell (the default for real runs)."""
+    return os.path.join(ROOT, "build", "cells", cell, "extract", f"{cell}_rc.spice")
+
+
+def main():
+    """Characterize one cell at one corner and write its Liberty file atomically."""
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[1])
+    ap.add_argument("--cell", default="ardef_sc__tgdetbb_1")
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--netlist", default=None, help="SPICE netlist (default: R+C extraction)")
+    ap.add_argument("--out", default=None, help="Liberty file (default lib/ardef_sc__<corner>.lib)")
+    ap.add_argument("--run-dir", default=None)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--lib-name", default=None)
+    ap.add_argument("--settings", default=os.path.join(HERE, "settings.tsv"))
+    ap.add_argument("--verbose", action="store_true", help="print each measurement's run count and time")
+    a = ap.parse_args()
+    pdk_root, pdk = ac.check_kit()
+    corner = ac.corner(a.corner)
+    prof = profile(a.cell)
+    netlist = a.netlist or default_netlist(a.cell)
+    if not os.path.exists(netlist):
+        raise ac.ArdefError(f"netlist not found: {netlist} (run `make extract`, or give --netlist)")
+    lib_name = a.lib_name or f"ardef_sc__{corner['name']}"
+    out = a.out or os.path.join(ROOT, "lib", f"{lib_name}.lib")
+    run_dir = os.path.abspath(a.run_dir or os.path.join(ROOT, "build", "char", a.cell, corner["name"]))
+    cfg = bench.load_settings(a.settings)
+    cfg["vdd"] = corner["vdd"]
+    area, lef = lef_area(a.cell, lef_candidates(a.cell, prof["lef"], pdk_root, pdk))
+    note = None if area else f"{PLACEHOLDER}: no LEF with SIZE for {a.cell}; area unknown"
+    os.makedirs(run_dir, exist_ok=True)
+    deck = os.path.join(run_dir, "bench.sp")
+    try:
+        sim.write_deck(deck, netlist, a.cell, corner, pdk_root, pdk)
+    except sim.SimError as e:
+        raise ac.ArdefError(str(e))
+    todo = tasks(cfg, prof)
+    pool = sim.Pool(run_dir, deck, max(1, a.jobs), seed=int(cfg["rndseed"]))
+    t0 = time.time()
+    try:
+        res = run_all(cfg, todo, pool, max(1, a.jobs), a.verbose)
+    finally:
+        pool.close()
+    runs = sum(s.count for s in pool.all) - len(pool.all)
+    text = liberty_text(lib_name, a.cell, prof, corner, cfg, res, area or 0.0, note, netlist)
+    ac.atomic_write(out, text)
+    print(f"{a.cell} {corner['name']}: {len(todo)} measurements, {runs} transients, "
+          f"{time.time() - t0:.1f} s on {a.jobs} jobs -> {out}"
+          + ("" if area else f"  (WARNING: {note})"))
+
+
+if __name__ == "__main__":
+    ac.main_guard(main)

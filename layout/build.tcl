@@ -1,0 +1,35 @@
+# Build one cell from its Tcl source in Magic batch mode: writes <cell>.mag, .gds, .lef.
+# Environment: ARDEF_ROOT (repository), ARDEF_CELL, ARDEF_OUT (run folder),
+# ARDEF_VARIANT (good, fault, or a damaged-copy name the cell source knows), PDK.
+proc ardef_build {} {
+  set root $::env(ARDEF_ROOT)
+  set cell $::env(ARDEF_CELL)
+  set out  $::env(ARDEF_OUT)
+  set variant good
+  if {[info exists ::env(ARDEF_VARIANT)] && $::env(ARDEF_VARIANT) ne ""} {
+    set variant $::env(ARDEF_VARIANT)
+  }
+  if {$::env(PDK) ne "sky130A"} { error "nokit: kit '$::env(PDK)' is not known to ARDEF" }
+  if {![file exists $root/cells/$cell/$cell.tcl]} { error "unknown cell '$cell'" }
+  source $root/tech/$::env(PDK)/rules.tcl
+  source $root/layout/ardef.tcl
+  source $root/cells/$cell/$cell.tcl
+  file mkdir $out
+  cd $out
+  foreach ext {mag gds lef} { file delete -force $cell.$ext }
+  load $cell
+  units internal
+  snap internal
+  cell_draw $variant
+  select top cell
+  save $cell
+  gds write $cell.gds
+  lef write $cell.lef -pinonly
+}
+if {[catch ardef_build err]} {
+  puts "ARDEF-BUILD-ERROR: $err"
+  puts $::errorInfo
+} else {
+  puts "ARDEF-BUILD-OK"
+}
+quit -noprompt

@@ -1,0 +1,344 @@
+"""Gate 10: the ORFS block on ardef_sc__tgdetbb_1 (block/, mk/block.mk).
+
+Runs `make block` (flow through route and merged GDS) then each check target, and the failing
+cases of each checker on deliberately wrong copies in the run folder:
+  rails  pass on the flow's database; fail when pdngen runs with the double-height rows present
+         (the unfixed flow), when one double-height cell moves up one row, when too few are asked for;
+  STA    pass at tt and ss; fail with the clock period cut to 3 ns, and with the output delay
+         dropped (unconstrained endpoints), in copies of the SDC;
+  DRC    Magic and KLayout count 0; both count a met1 sliver in the top cell and in our cell;
+  LVS    pass; fail with two nets swapped in the reference and with a gate swapped in our cell's spice.
+Missing views or a missing build fail (no skip). Views and run folder follow `make block-vars`
+(ARDEF_VIEWS_DIR / BLOCK_RUN in the environment select a stand-in run).
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+TOP = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(TOP, "block"))
+import klayout_drc as kd  # noqa: E402
+import lvs_verdict as lv  # noqa: E402
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile", f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"]
+CELL = "ardef_sc__tgdetbb_1"
+
+
+def make(*targets):
+    """Run make in the tree; return the completed process."""
+    return subprocess.run(["make", "--no-print-directory", "-C", TOP, *targets], capture_output=True, text=True)
+
+
+def tool(cmd, cwd, **env):
+    """Run a tool with extra environment in cwd; return the completed process."""
+    e = dict(os.environ, **{k: str(v) for k, v in env.items()})
+    e.setdefault("TERM", "xterm")
+    return subprocess.run(cmd, cwd=cwd, env=e, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def report_value(path, key):
+    """The value after 'key ' on its line of a report."""
+    m = re.search(rf"^{re.escape(key)} (\S+)", open(path).read(), re.M)
+    assert m, f"no '{key}' in {path}"
+    return m.group(1)
+
+
+@pytest.fixture(scope="module")
+def blk():
+    """The built block: make block, then the settings of make block-vars and a cases folder."""
+    p = make("block")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    v = dict(line.split("=", 1) for line in make("block-vars").stdout.split())
+    cases = os.path.join(v["BLOCK_RUN"], "cases")
+    shutil.rmtree(cases, ignore_errors=True)
+    os.makedirs(cases)
+    v["CASES"] = cases
+    return v
+
+
+# ---------------------------------------------------------------- flow
+def test_route_has_no_drc_violation(blk):
+    log = open(os.path.join(blk["BLOCK_RUN"], "logs", "sky130hd", "ardef_blk", "base", "5_2_route.log")).read()
+    assert re.findall(r"Number of violations = (\d+)\.", log)[-1] == "0"
+
+
+def def_rows_and_cells(path):
+    """Rows {site: set of y} and our cells [(name, x, y, orient)] of a DEF."""
+    text = open(path).read()
+    rows = {}
+    for site, y in re.findall(r"^ROW \S+ (\S+) \d+ (\d+) ", text, re.M):
+        rows.setdefault(site, set()).add(int(y))
+    cells = re.findall(rf"^\s*- (\S+) {CELL} \+ (?:PLACED|FIXED) \( (\d+) (\d+) \) (\S+)", text, re.M)
+    return rows, [(n, int(x), int(y), o) for n, x, y, o in cells]
+
+
+def test_four_cells_sit_on_double_height_rows(blk):
+    rows, cells = def_rows_and_cells(os.path.join(blk["BLOCK_RES"], "6_final.def"))
+    assert len(cells) >= 4, cells
+    assert rows.get("ardef_sc_dbl"), f"no ardef_sc_dbl rows: {sorted(rows)}"
+    for name, x, y, o in cells:
+        assert y in rows["ardef_sc_dbl"], f"{name} at y={y} is not on a double-height row"
+
+
+# ---------------------------------------------------------------- rails
+def rails(blk, odb, name, min_dbl=4):
+    """Run the rail check on a database; (returncode, report text)."""
+    rpt = os.path.join(blk["CASES"], f"rails_{name}.rpt")
+    p = tool(["openroad", "-no_init", "-exit", os.path.join(TOP, "block", "check_rails.tcl")], blk["CASES"],
+             ARDEF_ODB=odb, ARDEF_DBL_SITES="ardef_sc_dbl", ARDEF_MIN_DBL=min_dbl, ARDEF_RPT=rpt)
+    return p.returncode, open(rpt).read() if os.path.isfile(rpt) else p.stdout + p.stderr
+
+
+def rails_fault(blk, fault):
+    """A wrong copy of the final database made by block/rails_fault.tcl."""
+    out = os.path.join(blk["CASES"], f"{fault}.odb")
+    p = tool(["openroad", "-no_init", "-exit", os.path.join(TOP, "block", "rails_fault.tcl")], blk["CASES"],
+             ARDEF_ODB=blk["BLOCK_ODB"], ARDEF_OUT=out, ARDEF_FAULT=fault, ADDITIONAL_SITES="ardef_sc_dbl",
+             PLATFORM_DIR=os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "sky130hd"))
+    assert p.returncode == 0 and os.path.isfile(out), p.stdout[-2000:] + p.stderr[-2000:]
+    return out
+
+
+def test_rails_target_passes(blk):
+    p = make("block-rails")
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    rpt = os.path.join(blk["BLOCK_RUN"], "rails", "rails.rpt")
+    assert report_value(rpt, "errors") == "0"
+    assert int(report_value(rpt, "double_height_cells")) >= 4
+
+
+def test_rails_fail_without_the_row_fix(blk):
+    # the unfixed pdngen puts VDD on every second VGND rail: each double-height cell has one
+    rc, rpt = rails(blk, rails_fault(blk, "nofix"), "nofix")
+    assert rc == 1, rpt
+    _, cells = def_rows_and_cells(os.path.join(blk["BLOCK_RES"], "6_final.def"))
+    hit = set(re.findall(r"^MISMATCH (\S+)/VGND pin net VSS followpin VDD", rpt, re.M))
+    assert {c[0] for c in cells} <= hit, rpt[:2000]
+
+
+def test_rails_fail_on_a_moved_cell(blk):
+    rc, rpt = rails(blk, rails_fault(blk, "moved"), "moved")
+    assert rc == 1, rpt
+    bad = re.findall(r"^MISMATCH (\S+)/(\S+) pin net (\S+) followpin (\S+)", rpt, re.M)
+    assert bad and len({b[0] for b in bad}) == 1, rpt[:2000]
+    assert {("VGND", "VSS", "VDD"), ("VPWR", "VDD", "VSS")} <= {b[1:] for b in bad}, bad
+
+
+def test_rails_fail_when_fewer_double_height_cells_than_asked(blk):
+    rc, rpt = rails(blk, blk["BLOCK_ODB"], "toofew", min_dbl=99)
+    assert rc == 1 and "TOOFEW" in rpt, rpt
+
+
+def test_rails_name_a_missing_database(blk):
+    p = tool(["openroad", "-no_init", "-exit", os.path.join(TOP, "block", "check_rails.tcl")], blk["CASES"],
+             ARDEF_ODB=os.path.join(blk["CASES"], "none.odb"), ARDEF_DBL_SITES="ardef_sc_dbl",
+             ARDEF_MIN_DBL=4, ARDEF_RPT=os.path.join(blk["CASES"], "none.rpt"))
+    assert p.returncode == 2 and "none.odb" in p.stderr + p.stdout
+
+
+# ---------------------------------------------------------------- STA
+def sta(blk, sdc, out):
+    """Run block/sta.tcl; (returncode, summary dict)."""
+    p = tool(["openroad", "-no_init", "-exit", os.path.join(TOP, "block", "sta.tcl")], blk["CASES"],
+             ARDEF_ODB=blk["BLOCK_ODB"], ARDEF_SDC=sdc, ARDEF_LIB_DIR=blk["ARDEF_LIB_DIR"], ARDEF_OUT=out)
+    summ = os.path.join(out, "sta_summary.tsv")
+    rows = {}
+    if os.path.isfile(summ):
+        for line in open(summ):
+            if not line.startswith("#"):
+                w = line.split("\t")
+                rows[w[0]] = [x.strip() for x in w[1:]]
+    return p.returncode, rows, p.stdout + p.stderr
+
+
+def test_sta_meets_the_sdc_at_both_corners(blk):
+    p = make("block-sta")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    _, rows, _ = sta(blk, os.path.join(TOP, "block", "constraint.sdc"), os.path.join(blk["CASES"], "sta_pass"))
+    for c in ("tt", "ss"):
+        setup, hold = float(rows[c][0]), float(rows[c][1])
+        assert setup >= 0 and hold >= 0, (c, rows[c])
+    assert rows["max_slew_violators"] == ["0"] and rows["max_cap_violators"] == ["0"]
+    # both edges: every register is clocked on the rising and on the falling edge
+    assert int(rows["registers_rise_clk"][0]) >= 4 and rows["registers_fall_clk"] == rows["registers_rise_clk"]
+    assert rows["result"] == ["PASS"]
+
+
+def test_sta_fails_a_3ns_clock(blk):
+    sdc = os.path.join(blk["CASES"], "tight.sdc")
+    text = open(os.path.join(TOP, "block", "constraint.sdc")).read()
+    assert "-period 10.0" in text
+    open(sdc, "w").write(text.replace("-period 10.0", "-period 3.0"))
+    rc, rows, out = sta(blk, sdc, os.path.join(blk["CASES"], "sta_tight"))
+    assert rc == 1, out[-2000:]
+    assert rows["result"] == ["FAIL"] and float(rows["ss"][0]) < 0, rows
+
+
+def test_sta_names_a_missing_liberty(blk):
+    p = tool(["openroad", "-no_init", "-exit", os.path.join(TOP, "block", "sta.tcl")], blk["CASES"],
+             ARDEF_ODB=blk["BLOCK_ODB"], ARDEF_SDC=os.path.join(TOP, "block", "constraint.sdc"),
+             ARDEF_LIB_DIR=os.path.join(blk["CASES"], "nolib"), ARDEF_OUT=os.path.join(blk["CASES"], "sta_nolib"))
+    assert p.returncode == 2 and "ardef_sc__tt_027C_1v80.lib" in p.stderr + p.stdout
+
+
+def group_text(text, header):
+    """Body of the first Liberty group whose header matches the regex (braces matched)."""
+    m = re.search(header + r"\s*\{", text)
+    assert m, header
+    depth, i = 1, m.end()
+    while depth:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+    return text[m.end():i - 1]
+
+
+def test_our_liberty_limits_q_capacitance(blk):
+    # max_capacitance comes from the Liberty: the cap check can only fail if Q has a limit
+    for corner in ("tt_027C_1v80", "ss_n40C_1v60"):
+        lib = open(os.path.join(blk["ARDEF_LIB_DIR"], f"ardef_sc__{corner}.lib")).read()
+        cell = group_text(lib, rf'cell\s*\(\s*"?{CELL}"?\s*\)')
+        q = group_text(cell, r'pin\s*\(\s*"?Q"?\s*\)')
+        assert re.search(r"max_capacitance\s*:\s*[0-9.]+", q), corner
+
+
+def test_sta_fails_an_unconstrained_output(blk):
+    sdc = os.path.join(blk["CASES"], "no_output_delay.sdc")
+    text = open(os.path.join(TOP, "block", "constraint.sdc")).read()
+    assert "set_output_delay" in text
+    open(sdc, "w").write("".join(l for l in text.splitlines(True) if not l.startswith("set_output_delay")))
+    rc, rows, out = sta(blk, sdc, os.path.join(blk["CASES"], "sta_noout"))
+    assert rc == 1 and int(rows["check_setup_warnings"][0]) > 0 and rows["result"] == ["FAIL"], rows
+
+
+# ---------------------------------------------------------------- DRC
+def magic_drc(blk, gds, name):
+    """Magic drc(full) count of a GDS."""
+    out = os.path.join(blk["CASES"], f"mdrc_{name}")
+    p = tool(MAGIC + [os.path.join(TOP, "block", "magic_drc.tcl")], blk["CASES"],
+             ARDEF_GDS=gds, ARDEF_TOP_CELL=blk["BLOCK_DESIGN"], ARDEF_OUT=out)
+    assert os.path.isfile(os.path.join(out, "magic_drc.rpt")), p.stdout[-2000:] + p.stderr[-2000:]
+    return int(report_value(os.path.join(out, "magic_drc.rpt"), "count"))
+
+
+def sliver_gds(blk, where):
+    """Copy of the block GDS with a 0.1 um met1 square in the top cell or in our cell."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(blk["BLOCK_GDS"])
+    cell = ly.cell(blk["BLOCK_DESIGN"] if where == "top" else CELL)
+    m1 = ly.layer(68, 20)
+    taken = db.Region(cell.begin_shapes_rec(m1))
+    bb = cell.dbbox()
+    # first spot on a 0.1 um grid with no met1 within 0.3 um: the sliver stands alone
+    spots = ((bb.left + 0.1 * i, bb.bottom + 0.1 * j) for j in range(3, int(bb.height() / 0.1) - 3)
+             for i in range(3, int(bb.width() / 0.1) - 3))
+    x, y = next((x, y) for x, y in spots
+                if taken.interacting(db.Region(db.DBox(x - 0.3, y - 0.3, x + 0.4, y + 0.4).to_itype(ly.dbu))).is_empty())
+    cell.shapes(m1).insert(db.DBox(x, y, x + 0.1, y + 0.1))
+    out = os.path.join(blk["CASES"], f"sliver_{where}.gds")
+    ly.write(out)
+    return out
+
+
+def test_drc_target_counts_zero(blk):
+    p = make("block-drc")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    d = os.path.join(blk["BLOCK_RUN"], "drc")
+    assert report_value(os.path.join(d, "magic_drc.rpt"), "count") == "0"
+    assert report_value(os.path.join(d, "klayout_drc.rpt"), "count") == "0"
+    # the deck really ran its FEOL and BEOL groups: it counts items from the lyrdb
+    assert kd.count_rdb(os.path.join(d, "klayout_drc.lyrdb"))[0] == 0
+
+
+@pytest.mark.parametrize("where", ["top", "cell"])
+def test_magic_counts_a_met1_sliver(blk, where):
+    assert magic_drc(blk, sliver_gds(blk, where), where) > 0
+
+
+@pytest.mark.parametrize("where", ["top", "cell"])
+def test_klayout_counts_a_met1_sliver(blk, where):
+    out = os.path.join(blk["CASES"], f"kdrc_{where}")
+    p = tool([sys.executable, os.path.join(TOP, "block", "klayout_drc.py"), "--gds", sliver_gds(blk, where),
+              "--top", blk["BLOCK_DESIGN"], "--out", out, "--threads", str(os.cpu_count() or 1)], blk["CASES"])
+    assert p.returncode == 1, p.stdout + p.stderr
+    total, per = kd.count_rdb(os.path.join(out, "klayout_drc.lyrdb"))
+    assert total > 0 and any("m1." in k for k in per), per
+
+
+def test_klayout_drc_names_a_missing_gds(blk):
+    p = tool([sys.executable, os.path.join(TOP, "block", "klayout_drc.py"), "--gds", "nowhere.gds",
+              "--top", "x", "--out", blk["CASES"]], blk["CASES"])
+    assert p.returncode == 2 and "nowhere.gds" in p.stderr
+
+
+# ---------------------------------------------------------------- LVS
+def netgen(blk, ref_v, cell_spice, name):
+    """netgen on the target's extraction with a given reference; the verdict (ok, why)."""
+    out = os.path.join(blk["CASES"], f"lvs_{name}")
+    os.makedirs(out, exist_ok=True)
+    lvs = os.path.join(blk["BLOCK_RUN"], "lvs")
+    p = tool(["netgen", "-batch", "source", os.path.join(TOP, "block", "lvs_netgen.tcl")], out,
+             ARDEF_LAYOUT=os.path.join(lvs, f"{blk['BLOCK_DESIGN']}_lvs.spice"), ARDEF_REF_V=ref_v,
+             ARDEF_CELL_SPICE=cell_spice, ARDEF_TOP_CELL=blk["BLOCK_DESIGN"], ARDEF_OUT=out)
+    rpt = os.path.join(out, "lvs.rpt")
+    assert os.path.isfile(rpt), p.stdout[-2000:] + p.stderr[-2000:]
+    return lv.verdict(open(rpt, errors="replace").read())
+
+
+@pytest.fixture(scope="module")
+def lvs_done(blk):
+    """make block-lvs (extraction, powered Verilog, netgen, verdict)."""
+    p = make("block-lvs")
+    return p
+
+
+def test_lvs_target_matches_uniquely(blk, lvs_done):
+    assert lvs_done.returncode == 0, lvs_done.stdout[-3000:] + lvs_done.stderr[-3000:]
+    rpt = open(os.path.join(blk["BLOCK_RUN"], "lvs", "lvs.rpt"), errors="replace").read()
+    assert lv.verdict(rpt) == (True, "Circuits match uniquely.")
+    # our cell was compared as a subcircuit, not flattened away
+    assert re.search(rf"Circuit 1: +{CELL}\s*\|Circuit 2: +{CELL}", rpt), "our cell not compared"
+
+
+def test_lvs_fails_with_two_nets_swapped_in_the_reference(blk, lvs_done):
+    ref = os.path.join(blk["BLOCK_RUN"], "lvs", f"{blk['BLOCK_DESIGN']}_pwr.v")
+    text = open(ref).read()
+    m = re.search(rf"{CELL} u_ff0 \((.*?)\);", text, re.S)
+    assert m, "u_ff0 not in the powered Verilog"
+    body = m.group(1)
+    d = re.search(r"\.D\(([^)]*)\)", body).group(1)
+    r = re.search(r"\.RESET_B\(([^)]*)\)", body).group(1)
+    swapped = body.replace(f".D({d})", ".D(@@)").replace(f".RESET_B({r})", f".RESET_B({d})").replace(".D(@@)", f".D({r})")
+    bad = os.path.join(blk["CASES"], "swapped.v")
+    open(bad, "w").write(text.replace(body, swapped))
+    ok, why = netgen(blk, bad, blk["ARDEF_CELL_SPICE"], "swapped")
+    assert not ok, why
+
+
+def test_lvs_fails_with_a_gate_swapped_in_our_cell_spice(blk, lvs_done):
+    sp = open(blk["ARDEF_CELL_SPICE"]).read()
+    lines = sp.splitlines()
+    # first transistor line: swap its gate with its drain
+    i = next(k for k, l in enumerate(lines) if re.match(r"^X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__", l))
+    w = lines[i].split()
+    assert w[1] != w[2], lines[i]
+    w[1], w[2] = w[2], w[1]
+    lines[i] = " ".join(w)
+    bad = os.path.join(blk["CASES"], f"{CELL}_bad.spice")
+    open(bad, "w").write("\n".join(lines) + "\n")
+    ref = os.path.join(blk["BLOCK_RUN"], "lvs", f"{blk['BLOCK_DESIGN']}_pwr.v")
+    ok, why = netgen(blk, ref, bad, "badcell")
+    assert not ok, why
+
+
+def test_lvs_verdict_refuses_pin_failures():
+    good = "Cell pin lists are equivalent.\nFinal result: Circuits match uniquely.\n"
+    assert lv.verdict(good)[0]
+    assert not lv.verdict(good.replace("Cell pin lists are equivalent.", "Top level cell failed pin matching."))[0]
+    assert not lv.verdict("Final result: Netlists do not match.\n")[0]
+    assert not lv.verdict("no result\n")[0]
