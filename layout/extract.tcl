@@ -3,8 +3,8 @@
 # ARDEF_OUT (run folder). Writes <cell>_lvs.spice and <cell>_rc.spice there.
 proc ardef_extract {} {
   set cell $::env(ARDEF_CELL)
-  set src  $::env(ARDEF_IN)
-  set out  $::env(ARDEF_OUT)
+  set src  [file normalize $::env(ARDEF_IN)]
+  set out  [file normalize $::env(ARDEF_OUT)]
   file mkdir $out
   cd $out
   foreach f [glob -nocomplain $out/*.ext $out/*.spice $out/*.sim $out/*.nodes] { file delete $f }

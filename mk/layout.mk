@@ -35,3 +35,8 @@ layout:  build extract lvs fault
 # copy the regenerated LEF over the committed one (a deliberate act; CI only compares)
 lef-install: build
 	@for c in $(CELLS); do cp $(BUILD)/cells/$$c/$$c.lef $(TOP)/cells/$$c/$$c.lef; echo "installed $$c.lef"; done
+
+# damaged copies for the LVS gate (each must fail LVS)
+.PHONY: damage-lvs
+damage-lvs: lvs
+	@for c in $(CELLS); do $(PYTHON_EXE) $(TOP)/checks/damage_lvs.py $$c $(BUILD)/cells/$$c $(BUILD)/damage/lvs/$$c || exit 1; done

@@ -1,0 +1,57 @@
+"""Level 3: the cell is rebuilt from its Tcl source, matches its hand-written schematic in netgen
+LVS, and every damaged copy for the LVS gate (a removed only contact, an inner node cut, two
+inputs swapped) and the planted-fault copy fail LVS."""
+import os
+import shutil
+import subprocess
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CELL = "ardef_sc__tgdetbb_1"
+B = os.path.join(ROOT, "build", "cells", CELL)
+
+
+def make(*targets):
+    """Run make in the repository; return (rc, output)."""
+    r = subprocess.run(["make", "-s", *targets], cwd=ROOT, capture_output=True, text=True, timeout=1200)
+    return r.returncode, r.stdout + r.stderr
+
+
+def test_rebuild_from_source_and_lvs():
+    shutil.rmtree(B, ignore_errors=True)
+    rc, out = make("lvs")
+    assert rc == 0, out
+    for ext in ("mag", "gds", "lef"):
+        assert os.path.getsize(os.path.join(B, f"{CELL}.{ext}")) > 1000
+    assert "circuits match uniquely" in out
+    rep = open(os.path.join(B, "lvs", "report.txt")).read()
+    assert "Circuits match uniquely" in rep and "Cell pin lists are equivalent" in rep
+
+
+def test_lvs_catches_each_damaged_copy():
+    rc, out = make("damage-lvs")
+    assert rc == 0, out
+    for kind in ("contact", "cut", "swap"):
+        assert f"damage {kind}" in out and "NOT caught" not in out
+
+
+def test_lvs_checker_rejects_the_planted_fault_copy(tmp_path):
+    rc, out = make("fault")
+    assert rc == 0, out
+    lay = os.path.join(ROOT, "build", "fault", CELL, "extract", f"{CELL}_lvs.spice")
+    sch = os.path.join(ROOT, "cells", CELL, f"{CELL}.spice")
+    r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), lay, sch, CELL, str(tmp_path)],
+                       capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout + r.stderr
+
+
+def test_lvs_checker_rejects_a_width_error(tmp_path):
+    """A schematic with one transistor width changed must not pass (property error)."""
+    sch = open(os.path.join(ROOT, "cells", CELL, f"{CELL}.spice")).read()
+    bad = sch.replace("XQ_N Q Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.65", "XQ_N Q Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.55")
+    assert bad != sch
+    p = tmp_path / "bad.spice"
+    p.write_text(bad)
+    make("extract")
+    r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), os.path.join(B, "extract", f"{CELL}_lvs.spice"),
+                        str(p), CELL, str(tmp_path / "lvs")], capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout + r.stderr
