@@ -17,9 +17,9 @@ cell_lef   = $(BUILD)/cells/$(1)/$(1).lef
 
 # one cell's rules: $(1) = cell name
 define CHECKS_CELL
-$(CHK_RUN)/drc/$(1)/$(1)__taps.gds: $(call cell_gds,$(1))
+$(CHK_RUN)/drc/$(1)/$(1)__taps.gds: $(call cell_gds,$(1)) $(TOP)/checks/wrap.py
 	$(CHK_PY)/wrap.py taps --gds $$< --cell $(1) --lef $(call cell_lef,$(1)) --out $$@
-$(CHK_RUN)/drc/$(1)/$(1)__array.gds: $(call cell_gds,$(1))
+$(CHK_RUN)/drc/$(1)/$(1)__array.gds: $(call cell_gds,$(1)) $(TOP)/checks/wrap.py
 	$(CHK_PY)/wrap.py array --cols 2 --rows 2 --gds $$< --cell $(1) --lef $(call cell_lef,$(1)) --out $$@
 
 .PHONY: drc-$(1) $(foreach w,taps array,drc-magic-$(1)__$(w) drc-klayout-$(1)__$(w))

@@ -95,7 +95,7 @@ def test_klayout_refuses_switches_that_check_nothing(switch):
     assert p.returncode == 2 and "error:" in p.stderr and not os.path.exists(report)
 
 
-def test_klayout_report_without_rule_groups_is_refused(kit):
+def test_klayout_report_without_rule_groups_is_refused():
     assert drc_klayout.groups_missing(set()) == ["feol", "beol", "offgrid"]
     assert drc_klayout.groups_missing({"poly.2", "m1.2", "m1_OFFGRID"}) == []
 
@@ -129,4 +129,4 @@ def test_our_cell_between_taps_is_clean(cell):
     rc, n, rules, out = so.magic_drc(taps, top, os.path.join(run, "taps.magic.txt"))
     assert (rc, n, rules) == (0, 0, {}), out
     k, per = drc_klayout.run(taps, top, os.path.join(run, "taps.lyrdb"))
-    assert (k, per) == (0, {})
+    assert (k, per) == (0, {}), f"KLayout: {k} violations {per}"

@@ -59,7 +59,7 @@ def test_standin_array_is_clean(standin):
     rc, n, rules, out = so.magic_drc(standin["array"], standin["top"], os.path.join(standin["run"], "a.magic.txt"))
     assert (rc, n, rules) == (0, 0, {}), out
     k, per = drc_klayout.run(standin["array"], standin["top"], os.path.join(standin["run"], "a.lyrdb"))
-    assert (k, per) == (0, {})
+    assert (k, per) == (0, {}), f"KLayout: {k} violations {per}"
 
 
 def misplaced(path, y, flip):
@@ -107,4 +107,4 @@ def test_our_cell_array_is_clean(cell):
     rc, n, rules, out = so.magic_drc(arr, top, os.path.join(run, "array.magic.txt"))
     assert (rc, n, rules) == (0, 0, {}), out
     k, per = drc_klayout.run(arr, top, os.path.join(run, "array.lyrdb"))
-    assert (k, per) == (0, {})
+    assert (k, per) == (0, {}), f"KLayout: {k} violations {per}"

@@ -13,9 +13,12 @@ import math
 
 import spicerun
 
-HALF_STEP = 5e-12      # tran step (and max step): measured 0.1 ps change against 1 ps
-RESOLUTION = 0.25e-12  # bisection stops at this bracket width
-PERIOD = 3e-9          # spacing of events in the static deck
+STEP = 5e-12           # tran step = max step of delay/bisection runs: 0.1 ps (delay), 0.2 ps
+                       # (transition) from a 2 ps step; 10 ps moved transitions by 2 %
+COARSE = 10e-12        # max step of the energy/charge runs: 0.3 % from a 5 ps step
+RESOLUTION = 0.3e-12   # bisection stops at this bracket width
+LEAK_T = 1e-3          # leakage: quiet time; internal stack nodes settle over ~100 us
+                       # (averages over 150-250 ns were up to 7x off), mean over the second half
 
 
 class Thresholds:
@@ -64,19 +67,19 @@ def instance(tag, pins, sig, vdd, ramp, load, supply="vdd"):
 DELAY_D = [1, 1, 0, 0, 0, 1, 1, 0]  # D at edges r f r f r f r f: Q rises at 1, falls at 3 (rising_edge), 6, 8 (falling)
 
 
-def delay_instance(tag, pins, vdd, ramp, load, th):
+def delay_instance(tag, pins, vdd, ramp, load, th, period):
     """Instance running 8 CLK edges, a set and a reset pulse; returns (lines, meas lines, names)."""
-    t0 = 1.5e-9
-    edges = [t0 + (k + 1) * PERIOD for k in range(8)]
+    t0 = 1.0e-9
+    edges = [t0 + (k + 1) * period for k in range(8)]
     d_changes, d = [], 0
     for t, v in zip(edges, DELAY_D):
         if v != d:
-            d_changes.append((t - PERIOD / 2, v))
+            d_changes.append((t - period / 2, v))
             d = v
-    tp = edges[-1] + PERIOD
+    tp = edges[-1] + period
     sig = {"CLK": (0, [(t, (k + 1) % 2) for k, t in enumerate(edges)]), "D": (0, d_changes),
-           "SET_B": (1, [(tp, 0), (tp + PERIOD, 1)]),
-           "RESET_B": (0, [(0.5e-9, 1), (tp + 2 * PERIOD, 0), (tp + 3 * PERIOD, 1)])}
+           "SET_B": (1, [(tp, 0), (tp + period, 1)]),
+           "RESET_B": (0, [(0.5e-9, 1), (tp + 2 * period, 0), (tp + 3 * period, 1)])}
     vi, vo, lo, hi = th.v_in * vdd, th.v_out * vdd, th.s_lo * vdd, th.s_hi * vdd
     q, n = f"q_{tag}", {"CLK": f"clk_{tag}", "SET_B": f"set_b_{tag}", "RESET_B": f"reset_b_{tag}"}
     meas, names = [], {}
@@ -85,9 +88,9 @@ def delay_instance(tag, pins, vdd, ramp, load, th):
             ("falling_edge", "cell_rise", "CLK", "FALL", "RISE", edges[5]),
             ("falling_edge", "cell_fall", "CLK", "FALL", "FALL", edges[7]),
             ("preset", "cell_rise", "SET_B", "FALL", "RISE", tp),
-            ("clear", "cell_fall", "RESET_B", "FALL", "FALL", tp + 2 * PERIOD)]
+            ("clear", "cell_fall", "RESET_B", "FALL", "FALL", tp + 2 * period)]
     for k, (ttype, table, pin, edge_in, edge_out, t) in enumerate(arcs):
-        td = t - PERIOD / 2
+        td = t - period / 2
         m = f"dl{k}_{tag}"
         meas.append(f"meas tran {m} TRIG v({n[pin]}) VAL={vi:g} TD={td:.6e} {edge_in}=1 "
                     f"TARG v({q}) VAL={vo:g} TD={td:.6e} {edge_out}=1")
@@ -104,11 +107,11 @@ def delay_instance(tag, pins, vdd, ramp, load, th):
 def power_instance(tag, pins, vdd, ramp, d):
     """Instance with its own supply, D=Q=d, CLK rising then falling; energies per edge via meas."""
     supply = f"vdd_{tag}"
-    t_r, t_f = 5e-9, 10e-9
+    t_r, t_f = 4e-9, 8e-9
     init = {"SET_B": (0, [(0.5e-9, 1)]) if d else (1, []), "RESET_B": (1, []) if d else (0, [(0.5e-9, 1)])}
     sig = dict(init, CLK=(0, [(t_r, 1), (t_f, 0)]), D=(d, []))
     lines = [f"Vsup_{tag} {supply} 0 {vdd:g}"] + instance(tag, pins, sig, vdd, ramp, 5e-15, supply)
-    w = ramp + 2e-9
+    w = ramp + 1.5e-9
     meas, names = [], {}
     for table, t in (("rise_power", t_r), ("fall_power", t_f)):
         a = t - ramp / 2
@@ -121,7 +124,7 @@ def power_instance(tag, pins, vdd, ramp, d):
 
 def cap_instance(tag, pins, vdd, ramp, pin):
     """Instance whose pin is ramped down/up (Q unchanged); charge of the pin source via meas."""
-    t1, t2 = 4e-9, 8e-9
+    t1, t2 = 3e-9, 7e-9
     sig = {"CLK": (0, []), "D": (0, []), "SET_B": (1, []), "RESET_B": (0, [(0.5e-9, 1)])}
     if pin == "SET_B":
         sig.update(D=(1, []), SET_B=(0, [(0.5e-9, 1)]), RESET_B=(1, []))
@@ -137,14 +140,22 @@ def cap_instance(tag, pins, vdd, ramp, pin):
     return lines, meas, names
 
 
-def static_deck(head, pins, vdd, th, delay_points, power_slew, cap_slew):
-    """Static deck text and a map of what each meas means. delay_points: {(slew, load): tag}."""
+def delay_deck(head, pins, vdd, th, delay_points, period):
+    """Delay deck text and, per instance tag, what each meas means. delay_points: {(slew, load): tag}."""
     body, meas, what = list(head), [], {}
     for (slew, load), tag in delay_points.items():
-        ln, ms, nm = delay_instance(tag, pins, vdd, th.ramp(slew), load, th)
+        ln, ms, nm = delay_instance(tag, pins, vdd, th.ramp(slew), load, th, period)
         body += ln
         meas += ms
-        what[("delay", tag)] = nm
+        what[tag] = nm
+    tstop = 1.0e-9 + 13 * period
+    body += [".control", f"tran {STEP:g} {tstop:.6e}"] + meas + [".endc", ".end"]
+    return "\n".join(body) + "\n", what
+
+
+def energy_deck(head, pins, vdd, th, power_slew, cap_slew):
+    """CLK internal energy (D=Q=0 and 1) and input pin charge deck; what each meas means."""
+    body, meas, what = list(head), [], {}
     for d in (0, 1):
         ln, ms, nm = power_instance(f"pw{d}", pins, vdd, th.ramp(power_slew), d)
         body += ln
@@ -156,8 +167,7 @@ def static_deck(head, pins, vdd, th, delay_points, power_slew, cap_slew):
         body += ln
         meas += ms
         what[("cap", pin)] = nm
-    tstop = 1.5e-9 + 13 * PERIOD
-    body += [".control", f"tran {HALF_STEP:g} {tstop:.6e}"] + meas + [".endc", ".end"]
+    body += [".control", f"tran {COARSE:g} 11n"] + meas + [".endc", ".end"]
     return "\n".join(body) + "\n", what
 
 
@@ -188,14 +198,15 @@ def leakage_instance(tag, pins, vdd, when):
     return [f"Vsup_{tag} {supply} 0 {vdd:g}"] + instance(tag, pins, sig, vdd, 0.1e-9, 5e-15, supply)
 
 
-def leakage_deck(head, pins, vdd, whens, t_from=150e-9, t_to=250e-9):
-    """Leakage deck text and the meas name of each state."""
+def leakage_deck(head, pins, vdd, whens, t_to=LEAK_T):
+    """Leakage deck text and the meas name of each state (gear, gmin 1e-15: default gmin tripled it)."""
+    t_from = t_to / 2
     body, meas, names = list(head) + [".options method=gear gmin=1e-15"], [], {}
     for k, w in enumerate(whens):
         body += leakage_instance(f"lk{k}", pins, vdd, w)
         meas.append(f"meas tran il{k} AVG i(Vsup_lk{k}) FROM={t_from:.6e} TO={t_to:.6e}")
         names[w] = f"il{k}"
-    body += [".control", f"tran 50p {t_to:.6e}"] + meas + [".endc", ".end"]
+    body += [".control", f"tran 1n {t_to:.6e} 0 {t_to / 100:.6e}"] + meas + [".endc", ".end"]
     return "\n".join(body) + "\n", names
 
 
@@ -208,8 +219,10 @@ class Probe:
         self.lo, self.hi, self.tend, self.ref = lo, hi, tend, ref
 
 
-TE = 2.0e-9
-INIT = 0.3e-9
+INIT = 0.3e-9    # set/reset pulse that fixes the starting state ends here
+SETTLE = 1.5e-9  # time left after the measured edge for Q to switch (and stay)
+BRACKET = {"setup": (-0.3e-9, 0.9e-9), "hold": (-0.6e-9, 0.6e-9), "recovery": (-0.4e-9, 1.0e-9),
+           "removal": (-0.6e-9, 0.6e-9), "min_pulse_width": (None, 1.2e-9)}
 
 
 def _init(q0):
@@ -219,48 +232,56 @@ def _init(q0):
     return {"SET_B": (1, []), "RESET_B": (0, [(INIT, 1)])}
 
 
+def _edge_time(ramps, before):
+    """Time of the measured edge: after the start pulse, the widest ramp and the earliest offset."""
+    return INIT + 0.2e-9 + max(ramps.values()) + before
+
+
 def probe_for(entry, ramps):
     """The Probe measuring a constraint or min_pulse_width entry ('off' is its offset param)."""
     r = entry.ref
     ttype, table, pin = r["ttype"], r["table"], r["pin"]
     if ttype == "min_pulse_width":
-        return _mpw_probe(entry.key, pin, table, ramps[pin])
+        return _mpw_probe(entry.key, pin, table, ramps)
     kind, edge = ttype.split("_")
+    lo, hi = BRACKET[kind]
+    te = _edge_time(ramps, hi if kind in ("setup", "recovery") else -lo)
     clk0 = 0 if edge == "rising" else 1
-    clk = (clk0, [(TE, 1 - clk0)])
+    clk = (clk0, [(te, 1 - clk0)])
     if kind in ("setup", "hold"):
         rise = table == "rise_constraint"
         if kind == "setup":  # D changes to the new value before the edge; Q starts opposite
             new = 1 if rise else 0
-            sig = dict(_init(1 - new), CLK=clk, D=(1 - new, [(f"{TE:.6e}-off", new)]))
-            return Probe(entry.key, sig, TE, "rise" if new else "fall", -0.3e-9, 1.2e-9, TE + 2.5e-9)
+            sig = dict(_init(1 - new), CLK=clk, D=(1 - new, [(f"{te:.6e}-off", new)]))
+            return Probe(entry.key, sig, te, "rise" if new else "fall", lo, hi, te + SETTLE)
         old = 0 if rise else 1  # hold: D leaves the captured value after the edge
-        sig = dict(_init(1 - old), CLK=clk, D=(old, [(f"{TE:.6e}+off", 1 - old)]))
-        return Probe(entry.key, sig, TE, "rise" if old else "fall", -1.0e-9, 1.0e-9, TE + 2.5e-9)
+        sig = dict(_init(1 - old), CLK=clk, D=(old, [(f"{te:.6e}+off", 1 - old)]))
+        return Probe(entry.key, sig, te, "rise" if old else "fall", lo, hi, te + max(SETTLE, hi + 0.5e-9))
     forced = 0 if pin == "RESET_B" else 1
     d = 1 - forced
     other = "SET_B" if pin == "RESET_B" else "RESET_B"
     if kind == "recovery":  # release before the edge: the edge must take D
-        sig = {"CLK": clk, "D": (d, []), other: (1, []), pin: (0, [(f"{TE:.6e}-off", 1)])}
-        return Probe(entry.key, sig, TE, "rise" if d else "fall", -0.5e-9, 1.5e-9, TE + 2.5e-9)
+        sig = {"CLK": clk, "D": (d, []), other: (1, []), pin: (0, [(f"{te:.6e}-off", 1)])}
+        return Probe(entry.key, sig, te, "rise" if d else "fall", lo, hi, te + SETTLE)
     if kind == "removal":  # release after the edge: the edge must be ignored
-        sig = {"CLK": clk, "D": (d, []), other: (1, []), pin: (0, [(f"{TE:.6e}+off", 1)])}
-        return Probe(entry.key, sig, TE, "stay_high" if forced else "stay_low", -1.0e-9, 1.0e-9,
-                     TE + 2.0e-9, ref=False)
+        sig = {"CLK": clk, "D": (d, []), other: (1, []), pin: (0, [(f"{te:.6e}+off", 1)])}
+        return Probe(entry.key, sig, te, "stay_high" if forced else "stay_low", lo, hi,
+                     te + hi + 1.0e-9, ref=False)
     raise ValueError(f"no probe for {ttype}")
 
 
-def _mpw_probe(key, pin, table, ramp):
-    """Pulse-width probe: pulse of width off; Q must switch in time and stay (no loss after the pulse)."""
-    lo, hi = ramp + 1e-12, 1.5e-9
+def _mpw_probe(key, pin, table, ramps):
+    """Pulse-width probe: pulse of width off (>= its full ramp); Q must switch in time and stay."""
+    lo, hi = ramps[pin] + 1e-12, BRACKET["min_pulse_width"][1]
+    te = _edge_time(ramps, 0.0)
     if pin == "CLK":
         c0 = 0 if table == "rise_constraint" else 1
-        sig = dict(_init(0), CLK=(c0, [(TE, 1 - c0), (f"{TE:.6e}+off", c0)]), D=(1, []))
-        return Probe(key, sig, TE, "rise", lo, hi, TE + hi + 2e-9)
+        sig = dict(_init(0), CLK=(c0, [(te, 1 - c0), (f"{te:.6e}+off", c0)]), D=(1, []))
+        return Probe(key, sig, te, "rise", lo, hi, te + hi + SETTLE)
     q0 = 0 if pin == "SET_B" else 1
     sig = dict(_init(q0), CLK=(0, []), D=(q0, []))
-    sig[pin] = (1, sig[pin][1] + [(TE, 0), (f"{TE:.6e}+off", 1)])
-    return Probe(key, sig, TE, "rise" if pin == "SET_B" else "fall", lo, hi, TE + hi + 2e-9)
+    sig[pin] = (1, sig[pin][1] + [(te, 0), (f"{te:.6e}+off", 1)])
+    return Probe(key, sig, te, "rise" if pin == "SET_B" else "fall", lo, hi, te + hi + SETTLE)
 
 
 def _check(k, p, vdd, tchk):
@@ -288,7 +309,7 @@ def bisect_deck(head, pins, vdd, probes, ramps, load):
         body.append(f".param off{k}={p.hi:.6e}")
         body += instance(f"p{k}", pins, _substitute(p.sig, k), vdd, ramps[k], load)
     tstop = max(p.tend for p in probes)
-    tran = f"tran {HALF_STEP:g} {tstop:.6e}"
+    tran = f"tran {STEP:g} {tstop:.6e}"
     ctl = [".control", tran]
     for k, p in enumerate(probes):
         ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}"]

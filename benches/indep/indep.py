@@ -69,7 +69,8 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc):
             tags[e.key] = delay_pts.setdefault(key, f"dl{len(delay_pts)}")
     pw = [e for e in entries if e.kind == "power"]
     power_slew = _pt_si(lib, pw[0], "input_transition_time") if pw else 0.1e-9
-    static, what = decks.static_deck(head, pins, vdd, th, delay_pts, power_slew, 0.1e-9)
+    delay, what = decks.delay_deck(head, pins, vdd, th, delay_pts, _period(lib, entries))
+    energy, what_e = decks.energy_deck(head, pins, vdd, th, power_slew, 0.1e-9)
     leak, leak_names = decks.leakage_deck(head, pins, vdd, planmod.leakage_states(lib))
     probes, ramps = [], []
     for e in entries:
@@ -79,20 +80,28 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc):
                 r[e.ref["pin"]] = th.ramp(_pt_si(lib, e, "constrained_pin_transition"))
             probes.append(decks.probe_for(e, r))
             ramps.append(r)
+    order = sorted(range(len(probes)), key=lambda i: probes[i].tend)
     groups = max(1, min(nproc, len(probes)))
-    split = [list(range(k, len(probes), groups)) for k in range(groups)]
-    jobs = [(folder, "static.sp", static), (folder, "leakage.sp", leak)]
+    size = -(-len(probes) // groups)
+    split = [order[k:k + size] for k in range(0, len(order), size)]
+    jobs = [(folder, "delay.sp", delay), (folder, "energy.sp", energy), (folder, "leakage.sp", leak)]
     for g, idx in enumerate(split):
         jobs.append((folder, f"bisect{g}.sp",
                      decks.bisect_deck(head, pins, vdd, [probes[i] for i in idx], [ramps[i] for i in idx], load)))
-    return jobs, dict(what=what, tags=tags, leak=leak_names, probes=probes, split=split, vdd=vdd)
+    return jobs, dict(what=what, what_e=what_e, tags=tags, leak=leak_names, probes=probes, split=split, vdd=vdd)
+
+
+def _period(lib, entries):
+    """Event spacing of the delay deck: 4x the largest Liberty delay/transition planned, >= 1.5 ns."""
+    vals = [planmod.lib_value(lib, e.ref, e.point) * lib.t_unit for e in entries if e.kind in ("delay", "transition")]
+    return max([1.5e-9] + [4 * v for v in vals if v > 0])
 
 
 def _bisect_results(logs, info):
     """{probe key: (value s or None, note)} from the bisection logs."""
     out = {}
     for g, idx in enumerate(info["split"]):
-        log = logs[2 + g]
+        log = logs[3 + g]
         flags = {(m.group(1), int(m.group(2))): m.group(3) for m in re.finditer(r"^(HI|LO) (\d+) (\S+)", log, re.M)}
         res = {int(m.group(1)): (float(m.group(2)), float(m.group(3)))
                for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+)", log, re.M)}
@@ -113,13 +122,13 @@ def measure(lib, entries, c, netlist, folder, load, nproc):
     """Run every deck; {entry key: (measured in library units, or list for power, or None, note)}."""
     jobs, info = build_jobs(lib, entries, c, netlist, folder, load, nproc)
     logs = spicerun.run_many(jobs, nproc)
-    st, lk = spicerun.meas_values(logs[0]), spicerun.meas_values(logs[1])
+    st, en, lk = (spicerun.meas_values(x) for x in logs[:3])
     bis = _bisect_results(logs, info)
     vdd, out = info["vdd"], {}
     for e in entries:
         f = _si(lib, e.kind)
         if e.kind in ("delay", "transition"):
-            m, scale = info["what"][("delay", info["tags"][e.key])][(e.ref["ttype"], e.ref["table"])]
+            m, scale = info["what"][info["tags"][e.key]][(e.ref["ttype"], e.ref["table"])]
             v = st.get(m)
             out[e.key] = (None if v is None else v * scale / f, "")
         elif e.kind in ("constraint", "mpw"):
@@ -128,12 +137,12 @@ def measure(lib, entries, c, netlist, folder, load, nproc):
         elif e.kind == "power":
             es = []
             for d in (0, 1):
-                m, b = info["what"][("power", d)][e.ref["table"]]
-                es.append(-vdd * (st[m] - st[b]) / f)
+                m, b = info["what_e"][("power", d)][e.ref["table"]]
+                es.append(-vdd * (en[m] - en[b]) / f)
             out[e.key] = (es, "D=Q=0, D=Q=1")
         elif e.kind == "cap":
-            nm = info["what"][("cap", e.ref["pin"])]
-            cr, cf = abs(st[nm["rise"]]) / vdd, abs(st[nm["fall"]]) / vdd
+            nm = info["what_e"][("cap", e.ref["pin"])]
+            cr, cf = abs(en[nm["rise"]]) / vdd, abs(en[nm["fall"]]) / vdd
             out[e.key] = ((cr + cf) / 2 / f, f"rise {cr * 1e15:.3f} fF, fall {cf * 1e15:.3f} fF")
         elif e.kind == "leakage":
             p = {w: -vdd * lk[n] / f for w, n in info["leak"].items()}

@@ -23,7 +23,7 @@
   two latches, each an input transmission gate, an OAI21 storage gate forced by SET_B/RESET_B,
   a clocked-inverter (C2MOS) feedback and a clocked-inverter mux leg; the mux legs share node Y, Q = !Y.
   Latch L (transparent CLK=0, drives Q while CLK=1) is the slave latch of the fault check: the fault
-  copy cuts its feedback node AL (the p side of its feedback clocked inverter is disconnected from AL),
+  copy cuts its feedback node AL (the n side of its feedback clocked inverter is disconnected from AL),
   so AL only holds dynamically while CLK=1 with D=1 stored (AL=0): a retention fault.
 - Layout outputs (target `make build extract`): `build/cells/<cell>/<cell>.gds`, `.mag`, `<cell>.lef`;
   `build/cells/<cell>/extract/<cell>_lvs.spice` and `<cell>_rc.spice` (R+C, same pin order as the schematic).

@@ -19,7 +19,7 @@ join them), VPWR on y = 2.72, nwell 1.305 .. 4.135 around the middle rail. No ta
 
 **Slave latch for the planted-fault check: latch L** (it holds Q while CLK is high). The
 fault switch (`ARDEF_VARIANT=fault`, `make fault`) cuts its feedback node AL: the jog that joins
-the n and p outputs of the feedback clocked inverter is split, so the p side of the feedback no
+the n and p outputs of the feedback clocked inverter is split, so the n side of the feedback (its pull-down) no
 longer reaches AL. AL then holds a stored 0 (D = 1 captured at the rising edge) only dynamically
 while CLK is high: a retention fault that the self-checking deck's slow step exposes.
 
