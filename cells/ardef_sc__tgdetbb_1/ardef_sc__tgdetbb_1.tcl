@@ -281,16 +281,20 @@ proc cell::pins {} {
     set yy [y $h $v]
     ardef::pin $name locali [expr {$x-0.085}] [expr {$yy-0.085}] [expr {$x+0.085}] [expr {$yy+0.085}] [incr i] input signal
   }
-  ardef::pin VGND metal1 0 -0.24 $W 0.24 [incr i] inout ground
-  ardef::pin VGND metal1 0 [expr {$H-0.24}] $W [expr {$H+0.24}] $i inout ground
+  set m [ardef::r m1_rail_hw]; set l [ardef::r li_rail_hw]
+  foreach yc [list 0 $H] {
+    ardef::pin VGND metal1 0 [expr {$yc-$m}] $W [expr {$yc+$m}] [expr {$yc ? $i : [incr i]}] inout ground
+    ardef::pin VGND locali 0 [expr {$yc-$l}] $W [expr {$yc+$l}] $i inout ground
+  }
   ardef::pin VNB pwell 0.145 -0.085 0.315 0.085 [incr i] inout ground
   set o [ardef::r nwell_ox]; set n0 [ardef::r nwell_y0]
   ardef::pin VPB nwell -$o $n0 [expr {$W+$o}] [expr {$H-$n0}] [incr i] inout power
-  ardef::pin VPWR metal1 0 [expr {$rh-0.24}] $W [expr {$rh+0.24}] [incr i] inout power
+  ardef::pin VPWR metal1 0 [expr {$rh-$m}] $W [expr {$rh+$m}] [incr i] inout power
+  ardef::pin VPWR locali 0 [expr {$rh-$l}] $W [expr {$rh+$l}] $i inout power
   ardef::pin Q locali 7.735 1.00 7.905 1.50 [incr i] output signal
 }
 
-# implant and npc hints reaching the cell edges, so abutted cells leave no slivers
+# implant hints reaching the cell edges (npc stays Magic-generated: none is near an edge), so abutted cells leave no slivers
 proc cell::hints {} {
   variable W
   set H [ardef::r cell_h]; set o [ardef::r impl_ox]
@@ -298,8 +302,7 @@ proc cell::hints {} {
   return [list \
     NSDM [list [list 0 -$o $W $n1] [list 0 [expr {$H-$n1}] $W [expr {$H+$o}]]] \
     PSDM [list [list 0 $p0 $W [expr {$H-$p0}]]] \
-    HVTP [list [list 0 $v0 $W [expr {$H-$v0}]]] \
-    NPC  [list [list 0 0.865 $W 1.855] [list 0 [expr {$H-1.855}] $W [expr {$H-0.865}]]]]
+    HVTP [list [list 0 $v0 $W [expr {$H-$v0}]]]]
 }
 
 # draw the cell; variant good or fault (slave latch feedback node cut)
