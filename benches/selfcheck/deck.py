@@ -103,7 +103,7 @@ def checker_lines(steps, starts, n, vdd):
     return out
 
 
-def control_lines(steps, starts, n, tstop, tmax):
+def control_lines(steps, starts, n, vdd, tstop, tmax):
     """Run until the checker flags a wrong Q (stop) or the end; then trace and judge each step."""
     tchk = check_times(steps, starts)
     vecs = ["clk"] + [f"{p}{i}" for p in ("sb", "rb", "d", "q") for i in range(1, n + 1)]
@@ -116,7 +116,7 @@ def control_lines(steps, starts, n, tstop, tmax):
                                              for st in steps)]
     for i in range(1, n + 1):
         out.append(f"compose e{i} values " + " ".join(str(st["q"][i - 1]) for st in steps))
-    out += [f"let hi = {HI:g}*v(vpwr)[0]", f"let lo = {LO:g}*v(vpwr)[0]", "let k = 0",
+    out += [f"let hi = {HI * vdd:g}", f"let lo = {LO * vdd:g}", "let k = 0",
             f"let nst = {len(steps)}",
             "foreach tc " + " ".join(f"{t:.13e}" for t in tchk),
             "  let tcv = $tc", "  if tcv > tend", "    break", "  end", "  let ek = ecnt[k]"]
@@ -169,7 +169,7 @@ def write_deck(path, sched, netlist, cell, corner, pdk_root, pdk):
         out.append(instance_line(i, ports, netlist, cell))
     out += logic_lines(n, vdd)
     out += checker_lines(steps, starts, n, vdd)
-    out += control_lines(steps, starts, n, tstop, max(hold / 100, T_STEP))
+    out += control_lines(steps, starts, n, vdd, tstop, max(hold / 100, T_STEP))
     out.append(".end")
     with open(path, "w") as f:
         f.write("\n".join(out) + "\n")

@@ -1,5 +1,6 @@
 """Coverage tables of the self-checking counter in the form of Table IV of Ribas et al.
-(/work/shared/reference/001_e812393bf52040aa.txt lines 60-90), and the unmet rows."""
+(/work/shared/reference/001_e812393bf52040aa.txt, Table IV at lines 59-61 and 91-100), and the
+unmet rows."""
 import fcntl
 import os
 import sys
@@ -58,7 +59,8 @@ def write_coverage(run_dir, trace, res):
           f"Verdict: **{res['status']}**" + (f" at step {res.get('step')} ({res.get('step_name')})"
                                             if res["status"] == "fail" else "")
           + f". Rows counted only from steps whose measured state was checked correct.",
-          "Form of Table IV of Ribas et al. (001_e812393bf52040aa.txt, lines 60-90), both CLK edges active.",
+          "Form of Table IV of Ribas et al. (001_e812393bf52040aa.txt, lines 59-61 and 91-100),"
+          " both CLK edges active.",
           "S/R = set/reset ASSERTED (SET_B/RESET_B low). ↑/↓: asserted/released, or rise/fall.",
           "Tn = first step where measured, Fn = instance (1 = LSB), '-' = not reached.",
           "",

@@ -157,14 +157,19 @@ def single_input_events():
     return out
 
 
+def _event_order(e):
+    """Sort key of an event row: by input (S, R, CLK, D), asserted/rising first, then context."""
+    return (INPUTS.index(e[0]), -e[1], e[3], e[2], e[4], e[5], e[6])
+
+
 def transition_universe():
     """Table (b): single-input changes that change Q."""
-    return [e for e in single_input_events() if e[6] != e[7]]
+    return sorted((e for e in single_input_events() if e[6] != e[7]), key=_event_order)
 
 
 def nochange_universe():
     """Table (c): single-input changes that must leave Q unchanged."""
-    return [e for e in single_input_events() if e[6] == e[7]]
+    return sorted((e for e in single_input_events() if e[6] == e[7]), key=_event_order)
 
 
 def coverage(trace):

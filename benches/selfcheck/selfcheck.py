@@ -52,6 +52,10 @@ def verdict(run_dir, rc, sched, vdd):
             return dict(status="pass", steps=k), trace
         return dict(status="error", message=f"deck passed but its trace disagrees at step {bad[0]}"), []
     if status == "FAIL" and rc == 1 and trace and trace[-1]["k"] == k:
+        bad = [r["k"] for r in trace if r["q"] != sched.steps[r["k"]]["q"]]
+        if bad != [k]:
+            return dict(status="error", message=f"deck failed step {k} but its trace disagrees "
+                        f"at steps {bad}"), []
         st = sched.steps[k]
         got = trace[-1]["qv"]
         msg = (f"wrong state at step {k} ({st['name']}): expected count {sc_model.count_of(st['q'])}"
@@ -59,8 +63,11 @@ def verdict(run_dir, rc, sched, vdd):
                + " ".join(f"{v:.3f}" for v in reversed(got)) + " V")
         return dict(status="fail", step=k, step_name=st["name"], step_kind=st["kind"],
                     message=msg), trace[:-1]
+    ok = 0
+    while ok < len(trace) and trace[ok]["q"] == sched.steps[trace[ok]["k"]]["q"]:
+        ok += 1
     return dict(status="error", message=f"ngspice exit {rc}, result {status} {k}, "
-                f"{len(trace)} trace lines (see {run_dir}/ngspice.log)"), trace
+                f"{len(trace)} trace lines (see {run_dir}/ngspice.log)"), trace[:ok]
 
 
 def parse_args(argv):
