@@ -44,8 +44,9 @@ NETGEN        := netgen -batch
 block: $(BLOCK_RUN)/block.done
 block-check: block-rails block-sta block-drc block-lvs
 
-# missing views stop here with their names (no rule of ours for them: their areas build them)
-$(BLOCK_RUN)/views.ok: $(wildcard $(BLOCK_VIEWS))
+# missing views stop here with their names (no rule of ours for them: the GDS is built by
+# mk/layout.mk's rule when it is the default one; the others are committed files)
+$(BLOCK_RUN)/views.ok: $(sort $(wildcard $(BLOCK_VIEWS)) $(ARDEF_CELL_GDS))
 	@for f in $(BLOCK_VIEWS); do test -s $$f || { echo "error: block: view not found: $$f (build the cell, or set ARDEF_VIEWS_DIR)"; exit 1; }; done
 	@mkdir -p $(@D); touch $@
 

@@ -6,7 +6,8 @@ cases of each checker on deliberately wrong copies in the run folder:
          (the unfixed flow), when one double-height cell moves up one row, when too few are asked for;
   STA    pass at tt and ss; fail with the clock period cut to 3 ns, and with the output delay
          dropped (unconstrained endpoints), in copies of the SDC;
-  DRC    Magic and KLayout count 0; both count a met1 sliver in the top cell and in our cell;
+  DRC    Magic and KLayout count 0; both count a met1 sliver in the top cell and in our cell,
+         and a poly sliver in our cell (KLayout: BEOL and FEOL groups really on);
   LVS    pass; fail with two nets swapped in the reference and with a gate swapped in our cell's spice.
 Missing views or a missing build fail (no skip). Views and run folder follow `make block-vars`
 (ARDEF_VIEWS_DIR / BLOCK_RUN in the environment select a stand-in run).
@@ -225,22 +226,25 @@ def magic_drc(blk, gds, name):
     return int(report_value(os.path.join(out, "magic_drc.rpt"), "count"))
 
 
-def sliver_gds(blk, where):
-    """Copy of the block GDS with a 0.1 um met1 square in the top cell or in our cell."""
+LAYERS = {"met1": (68, 20), "poly": (66, 20)}
+
+
+def sliver_gds(blk, where, layer="met1"):
+    """Copy of the block GDS with a lone 0.1 um square (met1 or poly) in the top cell or in our cell."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(blk["BLOCK_GDS"])
     cell = ly.cell(blk["BLOCK_DESIGN"] if where == "top" else CELL)
-    m1 = ly.layer(68, 20)
+    m1 = ly.layer(*LAYERS[layer])
     taken = db.Region(cell.begin_shapes_rec(m1))
     bb = cell.dbbox()
-    # first spot on a 0.1 um grid with no met1 within 0.3 um: the sliver stands alone
+    # first spot on a 0.1 um grid with nothing of that layer within 0.3 um: the sliver stands alone
     spots = ((bb.left + 0.1 * i, bb.bottom + 0.1 * j) for j in range(3, int(bb.height() / 0.1) - 3)
              for i in range(3, int(bb.width() / 0.1) - 3))
     x, y = next((x, y) for x, y in spots
                 if taken.interacting(db.Region(db.DBox(x - 0.3, y - 0.3, x + 0.4, y + 0.4).to_itype(ly.dbu))).is_empty())
     cell.shapes(m1).insert(db.DBox(x, y, x + 0.1, y + 0.1))
-    out = os.path.join(blk["CASES"], f"sliver_{where}.gds")
+    out = os.path.join(blk["CASES"], f"sliver_{where}_{layer}.gds")
     ly.write(out)
     return out
 
@@ -251,23 +255,28 @@ def test_drc_target_counts_zero(blk):
     d = os.path.join(blk["BLOCK_RUN"], "drc")
     assert report_value(os.path.join(d, "magic_drc.rpt"), "count") == "0"
     assert report_value(os.path.join(d, "klayout_drc.rpt"), "count") == "0"
-    # the deck really ran its FEOL and BEOL groups: it counts items from the lyrdb
+    # the count the report states is the lyrdb's
     assert kd.count_rdb(os.path.join(d, "klayout_drc.lyrdb"))[0] == 0
 
 
-@pytest.mark.parametrize("where", ["top", "cell"])
-def test_magic_counts_a_met1_sliver(blk, where):
-    assert magic_drc(blk, sliver_gds(blk, where), where) > 0
+SLIVERS = [("top", "met1"), ("cell", "met1"), ("cell", "poly")]
 
 
-@pytest.mark.parametrize("where", ["top", "cell"])
-def test_klayout_counts_a_met1_sliver(blk, where):
-    out = os.path.join(blk["CASES"], f"kdrc_{where}")
-    p = tool([sys.executable, os.path.join(TOP, "block", "klayout_drc.py"), "--gds", sliver_gds(blk, where),
+@pytest.mark.parametrize("where,layer", SLIVERS)
+def test_magic_counts_a_sliver(blk, where, layer):
+    assert magic_drc(blk, sliver_gds(blk, where, layer), f"{where}_{layer}") > 0
+
+
+@pytest.mark.parametrize("where,layer", SLIVERS)
+def test_klayout_counts_a_sliver(blk, where, layer):
+    # a poly sliver is only seen with the FEOL group on, a met1 one only with BEOL
+    out = os.path.join(blk["CASES"], f"kdrc_{where}_{layer}")
+    p = tool([sys.executable, os.path.join(TOP, "block", "klayout_drc.py"), "--gds", sliver_gds(blk, where, layer),
               "--top", blk["BLOCK_DESIGN"], "--out", out, "--threads", str(os.cpu_count() or 1)], blk["CASES"])
     assert p.returncode == 1, p.stdout + p.stderr
     total, per = kd.count_rdb(os.path.join(out, "klayout_drc.lyrdb"))
-    assert total > 0 and any("m1." in k for k in per), per
+    tag = {"met1": "m1.", "poly": "poly."}[layer]
+    assert total > 0 and any(tag in k for k in per), per
 
 
 def test_klayout_drc_names_a_missing_gds(blk):

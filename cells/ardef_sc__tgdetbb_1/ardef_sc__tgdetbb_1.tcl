@@ -277,9 +277,12 @@ proc cell::pins {} {
   variable W; variable LO; variable HI
   set H [ardef::r cell_h]; set rh [ardef::r row_h]
   set i 0
-  foreach {name h x v} [list CLK 0 0.60 $LO D 1 7.40 $LO RESET_B 1 0.60 $HI SET_B 1 2.08 $HI] {
+  # input pins: the whole li pad of the poly contact (router access needs all of it)
+  set c [expr {[ardef::r licon]/2.0}]; set e [expr {$c + [ardef::r li_enc1]}]
+  foreach {name h x v use} [list CLK 0 0.60 $LO clock D 1 7.40 $LO signal \
+                             RESET_B 1 0.60 $HI signal SET_B 1 2.08 $HI signal] {
     set yy [y $h $v]
-    ardef::pin $name locali [expr {$x-0.085}] [expr {$yy-0.085}] [expr {$x+0.085}] [expr {$yy+0.085}] [incr i] input signal
+    ardef::pin $name locali [expr {$x-$c}] [expr {$yy-$e}] [expr {$x+$c}] [expr {$yy+$e}] [incr i] input $use
   }
   set m [ardef::r m1_rail_hw]; set l [ardef::r li_rail_hw]
   foreach yc [list 0 $H] {
