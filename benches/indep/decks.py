@@ -1,8 +1,9 @@
 """ngspice decks of the independent check (own decks; nothing taken from char/).
 
-Three kinds of deck, each one ngspice process with many instances of the cell:
-  static   CLK->Q of both edges, preset, clear (delays, transitions), CLK internal energy,
-           input pin charge (capacitance); one transient, `meas` statements.
+Four kinds of deck, each one ngspice process with many instances of the cell:
+  delay    CLK->Q of both edges, preset, clear (delays, transitions) at each table point used;
+           one transient, `meas` statements.
+  energy   CLK internal energy (D=Q=0 and D=Q=1, own supply each) and input pin charge.
   leakage  one instance per state, own supply each; gear integration, small gmin, long quiet time.
   bisect   setup/hold/recovery/removal/min-pulse-width probes, one instance each with its own
            offset parameter; a control loop bisects all offsets together (alterparam + reset).
@@ -26,6 +27,10 @@ class Thresholds:
 
     def __init__(self, lib):
         h = lib.header.attrs
+        for k in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+            if h.get(f"{k}_rise") != h.get(f"{k}_fall") and None not in (h.get(f"{k}_rise"), h.get(f"{k}_fall")):
+                if float(h[f"{k}_rise"]) != float(h[f"{k}_fall"]):
+                    raise ValueError(f"{lib.path}: {k}_rise differs from {k}_fall (not supported)")
         self.v_in = float(h.get("input_threshold_pct_rise", 50)) / 100
         self.v_out = float(h.get("output_threshold_pct_rise", 50)) / 100
         self.s_lo = float(h.get("slew_lower_threshold_pct_rise", 20)) / 100
@@ -63,7 +68,7 @@ def instance(tag, pins, sig, vdd, ramp, load, supply="vdd"):
     return lines
 
 
-# ---------------------------------------------------------------- static deck
+# ---------------------------------------------------------------- delay and energy decks
 DELAY_D = [1, 1, 0, 0, 0, 1, 1, 0]  # D at edges r f r f r f r f: Q rises at 1, falls at 3 (rising_edge), 6, 8 (falling)
 
 
@@ -214,15 +219,17 @@ def leakage_deck(head, pins, vdd, whens, t_to=LEAK_T):
 class Probe:
     """One bisection probe: sources as a function of the offset parameter, pass rule, bracket."""
 
-    def __init__(self, key, sig, te, expect, lo, hi, tend, ref=True):
+    def __init__(self, key, sig, te, expect, lo, hi, tend, ref=True, hold10=False):
         self.key, self.sig, self.te, self.expect = key, sig, te, expect
-        self.lo, self.hi, self.tend, self.ref = lo, hi, tend, ref
+        self.lo, self.hi, self.tend, self.ref, self.hold10 = lo, hi, tend, ref, hold10
 
 
 INIT = 0.3e-9    # set/reset pulse that fixes the starting state ends here
-SETTLE = 1.5e-9  # time left after the measured edge for Q to switch (and stay)
-BRACKET = {"setup": (-0.3e-9, 0.9e-9), "hold": (-0.6e-9, 0.6e-9), "recovery": (-0.4e-9, 1.0e-9),
-           "removal": (-0.6e-9, 0.6e-9), "min_pulse_width": (None, 1.2e-9)}
+QUIET = 1.5e-9   # after it, nothing moves for this long: the latches take the starting D in
+                 # (at ss a hold probe with 0.6 ns here measured the start-up, not the hold)
+SETTLE = 2.0e-9  # time left after the measured edge for Q to switch (and stay): ss CLK->Q ~1.3 ns
+BRACKET = {"setup": (-0.3e-9, 1.5e-9), "hold": (-1.0e-9, 1.0e-9), "recovery": (-1.0e-9, 1.5e-9),
+           "removal": (-1.0e-9, 1.0e-9), "min_pulse_width": (None, 1.5e-9)}
 
 
 def _init(q0):
@@ -234,7 +241,7 @@ def _init(q0):
 
 def _edge_time(ramps, before):
     """Time of the measured edge: after the start pulse, the widest ramp and the earliest offset."""
-    return INIT + 0.2e-9 + max(ramps.values()) + before
+    return INIT + QUIET + max(ramps.values()) + before
 
 
 def probe_for(entry, ramps):
@@ -256,7 +263,7 @@ def probe_for(entry, ramps):
             return Probe(entry.key, sig, te, "rise" if new else "fall", lo, hi, te + SETTLE)
         old = 0 if rise else 1  # hold: D leaves the captured value after the edge
         sig = dict(_init(1 - old), CLK=clk, D=(old, [(f"{te:.6e}+off", 1 - old)]))
-        return Probe(entry.key, sig, te, "rise" if old else "fall", lo, hi, te + max(SETTLE, hi + 0.5e-9))
+        return Probe(entry.key, sig, te, "rise" if old else "fall", lo, hi, te + max(SETTLE, hi + 1.0e-9))
     forced = 0 if pin == "RESET_B" else 1
     d = 1 - forced
     other = "SET_B" if pin == "RESET_B" else "RESET_B"
@@ -266,7 +273,7 @@ def probe_for(entry, ramps):
     if kind == "removal":  # release after the edge: the edge must be ignored
         sig = {"CLK": clk, "D": (d, []), other: (1, []), pin: (0, [(f"{te:.6e}+off", 1)])}
         return Probe(entry.key, sig, te, "stay_high" if forced else "stay_low", lo, hi,
-                     te + hi + 1.0e-9, ref=False)
+                     te + hi + SETTLE, ref=False)
     raise ValueError(f"no probe for {ttype}")
 
 
@@ -277,23 +284,42 @@ def _mpw_probe(key, pin, table, ramps):
     if pin == "CLK":
         c0 = 0 if table == "rise_constraint" else 1
         sig = dict(_init(0), CLK=(c0, [(te, 1 - c0), (f"{te:.6e}+off", c0)]), D=(1, []))
-        return Probe(key, sig, te, "rise", lo, hi, te + hi + SETTLE)
+        return Probe(key, sig, te, "rise", lo, hi, te + hi + SETTLE, hold10=True)
     q0 = 0 if pin == "SET_B" else 1
     sig = dict(_init(q0), CLK=(0, []), D=(q0, []))
     sig[pin] = (1, sig[pin][1] + [(te, 0), (f"{te:.6e}+off", 1)])
-    return Probe(key, sig, te, "rise" if pin == "SET_B" else "fall", lo, hi, te + hi + SETTLE)
+    return Probe(key, sig, te, "rise" if pin == "SET_B" else "fall", lo, hi, te + hi + SETTLE, hold10=True)
 
 
-def _check(k, p, vdd, tchk):
-    """Control lines that set variable ok{k} to 1 when probe k passes."""
-    half = vdd / 2
-    if p.expect in ("rise", "stay_high"):
-        fn, cmp_ = "MIN", ">"
+def _check(k, p, vdd):
+    """Control lines that set variable ok{k} to 1 when probe k passes, else 0.
+
+    rise/fall: Q's last 50 % crossing no later than the edge + 1.1 x the reference delay (10 %
+    push-out); pulse widths also: Q past 90 % (10 %) no later than edge + 1.1 x the reference
+    90 % time, and held there to the end (Q held within 10 % of VDD). stay_*: Q held within 10 %
+    of VDD of its forced level from the end of the start pulse to the end (removal)."""
+    rising = p.expect in ("rise", "stay_high")
+    fn = "MIN" if rising else "MAX"
+    if p.expect.startswith("stay"):
+        tests = [(f"{INIT + 0.2e-9:.6e}", 0.9 if rising else 0.1)]
     else:
-        fn, cmp_ = "MAX", "<"
-    frm = tchk if p.expect in ("rise", "fall") else f"{INIT + 0.2e-9:.6e}"
-    return [f"meas tran m{k} {fn} v(q_p{k}) FROM={frm} TO={p.tend:.6e}",
-            f"if m{k} {cmp_} {half:g}", f"set ok{k} = 1", "else", f"set ok{k} = 0", "end"]
+        tests = [(f"$tchk{k}", 0.5)] + ([(f"$tchk90_{k}", 0.9 if rising else 0.1)] if p.hold10 else [])
+    out = [f"set ok{k} = 1"]
+    for j, (frm, frac) in enumerate(tests):
+        out += [f"meas tran m{k}_{j} {fn} v(q_p{k}) FROM={frm} TO={p.tend:.6e}",
+                f"if m{k}_{j} {'<' if rising else '>'} {frac * vdd:g}", f"set ok{k} = 0", "end"]
+    return out
+
+
+def _reference(k, p, vdd):
+    """Control lines of the reference run (offset = upper bracket): times the checks start."""
+    out = []
+    marks = [("", 0.5)] + ([("90_", 0.9 if p.expect == "rise" else 0.1)] if p.hold10 else [])
+    for tag, frac in marks:
+        out += [f"meas tran tq{tag}{k} WHEN v(q_p{k})={frac * vdd:g} CROSS=LAST",
+                f"let tchk{tag}{k} = {p.te:.6e} + 1.1*(tq{tag}{k} - {p.te:.6e})",
+                f'set tchk{tag}{k} = "$&tchk{tag}{k}"', f"echo REF{tag} {k} $&tq{tag}{k}"]
+    return out
 
 
 def _substitute(sig, k):
@@ -314,20 +340,18 @@ def bisect_deck(head, pins, vdd, probes, ramps, load):
     for k, p in enumerate(probes):
         ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}"]
         if p.ref:
-            ctl += [f"meas tran tq{k} WHEN v(q_p{k})={vdd / 2:g} CROSS=LAST",
-                    f"let tchk{k} = {p.te:.6e} + 1.1*(tq{k} - {p.te:.6e})", f'set tchk{k} = "$&tchk{k}"',
-                    f"echo REF {k} $&tq{k}"]
-        ctl += _check(k, p, vdd, f"$tchk{k}" if p.ref else "") + [f"echo HI {k} $ok{k}"]
+            ctl += _reference(k, p, vdd)
+        ctl += _check(k, p, vdd) + [f"echo HI {k} $ok{k}"]
     ctl += [f"alterparam off{k} = {p.lo:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
     for k, p in enumerate(probes):
-        ctl += _check(k, p, vdd, f"$tchk{k}" if p.ref else "") + [f"echo LO {k} $ok{k}"]
+        ctl += _check(k, p, vdd) + [f"echo LO {k} $ok{k}"]
     steps = max(math.ceil(math.log2((p.hi - p.lo) / RESOLUTION)) for p in probes)
     ctl += ["destroy all", f"repeat {steps}"]
     for k in range(len(probes)):
         ctl += [f"let mid{k} = ($lo{k} + $hi{k})/2", f'set mid{k} = "$&mid{k}"', f"alterparam off{k} = $mid{k}"]
     ctl += ["reset", tran]
     for k, p in enumerate(probes):
-        ctl += _check(k, p, vdd, f"$tchk{k}" if p.ref else "")
+        ctl += _check(k, p, vdd)
         ctl += [f"if $ok{k} > 0", f'set hi{k} = "$mid{k}"', "else", f'set lo{k} = "$mid{k}"', "end"]
     ctl += ["destroy all", "end"] + [f"echo RESULT {k} $lo{k} $hi{k}" for k in range(len(probes))]
     return "\n".join(body + ctl + [".endc", ".end"]) + "\n"

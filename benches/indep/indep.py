@@ -33,7 +33,6 @@ from ardef_common import ArdefError, atomic_write, corners, main_guard  # noqa: 
 CELL = "ardef_sc__tgdetbb_1"
 RC_NETLIST = os.path.join(ROOT, "build", "cells", CELL, "extract", f"{CELL}_rc.spice")
 SI = {"delay": "t", "transition": "t", "constraint": "t", "mpw": "t", "power": "e", "leakage": "p", "cap": "c"}
-UNIT_NAME = {"t": "ns?", "e": "energy", "p": "leak", "c": "cap"}
 
 
 def corner_of(lib_path, given):
@@ -51,13 +50,17 @@ def _si(lib, kind):
     return {"t": lib.t_unit, "e": lib.e_unit, "p": lib.p_unit, "c": lib.c_unit}[SI[kind]]
 
 
-def _pt_si(lib, entry, var):
-    """A table point coordinate in SI."""
+def _pt_si(lib, entry, var, default=None):
+    """A table point coordinate in SI (default, in SI, for a scalar table without that axis)."""
+    if var not in entry.point:
+        if default is None:
+            raise ArdefError(f"{entry.key}: table has no {var} axis")
+        return default
     v = entry.point[var]
     return v * (lib.c_unit if var == "total_output_net_capacitance" else lib.t_unit)
 
 
-def build_jobs(lib, entries, c, netlist, folder, load, nproc):
+def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     """Deck texts for the static, leakage and bisection runs, and how to read them back."""
     pins = spicerun.subckt_pins(netlist)
     head, _ = spicerun.header(c["name"], netlist, f"independent check of {os.path.basename(lib.path)}")
@@ -68,16 +71,16 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc):
             key = (_pt_si(lib, e, "input_net_transition"), _pt_si(lib, e, "total_output_net_capacitance"))
             tags[e.key] = delay_pts.setdefault(key, f"dl{len(delay_pts)}")
     pw = [e for e in entries if e.kind == "power"]
-    power_slew = _pt_si(lib, pw[0], "input_transition_time") if pw else 0.1e-9
+    power_slew = _pt_si(lib, pw[0], "input_transition_time", slew) if pw else slew
     delay, what = decks.delay_deck(head, pins, vdd, th, delay_pts, _period(lib, entries))
-    energy, what_e = decks.energy_deck(head, pins, vdd, th, power_slew, 0.1e-9)
+    energy, what_e = decks.energy_deck(head, pins, vdd, th, power_slew, slew)
     leak, leak_names = decks.leakage_deck(head, pins, vdd, planmod.leakage_states(lib))
     probes, ramps = [], []
     for e in entries:
         if e.kind in ("constraint", "mpw"):
-            r = {"*": th.ramp(0.1e-9), e.ref["related"]: th.ramp(_pt_si(lib, e, "related_pin_transition"))}
-            if "constrained_pin_transition" in e.point:
-                r[e.ref["pin"]] = th.ramp(_pt_si(lib, e, "constrained_pin_transition"))
+            r = {"*": th.ramp(slew), e.ref["related"]: th.ramp(_pt_si(lib, e, "related_pin_transition", slew))}
+            if e.ref["pin"] != e.ref["related"]:
+                r[e.ref["pin"]] = th.ramp(_pt_si(lib, e, "constrained_pin_transition", slew))
             probes.append(decks.probe_for(e, r))
             ramps.append(r)
     order = sorted(range(len(probes)), key=lambda i: probes[i].tend)
@@ -92,9 +95,9 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc):
 
 
 def _period(lib, entries):
-    """Event spacing of the delay deck: 4x the largest Liberty delay/transition planned, >= 1.5 ns."""
+    """Event spacing of the delay deck: 2.5x the largest Liberty delay/transition planned, >= 1.5 ns."""
     vals = [planmod.lib_value(lib, e.ref, e.point) * lib.t_unit for e in entries if e.kind in ("delay", "transition")]
-    return max([1.5e-9] + [4 * v for v in vals if v > 0])
+    return max([1.5e-9] + [2.5 * v for v in vals if v > 0])
 
 
 def _bisect_results(logs, info):
@@ -118,9 +121,9 @@ def _bisect_results(logs, info):
     return out
 
 
-def measure(lib, entries, c, netlist, folder, load, nproc):
+def measure(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     """Run every deck; {entry key: (measured in library units, or list for power, or None, note)}."""
-    jobs, info = build_jobs(lib, entries, c, netlist, folder, load, nproc)
+    jobs, info = build_jobs(lib, entries, c, netlist, folder, load, nproc, slew)
     logs = spicerun.run_many(jobs, nproc)
     st, en, lk = (spicerun.meas_values(x) for x in logs[:3])
     bis = _bisect_results(logs, info)
@@ -188,6 +191,15 @@ def compare(lib, entries, measured):
     return lines, bad
 
 
+def load_measured(path):
+    """Entries and measurements stored by a measuring run (measured.json)."""
+    if not os.path.isfile(path):
+        raise ArdefError(f"measurement not found: {path}")
+    data = json.load(open(path))
+    entries = [planmod.Entry(d["kind"], d["key"], d["ref"], d["point"]) for d in data["entries"]]  # tolerance: plan.TOL
+    return entries, {d["key"]: (d["measured"], d["note"]) for d in data["entries"]}
+
+
 def _load_lib(path):
     """The Liberty, or a named input error."""
     if not os.path.isfile(path):
@@ -210,34 +222,33 @@ def main():
     ap.add_argument("--slew", type=float, default=0.1e-9, help="target transition (s) for the table point")
     ap.add_argument("--load", type=float, default=5e-15, help="target load (F) for the table point")
     ap.add_argument("--full", action="store_true", help="every recovery/removal arc, SET_B/RESET_B widths")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     a = ap.parse_args()
     lib = _load_lib(a.lib)
     try:
         if a.measured:
-            data = json.load(open(a.measured))
-            entries = [planmod.Entry(d["kind"], d["key"], d["ref"], d["point"], tuple(d["tol"])) for d in data["entries"]]
-            measured = {d["key"]: (d["measured"], d["note"]) for d in data["entries"]}
+            entries, measured = load_measured(a.measured)
             report = a.report
         else:
             c = corners().get(corner_of(a.lib, a.corner))
             if c is None:
                 raise ArdefError(f"unknown corner '{a.corner}'")
+            spicerun.check_kit()
             spicerun.subckt_pins(a.netlist)
             entries = planmod.plan(lib, a.slew, a.load, a.full)
             folder = spicerun.run_folder(a.run)
-            measured = measure(lib, entries, c, a.netlist, folder, a.load, a.jobs)
-            data = dict(liberty=os.path.abspath(a.lib), corner=c["name"], netlist=os.path.abspath(a.netlist),
+            measured = measure(lib, entries, c, a.netlist, folder, a.load, a.jobs, a.slew)
+            data = dict(generated_by="benches/indep/indep.py, do not edit", liberty=os.path.abspath(a.lib), corner=c["name"], netlist=os.path.abspath(a.netlist),
                         entries=[dict(e.as_dict(), measured=measured[e.key][0], note=measured[e.key][1])
                                  for e in entries])
             atomic_write(os.path.join(folder, "measured.json"), json.dumps(data, indent=1) + "\n")
             report = a.report or os.path.join(folder, "report.txt")
         lines, bad = compare(lib, entries, measured)
-    except liberty.LibertyError as e:
+    except (liberty.LibertyError, ValueError) as e:
         raise ArdefError(str(e))
     verdict = f"{'FAIL' if bad else 'PASS'}: {bad} of {len(entries)} entries outside tolerance ({a.lib})"
     if report:
-        atomic_write(report, "\n".join(lines + [verdict]) + "\n")
+        atomic_write(report, "\n".join([f"# generated by benches/indep/indep.py, do not edit"] + lines + [verdict]) + "\n")
     print("\n".join(lines + [verdict]))
     return 1 if bad else 0
 

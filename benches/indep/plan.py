@@ -28,12 +28,15 @@ TOL = {
     # min_pulse_width: the same kind of boundary, but the pass rule for a pulse (Q right and
     # staying right after the closing edge) is less standard: 15 % or 15 ps.
     "mpw": (0.15, 15e-12),
-    # CLK internal energy: depends on the integration window, on leakage subtraction and on the
-    # stored value (D=Q=0 or 1, unknown for the other bench: both are measured, the Liberty value
-    # must lie within the span widened by 15 %).
-    "power": (0.15, 0.0),
-    # leakage: pA currents depend on gmin and integration; 35 % still fails a factor of 2.
-    "leakage": (0.35, 0.0),
+    # CLK internal energy: the stored value (D=Q=0 or 1) is not stated by a Liberty without
+    # `when`, so both are measured and the Liberty value must lie in that span widened by 6 %.
+    # Integration window and leakage subtraction move it by ~1 % (draft Liberty: 0.4-1.1 %);
+    # rise and fall differ by 13-15 %, so a swap is caught.
+    "power": (0.06, 0.0),
+    # leakage: DC-settled supply current (1 ms quiet, gear, gmin 1e-15). Well-settled states agree
+    # to 0.2 %; a state averaged before it settles reads 20-50 % high (stack nodes with ~100 us
+    # time constants): 10 %.
+    "leakage": (0.10, 0.0),
     # pin capacitance: charge integration window and Miller charge of internal nodes: 20 %.
     "cap": (0.20, 0.0),
 }
@@ -113,12 +116,18 @@ def _timing_entry(lib, kind, pin, related, ttype, table, slew, load):
 
 
 def _delay_entries(lib, slew, load):
-    """CLK->Q of both edges (delays and transitions), preset and clear."""
+    """CLK->Q of both edges (delays and transitions) at the target load and at the index nearest
+    4x it (where rise and fall differ more: at 5 fF, ss, they are 4.6 % apart), preset and clear."""
     out = []
     for ttype in ("rising_edge", "falling_edge"):
         for table, kind in (("cell_rise", "delay"), ("cell_fall", "delay"),
                             ("rise_transition", "transition"), ("fall_transition", "transition")):
-            out.append(_timing_entry(lib, kind, "Q", "CLK", ttype, table, slew, load))
+            e = _timing_entry(lib, kind, "Q", "CLK", ttype, table, slew, load)
+            e2 = _timing_entry(lib, kind, "Q", "CLK", ttype, table, slew, 4 * load)
+            out.append(e)
+            if e2.point != e.point:
+                e2.key += " (load 2)"
+                out.append(e2)
     out.append(_timing_entry(lib, "delay", "Q", "SET_B", "preset", "cell_rise", slew, load))
     out.append(_timing_entry(lib, "delay", "Q", "RESET_B", "clear", "cell_fall", slew, load))
     return out
@@ -164,9 +173,9 @@ def _static_entries(lib, slew):
     if "cell_leakage_power" not in lib.cell.attrs:
         raise liberty.LibertyError(f"{lib.path}: no cell_leakage_power")
     out.append(Entry("leakage", "cell_leakage_power", dict(what="cell_leakage")))
-    whens = [g.attrs.get("when") for g in lib.cell.find("leakage_power") if g.attrs.get("when")]
-    if whens:
-        out.append(Entry("leakage", f"leakage_power when {whens[0]}", dict(what="leakage_when", when=whens[0])))
+    for w in (g.attrs.get("when") for g in lib.cell.find("leakage_power")):
+        if w:
+            out.append(Entry("leakage", f"leakage_power when {w}", dict(what="leakage_when", when=w)))
     for pin in ("CLK", "D", "SET_B", "RESET_B"):
         out.append(Entry("cap", f"{pin} capacitance", dict(what="pin_attr", pin=pin, attr="capacitance")))
     return out

@@ -84,7 +84,7 @@ def pwl(points):
     return "PWL(" + " ".join(out) + ")"
 
 
-def run(folder, deck_name, deck_text, timeout_count=None):
+def run(folder, deck_name, deck_text):
     """Write and run one deck in batch mode in its folder; return the log text (raises on failure)."""
     deck = os.path.join(folder, deck_name)
     atomic_write(deck, deck_text)
@@ -100,7 +100,7 @@ def run(folder, deck_name, deck_text, timeout_count=None):
 
 def run_many(jobs, workers=None):
     """Run [(folder, deck_name, text)] in parallel (at most nproc at a time); list of logs."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as ex:
         return list(ex.map(lambda j: run(*j), jobs))
 

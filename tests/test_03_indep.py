@@ -1,0 +1,187 @@
+"""Independent check of a Liberty (benches/indep): our own decks re-measure one entry of every type.
+
+Passing case: the hand-written case Liberty tests/cases/ardef_sc__case_indep.lib (numbers from
+one earlier run on the frozen netlist tests/cases/ardef_sc__tgdetbb_1_indep_case.spice, tt)
+passes a fresh measurement of that netlist: the measurement repeats and the plumbing is right.
+Failing cases, each a corrupted copy of that Liberty compared with the same measurement
+(benches/indep/corruptions.py): a factor of 2 and of 1/2 on every measured entry; rise/fall
+swaps; rising/falling-edge swaps; setup given for hold, recovery for removal; the checked arc
+(rising_edge cell_rise) moved 5.5 % up or down fails, 4.5 % passes. One swap is physically
+indistinguishable on this netlist (setup_falling D rise/fall, 4 ps apart) and must be reported so.
+Bad input (missing Liberty, netlist, arc; unknown corner) is an error that names it.
+"""
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path[:0] = [os.path.join(ROOT, "benches", "indep"), os.path.join(ROOT, "benches", "verilog")]
+import corruptions  # noqa: E402
+import indep  # noqa: E402
+import libedit  # noqa: E402
+import liberty  # noqa: E402
+import plan  # noqa: E402
+
+CELL = "ardef_sc__tgdetbb_1"
+CASES = os.path.join(ROOT, "tests", "cases")
+LIB = os.path.join(CASES, "ardef_sc__case_indep.lib")
+NET = os.path.join(CASES, f"{CELL}_indep_case.spice")
+RUN = os.path.join(ROOT, "build", "indep", "test_03_indep")
+TOOL = os.path.join(ROOT, "benches", "indep", "indep.py")
+ARC = "Q<-CLK rising_edge cell_rise"
+
+
+def cli(*args):
+    """Run indep.py; completed process."""
+    return subprocess.run([sys.executable, TOOL, *args], capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def measured():
+    """One measuring run on the frozen netlist at tt (the passing case); its measured.json."""
+    p = cli("--lib", LIB, "--corner", "tt_027C_1v80", "--netlist", NET, "--run", RUN)
+    assert p.returncode == 0 and "PASS: 0 of" in p.stdout, p.stdout + p.stderr
+    return os.path.join(RUN, "measured.json")
+
+
+def failing(measured_json, lib_obj, tmp_path):
+    """Keys of the entries a Liberty object fails, after writing it out and reading it back."""
+    path = tmp_path / "corrupt.lib"
+    path.write_text(libedit.dump(lib_obj))
+    lib = liberty.Library(str(path), CELL)
+    entries, meas = indep.load_measured(measured_json)
+    lines, bad = indep.compare(lib, entries, meas)
+    return {ln.split(" [")[0][5:] for ln in lines if ln.startswith("FAIL")}
+
+
+def case():
+    """A fresh copy of the case Liberty to corrupt."""
+    return libedit.clone(liberty.Library(LIB, CELL))
+
+
+def t(lib, pin, related, ttype):
+    """Timing group of the copy."""
+    return lib.timing(pin, related, ttype)
+
+
+def test_every_entry_type_is_checked(measured):
+    kinds = {e.kind for e in indep.load_measured(measured)[0]}
+    keys = {e.key for e in indep.load_measured(measured)[0]}
+    assert kinds == {"delay", "transition", "constraint", "mpw", "power", "leakage", "cap"}
+    for k in ("rising_edge cell_rise", "rising_edge cell_fall", "rising_edge rise_transition",
+              "falling_edge cell_fall", "falling_edge fall_transition", "setup_rising", "hold_rising",
+              "setup_falling", "hold_falling", "recovery_rising", "removal_rising", "preset cell_rise",
+              "clear cell_fall", "min_pulse_width", "rise_power", "fall_power", "cell_leakage_power",
+              "leakage_power when", "CLK capacitance"):
+        assert any(k in key for key in keys), k
+
+
+def test_unchanged_copy_passes(measured, tmp_path):
+    assert failing(measured, case(), tmp_path) == set()
+
+
+CASE_ENTRIES = plan.plan(liberty.Library(LIB, CELL))
+NAMES = [n for n, _ in corruptions.standard(liberty.Library(LIB, CELL), CASE_ENTRIES)]
+# setup_falling: D rise 75.5 ps, D fall 79.7 ps on this netlist, 4 ps apart: no check can tell
+INDISTINGUISHABLE = {"rise/fall swap D<-CLK setup_falling rise_constraint<->fall_constraint"}
+
+
+@pytest.fixture(scope="module")
+def verdicts(measured, tmp_path_factory):
+    """{corruption name: (verdict, failing keys)} of every standard corruption of the case Liberty."""
+    res = corruptions.run(LIB, measured, str(tmp_path_factory.mktemp("corrupt")))
+    return {n: (v, f) for n, v, f in res}
+
+
+def test_corruption_list_covers_the_brief():
+    kinds = ("x2 ", "x0.5 ", "rise/fall swap Q<-CLK rising_edge cell_rise", "rise/fall swap CLK internal_power",
+             "edge swap Q rising_edge<->falling_edge", "edge swap D setup_rising<->setup_falling",
+             "edge swap D hold_rising<->hold_falling", "setup-for-hold D setup_rising<->hold_rising",
+             "setup-for-hold D setup_falling<->hold_falling")
+    for k in kinds:
+        assert any(n.startswith(k) for n in NAMES), k
+    assert sum(n.startswith("x2 ") for n in NAMES) == len(CASE_ENTRIES)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_corruption_is_caught(verdicts, name):
+    verdict, failing = verdicts[name]
+    if name in INDISTINGUISHABLE:
+        assert verdict == "INDISTINGUISHABLE" and not failing
+    else:
+        assert verdict == "CAUGHT", (name, verdict, failing)
+
+
+def test_factor_two_fails_only_its_entry(measured, tmp_path):
+    lib = case()
+    libedit.scale_table(t(lib, "D", "CLK", "hold_falling"), "rise_constraint", 2.0)
+    assert failing(measured, lib, tmp_path) == {"D<-CLK hold_falling rise_constraint"}
+
+
+def test_corruptions_cli(measured, tmp_path):
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "indep", "corruptions.py"), "--lib", LIB,
+                        "--measured", measured, "--out", str(tmp_path)], capture_output=True, text=True)
+    assert p.returncode == 0 and "0 missed" in p.stdout, p.stdout + p.stderr
+    assert (tmp_path / "corruptions.txt").is_file()
+
+
+def arc_point(measured_json):
+    """Point and measured value of the checked arc (rising_edge cell_rise)."""
+    data = json.load(open(measured_json))
+    e = [d for d in data["entries"] if d["key"] == ARC][0]
+    return e["point"], e["measured"]
+
+
+@pytest.mark.parametrize("rel,fails", [(1.055, True), (0.945, True), (1.045, False), (0.955, False)])
+def test_arc_limit_five_percent(measured, tmp_path, rel, fails):
+    point, value = arc_point(measured)
+    lib = case()
+    libedit.set_point(lib, t(lib, "Q", "CLK", "rising_edge"), "cell_rise", point, value * rel)
+    assert failing(measured, lib, tmp_path) == ({ARC} if fails else set())
+
+
+def test_two_ps_floor():
+    e = plan.Entry("delay", "x", {}, tol=(0.05, 2e-12))
+    assert indep.judge(e, 21.9e-12, 20e-12)[0] and not indep.judge(e, 22.1e-12, 20e-12)[0]
+
+
+def test_cli_compare_only(measured, tmp_path):
+    assert cli("--lib", LIB, "--measured", measured).returncode == 0
+    lib = case()
+    libedit.swap_timing_types(lib, "Q", "CLK", "rising_edge", "falling_edge")
+    bad = tmp_path / "swapped.lib"
+    bad.write_text(libedit.dump(lib))
+    p = cli("--lib", str(bad), "--measured", measured, "--report", str(tmp_path / "r.txt"))
+    assert p.returncode == 1 and "FAIL" in (tmp_path / "r.txt").read_text()
+
+
+def test_missing_arc_is_named_and_nothing_runs(tmp_path):
+    lib = case()
+    q = lib.pin("Q")
+    q.groups = [g for g in q.groups if g.attrs.get("timing_type") != "falling_edge"]
+    path = tmp_path / "nofall.lib"
+    path.write_text(libedit.dump(lib))
+    run = tmp_path / "run"
+    p = cli("--lib", str(path), "--corner", "tt_027C_1v80", "--netlist", NET, "--run", str(run))
+    assert p.returncode == 2 and "falling_edge" in p.stderr and not run.exists(), p.stderr
+
+
+@pytest.mark.parametrize("args,word", [
+    (["--lib", "no/such.lib", "--corner", "tt_027C_1v80"], "no/such.lib"),
+    (["--lib", LIB, "--corner", "xx_000C_0v00"], "xx_000C_0v00"),
+    (["--lib", LIB, "--corner", "tt_027C_1v80", "--netlist", "no/such.spice"], "no/such.spice"),
+    (["--lib", LIB, "--measured", "no/such.json"], "no/such.json"),
+])
+def test_bad_input_is_named(tmp_path, args, word):
+    p = cli(*args, "--run", str(tmp_path / "run"))
+    assert p.returncode == 2 and word in p.stderr, p.stderr
+
+
+def test_unknown_kit_stops_before_any_run(tmp_path):
+    run = tmp_path / "run"
+    p = subprocess.run([sys.executable, TOOL, "--lib", LIB, "--corner", "tt_027C_1v80", "--netlist", NET,
+                        "--run", str(run)], capture_output=True, text=True, env=dict(os.environ, PDK="nokit_pdk"))
+    assert p.returncode == 2 and "nokit" in p.stderr and "nokit_pdk" in p.stderr and not run.exists(), p.stderr
