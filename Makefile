@@ -3,11 +3,11 @@
 include mk/config.mk
 
 .PHONY: all test help
-all: signoff figures
+all: setup signoff figures print-figures unmet
 help:
 	@echo "targets: all test build drc lvs extract lef liberty indep selfcheck block figures sweep unmet"
 
 include $(filter-out mk/config.mk,$(sort $(wildcard mk/*.mk)))
 
-test:
+test: setup
 	cd $(TOP) && $(PYTHON_EXE) -m pytest -ra tests

@@ -109,7 +109,7 @@ def run(sim, cfg, waves, load, stop, tmax=None):
 def clk_q(sim, cfg, edge, qdir, slew, load):
     """CLK->Q arc: (delay, transition) for CLK edge 'rise'/'fall' and Q direction 'rise'/'fall'."""
     te, q0 = cfg["edge_ns"], 0 if qdir == "rise" else 1
-    w = run(sim, cfg, init_waves(cfg, q0, [(te - cfg["search_hi"], cfg["async_slew"])],
+    w = run(sim, cfg, init_waves(cfg, q0, [(te - cfg["d_early_ns"], cfg["async_slew"])],
                                  clk0=0 if edge == "rise" else 1, clk_toggles=[(te, slew)]),
             load, tstop(cfg))
     t50, tr = out_event(cfg, w, 1 if qdir == "rise" else -1, te - full_ramp(cfg, slew))
@@ -137,14 +137,16 @@ def held_glitch(cfg, w, level, after):
 
 
 def pushout_metric(cfg, w, q_to, t_ref_edge, ref_delay, after):
-    """Search metric of one run: <= 0 passes (Q reaches q_to within the push-out, stays); inf fails."""
+    """Search metric of one run: <= 0 passes, inf fails. Q must reach q_to within the push-out,
+    come within glitch_pct of the rail and then stay within 2 x glitch_pct of it."""
     direction = 1 if q_to == 1 else -1
     t50, _ = out_event(cfg, w, direction, after)
     if t50 is None:
         return INF, None
-    settle = first_cross(w["time"], w["q"], cfg["vdd"] * (0.9 if q_to else 0.1), direction, t50)
-    if settle is None or held_glitch(cfg, w, q_to, settle) > cfg["glitch_pct"] / 100 + 0.1:
-        return INF, t50 - t_ref_edge
+    g = cfg["glitch_pct"] / 100
+    settle = first_cross(w["time"], w["q"], cfg["vdd"] * (1 - g if q_to else g), direction, t50)
+    if settle is None or held_glitch(cfg, w, q_to, settle) > 2 * g:
+        return INF, t50 - t_ref_edge      # never settled, or moved back after settling
     d = t50 - t_ref_edge
     if ref_delay is None:
         return 0.0, d
@@ -262,7 +264,7 @@ def pushout_fn(sim, cfg, waves_of, load, q0, edge_of, slew, state):
 
 def seq_metric(sim, cfg, kind, edge, ddir, clk_slew, d_slew, state):
     """metric(x) for setup or hold of D at a CLK edge; x is the setup or hold time (ns)."""
-    te, early = cfg["edge_ns"], cfg["search_hi"]
+    te, early = cfg["edge_ns"], cfg["d_early_ns"]
     clk0 = 0 if edge == "rise" else 1
     q0 = (0 if ddir == "rise" else 1) if kind == "setup" else (1 if ddir == "rise" else 0)
 
@@ -297,8 +299,8 @@ def recovery_metric(sim, cfg, pin, edge, clk_slew):
     key = "vrb" if pin == "RESET_B" else "vsb"
 
     def waves_of(x):
-        waves = init_waves(cfg, q0, [(te - cfg["search_hi"], s)], clk0=0 if edge == "rise" else 1,
-                           clk_toggles=[(te, clk_slew)])
+        waves = init_waves(cfg, q0, clk0=0 if edge == "rise" else 1, clk_toggles=[(te, clk_slew)])
+        waves["vd"] = wave(cfg, 1 - q0, [])         # D at the new value from the start
         waves[key] = wave(cfg, 0, [(te - x, s)])    # asserted from the start, released at te - x
         return waves
     return pushout_fn(sim, cfg, waves_of, cfg["constraint_load"], q0, lambda x: te, clk_slew, {})
@@ -311,9 +313,9 @@ def removal_metric(sim, cfg, pin, edge, clk_slew):
     key = "vrb" if pin == "RESET_B" else "vsb"
 
     def metric(x):
-        waves = init_waves(cfg, q0, [(te - cfg["search_hi"], s)], clk0=0 if edge == "rise" else 1,
-                           clk_toggles=[(te, clk_slew)])
-        waves[key] = wave(cfg, 0, [(te + x, s)])
+        waves = init_waves(cfg, q0, clk0=0 if edge == "rise" else 1, clk_toggles=[(te, clk_slew)])
+        waves["vd"] = wave(cfg, 1 - q0, [])         # D at the other value from the start
+        waves[key] = wave(cfg, 0, [(te + x, s)])    # asserted from the start, released at te + x
         w = run(sim, cfg, waves, cfg["constraint_load"], tstop(cfg, max(x, 0)))
         return held_glitch(cfg, w, q0, cfg["init_ns"] + 0.5) - cfg["glitch_pct"] / 100
     return metric
@@ -335,7 +337,7 @@ def pulse_metric(sim, cfg, pin, level, slew, edges):
         at_first = first in edges      # Q changes at the opening edge if the cell uses it
 
         def waves_of(x):
-            return init_waves(cfg, q0, [(te - cfg["search_hi"], s)], clk0=1 - level,
+            return init_waves(cfg, q0, [(te - cfg["d_early_ns"], s)], clk0=1 - level,
                               clk_toggles=[(te, slew), (te + x, slew)])
     else:
         q0, at_first = (0 if pin == "SET_B" else 1), True

@@ -2,13 +2,16 @@
 """ARDEF Liberty characterizer: ngspice on a cell netlist -> one library-level Liberty file.
 
 usage: characterize.py --cell CELL --corner CORNER [--netlist SPICE] [--out LIB] [--run-dir DIR]
-                       [--jobs N] [--lib-name NAME]
-The default netlist is the R+C extraction build/cells/<cell>/extract/<cell>_rc.spice.
+                       [--jobs N] [--lib-name NAME] [--verbose]
+The default netlist is the R+C extraction build/cells/<cell>/extract/<cell>_rc.spice; the default
+output build/char/lib/<lib-name>.lib (lib/ is written only by `make liberty-install`).
 """
 import argparse
 import concurrent.futures as cf
+import hashlib
 import os
 import re
+import shutil
 import sys
 import time
 
@@ -17,6 +20,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 import ardef_common as ac  # noqa: E402
 import bench  # noqa: E402
 import liberty as lb  # noqa: E402
+import libparse as lp  # noqa: E402
 import sim  # noqa: E402
 
 ROOT = ac.ROOT
@@ -68,6 +72,19 @@ def lef_area(cell, paths):
     return None, None
 
 
+def area_problems(lib_path, cell, lef_area_um2):
+    """Problems of a Liberty file's area: a placeholder, not positive, or not the LEF's SIZE."""
+    with open(lib_path) as f:
+        text = f.read()
+    bad = [f"{lib_path}: {PLACEHOLDER} present"] if PLACEHOLDER in text else []
+    area = float(lp.cell(lp.parse(text, lib_path), cell).attrs["area"])
+    if area <= 0:
+        bad.append(f"{lib_path}: area {area:g}")
+    elif lef_area_um2 is None or abs(area - lef_area_um2) > 1e-4 * lef_area_um2:
+        bad.append(f"{lib_path}: area {area:g} is not the LEF's {lef_area_um2}")
+    return bad
+
+
 def states(prof):
     """Leakage states: (CLK, D, Q) with SET_B = RESET_B = 1, then set and reset held."""
     out = [dict(CLK=c, D=d, Q=q, SET_B=1, RESET_B=1) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
@@ -99,10 +116,10 @@ def tasks(cfg, prof):
             for s in cfg["slews"]:
                 for c in cfg["loads"]:
                     t[("clkq", e, qd, s, c)] = (bench.clk_q, (e, qd, s, c))
-    for pin in ("SET_B", "RESET_B"):
+    for pin, qd in (("SET_B", "rise"), ("RESET_B", "fall")):
         for s in cfg["slews"]:
             for c in cfg["loads"]:
-                t[("async", pin, s, c)] = (bench.async_q, (pin, s, c))
+                t[("async", pin, qd, s, c)] = (bench.async_q, (pin, s, c))
     for pin in ("CLK", "D", "SET_B", "RESET_B"):
         for lvl in (0, 1):
             t[("cap", pin, lvl)] = (bench.pin_cap, (pin, lvl))
@@ -148,9 +165,6 @@ def templates(cfg):
 
 def cell_group(lib, cell, prof, cfg, r, area, area_note):
     """The cell group of the library from results r."""
-    s, c, cs = cfg["slews"], cfg["loads"], cfg["constraint_slews"]
-    tdel, tvio2, tvio1, tpwr = (t[1] for t in templates(cfg))
-    edges = prof["edges"]
     g = lib.group(lb.Group("cell", cell))
     if area_note:
         g.items.append(("a", f"/* {area_note} */ area", lb.num(area)))
@@ -159,61 +173,90 @@ def cell_group(lib, cell, prof, cfg, r, area, area_note):
     leaks = [(st, r[("leak", i)]) for i, st in enumerate(states(prof))]
     g.attr("cell_leakage_power", lb.num(sum(v for _, v in leaks) / len(leaks)))
     for st, v in leaks:
-        lp = g.group(lb.Group("leakage_power"))
-        lp.attr("value", lb.num(v)).attr("when", f'"{when(st)}"')
+        lg = g.group(lb.Group("leakage_power"))
+        lg.attr("value", lb.num(v)).attr("when", f'"{when(st)}"')
     lb.ff_group(g, ("IQ", "IQ_N"), "CLK")
-    if "fall" in edges:
+    if "fall" in prof["edges"]:
         lb.ff_group(g, ("IQ2", "IQ2_N"), "!CLK")
     lb.pg_pins(g)
-    vio = (("violation_delay_degrade_pct", lb.num(cfg["pushout_pct"])),)
-    # CLK
+    clk_pin(g, cfg, r)
+    d_pin(g, cfg, r, prof["edges"])
+    for pin in ("RESET_B", "SET_B"):
+        async_pin(g, pin, cfg, r, prof["edges"])
+    q_pin(g, cfg, r, prof["edges"])
+    return g
+
+
+def vio(cfg):
+    """The kit's attribute naming the constraint criterion."""
+    return (("violation_delay_degrade_pct", lb.num(cfg["pushout_pct"])),)
+
+
+def clk_pin(g, cfg, r):
+    """CLK: capacitance, internal energy a edge (mean of D = Q = 0 and 1), pulse widths."""
+    s, cs = cfg["slews"], cfg["constraint_slews"]
+    _, _, tvio1, tpwr = (t[1] for t in templates(cfg))
     p = input_pin(g, "CLK", r, cfg, clock=True)
     ip = p.group(lb.Group("internal_power"))
     for name, k in (("rise_power", 0), ("fall_power", 1)):
         ip.group(lb.table(name, tpwr, s, [sum(r[("energy", x, q)][k] for q in (0, 1)) / 2 for x in s]))
     lb.timing(p, "CLK", "min_pulse_width", tables=(
         lb.table("rise_constraint", tvio1, cs, r[("mpw", "CLK", 1)]),
-        lb.table("fall_constraint", tvio1, cs, r[("mpw", "CLK", 0)])), extra=vio)
-    # D
+        lb.table("fall_constraint", tvio1, cs, r[("mpw", "CLK", 0)])), extra=vio(cfg))
+
+
+def d_pin(g, cfg, r, edges):
+    """D: capacitance, setup and hold at each CLK edge the cell uses."""
+    cs = cfg["constraint_slews"]
+    tvio2 = templates(cfg)[1][1]
     p = input_pin(g, "D", r, cfg)
     for e in edges:
         for kind in ("setup", "hold"):
             lb.timing(p, "CLK", f"{kind}_{EDGE[e]}", tables=[
                 lb.table(f"{dd}_constraint", tvio2, cs, r[("cons", kind, e, dd)], cs)
-                for dd in ("rise", "fall")], extra=vio)
-    # SET_B, RESET_B
-    for pin in ("RESET_B", "SET_B"):
-        p = input_pin(g, pin, r, cfg)
-        for e in edges:
-            for kind in ("recovery", "removal"):
-                lb.timing(p, "CLK", f"{kind}_{EDGE[e]}", tables=(
-                    lb.table("rise_constraint", tvio1, cs, r[(kind, pin, e)]),), extra=vio)
-        mp = lb.Group("fall_constraint", "scalar")
-        mp.cplx("values", f'"{lb.num(r[("mpw", pin, 0)][0])}"')
-        lb.timing(p, pin, "min_pulse_width", tables=(mp,), extra=vio)
-    # Q
+                for dd in ("rise", "fall")], extra=vio(cfg))
+
+
+def async_pin(g, pin, cfg, r, edges):
+    """SET_B or RESET_B: capacitance, recovery and removal at each CLK edge, low pulse width."""
+    cs = cfg["constraint_slews"]
+    tvio1 = templates(cfg)[2][1]
+    p = input_pin(g, pin, r, cfg)
+    for e in edges:
+        for kind in ("recovery", "removal"):
+            lb.timing(p, "CLK", f"{kind}_{EDGE[e]}", tables=(
+                lb.table("rise_constraint", tvio1, cs, r[(kind, pin, e)]),), extra=vio(cfg))
+    mp = lb.Group("fall_constraint", "scalar")
+    mp.cplx("values", f'"{lb.num(r[("mpw", pin, 0)][0])}"')
+    lb.timing(p, pin, "min_pulse_width", tables=(mp,), extra=vio(cfg))
+
+
+def arc_tables(cfg, r, key, qdirs):
+    """cell_<dir> and <dir>_transition tables of Q from results r[key + (dir, slew, load)]."""
+    s, c = cfg["slews"], cfg["loads"]
+    tdel = templates(cfg)[0][1]
+    tabs = []
+    for qd in qdirs:
+        for name, k in ((f"cell_{qd}", 0), (f"{qd}_transition", 1)):
+            tabs.append(lb.table(name, tdel, s, [[r[key + (qd, a, b)][k] for b in c] for a in s], c))
+    return tabs
+
+
+def q_pin(g, cfg, r, edges):
+    """Q: function over the ff groups, max load, CLK->Q of each edge, preset and clear arcs."""
     q = g.group(lb.Group("pin", "Q"))
     q.attr("direction", '"output"')
     q.attr("function", '"(CLK&IQ)|(!CLK&IQ2)"' if "fall" in edges else '"IQ"')
-    q.attr("max_capacitance", lb.num(max(c)))
+    q.attr("max_capacitance", lb.num(max(cfg["loads"])))
     q.attr("related_ground_pin", '"VGND"').attr("related_power_pin", '"VPWR"')
     for e in edges:
-        tabs = []
-        for qd in ("rise", "fall"):
-            tabs.append(lb.table(f"cell_{qd}", tdel, s, [[r[("clkq", e, qd, a, b)][0] for b in c] for a in s], c))
-            tabs.append(lb.table(f"{qd}_transition", tdel, s,
-                                 [[r[("clkq", e, qd, a, b)][1] for b in c] for a in s], c))
-        lb.timing(q, "CLK", f"{EDGE[e]}_edge", "non_unate", tabs)
-    for pin, ttype, sense, qd in (("SET_B", "preset", "negative_unate", "rise"),
-                                  ("RESET_B", "clear", "positive_unate", "fall")):
-        tabs = [lb.table(f"cell_{qd}", tdel, s, [[r[("async", pin, a, b)][0] for b in c] for a in s], c),
-                lb.table(f"{qd}_transition", tdel, s, [[r[("async", pin, a, b)][1] for b in c] for a in s], c)]
-        lb.timing(q, pin, ttype, sense, tabs)
+        lb.timing(q, "CLK", f"{EDGE[e]}_edge", "non_unate", arc_tables(cfg, r, ("clkq", e), ("rise", "fall")))
+    lb.timing(q, "SET_B", "preset", "negative_unate", arc_tables(cfg, r, ("async", "SET_B"), ("rise",)))
+    lb.timing(q, "RESET_B", "clear", "positive_unate", arc_tables(cfg, r, ("async", "RESET_B"), ("fall",)))
     if "fall" not in edges:
         qn = g.group(lb.Group("pin", "Q_N"))
         qn.attr("direction", '"output"').attr("function", '"IQ_N"')
         qn.attr("related_ground_pin", '"VGND"').attr("related_power_pin", '"VPWR"')
-    return g
 
 
 def input_pin(cell, name, r, cfg, clock=False):
@@ -231,7 +274,7 @@ def input_pin(cell, name, r, cfg, clock=False):
     return p
 
 
-def liberty_text(lib_name, cell, prof, corner, cfg, r, area, area_note, netlist):
+def liberty_text(lib_name, cell, prof, corner, cfg, r, area, area_note, netlist, digest):
     """Full Liberty file text with its generated header."""
     lib = lb.header(lib_name, corner, cfg, templates(cfg))
     lib.items.insert(0, ("c", "define", "violation_delay_degrade_pct, timing, string"))
@@ -239,7 +282,7 @@ def liberty_text(lib_name, cell, prof, corner, cfg, r, area, area_note, netlist)
     rel = os.path.relpath(netlist, ROOT) if os.path.abspath(netlist).startswith(ROOT) else netlist
     head = (f"/* generated by char/characterize.py, do not edit.\n"
             f"   cell {cell}, corner {corner['name']} (models {corner['section']}, {corner['temp']:g} C, "
-            f"{corner['vdd']:g} V), netlist {rel}.\n"
+            f"{corner['vdd']:g} V),\n   netlist {rel} (sha256 {digest}).\n"
             f"   Constraints: {cfg['pushout_pct']:g} % CLK->Q push-out; removal and pulse width: "
             f"Q held within {cfg['glitch_pct']:g} % of VDD. */\n")
     return head + lib.text() + "\n"
@@ -250,19 +293,51 @@ def default_netlist(cell):
     return os.path.join(ROOT, "build", "cells", cell, "extract", f"{cell}_rc.spice")
 
 
-def main():
-    """Characterize one cell at one corner and write its Liberty file atomically."""
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[1])
+def parse_args():
+    """Command-line arguments."""
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cell", default="ardef_sc__tgdetbb_1")
     ap.add_argument("--corner", required=True)
     ap.add_argument("--netlist", default=None, help="SPICE netlist (default: R+C extraction)")
-    ap.add_argument("--out", default=None, help="Liberty file (default lib/ardef_sc__<corner>.lib)")
+    ap.add_argument("--out", default=None, help="Liberty file (default build/char/lib/<lib-name>.lib)")
     ap.add_argument("--run-dir", default=None)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="default: nproc")
     ap.add_argument("--lib-name", default=None)
     ap.add_argument("--settings", default=os.path.join(HERE, "settings.tsv"))
     ap.add_argument("--verbose", action="store_true", help="print each measurement's run count and time")
-    a = ap.parse_args()
+    return ap.parse_args()
+
+
+def snapshot_deck(netlist, cell, corner, run_dir, pdk_root, pdk):
+    """Copy the netlist into the run folder (as simulated), write the deck; (deck, sha256 prefix)."""
+    os.makedirs(run_dir, exist_ok=True)
+    deck, snap = os.path.join(run_dir, "bench.sp"), os.path.join(run_dir, "dut.spice")
+    shutil.copyfile(netlist, snap)
+    with open(snap, "rb") as f:
+        digest = hashlib.sha256(f.read()).hexdigest()[:16]
+    try:
+        sim.write_deck(deck, snap, cell, corner, pdk_root, pdk)
+    except sim.SimError as e:
+        raise ac.ArdefError(str(e))
+    return deck, digest
+
+
+def simulate(cfg, prof, deck, run_dir, jobs, verbose):
+    """Run every measurement; (results, transient count). Failures become ArdefError."""
+    todo = tasks(cfg, prof)
+    pool = sim.Pool(run_dir, deck, jobs, seed=int(cfg["rndseed"]))
+    try:
+        res = run_all(cfg, todo, pool, jobs, verbose)
+    except (ValueError, sim.SimError) as e:
+        raise ac.ArdefError(f"characterization failed: {e}")
+    finally:
+        pool.close()
+    return res, sum(s.count for s in pool.all) - len(pool.all)
+
+
+def main():
+    """Characterize one cell at one corner and write its Liberty file atomically."""
+    a = parse_args()
     pdk_root, pdk = ac.check_kit()
     corner = ac.corner(a.corner)
     prof = profile(a.cell)
@@ -270,31 +345,17 @@ def main():
     if not os.path.exists(netlist):
         raise ac.ArdefError(f"netlist not found: {netlist} (run `make extract`, or give --netlist)")
     lib_name = a.lib_name or f"ardef_sc__{corner['name']}"
-    out = a.out or os.path.join(ROOT, "lib", f"{lib_name}.lib")
+    out = a.out or os.path.join(ROOT, "build", "char", "lib", f"{lib_name}.lib")
     run_dir = os.path.abspath(a.run_dir or os.path.join(ROOT, "build", "char", a.cell, corner["name"]))
-    cfg = bench.load_settings(a.settings)
-    cfg["vdd"] = corner["vdd"]
-    area, lef = lef_area(a.cell, lef_candidates(a.cell, prof["lef"], pdk_root, pdk))
+    cfg = dict(bench.load_settings(a.settings), vdd=corner["vdd"])
+    area, _ = lef_area(a.cell, lef_candidates(a.cell, prof["lef"], pdk_root, pdk))
     note = None if area else f"{PLACEHOLDER}: no LEF with SIZE for {a.cell}; area unknown"
-    os.makedirs(run_dir, exist_ok=True)
-    deck = os.path.join(run_dir, "bench.sp")
-    try:
-        sim.write_deck(deck, netlist, a.cell, corner, pdk_root, pdk)
-    except sim.SimError as e:
-        raise ac.ArdefError(str(e))
-    todo = tasks(cfg, prof)
-    pool = sim.Pool(run_dir, deck, max(1, a.jobs), seed=int(cfg["rndseed"]))
-    t0 = time.time()
-    try:
-        res = run_all(cfg, todo, pool, max(1, a.jobs), a.verbose)
-    finally:
-        pool.close()
-    runs = sum(s.count for s in pool.all) - len(pool.all)
-    text = liberty_text(lib_name, a.cell, prof, corner, cfg, res, area or 0.0, note, netlist)
-    ac.atomic_write(out, text)
-    print(f"{a.cell} {corner['name']}: {len(todo)} measurements, {runs} transients, "
-          f"{time.time() - t0:.1f} s on {a.jobs} jobs -> {out}"
-          + ("" if area else f"  (WARNING: {note})"))
+    deck, digest = snapshot_deck(netlist, a.cell, corner, run_dir, pdk_root, pdk)
+    t0, jobs = time.time(), max(1, a.jobs)
+    res, runs = simulate(cfg, prof, deck, run_dir, jobs, a.verbose)
+    ac.atomic_write(out, liberty_text(lib_name, a.cell, prof, corner, cfg, res, area or 0.0, note, netlist, digest))
+    print(f"{a.cell} {corner['name']}: {len(tasks(cfg, prof))} measurements, {runs} transients, "
+          f"{time.time() - t0:.1f} s on {jobs} jobs -> {out}" + ("" if area else f"  (WARNING: {note})"))
 
 
 if __name__ == "__main__":

@@ -61,8 +61,10 @@ def parse(text, name="<liberty>"):
 
     def take(expect=None):
         t = peek()
-        if t[0] is None or (expect is not None and t[0] != expect):
-            raise LibertyError(f"{name}:{t[1]}: expected {expect or 'a token'}, found {t[0]!r}")
+        if t[0] is None:
+            raise LibertyError(f"{name}:{t[1]}: unexpected end of file (cut short?)")
+        if expect is not None and t[0] != expect:
+            raise LibertyError(f"{name}:{t[1]}: expected {expect!r}, found {t[0]!r}")
         pos[0] += 1
         return t[0]
 

@@ -97,7 +97,9 @@ class Ngspice:
         data = os.path.join(self.dir, "wave.txt")
         if os.path.exists(data):
             os.remove(data)
-        cmds = [f"alter @{s}[pwl] = {pwl_text(waves[s])}" for s in SOURCES]
+        # a fresh circuit each run: no solution carried over from the run before; old plots freed
+        cmds = ["destroy all", "reset"]
+        cmds += [f"alter @{s}[pwl] = {pwl_text(waves[s])}" for s in SOURCES]
         cmds += [f"alter cload = {cload_pf * 1e-12:.6e}",
                  f"tran {tmax_ns * 1e-9:.4e} {tstop_ns * 1e-9:.6e} 0 {tmax_ns * 1e-9:.4e}",
                  f"wrdata {data} {VECTORS}"]

@@ -64,6 +64,7 @@ def atomic_write(path, text):
     fd, tmp = tempfile.mkstemp(dir=d, prefix=".tmp_")
     with os.fdopen(fd, "w") as f:
         f.write(text)
+    os.chmod(tmp, 0o644)
     os.replace(tmp, path)
 
 

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""ARDEF comparison report: our cell next to sky130_fd_sc_hd__dfbbp_1, both from the same bench.
+
+usage: figures.py --ours DIR --ref DIR --corners C1 C2 ... --out reports/figures.md [--title T]
+                  [--kit-check PCT]
+DIR holds <lib>__<corner>.lib files (ours: ardef_sc__<corner>.lib, ref: ardef_ref__<corner>.lib).
+Figures are read from the Liberty tables at the report point of char/settings.tsv.
+--kit-check PCT: fail (exit 1) if dfbbp_1 CLK->Q at tt differs from the kit's own tt_025C_1v80
+Liberty by more than PCT percent (a sanity check of the bench; KIT_NOTES: 1.01-1.08x after
+extraction, at tt). Other corners are printed next to the kit's figures, not checked: no
+extracted-vs-Liberty ratio is known for them (measured here: x0.97 / x0.86 at ss_n40C_1v60).
+"""
+import argparse
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import ardef_common as ac  # noqa: E402
+import bench  # noqa: E402
+import libparse as lp  # noqa: E402
+
+OURS, REF = "ardef_sc__tgdetbb_1", "sky130_fd_sc_hd__dfbbp_1"
+# kit Liberty corner printed next to each of our corners; True: checked against the limit
+KIT_CORNER = {"tt_027C_1v80": ("tt_025C_1v80", True), "ss_n40C_1v60": ("ss_n40C_1v60", False)}
+
+
+def figures(cell, s, c, d):
+    """{name: value} of a cell group at CLK slew s, load c (pF), D slew d; None where not defined."""
+    q, dpin, clk = cell.one("pin", "Q"), cell.one("pin", "D"), cell.one("pin", "CLK")
+    f = {"area": float(cell.attrs["area"]), "clk_cap": 1000 * float(clk.attrs["capacitance"]),
+         "leak": float(cell.attrs["cell_leakage_power"])}
+    for e in ("rising", "falling"):
+        try:
+            t = lp.timing(q, "CLK", f"{e}_edge")
+        except lp.LibertyError:
+            continue
+        f[f"cq_{e}_r"] = lp.lookup(t.one("cell_rise"), s, c)
+        f[f"cq_{e}_f"] = lp.lookup(t.one("cell_fall"), s, c)
+        for k in ("setup", "hold"):
+            t = lp.timing(dpin, "CLK", f"{k}_{e}")
+            f[f"{k}_{e}_r"] = lp.lookup(t.one("rise_constraint"), s, d)
+            f[f"{k}_{e}_f"] = lp.lookup(t.one("fall_constraint"), s, d)
+    ip = clk.one("internal_power")
+    f["e_cycle"] = 1000 * (lp.lookup(ip.one("rise_power"), s) + lp.lookup(ip.one("fall_power"), s))
+    edges = sum(1 for e in ("rising", "falling") if f"cq_{e}_r" in f)
+    f["e_bit"] = f["e_cycle"] / edges
+    return f
+
+
+def read_cell(path, name):
+    """The named cell group of a Liberty file (the kit's large files: only that cell is parsed)."""
+    with open(path) as fh:
+        text = fh.read()
+    m = re.search(r'\n\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text)
+    if not m:
+        raise lp.LibertyError(f"{path}: no cell {name}")
+    depth, i = 0, m.end() - 1
+    for i in range(m.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            break
+    return lp.cell(lp.parse("library (x) {" + text[m.start():i + 1] + "}", path), name)
+
+
+def pair(a, b, fmt):
+    """'a / b' with a format, '-' where missing."""
+    if a is None or b is None:
+        return "-"
+    return f"{a:{fmt}} / {b:{fmt}}"
+
+
+ROWS = [("area", "um2", lambda f: f"{f['area']:.2f}"),
+        ("CLK rise -> Q rise / fall", "ns", lambda f: pair(f.get("cq_rising_r"), f.get("cq_rising_f"), ".3f")),
+        ("CLK fall -> Q rise / fall", "ns", lambda f: pair(f.get("cq_falling_r"), f.get("cq_falling_f"), ".3f")),
+        ("setup, rising edge, D rise / fall", "ns",
+         lambda f: pair(f.get("setup_rising_r"), f.get("setup_rising_f"), ".3f")),
+        ("setup, falling edge, D rise / fall", "ns",
+         lambda f: pair(f.get("setup_falling_r"), f.get("setup_falling_f"), ".3f")),
+        ("hold, rising edge, D rise / fall", "ns",
+         lambda f: pair(f.get("hold_rising_r"), f.get("hold_rising_f"), ".3f")),
+        ("hold, falling edge, D rise / fall", "ns",
+         lambda f: pair(f.get("hold_falling_r"), f.get("hold_falling_f"), ".3f")),
+        ("clock energy a cycle (rise + fall edge)", "fJ", lambda f: f"{f['e_cycle']:.1f}"),
+        ("clock energy a captured bit (a cycle / edges used)", "fJ", lambda f: f"{f['e_bit']:.1f}"),
+        ("CLK capacitance", "fF", lambda f: f"{f['clk_cap']:.2f}"),
+        ("leakage (mean of states)", "nW", lambda f: f"{f['leak']:.4f}")]
+
+
+def table(corners, ours, ref):
+    """Markdown table: one row a figure, ours next to dfbbp_1 at each corner."""
+    head = "| figure | unit | " + " | ".join(f"tgdetbb_1 {c} | dfbbp_1 {c}" for c in corners) + " |"
+    out = [head, "|" + "---|" * (2 + 2 * len(corners))]
+    for name, unit, fn in ROWS:
+        cells = []
+        for c in corners:
+            cells += [fn(ours[c]), fn(ref[c])]
+        out.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
+    return out
+
+
+def kit_cells(corners, pdk_root, pdk):
+    """{corner: (kit corner, checked, dfbbp_1 cell group of the kit's Liberty)} for known corners."""
+    out = {}
+    for corner in corners:
+        if corner in KIT_CORNER:
+            kc, checked = KIT_CORNER[corner]
+            path = os.path.join(pdk_root, pdk, "libs.ref", "sky130_fd_sc_hd", "lib", f"sky130_fd_sc_hd__{kc}.lib")
+            out[corner] = (kc, checked, read_cell(path, REF))
+    return out
+
+
+def kit_table(kits, ref, s, c, d):
+    """Markdown table: dfbbp_1 through this bench next to the kit's own Liberty."""
+    corners = list(kits)
+    head = "| figure | unit | " + " | ".join(f"bench {k} | kit {kits[k][0]}" for k in corners) + " |"
+    out = [head, "|" + "---|" * (2 + 2 * len(corners))]
+    kf = {k: figures(kits[k][2], s, c, d) for k in corners}
+    for name, unit, fn in ROWS:
+        if "falling edge" in name or "CLK fall" in name or "captured bit" in name:
+            continue
+        out.append(f"| {name} | {unit} | " + " | ".join(f"{fn(ref[k])} | {fn(kf[k])}" for k in corners) + " |")
+    return out
+
+
+def kit_lines(kits, ref, s, c, pct):
+    """Sanity lines (and failures) for dfbbp_1 CLK->Q against the kit's Liberty."""
+    lines, bad = [], []
+    for corner, (kc, checked, cell) in kits.items():
+        t = lp.timing(cell.one("pin", "Q"), "CLK", "rising_edge")
+        kr, kf = lp.lookup(t.one("cell_rise"), s, c), lp.lookup(t.one("cell_fall"), s, c)
+        mr, mf = ref[corner]["cq_rising_r"], ref[corner]["cq_rising_f"]
+        lines.append(f"- {corner}: dfbbp_1 CLK->Q x{mr / kr:.3f} / x{mf / kf:.3f} of the kit's {kc} Liberty"
+                     + (f" (limit {pct:g} %)" if checked else " (not checked)"))
+        for m, k in ((mr, kr), (mf, kf)):
+            if checked and abs(m / k - 1) > pct / 100:
+                bad.append(f"{corner}: dfbbp_1 CLK->Q {m:.3f} ns vs kit {k:.3f} ns: beyond {pct:g} %")
+    return lines, bad
+
+
+def main():
+    """Write the figures table (and the kit sanity lines) as a generated markdown file."""
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--ours", required=True)
+    ap.add_argument("--ref", required=True)
+    ap.add_argument("--corners", nargs="+", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--title", default="ARDEF figures")
+    ap.add_argument("--kit-check", type=float, default=None)
+    ap.add_argument("--settings", default=os.path.join(HERE, "settings.tsv"))
+    a = ap.parse_args()
+    pdk_root, pdk = ac.check_kit()
+    corners = [ac.corner(c)["name"] for c in a.corners]
+    cfg = bench.load_settings(a.settings)
+    s, c, d = cfg["figures_slew"], cfg["figures_load"], cfg["figures_slew"]
+    ours, ref = {}, {}
+    for k in corners:
+        try:
+            ours[k] = figures(lp.cell(lp.read(os.path.join(a.ours, f"ardef_sc__{k}.lib")), OURS), s, c, d)
+            ref[k] = figures(lp.cell(lp.read(os.path.join(a.ref, f"ardef_ref__{k}.lib")), REF), s, c, d)
+        except lp.LibertyError as e:
+            raise ac.ArdefError(str(e))
+    text = [f"<!-- generated by char/figures.py, do not edit -->", f"# {a.title}", "",
+            f"`{OURS}` (dual-edge) next to `{REF}` (rising edge only), each extracted R+C from its own",
+            "layout and characterized by the same bench (char/characterize.py, 10 % CLK->Q push-out",
+            f"constraints). Point: CLK and D slew {s:g} ns (20-80 %), load {c * 1000:g} fF; "
+            "energy from VPWR+VPB with D = Q (no output change).", ""]
+    text += table(corners, ours, ref)
+    bad = []
+    if a.kit_check is not None:
+        kits = kit_cells(corners, pdk_root, pdk)
+        lines, bad = kit_lines(kits, ref, s, c, a.kit_check)
+        text += ["", "Bench check: dfbbp_1 through this bench (extracted here) next to the kit's own Liberty "
+                 "(kit tables interpolated; the kit's tt is 25 C):", ""] + kit_table(kits, ref, s, c, d)
+        text += [""] + lines
+    ac.atomic_write(a.out, "\n".join(text) + "\n")
+    print(f"wrote {a.out}")
+    for b in bad:
+        print(f"error: {b}", file=sys.stderr)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(ac.main_guard(main))

@@ -1,0 +1,43 @@
+# char/ — Liberty characterization
+
+`characterize.py` drives ngspice on one cell netlist at one corner and writes one library-level
+Liberty file (kit naming `ardef_sc__<corner>.lib`). `make liberty` regenerates into
+`build/char/lib/`; only `make liberty-install` copies to `lib/`; `make liberty-check` regenerates
+and compares with `lib/` (`compare_lib.py`) and checks the new files with OpenSTA (`sta_check.py`).
+The same bench runs on the kit's `sky130_fd_sc_hd__dfbbp_1` (extracted from its own layout,
+`make ref`) for `reports/figures.md` (`make figures`, `figures.py`) and `reports/sweep.md` (`make sweep`).
+
+Files: `bench.sp.tmpl` (the deck: cell, four PWL sources, a load), `sim.py` (ngspice processes in
+pipe mode, one a worker thread, many transients each through `alter`), `bench.py` (stimuli,
+measurements, searches), `liberty.py` (writer), `libparse.py` (reader), `settings.tsv` (every number
+of the bench), `cells.tsv` (cells the characterizer knows: clock edges, LEF for the area).
+
+Method (numbers in `settings.tsv`):
+- thresholds: delay 50-50 %, slew 20-80 %, derate 1.0 (kit); a slew s is a linear ramp of s/0.6.
+- tables: input slew 0.03 / 0.1 / 0.5 ns x load 0.0017 / 0.005 / 0.02 / 0.08 pF. 0.1 ns / 5 fF is the
+  figures point (on the grid, no interpolation in the report); 0.5 ns is a kit constraint index;
+  0.08 pF is the largest characterized load, written as `max_capacitance` (no extrapolation), and
+  0.5 ns as `max_transition` of the inputs.
+- each run starts from a fresh circuit (`reset`: no solution carried over from the run before) and
+  from Q set by a SET_B or RESET_B pulse released at 0.5 ns; the measured edge is at 5 ns; D's
+  early change comes 4 ns before it (recovery/removal: D at its value from the start).
+- setup, hold, recovery: the kit criterion, CLK->Q (or SET_B/RESET_B->Q) pushed out by 10 % of the
+  reference delay taken with the constrained pin 2 ns away; a run fails outright if Q does not end
+  at the captured value or moves back by more than 10 % of VDD after settling. Removal: Q must stay
+  within 10 % of VDD of its forced value. Pulse widths: the same push-out/hold test on a pulse.
+  Constraint tables: CLK slew x D slew (3 x 3); recovery/removal/CLK pulse width by CLK slew;
+  SET_B/RESET_B pulse width at 0.1 ns. Load 5 fF.
+- search: from a guess (the neighbour's result, extrapolated), a doubling step out to a bracket,
+  then Illinois false position / bisection; at most 24 runs; stops within 0.5 ps or 0.5 % of the
+  reference delay; the result is interpolated between the last failing and passing points.
+- capacitance: charge through the input source over each ramp / VDD (mean of CLK low and high).
+- CLK internal energy: charge from VPWR+VPB over each CLK edge times VDD, less the quiet current,
+  with D = Q (no output change), mean of Q = 0 and 1.
+- leakage: each of 10 states (CLK, D, Q with SET_B = RESET_B = 1; set; reset) held 2 ms under gear
+  with steps up to 5 us, then averaged over 1 ms (with 10-50 ps steps the charge-based models add a
+  spurious current of up to 4x in some states; at ss_n40C_1v60 stack nodes settle in ~100 us).
+  Repeatability: 2 / 20 / 200 ms quiet times agree within +-2 %.
+- transient: gear, reltol 1e-4, trtol 1, max step 0.1 ns (within about 1 ps of 1 ps steps).
+- determinism: no random sources, fixed seed, a fresh circuit each run; the result does not depend
+  on the number of jobs (2 and 6 jobs gave identical files). Without the `reset`, ngspice started
+  each operating point from the run before and leakage moved by 3 %.
