@@ -200,6 +200,8 @@ CMP = [("base.lib", 0, "matches"),
        ("delay_half.lib", 1, "cell_fall(del_2_2)/values[3]: committed 0.63, new 0.315"),
        ("small_up_0p4ps.lib", 0, "matches"),
        ("small_up_0p6ps.lib", 1, "rise_constraint(vio_2_2)/values[0]: committed 0.02, new 0.0206"),
+       ("small_down_0p4ps.lib", 0, "matches"),
+       ("small_down_0p6ps.lib", 1, "rise_constraint(vio_2_2)/values[0]: committed 0.02, new 0.0194"),
        ("cap_up_1p1.lib", 1, "pin(CLK)/capacitance: committed 0.0017, new 0.0017187"),
        ("cap_up_0p9.lib", 0, "matches"),
        ("missing_arc.lib", 1, "timing()[CLK setup_rising]: 1 in committed file, 0 in new file")]
