@@ -43,6 +43,7 @@ liberty: $(foreach c,$(CORNERS),$(CHAR_LIB)/ardef_sc__$(c).lib)
 liberty-install: liberty
 	@mkdir -p $(TOP)/lib; for c in $(CORNERS); do install -m 0644 $(CHAR_LIB)/ardef_sc__$$c.lib $(TOP)/lib/ardef_sc__$$c.lib \
 	  && echo "installed lib/ardef_sc__$$c.lib"; done
+	@$(MAKE) --no-print-directory verilog-specify
 
 liberty-check: liberty
 	@rc=0; for c in $(CORNERS); do $(PYTHON_EXE) $(TOP)/char/compare_lib.py $(TOP)/lib/ardef_sc__$$c.lib \

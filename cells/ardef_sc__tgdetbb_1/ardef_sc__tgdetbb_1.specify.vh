@@ -3,18 +3,18 @@
 // table point: input/related/constrained transition 0.1 ns, output load 0.005 pF (multilinear interpolation); values in ns
 // regenerate: make verilog-specify; check: make verilog-check
     ( posedge CLK => ( Q +: D ) ) = ( 0.4854 , 0.4263 ) ;  // rising_edge: cell_rise, cell_fall
-    ( negedge CLK => ( Q +: D ) ) = ( 0.4451 , 0.6722 ) ;  // falling_edge: cell_rise, cell_fall
-    ( negedge SET_B => ( Q -: SET_B ) ) = ( 0.3669 ) ;  // preset: cell_rise
-    ( negedge RESET_B => ( Q +: RESET_B ) ) = ( 0.6407 ) ;  // clear: cell_fall
-    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1938 , -0.1010 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
-    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.3132 , -0.1601 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
-    $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1913 , 0.1052 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
-    $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.2235 , -0.1990 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
-    $recrem ( posedge SET_B , posedge CLK &&& cond_r , -0.0188 , 0.2501 , notifier ) ;  // recovery_rising, removal_rising
-    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.2098 , 0.2223 , notifier ) ;  // recovery_falling, removal_falling
-    $recrem ( posedge RESET_B , posedge CLK &&& cond_s , 0.1332 , -0.0593 , notifier ) ;  // recovery_rising, removal_rising
-    $recrem ( posedge RESET_B , negedge CLK &&& cond_s , 0.1314 , 0.1477 , notifier ) ;  // recovery_falling, removal_falling
-    $width ( posedge CLK &&& cond_sr , 0.2100 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
-    $width ( negedge CLK &&& cond_sr , 0.3705 , 0 , notifier ) ;  // min_pulse_width CLK: fall_constraint
-    $width ( negedge SET_B &&& awake , 0.2382 , 0 , notifier ) ;  // min_pulse_width SET_B: fall_constraint
-    $width ( negedge RESET_B &&& awake , 0.2512 , 0 , notifier ) ;  // min_pulse_width RESET_B: fall_constraint
+    ( negedge CLK => ( Q +: D ) ) = ( 0.4452 , 0.6731 ) ;  // falling_edge: cell_rise, cell_fall
+    ( negedge SET_B => ( Q -: SET_B ) ) = ( 0.3670 ) ;  // preset: cell_rise
+    ( negedge RESET_B => ( Q +: RESET_B ) ) = ( 0.6406 ) ;  // clear: cell_fall
+    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1941 , -0.1011 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
+    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.3131 , -0.1604 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
+    $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1913 , 0.1047 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
+    $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.2238 , -0.1991 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
+    $recrem ( posedge SET_B , posedge CLK &&& cond_r , -0.0195 , 0.2502 , notifier ) ;  // recovery_rising, removal_rising
+    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.2099 , 0.2224 , notifier ) ;  // recovery_falling, removal_falling
+    $recrem ( posedge RESET_B , posedge CLK &&& cond_s , 0.1379 , -0.0632 , notifier ) ;  // recovery_rising, removal_rising
+    $recrem ( posedge RESET_B , negedge CLK &&& cond_s , 0.1349 , 0.1437 , notifier ) ;  // recovery_falling, removal_falling
+    $width ( posedge CLK &&& cond_sr , 0.2101 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
+    $width ( negedge CLK &&& cond_sr , 0.3709 , 0 , notifier ) ;  // min_pulse_width CLK: fall_constraint
+    $width ( negedge SET_B &&& awake , 0.2383 , 0 , notifier ) ;  // min_pulse_width SET_B: fall_constraint
+    $width ( negedge RESET_B &&& awake , 0.2511 , 0 , notifier ) ;  // min_pulse_width RESET_B: fall_constraint
