@@ -17,7 +17,7 @@ constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPW
 | clock energy a cycle (rise + fall edge) | fJ | 47.9 | 36.6 | 37.2 | 28.2 |
 | clock energy a captured bit (a cycle / edges used) | fJ | 23.9 | 36.6 | 18.6 | 28.2 |
 | CLK capacitance | fF | 1.61 | 1.94 | 1.51 | 1.81 |
-| leakage (mean of states) | nW | 0.0268 | 0.0228 | 0.0061 | 0.0047 |
+| leakage (mean of states) | nW | 0.0267 | 0.0226 | 0.0061 | 0.0045 |
 
 Bench check: dfbbp_1 through this bench (extracted here) next to the kit's own Liberty (kit tables interpolated; the kit's tt is 25 C):
 
@@ -29,7 +29,7 @@ Bench check: dfbbp_1 through this bench (extracted here) next to the kit's own L
 | hold, rising edge, D rise / fall | ns | -0.061 / -0.121 | -0.055 / -0.105 | -0.101 / -0.250 | -0.099 / -0.292 |
 | clock energy a cycle (rise + fall edge) | fJ | 36.6 | 50.0 | 28.2 | 34.9 |
 | CLK capacitance | fF | 1.94 | 1.79 | 1.81 | 1.53 |
-| leakage (mean of states) | nW | 0.0228 | 0.0136 | 0.0047 | 0.0024 |
+| leakage (mean of states) | nW | 0.0226 | 0.0136 | 0.0045 | 0.0024 |
 
 - tt_027C_1v80: dfbbp_1 CLK->Q x1.088 / x1.034 of the kit's tt_025C_1v80 Liberty (limit 10 %)
 - ss_n40C_1v60: dfbbp_1 CLK->Q x0.970 / x0.858 of the kit's ss_n40C_1v60 Liberty (not checked)

@@ -17,4 +17,4 @@ constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPW
 | clock energy a cycle (rise + fall edge) | fJ | 47.5 | 36.1 | 47.9 | 36.6 | 48.8 | 37.6 |
 | clock energy a captured bit (a cycle / edges used) | fJ | 23.8 | 36.1 | 23.9 | 36.6 | 24.4 | 37.6 |
 | CLK capacitance | fF | 1.59 | 1.90 | 1.61 | 1.94 | 1.65 | 1.99 |
-| leakage (mean of states) | nW | 0.0263 | 0.0218 | 0.0268 | 0.0228 | 0.5143 | 0.6659 |
+| leakage (mean of states) | nW | 0.0263 | 0.0216 | 0.0267 | 0.0226 | 0.5142 | 0.6657 |
