@@ -55,3 +55,19 @@ def test_lvs_checker_rejects_a_width_error(tmp_path):
     r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), os.path.join(B, "extract", f"{CELL}_lvs.spice"),
                         str(p), CELL, str(tmp_path / "lvs")], capture_output=True, text=True)
     assert r.returncode == 1, r.stdout + r.stderr
+
+
+def test_extraction_is_reproducible(tmp_path):
+    """Two extractions of the same layout give the same R+C netlist, byte for byte (Magic's own
+    element order changes from run to run; layout/extract.tcl puts it in a canonical order)."""
+    make("build")
+    text = []
+    for k in range(2):
+        out = tmp_path / f"e{k}"
+        env = dict(os.environ, ARDEF_CELL=CELL, ARDEF_IN=B, ARDEF_OUT=str(out))
+        subprocess.run([os.path.join(ROOT, "layout", "run_magic.sh"), os.path.join(ROOT, "layout", "extract.tcl"),
+                        str(tmp_path / f"e{k}.log"), "ARDEF-EXTRACT-OK"], env=env, check=True, timeout=300)
+        text.append((out / f"{CELL}_rc.spice").read_text())
+    assert text[0] == text[1]
+    caps = [l.split()[1:] for l in text[0].splitlines() if l.startswith("C")]
+    assert caps == sorted(caps) and len(caps) > 100

@@ -34,6 +34,24 @@ Each cell's notes: `cells/<cell>/NOTES.md`. Figures next to dfbbp_1: `reports/fi
 (CI corners) and `reports/sweep.md` (`make sweep`: tt at -40, 27 and 125 C). Figures not yet met:
 `reports/unmet.tsv`, printed at the end of every CI run.
 
+## Results so far
+
+Both cells R+C-extracted from their own layouts and measured by the same bench (slew 0.1 ns,
+load 5 fF); full tables in `reports/figures.md` and `reports/sweep.md`.
+
+| figure | ardef_sc__tgdetbb_1 tt 27 C | dfbbp_1 tt 27 C | ardef_sc__tgdetbb_1 ss -40 C 1.60 V | dfbbp_1 ss -40 C 1.60 V |
+|---|---|---|---|---|
+| area (um2) | 45.04 | 32.53 | 45.04 | 32.53 |
+| CLK rise -> Q rise / fall (ns) | 0.485 / 0.426 | 0.575 / 0.475 | 0.852 / 0.813 | 1.095 / 0.818 |
+| CLK fall -> Q rise / fall (ns) | 0.445 / 0.673 | - | 0.809 / 1.302 | - |
+| setup, rising / falling edge, worst D edge (ns) | 0.313 / 0.224 | 0.192 / - | 0.707 / 0.546 | 0.426 / - |
+| hold, rising / falling edge, worst D edge (ns) | -0.101 / 0.105 | -0.061 / - | -0.153 / 0.252 | -0.101 / - |
+| clock energy a cycle / a captured bit (fJ) | 47.9 / 23.9 | 36.6 / 36.6 | 37.2 / 18.6 | 28.2 / 28.2 |
+
+At tt from -40 to 125 C the CLK->Q of both cells moves by less than 0.05 ns (`reports/sweep.md`).
+The dual-edge cell spends about two thirds of the kit flop's clock energy per captured bit, at
+1.4 times its area; its falling-edge path (Q fall through latch H's mux leg) is the slow one.
+
 ## Tree
 
 ```
