@@ -2,26 +2,8 @@
 # Env: ARDEF_GDS (merged GDS), ARDEF_TOP_CELL, ARDEF_OUT (run folder). Writes magic_drc.rpt
 # (count line first, then each rule with its boxes). The count is `drc list count total`.
 
-# value of an environment variable, or a clear error naming it
-proc env_or_die {name} {
-  if { ![info exists ::env($name)] || $::env($name) eq "" } {
-    puts stderr "error: magic_drc: environment variable $name is not set"
-    exit 2
-  }
-  return $::env($name)
-}
-
-# read the GDS and open the top cell (error if the cell is not in it)
-proc open_top {gds top} {
-  if { ![file readable $gds] } { puts stderr "error: magic_drc: no GDS $gds"; exit 2 }
-  gds readonly true
-  gds read $gds
-  if { [lsearch -exact [cellname list allcells] $top] < 0 } {
-    puts stderr "error: magic_drc: cell $top not in $gds"; exit 2
-  }
-  load $top
-  select top cell
-}
+set ::ardef_tool magic_drc
+source [file join [file dirname [info script]] magic_common.tcl]
 
 # run the full DRC and return the total count
 proc drc_count {} {

@@ -11,6 +11,7 @@ and one "rule <items> <category>" line per violated rule; exit 0 clean, 1 violat
 import argparse
 import os
 import subprocess
+import sys
 
 import klayout.rdb as rdb
 
@@ -102,6 +103,21 @@ def run(gds, cell, report, extra=(), log=None):
             os.remove(tmp)
     return total, per
 
+
+
+def check_in_context(mode, cell, gds, lef, folder):
+    """Wrap a cell (mode taps or array, checks/wrap.py) and run both engines on the wrapper.
+    Returns dict(wrap=completed process, top, magic=(rc, count, rules, log), klayout=(count, per rule))."""
+    out = os.path.join(folder, f"{cell}__{mode}.gds")
+    p = subprocess.run([sys.executable, os.path.join(so.HERE, "wrap.py"), mode, "--gds", gds, "--cell", cell,
+                        "--lef", lef, "--out", out], capture_output=True, text=True)
+    res = dict(wrap=p, top=None, magic=None, klayout=None)
+    if p.returncode != 0:
+        return res
+    top = p.stdout.strip()
+    res.update(top=top, magic=so.magic_drc(out, top, os.path.join(folder, f"{mode}.magic.txt")),
+               klayout=run(out, top, os.path.join(folder, f"{mode}.lyrdb")))
+    return res
 
 def main():
     """Command line: run, print the count and rules, exit 1 on violations."""

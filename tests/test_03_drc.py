@@ -121,12 +121,9 @@ def test_our_cell_between_taps_is_clean(cell):
     if so.missing_views(cell):
         pytest.fail(so.missing_views(cell))
     v = so.cell_views(cell)
-    run = so.run_folder("test_03_drc", cell)
-    taps = os.path.join(run, f"{cell}__taps.gds")
-    p = cli("wrap.py", "taps", "--gds", v["gds"], "--cell", cell, "--lef", v["lef"], "--out", taps)
-    assert p.returncode == 0, p.stderr
-    top = p.stdout.strip()
-    rc, n, rules, out = so.magic_drc(taps, top, os.path.join(run, "taps.magic.txt"))
+    r = drc_klayout.check_in_context("taps", cell, v["gds"], v["lef"], so.run_folder("test_03_drc", cell))
+    assert r["wrap"].returncode == 0, r["wrap"].stderr
+    rc, n, rules, out = r["magic"]
     assert (rc, n, rules) == (0, 0, {}), out
-    k, per = drc_klayout.run(taps, top, os.path.join(run, "taps.lyrdb"))
+    k, per = r["klayout"]
     assert (k, per) == (0, {}), f"KLayout: {k} violations {per}"

@@ -99,12 +99,9 @@ def test_our_cell_array_is_clean(cell):
     if so.missing_views(cell):
         pytest.fail(so.missing_views(cell))
     v = so.cell_views(cell)
-    run = so.run_folder("test_04_array", cell)
-    arr = os.path.join(run, f"{cell}__array.gds")
-    p = cli("wrap.py", "array", "--gds", v["gds"], "--cell", cell, "--lef", v["lef"], "--out", arr)
-    assert p.returncode == 0, p.stderr
-    top = p.stdout.strip()
-    rc, n, rules, out = so.magic_drc(arr, top, os.path.join(run, "array.magic.txt"))
+    r = drc_klayout.check_in_context("array", cell, v["gds"], v["lef"], so.run_folder("test_04_array", cell))
+    assert r["wrap"].returncode == 0, r["wrap"].stderr
+    rc, n, rules, out = r["magic"]
     assert (rc, n, rules) == (0, 0, {}), out
-    k, per = drc_klayout.run(arr, top, os.path.join(run, "array.lyrdb"))
+    k, per = r["klayout"]
     assert (k, per) == (0, {}), f"KLayout: {k} violations {per}"
