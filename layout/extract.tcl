@@ -1,16 +1,19 @@
 # Extract a cell for LVS and for simulation with parasitics (R and C), in Magic batch.
 # Inputs from the environment: ARDEF_CELL (cell name), ARDEF_IN (.mag folder or .gds file),
 # ARDEF_OUT (run folder). Writes <cell>_lvs.spice and <cell>_rc.spice there.
-# Magic writes the parasitic R and C elements in an order that changes from run to run (same
-# elements, other names): sort them by their nodes and value and renumber, so the same layout
-# always gives the same netlist and the same simulation
+# Magic writes the parasitic R and C elements in an order, and with their two terminals in an
+# order, that change from run to run (same elements, other names): order the terminals, sort the
+# elements and renumber, so the same layout always gives the same netlist and simulation
 proc canonical_order {file} {
   set f [open $file]; set lines [split [read $f] "\n"]; close $f
   foreach kind {R C} {
     set idx {}; set body {}
     for {set i 0} {$i < [llength $lines]} {incr i} {
       set l [lindex $lines $i]
-      if {[regexp "^${kind}\\d+ (.*)$" $l -> rest]} { lappend idx $i; lappend body $rest }
+      if {[regexp "^${kind}\\d+ (\\S+) (\\S+) (.*)$" $l -> a b rest]} {
+        # a two-terminal R or C: its terminals in a fixed order too
+        lappend idx $i; lappend body "[join [lsort [list $a $b]]] $rest"
+      }
     }
     set k 0
     foreach i $idx rest [lsort $body] {

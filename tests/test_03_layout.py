@@ -71,3 +71,17 @@ def test_extraction_is_reproducible(tmp_path):
     assert text[0] == text[1]
     caps = [l.split()[1:] for l in text[0].splitlines() if l.startswith("C")]
     assert caps == sorted(caps) and len(caps) > 100
+
+
+def test_committed_liberty_was_made_from_this_layout():
+    """The R+C netlist extracted now is the one the committed Liberty records (sha256 prefix in its
+    header): a layout or extraction change that is not followed by `make liberty-install` stops here."""
+    import hashlib
+    import glob
+    make("extract")
+    net = open(os.path.join(B, "extract", f"{CELL}_rc.spice"), "rb").read()
+    digest = hashlib.sha256(net).hexdigest()[:16]
+    libs = glob.glob(os.path.join(ROOT, "lib", "ardef_sc__*.lib"))
+    assert libs
+    for lib in libs:
+        assert f"(sha256 {digest})" in open(lib).read(), f"{lib} was not made from the current netlist {digest}"

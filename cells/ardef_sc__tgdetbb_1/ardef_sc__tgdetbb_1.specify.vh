@@ -6,12 +6,12 @@
     ( negedge CLK => ( Q +: D ) ) = ( 0.4452 , 0.6731 ) ;  // falling_edge: cell_rise, cell_fall
     ( negedge SET_B => ( Q -: SET_B ) ) = ( 0.3670 ) ;  // preset: cell_rise
     ( negedge RESET_B => ( Q +: RESET_B ) ) = ( 0.6406 ) ;  // clear: cell_fall
-    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1937 , -0.1008 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
-    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.3132 , -0.1605 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
-    $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1913 , 0.1049 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
-    $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.2235 , -0.1992 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
+    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1938 , -0.1011 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
+    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.3130 , -0.1604 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
+    $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1913 , 0.1047 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
+    $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.2238 , -0.1990 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
     $recrem ( posedge SET_B , posedge CLK &&& cond_r , -0.0195 , 0.2502 , notifier ) ;  // recovery_rising, removal_rising
-    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.2097 , 0.2224 , notifier ) ;  // recovery_falling, removal_falling
+    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.2100 , 0.2224 , notifier ) ;  // recovery_falling, removal_falling
     $recrem ( posedge RESET_B , posedge CLK &&& cond_s , 0.1379 , -0.0632 , notifier ) ;  // recovery_rising, removal_rising
     $recrem ( posedge RESET_B , negedge CLK &&& cond_s , 0.1349 , 0.1437 , notifier ) ;  // recovery_falling, removal_falling
     $width ( posedge CLK &&& cond_sr , 0.2101 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint

@@ -44,7 +44,7 @@ load 5 fF); full tables in `reports/figures.md` and `reports/sweep.md`.
 | area (um2) | 45.04 | 32.53 | 45.04 | 32.53 |
 | CLK rise -> Q rise / fall (ns) | 0.485 / 0.426 | 0.575 / 0.475 | 0.852 / 0.813 | 1.095 / 0.818 |
 | CLK fall -> Q rise / fall (ns) | 0.445 / 0.673 | - | 0.809 / 1.302 | - |
-| setup, rising / falling edge, worst D edge (ns) | 0.313 / 0.224 | 0.192 / - | 0.707 / 0.546 | 0.426 / - |
+| setup, rising / falling edge, worst D edge (ns) | 0.313 / 0.224 | 0.193 / - | 0.707 / 0.545 | 0.426 / - |
 | hold, rising / falling edge, worst D edge (ns) | -0.101 / 0.105 | -0.061 / - | -0.153 / 0.252 | -0.101 / - |
 | clock energy a cycle / a captured bit (fJ) | 47.9 / 23.9 | 36.6 / 36.6 | 37.2 / 18.6 | 28.2 / 28.2 |
 

@@ -10,14 +10,14 @@ constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPW
 | area | um2 | 45.04 | 32.53 | 45.04 | 32.53 |
 | CLK rise -> Q rise / fall | ns | 0.485 / 0.426 | 0.575 / 0.475 | 0.852 / 0.813 | 1.095 / 0.818 |
 | CLK fall -> Q rise / fall | ns | 0.445 / 0.673 | - | 0.809 / 1.302 | - |
-| setup, rising edge, D rise / fall | ns | 0.194 / 0.313 | 0.072 / 0.192 | 0.367 / 0.707 | 0.134 / 0.426 |
-| setup, falling edge, D rise / fall | ns | 0.191 / 0.224 | - | 0.359 / 0.546 | - |
+| setup, rising edge, D rise / fall | ns | 0.194 / 0.313 | 0.072 / 0.193 | 0.367 / 0.707 | 0.134 / 0.426 |
+| setup, falling edge, D rise / fall | ns | 0.191 / 0.224 | - | 0.359 / 0.545 | - |
 | hold, rising edge, D rise / fall | ns | -0.101 / -0.160 | -0.061 / -0.121 | -0.153 / -0.415 | -0.101 / -0.250 |
 | hold, falling edge, D rise / fall | ns | 0.105 / -0.199 | - | 0.252 / -0.501 | - |
 | clock energy a cycle (rise + fall edge) | fJ | 47.9 | 36.6 | 37.2 | 28.2 |
 | clock energy a captured bit (a cycle / edges used) | fJ | 23.9 | 36.6 | 18.6 | 28.2 |
 | CLK capacitance | fF | 1.61 | 1.94 | 1.51 | 1.81 |
-| leakage (mean of states) | nW | 0.0267 | 0.0226 | 0.0061 | 0.0045 |
+| leakage (mean of states) | nW | 0.0268 | 0.0226 | 0.0061 | 0.0045 |
 
 Bench check: dfbbp_1 through this bench (extracted here) next to the kit's own Liberty (kit tables interpolated; the kit's tt is 25 C):
 
@@ -25,7 +25,7 @@ Bench check: dfbbp_1 through this bench (extracted here) next to the kit's own L
 |---|---|---|---|---|---|
 | area | um2 | 32.53 | 32.53 | 32.53 | 32.53 |
 | CLK rise -> Q rise / fall | ns | 0.575 / 0.475 | 0.529 / 0.460 | 1.095 / 0.818 | 1.129 / 0.954 |
-| setup, rising edge, D rise / fall | ns | 0.072 / 0.192 | 0.079 / 0.185 | 0.134 / 0.426 | 0.202 / 0.506 |
+| setup, rising edge, D rise / fall | ns | 0.072 / 0.193 | 0.079 / 0.185 | 0.134 / 0.426 | 0.202 / 0.506 |
 | hold, rising edge, D rise / fall | ns | -0.061 / -0.121 | -0.055 / -0.105 | -0.101 / -0.250 | -0.099 / -0.292 |
 | clock energy a cycle (rise + fall edge) | fJ | 36.6 | 50.0 | 28.2 | 34.9 |
 | CLK capacitance | fF | 1.94 | 1.79 | 1.81 | 1.53 |
