@@ -7,7 +7,7 @@ from decimal import Decimal, InvalidOperation
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
-from ardef_common import ArdefError, ROOT, atomic_write, cells, check_kit, main_guard  # noqa: E402,F401
+from ardef_common import ArdefError, ROOT, atomic_write, cell, cells, check_kit, main_guard  # noqa: E402,F401
 
 import klayout.db as kdb  # noqa: E402
 
@@ -23,6 +23,57 @@ def kit_path(kind):
     if kind == "mag":
         return os.path.join(base, "mag")
     return os.path.join(base, kind, f"{KIT_LIB}.{kind}")
+
+
+PLATFORM = "sky130hd"  # the ORFS platform our cells are placed on (block/config.mk)
+
+
+def tech_rules():
+    """The rules dict tech/<PDK>/rules.tcl as {key: (value in um, rule id or meaning)}."""
+    _, pdk = check_kit()
+    path = os.path.join(ROOT, "tech", pdk, "rules.tcl")
+    with open(path) as f:
+        text = f.read()
+    found = re.findall(r'^\s+(\w+)\s+\{([-\d.]+)\s+(?:"([^"]*)"|([^\s}]+))\}', text, re.M)
+    if not found:
+        raise ArdefError(f"rules dict {path} has no entries")
+    return {k: (float(v), q or w) for k, v, q, w in found}
+
+
+def tech_rule_nm(key):
+    """One rule of tech_rules() in nm (an integer), with its rule id: (nm, id); ArdefError naming a missing key."""
+    rules = tech_rules()
+    if key not in rules:
+        raise ArdefError(f"rules dict tech/<PDK>/rules.tcl has no entry '{key}'")
+    v, rid = rules[key]
+    return int(round(v * 1000)), rid
+
+
+def platform_file(key, platform=None):
+    """Path a variable of the ORFS platform's config.mk names (export KEY = $(PLATFORM_DIR)/...)."""
+    platform = platform or PLATFORM
+    pdir = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", platform)
+    cfg = os.path.join(pdir, "config.mk")
+    if not os.path.isfile(cfg):
+        raise ArdefError(f"unknown platform '{platform}': no {cfg}")
+    with open(cfg) as f:
+        m = re.search(rf"^export\s+{key}\s*\??=\s*\$\(PLATFORM_DIR\)/(\S+)\s*$", f.read(), re.M)
+    if not m or not os.path.isfile(os.path.join(pdir, m.group(1))):
+        raise ArdefError(f"platform '{platform}': {cfg} names no existing file for {key}")
+    return os.path.join(pdir, m.group(1))
+
+
+def platform_value(key, platform=None):
+    """A plain word a variable of the ORFS platform's config.mk is set to (export KEY = word)."""
+    platform = platform or PLATFORM
+    cfg = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", platform, "config.mk")
+    if not os.path.isfile(cfg):
+        raise ArdefError(f"unknown platform '{platform}': no {cfg}")
+    with open(cfg) as f:
+        m = re.search(rf"^export\s+{key}\s*\??=\s*(\w+)\s*$", f.read(), re.M)
+    if not m:
+        raise ArdefError(f"platform '{platform}': {cfg} sets no {key}")
+    return m.group(1)
 
 
 def read_tsv(name):

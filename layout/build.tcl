@@ -1,6 +1,27 @@
 # Build one cell from its Tcl source in Magic batch mode: writes <cell>.mag, .gds, .lef.
 # Environment: ARDEF_ROOT (repository), ARDEF_CELL, ARDEF_OUT (run folder),
 # ARDEF_VARIANT (good, fault, or a damaged-copy name the cell source knows), PDK.
+
+# LEF statements that are obsolete from LEF 5.6 on (Magic still writes NOWIREEXTENSIONATPIN)
+set ::ardef_lef_obsolete {NOWIREEXTENSIONATPIN NAMESCASESENSITIVE}
+
+# rewrite a LEF without its obsolete statements (temp file + rename)
+proc ardef_lef_clean {path} {
+  set f [open $path r]
+  set lines [split [read $f] "\n"]
+  close $f
+  set keep {}
+  foreach line $lines {
+    set word ""
+    regexp {^\s*(\S+)} $line -> word
+    if {[lsearch -exact $::ardef_lef_obsolete $word] < 0} { lappend keep $line }
+  }
+  set f [open $path.tmp w]
+  puts -nonewline $f [join $keep "\n"]
+  close $f
+  file rename -force $path.tmp $path
+}
+
 proc ardef_build {} {
   set root $::env(ARDEF_ROOT)
   set cell $::env(ARDEF_CELL)
@@ -25,6 +46,7 @@ proc ardef_build {} {
   save $cell
   gds write $cell.gds
   lef write $cell.lef -pinonly
+  ardef_lef_clean $cell.lef
 }
 if {[catch ardef_build err]} {
   puts "ARDEF-BUILD-ERROR: $err"

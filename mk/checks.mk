@@ -7,7 +7,8 @@
 #   make lef-check    regenerated LEF = committed LEF (dates aside), pins on labelled shapes, site/size
 #   make damage-drc   both engines catch a spacing cut 0.01 um under the rule in a damaged copy
 #   make damage-lef   the LEF check fails a moved pin and names a truncated LEF
-.PHONY: drc xor lef-check damage-drc damage-lef
+#   make lef-read     OpenROAD reads the site LEF and every committed cell LEF without a warning
+.PHONY: drc xor lef-check damage-drc damage-lef lef-read
 
 CHK_RUN   := $(BUILD)/checks
 CHK_PY    := $(PYTHON_EXE) $(TOP)/checks
@@ -56,3 +57,7 @@ xor:        $(foreach c,$(CELLS),xor-$(c))
 lef-check:  $(foreach c,$(CELLS),lef-check-$(c))
 damage-drc: $(foreach c,$(CELLS),damage-drc-$(c))
 damage-lef: $(foreach c,$(CELLS),damage-lef-$(c))
+
+# OpenROAD (after the platform's tech LEF) reads our site LEF and the committed LEF of each cell
+lef-read:
+	$(CHK_PY)/lef_read.py $(TOP)/tech/ardef_sc__sites.lef $(foreach c,$(CELLS),$(CHK_LEF_DIR)/$(c)/$(c).lef)

@@ -3,7 +3,7 @@
 #   make unmet     print reports/unmet.tsv, the one list of figures not yet met
 .PHONY: signoff unmet print-figures
 
-SIGNOFF_GATES := layout drc lef-check xor damage-lvs damage-drc damage-lef liberty-check \
+SIGNOFF_GATES := layout drc lef-check lef-read pdn-zones xor damage-lvs damage-drc damage-lef damage-pdn-zones liberty-check \
                  verilog-check vcompare indep selfcheck selfcheck-fault block block-check
 
 signoff: setup

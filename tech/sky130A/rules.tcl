@@ -39,6 +39,8 @@ namespace eval ardef {
     via1_enc1     {0.085  "via.5a / m2.5"} \
     m2_w          {0.14   m2.1} \
     m2_s          {0.14   m2.2} \
+    m3_w          {0.30   m3.1} \
+    m3_s          {0.30   m3.2} \
     nwell_pdiff   {0.18   difftap.8} \
     nwell_ndiff   {0.34   difftap.9} \
     ndiff_y0      {0.275  "nmos diffusion bottom: gencell li (0.02 past diff) stays li.3 from the li rail"} \

@@ -79,6 +79,8 @@ build/             everything generated (not committed)
 | `make layout` | build each cell from its Tcl source (Magic), extract (LVS and R+C), LVS against the hand schematic, planted-fault copy |
 | `make drc` | Magic `drc(full)` and the kit's KLayout deck on each cell between tap cells and in a 2 x 2 abutment array |
 | `make lef-check xor` | regenerated LEF = committed LEF, pins on labelled shapes; no kit cell equal to ours |
+| `make lef-read` | OpenROAD reads the site LEF and each committed cell LEF (after the platform's tech LEF) without a warning |
+| `make pdn-zones damage-pdn-zones` | no met2/met3 where the platform's power-grid via stacks land on a cell's rails (zones derived from its pdn.tcl by OpenROAD, plus met2.2/met3.2); a strap across the middle rail is caught |
 | `make liberty-check` | Liberty regenerated from ngspice on the R+C netlist, within 1 % / 0.5 ps of `lib/`, read by OpenSTA |
 | `make indep verilog-check vcompare` | independent re-measurement of every Liberty entry type; specify = Liberty; Verilog model = ngspice |
 | `make selfcheck selfcheck-fault` | the self-checking counter (Ribas et al.) passes; on the planted-fault copy it fails |
