@@ -49,10 +49,17 @@ def tech_rule_nm(key):
     return int(round(v * 1000)), rid
 
 
+def platform_dir(platform):
+    """Folder of an ORFS platform under $FLOW_HOME (ArdefError when FLOW_HOME is not set)."""
+    if not os.environ.get("FLOW_HOME"):
+        raise ArdefError("FLOW_HOME is not set (the OpenROAD-flow-scripts flow folder)")
+    return os.path.join(os.environ["FLOW_HOME"], "platforms", platform)
+
+
 def platform_file(key, platform=None):
     """Path a variable of the ORFS platform's config.mk names (export KEY = $(PLATFORM_DIR)/...)."""
     platform = platform or PLATFORM
-    pdir = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", platform)
+    pdir = platform_dir(platform)
     cfg = os.path.join(pdir, "config.mk")
     if not os.path.isfile(cfg):
         raise ArdefError(f"unknown platform '{platform}': no {cfg}")
@@ -66,7 +73,7 @@ def platform_file(key, platform=None):
 def platform_value(key, platform=None):
     """A plain word a variable of the ORFS platform's config.mk is set to (export KEY = word)."""
     platform = platform or PLATFORM
-    cfg = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", platform, "config.mk")
+    cfg = os.path.join(platform_dir(platform), "config.mk")
     if not os.path.isfile(cfg):
         raise ArdefError(f"unknown platform '{platform}': no {cfg}")
     with open(cfg) as f:
