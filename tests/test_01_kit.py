@@ -20,9 +20,9 @@ def run(cmd, **env):
 
 @pytest.mark.parametrize("target", ["build", "lvs", "test-nothing"])
 def test_make_nokit(target):
-    rc, out = run(["make", "-n", target, "PDK=gf180mcuD"])
+    rc, out = run(["make", "-n", target, "PDK=nokit"])
     assert rc != 0
-    assert "nokit" in out and "gf180mcuD" in out
+    assert "nokit: kit 'nokit'" in out
 
 
 def test_make_unknown_cell_and_corner():
@@ -39,22 +39,22 @@ def test_make_known_kit_passes_the_gate():
 
 def test_magic_runner_nokit():
     rc, out = run([os.path.join(ROOT, "layout", "run_magic.sh"), "layout/build.tcl", "/dev/null", "X"],
-                  PDK="ihp-sg13g2")
-    assert rc == 2 and "nokit" in out and "ihp-sg13g2" in out
+                  PDK="nokit")
+    assert rc == 2 and "kit 'nokit'" in out
 
 
 def test_lvs_nokit_and_unknown_cell(tmp_path):
     sch = os.path.join(ROOT, "cells", "ardef_sc__tgdetbb_1", "ardef_sc__tgdetbb_1.spice")
     rc, out = run([os.path.join(ROOT, "checks", "lvs.sh"), sch, sch, "ardef_sc__tgdetbb_1", str(tmp_path)],
-                  PDK="sky130B")
-    assert rc == 2 and "nokit" in out and "sky130B" in out
+                  PDK="nokit")
+    assert rc == 2 and "kit 'nokit'" in out
     rc, out = run([os.path.join(ROOT, "checks", "lvs.sh"), sch, sch, "ardef_sc__nosuch_1", str(tmp_path)])
     assert rc == 2 and "unknown cell 'ardef_sc__nosuch_1'" in out
 
 
 def test_python_helpers_name_what_they_do_not_know():
-    with pytest.raises(ac.ArdefError, match="nokit.*asap7"):
-        ac.check_kit(pdk="asap7")
+    with pytest.raises(ac.ArdefError, match="nokit: kit 'nokit'"):
+        ac.check_kit(pdk="nokit")
     with pytest.raises(ac.ArdefError, match="unknown corner 'tt_099C_1v80'"):
         ac.corner("tt_099C_1v80")
     with pytest.raises(ac.ArdefError, match="unknown cell 'ardef_sc__x_1'"):
@@ -62,7 +62,7 @@ def test_python_helpers_name_what_they_do_not_know():
     assert ac.check_kit(pdk="sky130A")[1] == "sky130A"
 
 
-def test_damage_script_nokit():
+def test_damage_script_nokit(tmp_path):
     rc, out = run([sys.executable, os.path.join(ROOT, "checks", "damage_lvs.py"), "ardef_sc__tgdetbb_1",
-                   "/nonexistent", "/tmp/x"], PDK="nokitpdk")
-    assert rc == 2 and "nokit" in out and "nokitpdk" in out
+                   str(tmp_path / "nonexistent"), str(tmp_path / "out")], PDK="nokit")
+    assert rc == 2 and "kit 'nokit'" in out

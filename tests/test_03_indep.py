@@ -183,5 +183,5 @@ def test_bad_input_is_named(tmp_path, args, word):
 def test_unknown_kit_stops_before_any_run(tmp_path):
     run = tmp_path / "run"
     p = subprocess.run([sys.executable, TOOL, "--lib", LIB, "--corner", "tt_027C_1v80", "--netlist", NET,
-                        "--run", str(run)], capture_output=True, text=True, env=dict(os.environ, PDK="nokit_pdk"))
-    assert p.returncode == 2 and "nokit" in p.stderr and "nokit_pdk" in p.stderr and not run.exists(), p.stderr
+                        "--run", str(run)], capture_output=True, text=True, env=dict(os.environ, PDK="nokit"))
+    assert p.returncode == 2 and "kit 'nokit'" in p.stderr and not run.exists(), p.stderr

@@ -239,8 +239,8 @@ def test_unknown_corner_named_and_nothing_written():
 
 def test_unknown_kit_named():
     out = os.path.join(run_folder("bad_kit"), "x.lib")
-    p = cli("characterize.py", "--corner", "tt_027C_1v80", "--out", out, env=dict(os.environ, PDK="gf180mcuZ"))
-    assert p.returncode == 2 and "nokit" in p.stderr and "gf180mcuZ" in p.stderr, p.stderr
+    p = cli("characterize.py", "--corner", "tt_027C_1v80", "--out", out, env=dict(os.environ, PDK="nokit"))
+    assert p.returncode == 2 and "kit 'nokit'" in p.stderr, p.stderr
     assert not os.path.exists(out)
 
 

@@ -126,5 +126,5 @@ def test_bad_input_is_named(args, word):
 def test_unknown_kit_is_named(tmp_path):
     p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "vcompare", "vcompare.py"), "--netlist",
                         SCHEMATIC, "--functional", "--run", str(tmp_path / "run")], capture_output=True, text=True,
-                       env=dict(os.environ, PDK="nokit_pdk"))
-    assert p.returncode == 2 and "nokit" in p.stderr and "nokit_pdk" in p.stderr, p.stderr
+                       env=dict(os.environ, PDK="nokit"))
+    assert p.returncode == 2 and "kit 'nokit'" in p.stderr, p.stderr

@@ -1,5 +1,5 @@
 """Coverage tables of the self-checking counter in the form of Table IV of Ribas et al.
-(/work/shared/reference/001_e812393bf52040aa.txt, Table IV at lines 59-61 and 91-100), and the
+(../shared/reference/001_e812393bf52040aa.txt, Table IV at lines 59-61 and 91-100), and the
 unmet rows."""
 import fcntl
 import os

@@ -1,5 +1,6 @@
 """Golden model of the ARDEF self-checking counter: the modified up-counter of Ribas et al.
-(/work/shared/reference/001_e812393bf52040aa.txt, section III, lines 48-52 and Tables III/IV),
+(../shared/reference/001_e812393bf52040aa.txt, section III, lines 48-52; Table III at lines 62-90,
+Table IV at lines 59-61 and 91-100),
 rebuilt for a DUAL-EDGE flip-flop with active-low asynchronous set/reset (set wins).
 
 Pure Python, no simulator: the step schedule, the expected state after every step,

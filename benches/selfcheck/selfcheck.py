@@ -1,5 +1,5 @@
 """Self-checking functional proof of a dual-edge set/reset flip-flop (Ribas et al. section III,
-/work/shared/reference/001_e812393bf52040aa.txt lines 48-52): generate the deck, run ngspice
+../shared/reference/001_e812393bf52040aa.txt lines 48-52): generate the deck, run ngspice
 once (one thread), write result.json and the coverage tables, optionally the unmet rows.
 
 Exit: 0 the counter ran every step correctly, 1 a wrong state (the deck stopped there),

@@ -1,7 +1,7 @@
 # benches/selfcheck: the self-checking counter (functional proof of a cell)
 
 The modified up-counter of Ribas et al., *Self-Checking Test Circuits for Latches and Flip-Flops*
-(`/work/shared/reference/001_e812393bf52040aa.txt`, section III, lines 48-57; Table III at lines
+(`../shared/reference/001_e812393bf52040aa.txt`, section III, lines 48-57; Table III at lines
 62-90; Table IV at lines 59-61 and 91-100), rebuilt for the dual-edge cell `ardef_sc__tgdetbb_1`.
 
 | file | what it does |
