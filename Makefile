@@ -5,7 +5,7 @@ include mk/config.mk
 .PHONY: all test help
 all: setup signoff figures print-figures unmet
 help:
-	@echo "targets: all test build drc lvs extract lef liberty indep selfcheck block figures sweep unmet"
+	@echo "targets: all test build drc lvs extract lef liberty indep selfcheck block figures sweep unmet scope-check unmet-scope readme pictures release"
 
 include $(filter-out mk/config.mk,$(sort $(wildcard mk/*.mk)))
 

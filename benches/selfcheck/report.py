@@ -1,7 +1,6 @@
 """Coverage tables of the self-checking counter in the form of Table IV of Ribas et al.
 (../shared/reference/001_e812393bf52040aa.txt, Table IV at lines 59-61 and 91-100), and the
 unmet rows."""
-import fcntl
 import os
 import sys
 
@@ -10,8 +9,8 @@ sys.path.insert(0, os.path.join(HERE, "..", "..", "tools"))
 sys.path.insert(0, HERE)
 from ardef_common import atomic_write  # noqa: E402
 import sc_model  # noqa: E402
+import unmet  # noqa: E402
 
-UNMET_HEADER = "what\ttarget\tmeasured"
 ARROW = {("S", 1): "↑", ("S", 0): "↓", ("R", 1): "↑", ("R", 0): "↓",
          ("CLK", 1): "↑", ("CLK", 0): "↓", ("D", 1): "↑", ("D", 0): "↓"}
 
@@ -89,14 +88,5 @@ def unmet_rows(cell, corner, cnt):
 
 
 def update_unmet(path, cell, corner, cnt):
-    """Replace this cell/corner's selfcheck rows in unmet.tsv (locked, atomic), keep all others."""
-    prefix = f"selfcheck {cell} {corner} "
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    dfd = os.open(os.path.dirname(os.path.abspath(path)), os.O_RDONLY)
-    try:
-        fcntl.flock(dfd, fcntl.LOCK_EX)
-        old = open(path).read().splitlines() if os.path.exists(path) else []
-        keep = [ln for ln in old if ln.strip() and ln != UNMET_HEADER and not ln.startswith(prefix)]
-        atomic_write(path, "\n".join([UNMET_HEADER] + keep + unmet_rows(cell, corner, cnt)) + "\n")
-    finally:
-        os.close(dfd)
+    """Replace this cell/corner's selfcheck rows in unmet.tsv (tools/unmet.py), keep all others."""
+    unmet.replace_rows(path, f"selfcheck {cell} {corner} ", unmet_rows(cell, corner, cnt))

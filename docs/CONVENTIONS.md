@@ -13,6 +13,9 @@
 - `tests/`          pytest, numbered by level: test_01_* rules/spec/kit, test_02_* devices, test_03_* cells,
                     test_04_* arrays, test_05_* block. `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere.
 - `reports/`        short committed reports: `figures.md`, `unmet.tsv` (THE one list of unmet figures: what, target, measured).
+                    Each writer replaces only the rows with its own prefix (`tools/unmet.py`): `selfcheck <cell> <corner> `
+                    (make selfcheck), `scope ` (make unmet-scope, from `docs/scope.tsv`); other rows are written by hand.
+- `docs/scope.tsv`  the brief's scope: every cell, fault, self-check, corner, figure and view, and how "built" is detected.
 - `mk/<area>.mk`    make fragment of each area, included by the top Makefile after `mk/config.mk`.
 - `build/`          every generated file (ignored by git). One run folder per worker: `build/<area>/<run>/`.
 
