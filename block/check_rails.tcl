@@ -4,14 +4,8 @@
 # than asked. Env: ARDEF_ODB (database), ARDEF_DBL_SITES (double-height site names),
 # ARDEF_MIN_DBL (least number of double-height cells expected), ARDEF_RPT (report file).
 
-# value of an environment variable, or a clear error naming it
-proc env_or_die {name} {
-  if { ![info exists ::env($name)] || $::env($name) eq "" } {
-    puts stderr "error: check_rails: environment variable $name is not set"
-    exit 2
-  }
-  return $::env($name)
-}
+set ::ardef_tool check_rails
+source [file join [file dirname [info script]] odb_common.tcl]
 
 # followpin met1 rectangles of the block: list of {net x0 y0 x1 y1}
 proc followpins {block} {
@@ -26,20 +20,6 @@ proc followpins {block} {
     }
   }
   return $out
-}
-
-# a master-frame box placed by the instance (location = lower-left of the placed box)
-proc place_box {inst x0 y0 x1 y1} {
-  set m [$inst getMaster]
-  set w [$m getWidth]; set h [$m getHeight]
-  lassign [$inst getLocation] lx ly
-  switch [$inst getOrient] {
-    R0   { return [list [expr {$lx+$x0}] [expr {$ly+$y0}] [expr {$lx+$x1}] [expr {$ly+$y1}]] }
-    MX   { return [list [expr {$lx+$x0}] [expr {$ly+$h-$y1}] [expr {$lx+$x1}] [expr {$ly+$h-$y0}]] }
-    MY   { return [list [expr {$lx+$w-$x1}] [expr {$ly+$y0}] [expr {$lx+$w-$x0}] [expr {$ly+$y1}]] }
-    R180 { return [list [expr {$lx+$w-$x1}] [expr {$ly+$h-$y1}] [expr {$lx+$w-$x0}] [expr {$ly+$h-$y0}]] }
-    default { error "check_rails: [$inst getName] has orientation [$inst getOrient]" }
-  }
 }
 
 # nets of the followpins that overlap a box with positive area

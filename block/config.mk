@@ -31,9 +31,19 @@ export PLACE_DENSITY = 0.45
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # pdngen reads each followpin's net from row orientation and gets double-height rows
-# wrong: take those rows out for pdngen and put them back afterwards
+# wrong: take those rows out for pdngen and put them back afterwards (POST_PDN hook)
 export PRE_PDN_TCL  = $(ARDEF_TOP)/block/pdn_rows_remove.tcl
-export POST_PDN_TCL = $(ARDEF_TOP)/block/pdn_rows_restore.tcl
+export POST_PDN_TCL = $(ARDEF_TOP)/block/pdn_post.tcl
+
+# every cell of our library sits under a met4 stripe, its via stacks on its rails (issue 5):
+# the POST_PDN hook fixes them there before placement (block/place_stripes.tcl). The grid is
+# the platform's (block/pdn.tcl sources its pdn.tcl) with one change: its taps sit under its
+# met4 stripes (offset 13.57), which leaves no room for a whole stack inside a double-height
+# cell; the offset moves by half the VDD-VSS stripe distance (13.57 / 2) to between the taps.
+export PDN_TCL              = $(ARDEF_TOP)/block/pdn.tcl
+export ARDEF_STRIPE_LAYER   = met4
+export ARDEF_STRIPE_OFFSET  = 20.355
+export ARDEF_STRIPE_MASTERS = ardef_sc__*
 
 # RC of the flow's own final report: the tt corner's rule (the platform default is overridden)
 override export RCX_RULES := $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre

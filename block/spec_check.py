@@ -170,9 +170,11 @@ def check_config(path, spec, platform_config):
         errs.append(f"config RCX_RULES = {v.get('RCX_RULES')!r}, spec {spec['flow_rc']}")
     if "ardef_sc__sites.lef" not in v.get("ADDITIONAL_LEFS", ""):
         errs.append("config ADDITIONAL_LEFS lacks tech/ardef_sc__sites.lef")
-    for hook, script in (("PRE_PDN_TCL", "pdn_rows_remove.tcl"), ("POST_PDN_TCL", "pdn_rows_restore.tcl")):
-        if not v.get(hook, "").endswith(script):
-            errs.append(f"config {hook} = {v.get(hook)!r}, want block/{script} (rail fix)")
+    for hook, script, why in (("PRE_PDN_TCL", "pdn_rows_remove.tcl", "rail fix"),
+                              ("POST_PDN_TCL", "pdn_post.tcl", "rail fix, our cells under the stripes"),
+                              ("PDN_TCL", "pdn.tcl", "the platform grid, stripes clear of the taps")):
+        if not v.get(hook, "").endswith("/block/" + script):
+            errs.append(f"config {hook} = {v.get(hook)!r}, want block/{script} ({why})")
     if "PLACE_SITE" in v and v["PLACE_SITE"] != spec["place_site"]:
         errs.append(f"config PLACE_SITE = {v['PLACE_SITE']!r}, spec {spec['place_site']}")
     pv = make_vars(platform_config)

@@ -2,13 +2,17 @@
 # (gate 10) and its sign-off; spec in block/spec.tsv (gate 15). Run folder BLOCK_RUN.
 #   make block        ORFS flow, synthesis through route, fill and merged GDS
 #   make block-rails  every cell's VGND/VPWR pins against the followpin under them
+#   make block-stripes every cell of our library under a met4 stripe, via stacks on its rails
 #   make block-sta    OpenSTA at tt (nom RC) and ss (max RC), setup and hold slack >= 0
 #   make block-drc    Magic drc(full) and the kit's KLayout deck on the merged GDS, count 0
 #   make block-lvs    Magic extraction of the merged GDS + netgen against the powered Verilog
-#   make block-check  all four checks
+#   make block-check  all five checks
+#   make block-damage-lvs  failing case: our cell with met2 straps across its middle rail,
+#                     swapped into the merged GDS, must fail block LVS (it alone still matches)
 # Our cell's views default to the committed/built ones; ARDEF_VIEWS_DIR=<dir> takes all of
 # them (<cell>.lef/.gds/.spice, ardef_sc__<corner>.lib) from one folder (a stand-in).
-.PHONY: block block-rails block-sta block-drc block-lvs block-check block-vars
+.PHONY: block block-rails block-stripes block-sta block-drc block-lvs block-check block-vars \
+        block-damage-lvs
 
 BLOCK_DESIGN  := ardef_blk
 BLOCK_CELL    := ardef_sc__tgdetbb_1
@@ -31,7 +35,8 @@ ARDEF_LIB_DIR    ?= $(TOP)/lib
 BLOCK_LIBS     = $(foreach c,$(CI_CORNERS),$(ARDEF_LIB_DIR)/ardef_sc__$(c).lib)
 BLOCK_VIEWS    = $(ARDEF_CELL_LEF) $(ARDEF_CELL_GDS) $(ARDEF_CELL_SPICE) $(BLOCK_LIBS)
 BLOCK_SRC      = $(addprefix $(TOP)/block/,config.mk ardef_blk.v constraint.sdc pdn_rows.tcl \
-                   pdn_rows_remove.tcl pdn_rows_restore.tcl) $(TOP)/tech/ardef_sc__sites.lef
+                   pdn_rows_remove.tcl pdn_post.tcl pdn.tcl \
+                   place_stripes.tcl odb_common.tcl) $(TOP)/tech/ardef_sc__sites.lef
 # run-folder environment of every tool: temp files stay in the run, abc needs TERM
 BLOCK_ENV      = TMPDIR=$(BLOCK_RUN)/tmp XDG_RUNTIME_DIR=$(BLOCK_RUN)/tmp TERM=$${TERM:-xterm}
 BLOCK_ORFS     = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(TOP)/block/config.mk \
@@ -39,10 +44,16 @@ BLOCK_ORFS     = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(TO
                    ARDEF_CELL_LEF=$(ARDEF_CELL_LEF) ARDEF_CELL_GDS=$(ARDEF_CELL_GDS) \
                    ARDEF_LIB_TT=$(ARDEF_LIB_DIR)/ardef_sc__tt_027C_1v80.lib
 OPENROAD      := openroad -no_init -exit
+# the stripe settings of the flow (block/config.mk) for the stripe check
+block_cfg      = $(strip $(shell sed -n 's/^export $(1) *= *//p' $(TOP)/block/config.mk))
+BLOCK_STRIPE_LAYER := $(call block_cfg,ARDEF_STRIPE_LAYER)
+BLOCK_MASTERS      := $(call block_cfg,ARDEF_STRIPE_MASTERS)
+BLOCK_MIN_CELLS    := 4
+BLOCK_DMG      = $(BLOCK_RUN)/damage
 NETGEN        := netgen -batch
 
 block: $(BLOCK_RUN)/block.done
-block-check: block-rails block-sta block-drc block-lvs
+block-check: block-rails block-stripes block-sta block-drc block-lvs
 
 # missing views stop here with their names (no rule of ours for them: the GDS is built by
 # mk/layout.mk's rule when it is the default one; the others are committed files)
@@ -71,6 +82,14 @@ block-rails: $(BLOCK_RUN)/block.done
 	  || { tail -5 $(BLOCK_RUN)/rails/rails.log; head -20 $(BLOCK_RUN)/rails/rails.rpt; exit 1; }
 	@tail -1 $(BLOCK_RUN)/rails/rails.log
 
+block-stripes: $(BLOCK_RUN)/block.done
+	mkdir -p $(BLOCK_RUN)/stripes
+	ARDEF_ODB=$(BLOCK_ODB) ARDEF_MASTERS='$(BLOCK_MASTERS)' ARDEF_STRIPE_LAYER=$(BLOCK_STRIPE_LAYER) \
+	  ARDEF_MIN_CELLS=$(BLOCK_MIN_CELLS) ARDEF_RPT=$(BLOCK_RUN)/stripes/stripes.rpt \
+	  $(BLOCK_ENV) $(OPENROAD) $(TOP)/block/check_stripes.tcl > $(BLOCK_RUN)/stripes/stripes.log 2>&1 \
+	  || { tail -5 $(BLOCK_RUN)/stripes/stripes.log; head -20 $(BLOCK_RUN)/stripes/stripes.rpt; exit 1; }
+	@tail -1 $(BLOCK_RUN)/stripes/stripes.log
+
 block-sta: $(BLOCK_RUN)/block.done $(TOP)/block/sta.tcl $(BLOCK_LIBS)
 	ARDEF_ODB=$(BLOCK_ODB) ARDEF_SDC=$(TOP)/block/constraint.sdc ARDEF_LIB_DIR=$(ARDEF_LIB_DIR) \
 	  ARDEF_OUT=$(BLOCK_RUN)/sta $(BLOCK_ENV) $(OPENROAD) $(TOP)/block/sta.tcl > $(BLOCK_RUN)/sta.log 2>&1 \
@@ -97,8 +116,43 @@ block-lvs: $(BLOCK_RUN)/block.done
 	  $(BLOCK_ENV) $(NETGEN) source $(TOP)/block/lvs_netgen.tcl > $(BLOCK_RUN)/lvs/netgen.log 2>&1
 	$(PYTHON_EXE) $(TOP)/block/lvs_verdict.py $(BLOCK_RUN)/lvs/lvs.rpt --summary $(BLOCK_RUN)/lvs/lvs_verdict.txt
 
+# straps where the stacks land in our cells: the stripes' x range in cell coordinates (R0), all
+# covered instances together (each is centred on its stripe)
+BLOCK_DMG_WINDOW = awk '/^dbu_per_um / { u = $$2 } \
+  /^COVERED/ { s = $$0; sub(/.*stripe \{/, "", s); split(s, a, /[ }]/); \
+  b = $$0; sub(/.*box \{/, "", b); split(b, c, /[ }]/); x0 = (a[1] - c[1]) / u; x1 = (a[3] - c[1]) / u; \
+  if (n++ == 0 || x0 < lo) lo = x0; if (n == 1 || x1 > hi) hi = x1 } \
+  END { if (!n) exit 1; print lo, hi }' $(BLOCK_RUN)/stripes/stripes.rpt
+
+block-damage-lvs: block-stripes
+	rm -rf $(BLOCK_DMG) && mkdir -p $(BLOCK_DMG)/cell
+	@win=$$($(BLOCK_DMG_WINDOW)) || { echo "error: block: no covered instance in stripes.rpt"; exit 1; }; \
+	  echo "block-damage-lvs: straps within x $$win um of $(BLOCK_CELL)"; \
+	  $(PYTHON_EXE) $(TOP)/checks/damage_straps.py --gds $(ARDEF_CELL_GDS) --cell $(BLOCK_CELL) \
+	    --out $(BLOCK_DMG)/$(BLOCK_CELL).gds --within $$win > $(BLOCK_DMG)/straps.txt || exit 1
+	@tail -1 $(BLOCK_DMG)/straps.txt
+	ARDEF_GDS=$(BLOCK_DMG)/$(BLOCK_CELL).gds ARDEF_TOP_CELL=$(BLOCK_CELL) ARDEF_OUT=$(BLOCK_DMG)/cell \
+	  $(BLOCK_ENV) $(MAGIC) $(TOP)/block/magic_extract.tcl </dev/null > $(BLOCK_DMG)/cell/magic_extract.log 2>&1
+	$(TOP)/checks/lvs.sh $(BLOCK_DMG)/cell/$(BLOCK_CELL)_lvs.spice $(ARDEF_CELL_SPICE) $(BLOCK_CELL) $(BLOCK_DMG)/cell/lvs
+	$(PYTHON_EXE) $(TOP)/block/swap_cell_gds.py --gds $(BLOCK_GDS) --cell $(BLOCK_CELL) \
+	  --cell-gds $(BLOCK_DMG)/$(BLOCK_CELL).gds --out $(BLOCK_DMG)/$(BLOCK_DESIGN).gds
+	ARDEF_ODB=$(BLOCK_ODB) ARDEF_OUT_V=$(BLOCK_DMG)/$(BLOCK_DESIGN)_pwr.v \
+	  $(BLOCK_ENV) $(OPENROAD) $(TOP)/block/pwr_verilog.tcl > $(BLOCK_DMG)/pwr_verilog.log 2>&1
+	ARDEF_GDS=$(BLOCK_DMG)/$(BLOCK_DESIGN).gds ARDEF_TOP_CELL=$(BLOCK_DESIGN) ARDEF_OUT=$(BLOCK_DMG) \
+	  $(BLOCK_ENV) $(MAGIC) $(TOP)/block/magic_extract.tcl </dev/null > $(BLOCK_DMG)/magic_extract.log 2>&1
+	test -s $(BLOCK_DMG)/$(BLOCK_DESIGN)_lvs.spice
+	ARDEF_LAYOUT=$(BLOCK_DMG)/$(BLOCK_DESIGN)_lvs.spice ARDEF_REF_V=$(BLOCK_DMG)/$(BLOCK_DESIGN)_pwr.v \
+	  ARDEF_CELL_SPICE="$(ARDEF_CELL_SPICE)" ARDEF_TOP_CELL=$(BLOCK_DESIGN) ARDEF_OUT=$(BLOCK_DMG) \
+	  $(BLOCK_ENV) $(NETGEN) source $(TOP)/block/lvs_netgen.tcl > $(BLOCK_DMG)/netgen.log 2>&1
+	@grep -q "^Final result:" $(BLOCK_DMG)/lvs.rpt || { echo "error: block: netgen did not finish (see $(BLOCK_DMG))"; exit 1; }
+	@$(PYTHON_EXE) $(TOP)/block/lvs_verdict.py $(BLOCK_DMG)/lvs.rpt --summary $(BLOCK_DMG)/lvs_verdict.txt; \
+	  test $$? -eq 1 || { echo "error: block: LVS passed with met2 straps under the grid's stacks (see $(BLOCK_DMG))"; exit 1; }
+	@echo "block-damage-lvs: caught (block LVS fails with the strapped cell)"
+
 # the settings the tests read (one per line, name=value)
 block-vars:
 	@echo "BLOCK_RUN=$(BLOCK_RUN)"; echo "BLOCK_RES=$(BLOCK_RES)"; echo "BLOCK_GDS=$(BLOCK_GDS)"
 	@echo "BLOCK_ODB=$(BLOCK_ODB)"; echo "ARDEF_CELL_SPICE=$(ARDEF_CELL_SPICE)"
 	@echo "ARDEF_LIB_DIR=$(ARDEF_LIB_DIR)"; echo "BLOCK_DESIGN=$(BLOCK_DESIGN)"
+	@echo "ARDEF_CELL_GDS=$(ARDEF_CELL_GDS)"; echo "BLOCK_STRIPE_LAYER=$(BLOCK_STRIPE_LAYER)"
+	@echo "BLOCK_MASTERS=$(BLOCK_MASTERS)"; echo "BLOCK_MIN_CELLS=$(BLOCK_MIN_CELLS)"

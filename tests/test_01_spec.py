@@ -163,6 +163,14 @@ def test_missing_rail_fix_hook_fails(spec, run):
     assert any("PRE_PDN_TCL" in e for e in errs), errs
 
 
+@pytest.mark.parametrize("hook", ["POST_PDN_TCL", "PDN_TCL"])
+def test_missing_stripe_hook_fails(spec, run, hook):
+    # without them our cells are not under the grid's stripes (issue 5)
+    cfg = edited(CONFIG, run, f"export {hook} ", f"#export {hook} ")
+    errs = sc.check_config(cfg, spec, PLATFORM)
+    assert any(hook in e for e in errs), errs
+
+
 def test_missing_additional_site_fails(spec, run):
     cfg = edited(CONFIG, run, "export ADDITIONAL_SITES = ardef_sc_dbl", "export ADDITIONAL_SITES =")
     errs = sc.check_config(cfg, spec, PLATFORM)

@@ -4,6 +4,13 @@ Runs `make block` (flow through route and merged GDS) then each check target, an
 cases of each checker on deliberately wrong copies in the run folder:
   rails  pass on the flow's database; fail when pdngen runs with the double-height rows present
          (the unfixed flow), when one double-height cell moves up one row, when too few are asked for;
+  stripes every cell of ours under a whole met4 stripe with full via stacks on its rails: pass;
+         fail with a cell moved off its stripe, one dbu past either edge of it (and pass at the
+         edge), its met1-met2 vias deleted, no instance under a VDD stripe, too few cells, and on
+         the platform's own stripe offset (taps under the stripes, our cells beside them);
+  straps our cell with met2 straps across its middle rail (checks/damage_straps.py; the first
+         layout is such a copy as it is) swapped into the merged GDS fails block LVS, while the
+         copy alone still matches its schematic;
   STA    pass at tt and ss; fail with the clock period cut to 3 ns, and with the output delay
          dropped (unconstrained endpoints), in copies of the SDC;
   DRC    Magic and KLayout count 0; both count a met1 sliver in the top cell and in our cell,
@@ -140,6 +147,191 @@ def test_rails_name_a_missing_database(blk):
              ARDEF_ODB=os.path.join(blk["CASES"], "none.odb"), ARDEF_DBL_SITES="ardef_sc_dbl",
              ARDEF_MIN_DBL=4, ARDEF_RPT=os.path.join(blk["CASES"], "none.rpt"))
     assert p.returncode == 2 and "none.odb" in p.stderr + p.stdout
+
+
+# ---------------------------------------------------------------- stripes (issue 5)
+def stripes(blk, odb, name, min_cells=None, masters=None):
+    """Run the stripe check on a database; (returncode, report text)."""
+    rpt = os.path.join(blk["CASES"], f"stripes_{name}.rpt")
+    p = tool(["openroad", "-no_init", "-exit", os.path.join(TOP, "block", "check_stripes.tcl")], blk["CASES"],
+             ARDEF_ODB=odb, ARDEF_MASTERS=masters or blk["BLOCK_MASTERS"],
+             ARDEF_STRIPE_LAYER=blk["BLOCK_STRIPE_LAYER"], ARDEF_MIN_CELLS=min_cells or blk["BLOCK_MIN_CELLS"],
+             ARDEF_RPT=rpt)
+    return p.returncode, open(rpt).read() if os.path.isfile(rpt) else p.stdout + p.stderr
+
+
+def stripes_fault(blk, fault, shift=0):
+    """A copy of the final database with one of our cells moved or its stack cut (block/rails_fault.tcl)."""
+    out = os.path.join(blk["CASES"], f"{fault}{shift}.odb")
+    p = tool(["openroad", "-no_init", "-exit", os.path.join(TOP, "block", "rails_fault.tcl")], blk["CASES"],
+             ARDEF_ODB=blk["BLOCK_ODB"], ARDEF_OUT=out, ARDEF_FAULT=fault, ARDEF_SHIFT=shift,
+             ARDEF_MASTERS=blk["BLOCK_MASTERS"], ARDEF_STRIPE_LAYER=blk["BLOCK_STRIPE_LAYER"])
+    assert p.returncode == 0 and os.path.isfile(out), p.stdout[-2000:] + p.stderr[-2000:]
+    return out
+
+
+def errors_of(rpt):
+    """Error lines of a stripe report (kind, instance or master)."""
+    return re.findall(r"^(NOSTRIPE|NORAIL|NOSTACK|NETMISSING|TOOFEW|UNPLACED) (\S+)", rpt, re.M)
+
+
+def test_flow_fixes_our_cells(blk):
+    _, cells = def_rows_and_cells(os.path.join(blk["BLOCK_RES"], "6_final.def"))
+    text = open(os.path.join(blk["BLOCK_RES"], "6_final.def")).read()
+    for name, *_ in cells:
+        assert re.search(rf"^\s*- {name} {CELL} \+ FIXED ", text, re.M), name
+
+
+def test_stripes_target_passes(blk):
+    p = make("block-stripes")
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    rpt = open(os.path.join(blk["BLOCK_RUN"], "stripes", "stripes.rpt")).read()
+    assert report_value(os.path.join(blk["BLOCK_RUN"], "stripes", "stripes.rpt"), "errors") == "0"
+    _, cells = def_rows_and_cells(os.path.join(blk["BLOCK_RES"], "6_final.def"))
+    covered = re.findall(r"^COVERED (\S+) \S+ net (\S+) .* stacks (\d+)/(\d+)$", rpt, re.M)
+    # every one of our cells, VDD stripes (one stack, VPWR) and VSS stripes (two, the VGND rails)
+    assert {c[0] for c in covered} == {c[0] for c in cells} and len(cells) >= 4, covered
+    assert {(n, a, b) for _, n, a, b in covered} == {("VDD", "1", "1"), ("VSS", "2", "2")}, covered
+    assert "stack met1/met2 met2/met3 met3/met4" in rpt
+
+
+def test_stripes_fail_off_the_stripe(blk):
+    rc, rpt = stripes(blk, stripes_fault(blk, "offstripe"), "offstripe")
+    assert rc == 1 and [e[0] for e in errors_of(rpt)] == ["NOSTRIPE"], rpt[:2000]
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("shift,ok", [(0, True), (1, False)])
+def test_stripes_limit_is_the_cell_edge(blk, side, shift, ok):
+    # the stripe exactly at the cell's edge passes; one dbu past it fails
+    rc, rpt = stripes(blk, stripes_fault(blk, side, shift), f"{side}{shift}")
+    if ok:
+        assert rc == 0 and not errors_of(rpt), rpt[:2000]
+    else:
+        assert rc == 1 and [e[0] for e in errors_of(rpt)] == ["NOSTRIPE"] and "partial {{VDD" in rpt, rpt[:2000]
+
+
+def test_stripes_fail_without_the_stack(blk):
+    rc, rpt = stripes(blk, stripes_fault(blk, "novia"), "novia")
+    assert rc == 1 and [e[0] for e in errors_of(rpt)] == ["NOSTACK"] and "missing met1/met2" in rpt, rpt[:2000]
+
+
+def test_stripes_fail_with_no_cell_under_a_vdd_stripe(blk):
+    rc, rpt = stripes(blk, stripes_fault(blk, "onenet"), "onenet")
+    assert rc == 1 and errors_of(rpt) == [("NETMISSING", CELL)] and "under a VDD stripe" in rpt, rpt[:2000]
+
+
+def test_stripes_fail_on_the_platform_offset(blk):
+    # the platform's grid as it is (met4 offset 13.57): its stripes lie over the taps, not our cells
+    rc, rpt = stripes(blk, rails_fault(blk, "nofix"), "platform")
+    assert rc == 1 and {e[0] for e in errors_of(rpt)} >= {"NOSTRIPE"}, rpt[:2000]
+
+
+def test_stripes_fail_when_fewer_than_asked(blk):
+    rc, rpt = stripes(blk, blk["BLOCK_ODB"], "toofew", min_cells=99)
+    assert rc == 1 and [e[0] for e in errors_of(rpt)] == ["TOOFEW"], rpt
+    rc, rpt = stripes(blk, blk["BLOCK_ODB"], "nomaster", masters="nocell__*")
+    assert rc == 1 and "instances 0" in rpt and [e[0] for e in errors_of(rpt)] == ["TOOFEW"], rpt
+
+
+def test_stripes_name_a_missing_database(blk):
+    rc, out = stripes(blk, os.path.join(blk["CASES"], "none.odb"), "none")
+    assert rc == 2 and "none.odb" in out
+
+
+# ---------------------------------------------------------------- straps (issue 5)
+def gds_regions(path, top):
+    """{(layer, datatype): merged flat region} of a GDS top cell."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(path)
+    cell = ly.cell(top)
+    return {(i.layer, i.datatype): db.Region(cell.begin_shapes_rec(li)).merged()
+            for li, i in zip(ly.layer_indexes(), ly.layer_infos())}
+
+
+def test_swap_with_the_same_cell_changes_nothing(blk):
+    out = os.path.join(blk["CASES"], "same.gds")
+    p = tool([sys.executable, os.path.join(TOP, "block", "swap_cell_gds.py"), "--gds", blk["BLOCK_GDS"],
+              "--cell", CELL, "--cell-gds", blk["ARDEF_CELL_GDS"], "--out", out], blk["CASES"])
+    assert p.returncode == 0, p.stderr
+    a, b = gds_regions(blk["BLOCK_GDS"], blk["BLOCK_DESIGN"]), gds_regions(out, blk["BLOCK_DESIGN"])
+    assert set(a) == set(b) and all((a[k] ^ b[k]).is_empty() for k in a)
+
+
+def test_swap_refuses_another_outline(blk):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(blk["ARDEF_CELL_GDS"])
+    c = ly.cell(CELL)
+    bnd = ly.layer(235, 4)
+    c.shapes(bnd).insert(db.DBox(0, 0, 9.2, 5.44))
+    wide = os.path.join(blk["CASES"], "wide.gds")
+    ly.write(wide)
+    p = tool([sys.executable, os.path.join(TOP, "block", "swap_cell_gds.py"), "--gds", blk["BLOCK_GDS"],
+              "--cell", CELL, "--cell-gds", wide, "--out", os.path.join(blk["CASES"], "x.gds")], blk["CASES"])
+    assert p.returncode == 2 and "wide.gds" in p.stderr and "outline" in p.stderr, p.stderr
+
+
+def damage_straps(gds, out, *within):
+    """Run checks/damage_straps.py; the completed process."""
+    args = [sys.executable, os.path.join(TOP, "checks", "damage_straps.py"), "--gds", gds, "--cell", CELL, "--out", out]
+    if within:
+        args += ["--within", *map(str, within)]
+    return tool(args, os.path.dirname(out))
+
+
+def test_damage_straps_adds_straps_on_internal_nets(blk):
+    # a cell with no met2 near the rail (the first layout without its met2 and via1) gets straps
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(blk["ARDEF_CELL_GDS"])
+    c = ly.cell(CELL)
+    for ld in ((69, 20), (68, 44)):
+        c.shapes(ly.layer(*ld)).clear()
+    bare = os.path.join(blk["CASES"], "bare.gds")
+    ly.write(bare)
+    out = os.path.join(blk["CASES"], "bare_straps.gds")
+    p = damage_straps(bare, out)
+    assert p.returncode == 0, p.stdout + p.stderr
+    r = gds_regions(out, CELL)
+    m1, m2, v1 = r[(68, 20)], r[(69, 20)], r[(68, 44)]
+    bb = r[(235, 4)].bbox()
+    yc = (bb.bottom + bb.top) // 2
+    rail = db.Region(db.Box(bb.left, yc - 185, bb.right, yc + 185))   # the grid's met2 pad band, middle rail
+    assert m2.count() >= 2 and v1.count() == m2.count(), p.stdout
+    for s in m2.each():
+        assert not db.Region(s).interacting(rail).is_empty(), s     # crosses the rail's pad band
+        cuts = v1.interacting(db.Region(s))
+        assert cuts.count() == 1 and m1.interacting(cuts).count() == 1, s   # one internal net each
+    assert m2.space_check(140).is_empty() and m2.width_check(140).is_empty()
+    # only where asked: a window on the last strap leaves out the first
+    first, last = sorted((s.bbox() for s in m2.each()), key=lambda b: b.left)[::m2.count() - 1]
+    out2 = os.path.join(blk["CASES"], "bare_window.gds")
+    p = damage_straps(bare, out2, last.left / 1000, last.right / 1000)
+    assert p.returncode == 0, p.stdout + p.stderr
+    m2w = gds_regions(out2, CELL)[(69, 20)]
+    assert m2w.count() >= 1 and all(b.bbox().right > last.left and b.bbox().left < last.right for b in m2w.each())
+    assert m2w.interacting(db.Region(first)).is_empty()
+    # no room (a window outside the cell): a clear error naming the file
+    p = damage_straps(bare, os.path.join(blk["CASES"], "x.gds"), -2.0, -1.0)
+    assert p.returncode == 2 and "bare.gds" in p.stderr, p.stderr
+
+
+def test_straps_fail_block_lvs(blk):
+    p = make("block-damage-lvs")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    assert "caught" in p.stdout
+    dmg = os.path.join(blk["BLOCK_RUN"], "damage")
+    # the strapped copy: at least one strap where the stacks land, and alone it matches its schematic
+    m = re.search(r"damaged \S+: (\d+) met2 of its own and (\d+) added", open(os.path.join(dmg, "straps.txt")).read())
+    assert m and int(m.group(1)) + int(m.group(2)) >= 1
+    cell_rpt = open(os.path.join(dmg, "cell", "lvs", "report.txt"), errors="replace").read()
+    assert "Circuits match uniquely" in cell_rpt
+    # in the block our cell's internal nodes became pins: they are shorted to the grid
+    rpt = open(os.path.join(dmg, "lvs.rpt"), errors="replace").read()
+    assert not lv.verdict(rpt)[0]
+    assert re.search(r"\(no pin, node is \S+\)", rpt), rpt[-3000:]
 
 
 # ---------------------------------------------------------------- STA

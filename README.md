@@ -82,8 +82,8 @@ build/             everything generated (not committed)
 | `make liberty-check` | Liberty regenerated from ngspice on the R+C netlist, within 1 % / 0.5 ps of `lib/`, read by OpenSTA |
 | `make indep verilog-check vcompare` | independent re-measurement of every Liberty entry type; specify = Liberty; Verilog model = ngspice |
 | `make selfcheck selfcheck-fault` | the self-checking counter (Ribas et al.) passes; on the planted-fault copy it fails |
-| `make block block-check` | OpenROAD block with every cell; rails, STA at both CI corners, DRC and LVS of the merged GDS |
-| `make damage-lvs damage-drc damage-lef` | damaged copies, each caught by its gate |
+| `make block block-check` | OpenROAD block with every cell, each under a met4 stripe of the grid; rails, stripes and via stacks, STA at both CI corners, DRC and LVS of the merged GDS |
+| `make damage-lvs damage-drc damage-lef block-damage-lvs` | damaged copies, each caught by its gate (the last: met2 straps across our cell's rail under the grid's stacks, block LVS) |
 | `make figures sweep` | `reports/figures.md`, `reports/sweep.md` |
 | `make unmet` | print the list of unmet figures |
 
