@@ -139,16 +139,26 @@ proc ardef::m1 {pts} { wire metal1 [r m1_w] $pts }
 # poly wire (width poly.1a) through points
 proc ardef::po {pts} { wire poly [r poly_w] $pts }
 
-# a horizontal power rail at height y: met1 and li1 of the kit's widths, mcons every site
-proc ardef::hrail {width y {li 1}} {
+# a horizontal power rail at height y: met1 and li1 of the kit's widths, mcons every site;
+# gaps: x ranges {{x1 x2} ...} where li crosses the rail (li rail cut li.3 around them, no mcon)
+proc ardef::hrail {width y {li 1} {gaps {}}} {
   set mh [r m1_rail_hw]; set lh [r li_rail_hw]
   rect metal1 0 [expr {$y-$mh}] $width [expr {$y+$mh}]
   if {!$li} return
-  rect locali 0 [expr {$y-$lh}] $width [expr {$y+$lh}]
+  set s [r li_s]; set c [expr {[r mcon]/2.0}]
+  set cuts {}
+  foreach g $gaps { lappend cuts [list [expr {[lindex $g 0]-$s}] [expr {[lindex $g 1]+$s}]] }
+  set x0 0
+  foreach g [lsort -real -index 0 $cuts] {
+    if {[lindex $g 0] > $x0} { rect locali $x0 [expr {$y-$lh}] [lindex $g 0] [expr {$y+$lh}] }
+    set x0 [lindex $g 1]
+  }
+  if {$x0 < $width} { rect locali $x0 [expr {$y-$lh}] $width [expr {$y+$lh}] }
   set dx [r rail_via_dx]
   for {set x [expr {$dx/2.0}]} {$x < $width} {set x [expr {$x+$dx}]} {
-    set c [expr {[r mcon]/2.0}]
-    rect viali [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+    set free 1
+    foreach g $cuts { if {$x+$c > [lindex $g 0] && $x-$c < [lindex $g 1]} { set free 0 } }
+    if {$free} { rect viali [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}] }
   }
 }
 

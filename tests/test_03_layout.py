@@ -47,7 +47,7 @@ def test_lvs_checker_rejects_the_planted_fault_copy(tmp_path):
 def test_lvs_checker_rejects_a_width_error(tmp_path):
     """A schematic with one transistor width changed must not pass (property error)."""
     sch = open(os.path.join(ROOT, "cells", CELL, f"{CELL}.spice")).read()
-    bad = sch.replace("XQ_N Q Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.65", "XQ_N Q Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.55")
+    bad = sch.replace("XQ_N Q Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.6", "XQ_N Q Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.5")
     assert bad != sch
     p = tmp_path / "bad.spice"
     p.write_text(bad)

@@ -1,58 +1,69 @@
 # ardef_sc__tgdetbb_1 layout source (Magic Tcl, read by layout/build.tcl).
-# Transmission-gate dual-edge D flip-flop with active-low set and reset, double height.
-# Bottom row (VGND y=0, VPWR y=2.72): latch L (slave for the fault check) and clock buffers.
-# Top row (mirrored, VGND y=5.44): latch H, reset and data inverters, output driver.
-# Coordinates are this cell's floorplan in um; rule numbers come from [ardef::r].
+# Transmission-gate dual-edge D flip-flop with active-low set and reset, double height,
+# 16 sites. Each row holds one latch, so no net crosses the middle VPWR rail on met2:
+#   bottom row (VGND y=0, VPWR y=2.72): latch H, OAI21 H, CKN and R inverters, the n half of D's
+#   inverter; top row (mirrored, VGND y=5.44): latch L, OAI21 L, CKP and output inverters, the p
+#   half of D's inverter.
+# Nets cross the middle rail in poly (D, SET_B, R, CKN) and in li1 (DN, Y) only.
+# Coordinates are this cell's floorplan in um (x, and y of the bottom row; the top row is
+# mirrored by cell::y); rule numbers come from [ardef::r].
 namespace eval cell {
-  variable W 8.28
-  # devices: name type w x row   (row 0 = bottom, row 1 = top, mirrored in y)
+  variable W 7.36
+  # gate columns: x of each column, the same in both rows
+  variable X [dict create c0 0.50 c1 1.015 c2 2.035 c3 2.495 c4 2.955 c5 3.415 \
+                          c6 4.435 c7 4.895 c8 5.355 c9 6.385 c10 6.845]
+  # devices: name type w column row (row 0 = bottom, row 1 = top, mirrored in y)
   variable devs {
-    XCKN_N n 0.42 0.60 0  XCKN_P p 0.42 0.60 0
-    XCKP_N n 0.42 1.06 0  XCKP_P p 0.42 1.06 0
-    XOL_NS n 0.42 2.08 0  XOL_PS p 0.42 2.08 0
-    XOL_NR n 0.42 2.54 0  XOL_PR p 0.42 2.54 0
-    XOL_NA n 0.42 3.00 0  XOL_PA p 0.42 3.00 0
-    XFL_NC n 0.42 4.00 0  XFL_PC p 0.42 4.00 0
-    XFL_NB n 0.42 4.46 0  XFL_PB p 0.42 4.46 0
-    XML_NB n 0.42 4.92 0  XML_PB p 0.42 4.92 0
-    XML_NC n 0.42 5.38 0  XML_PC p 0.42 5.38 0
-    XTIH_N n 0.42 6.40 0  XTIH_P p 0.42 6.40 0
-    XQ_N   n 0.65 7.40 0  XQ_P   p 0.90 7.40 0
-    XR_N   n 0.42 0.60 1  XR_P   p 0.42 0.60 1
-    XOH_NS n 0.42 2.08 1  XOH_PS p 0.42 2.08 1
-    XOH_NR n 0.42 2.54 1  XOH_PR p 0.42 2.54 1
-    XOH_NA n 0.42 3.00 1  XOH_PA p 0.42 3.00 1
-    XFH_NC n 0.42 4.00 1  XFH_PC p 0.42 4.00 1
-    XFH_NB n 0.42 4.46 1  XFH_PB p 0.42 4.46 1
-    XMH_NB n 0.42 4.92 1  XMH_PB p 0.42 4.92 1
-    XMH_NC n 0.42 5.38 1  XMH_PC p 0.42 5.38 1
-    XTIL_N n 0.42 6.40 1  XTIL_P p 0.42 6.40 1
-    XDN_N  n 0.42 7.40 1  XDN_P  p 0.42 7.40 1
+    XDN_N  n 0.42 c0 0
+    XTIH_N n 0.42 c1 0  XTIH_P p 0.5  c1 0
+    XFH_NC n 0.42 c2 0  XFH_PC p 0.5  c2 0
+    XFH_NB n 0.42 c3 0  XFH_PB p 0.5  c3 0
+    XMH_NB n 0.42 c4 0  XMH_PB p 0.5  c4 0
+    XMH_NC n 0.42 c5 0  XMH_PC p 0.5  c5 0
+    XOH_NS n 0.62 c6 0  XOH_PS p 0.82 c6 0
+    XOH_NR n 0.62 c7 0  XOH_PR p 0.82 c7 0
+    XOH_NA n 0.62 c8 0  XOH_PA p 0.82 c8 0
+    XCKN_N n 0.42 c9 0  XCKN_P p 0.84 c9 0
+    XR_N   n 0.42 c10 0 XR_P   p 0.84 c10 0
+    XDN_P  p 0.84 c0 1
+    XTIL_N n 0.42 c1 1  XTIL_P p 0.5  c1 1
+    XFL_NC n 0.42 c2 1  XFL_PC p 0.5  c2 1
+    XFL_NB n 0.42 c3 1  XFL_PB p 0.5  c3 1
+    XML_NB n 0.42 c4 1  XML_PB p 0.5  c4 1
+    XML_NC n 0.42 c5 1  XML_PC p 0.5  c5 1
+    XOL_NS n 0.62 c6 1  XOL_PS p 0.82 c6 1
+    XOL_NR n 0.62 c7 1  XOL_PR p 0.82 c7 1
+    XOL_NA n 0.62 c8 1  XOL_PA p 0.82 c8 1
+    XCKP_N n 0.6  c9 1  XCKP_P p 0.84 c9 1
+    XQ_N   n 0.6  c10 1 XQ_P   p 0.84 c10 1
   }
-  # channel levels in bottom-row coordinates (um): met1 tracks T0 (over n), T3 (over p),
-  # pad rows LO (n side), HI (p side), MID between them; set by cell::levels from the rules
-  variable T0 0.52
+  # channel levels (bottom-row y, um). Latch columns: LO/HI pads of split gates with their mcons
+  # on the tracks T1/T2 and a MID track between; the OAI and inverter columns: pads at PAD with
+  # mcons at PADM, the clock tracks moved out to T1O/T2O; T0/T3: mcons on the n/p stripes
+  variable LO 1.05
+  variable HI 1.59
   variable T1 0.97
-  variable MID 1.33
-  variable T2 1.705
-  variable T3 2.15
-  variable QPAD 1.21
-  variable LO
-  variable HI
-  variable WN 0.42
-  variable WP 0.42
+  variable T2 1.67
+  variable MID 1.32
+  variable PAD 1.26
+  variable PADM 1.30
+  variable INV 1.24
+  variable INV0 1.24
+  variable CLKM 1.30
+  variable T1O 0.82
+  variable T2O 1.90
+  variable T0 0.495
+  variable T3 2.225
+  variable M2A 2.20
+  variable M2B 0.60
+  # x of the CKN poly that crosses the rail between the OAI and inverter columns
+  variable XCK 5.87
 }
 
-# pad rows from the rules: licon.14 to n diffusion, licon.9+psdm.5a to p diffusion, and
-# li.3 from the S/D li (gencell li ends li_ext past the diffusion) to the li.5 pad
-proc cell::levels {} {
-  variable LO; variable HI; variable WN; variable WP
-  set c [expr {[ardef::r licon]/2.0}]
-  set e [expr {$c + [ardef::r li_enc1] + [ardef::r li_s] + [ardef::r gencell_li_ext]}]
-  set ntop [expr {[ardef::r ndiff_y0] + $WN}]
-  set pbot [expr {[ardef::r pdiff_y1] - $WP}]
-  set LO [expr {max($ntop + [ardef::r pc_diff] + $c, $ntop + $e)}]
-  set HI [expr {min($pbot - [ardef::r pc_pdiff] - $c, $pbot - $e)}]
+# x of a column
+proc cell::x {c} {
+  variable X
+  return [dict get $X $c]
 }
 
 # y of a bottom-row coordinate v in row h (row 1 is mirrored about the cell's top)
@@ -67,24 +78,55 @@ proc cell::dev_y {h t w} {
   return [y $h [expr {[ardef::r pdiff_y1] - $w/2.0}]]
 }
 
+# width of the device of type t in column c, row h (0 if none)
+proc cell::w {h t c} {
+  variable devs
+  foreach {name tt w cc hh} $devs {
+    if {$tt eq $t && $cc eq $c && $hh == $h} { return $w }
+  }
+  return 0
+}
+
 # place every transistor of the table
 proc cell::place {} {
   variable devs
-  foreach {name t w x h} $devs {
+  foreach {name t w c h} $devs {
     set model [expr {$t eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_hvt"}]
-    ardef::mos $name $model $w $x [dev_y $h $t $w]
+    ardef::mos $name $model $w [x $c] [dev_y $h $t $w]
   }
 }
 
-# the three rails and the nwell (the two VGND rails are joined by the block's followpins)
+# the three rails (li rail cut where li crosses the middle one) and the nwell
 proc cell::rails {} {
   variable W
   set H [ardef::r cell_h]; set rh [ardef::r row_h]
   ardef::hrail $W 0
-  ardef::hrail $W $rh
+  ardef::hrail $W $rh 1 [crossings]
   ardef::hrail $W $H
   set ox [ardef::r nwell_ox]; set y0 [ardef::r nwell_y0]
   ardef::rect nwell -$ox $y0 [expr {$W+$ox}] [expr {$H-$y0}]
+}
+
+# x ranges of the li crossings of the middle rail: DN and Y
+proc cell::crossings {} {
+  set c [expr {[ardef::r li_w]/2.0}]
+  set out {}
+  foreach xs [list [expr {[x c1]-0.22}] [expr {[x c5]+0.22}]] {
+    lappend out [list [expr {$xs-$c}] [expr {$xs+$c}]]
+  }
+  return $out
+}
+
+# x ranges of the middle rail's li between its cuts (li.3 around each crossing)
+proc cell::rail_segments {} {
+  variable W
+  set s [ardef::r li_s]; set x0 0; set out {}
+  foreach g [crossings] {
+    lappend out [list $x0 [expr {[lindex $g 0]-$s}]]
+    set x0 [expr {[lindex $g 1]+$s}]
+  }
+  lappend out [list $x0 $W]
+  return $out
 }
 
 # rectangle in bottom-row coordinates, mirrored for row h
@@ -92,198 +134,274 @@ proc cell::r {h layer x1 y1 x2 y2} {
   ardef::rect $layer $x1 [y $h $y1] $x2 [y $h $y2]
 }
 
-# li from an S/D stripe at x (row h, type t) to its rail
-proc cell::to_rail {h t x} {
+# a wire of width w on layer through points {x v x v ...} of row h
+proc cell::wire {h layer w pts} {
+  set p {}
+  foreach {xx v} $pts { lappend p $xx [y $h $v] }
+  ardef::wire $layer $w $p
+}
+
+# li from the S/D stripe at x (row h, type t) to its rail
+proc cell::to_rail {h t xs} {
   set c [expr {[ardef::r li_w]/2.0}]
   if {$t eq "n"} {
-    r $h locali [expr {$x-$c}] 0 [expr {$x+$c}] 0.40
+    r $h locali [expr {$xs-$c}] 0 [expr {$xs+$c}] 0.40
   } else {
-    r $h locali [expr {$x-$c}] 2.30 [expr {$x+$c}] [ardef::r row_h]
+    r $h locali [expr {$xs-$c}] 2.30 [expr {$xs+$c}] [ardef::r row_h]
   }
 }
 
-# all supply connections of the S/D stripes
+# S/D stripes on the rails: {row type x} of every stripe that is VGND or VPWR
 proc cell::supplies {} {
-  foreach x {0.83 4.69 7.18} { to_rail 0 n $x; to_rail 0 p $x }
-  foreach x {2.77} { to_rail 0 n $x }
-  foreach x {2.31} { to_rail 0 p $x }
-  foreach x {0.38 4.69 7.62} { to_rail 1 n $x; to_rail 1 p $x }
-  foreach x {2.77} { to_rail 1 n $x }
-  foreach x {2.31} { to_rail 1 p $x }
+  set mid34 [expr {([x c3]+[x c4])/2.0}]
+  set s67 [expr {([x c6]+[x c7])/2.0}]; set s78 [expr {([x c7]+[x c8])/2.0}]
+  set s910 [expr {([x c9]+[x c10])/2.0}]
+  set l0 [expr {[x c0]-0.22}]
+  foreach h {0 1} {
+    to_rail $h n $mid34; to_rail $h p $mid34
+    to_rail $h n $s910; to_rail $h p $s910
+    to_rail $h p $s67; to_rail $h n $s78
+  }
+  to_rail 0 n $l0
+  to_rail 1 p $l0
 }
 
-# poly of a gate column through the channel: full (n and p joined), split (n and p
-# parts each to its pad row), or q (output driver)
-proc cell::gate {h x kind} {
-  variable LO; variable HI; variable WN; variable WP
-  set ne [expr {[ardef::r ndiff_y0] + $WN + [ardef::r poly_ext] - 0.005}]
-  set pe [expr {[ardef::r pdiff_y1] - $WP - [ardef::r poly_ext] + 0.005}]
+# top of the n gate poly and bottom of the p gate poly of column c in row h (bottom-row y)
+proc cell::poly_ends {h c} {
+  set e [expr {[ardef::r poly_ext] - 0.005}]
+  set ne [expr {[ardef::r ndiff_y0] + [w $h n $c] + $e}]
+  set pe [expr {[ardef::r pdiff_y1] - [w $h p $c] - $e}]
+  return [list $ne $pe]
+}
+
+# poly of a gate column through the channel: full (n and p joined) or split (n up to the LO
+# pad, p down to the HI pad)
+proc cell::gate {h c kind} {
+  variable LO; variable HI
+  lassign [poly_ends $h $c] ne pe
+  set xx [x $c]
   switch $kind {
-    full  { ardef::po [list $x [y $h $ne] $x [y $h $pe]] }
-    split { ardef::po [list $x [y $h $ne] $x [y $h $LO]]
-            ardef::po [list $x [y $h $HI] $x [y $h $pe]] }
-    q     { ardef::po [list $x [y $h 1.05] $x [y $h 1.42]] }
+    full  { wire $h poly [ardef::r poly_w] [list $xx $ne $xx $pe] }
+    split { wire $h poly [ardef::r poly_w] [list $xx $ne $xx $LO]
+            wire $h poly [ardef::r poly_w] [list $xx $HI $xx $pe] }
+    default { error "gate: unknown kind '$kind'" }
   }
 }
 
-# poly contact on column x, row h, at level v (bottom-row coordinates); li pad h or v
-proc cell::pad {h x v {dir v}} {
-  ardef::pc $x [y $h $v] $dir
+# poly contact at (x, level v) of row h
+proc cell::pad {h xx v} { ardef::pc $xx [y $h $v] v }
+
+# vertical poly from level v0 of row h0 to level v1 of row h1 at x (crosses the middle rail)
+proc cell::vpoly {xx h0 v0 h1 v1} {
+  ardef::wire poly [ardef::r poly_w] [list $xx [y $h0 $v0] $xx [y $h1 $v1]]
 }
 
-# n-to-p join of the S/D stripe at s, jogged left (L) or right (R) of it; y0..y1 limit it
-proc cell::jog {h s side {y0 0.255} {y1 2.465}} {
-  if {$side eq "L"} { set xa [expr {$s-0.205}]; set xb [expr {$s-0.035}] } \
-  else { set xa [expr {$s+0.035}]; set xb [expr {$s+0.205}] }
-  r $h locali $xa $y0 $xb $y1
-  return [expr {($xa+$xb)/2.0}]
+# level of the inverter pads of row h (the bottom row's wide pmos leaves a lower window)
+proc cell::inv_level {h} {
+  variable INV; variable INV0
+  return [expr {$h ? $INV : $INV0}]
 }
 
-# mcon at (x, level v) of row h
-proc cell::mc {h x v} { ardef::mc $x [y $h $v] h }
+# x of the pad of the inverter column c9 (left of the column: clear of c10's pad, poly.2)
+proc cell::x9pad {} { return [expr {[x c9]-0.02}] }
+
+# x of the bottom row's AH pad on column c8 (right of the column: clear of the R pad, poly.2)
+proc cell::x8pad {} { return [expr {[x c8]+0.02}] }
+
+# x of the HI pad of the input gate c1: in the top row right of the column, clear (licon.9) of
+# the wide pmos of D's inverter beside it
+proc cell::x1hi {h} { return [expr {$h ? [x c1]+0.17 : [x c1]}] }
+
+# x range of the li block of storage node A between the input gate and the feedback
+proc cell::xa {h} { return [list [expr {[x1hi $h]+0.255}] [expr {[x c2]-0.255}]] }
+
+# the latch columns of both rows: split input/feedback/mux-leg gates, the B stack gates
+proc cell::latch_gates {h} {
+  variable MID; variable LO; variable HI
+  foreach c {c1 c2 c5} { gate $h $c split; pad $h [x $c] $LO }
+  foreach c {c2 c5} { pad $h [x $c] $HI }
+  pad $h [x1hi $h] $HI
+  foreach c {c3 c4} { gate $h $c full }
+  # B: one pad on a poly block joining the two stack gates
+  r $h poly [expr {[x c3]-0.075}] [expr {$MID-0.165}] [expr {[x c4]+0.075}] [expr {$MID+0.165}]
+  pad $h [expr {([x c3]+[x c4])/2.0}] $MID
+}
+
+# every gate, pad and rail-crossing poly of both rows
+proc cell::gates {} {
+  variable MID; variable PAD; variable INV; variable XCK
+  foreach h {0 1} {
+    latch_gates $h
+    foreach c {c6 c7 c8 c9 c10} { gate $h $c full }
+    pad $h $XCK $PAD
+    pad $h [x9pad] [inv_level $h]
+    pad $h [x c10] [inv_level $h]
+  }
+  # D: n gate of the bottom row, on through the rail to the p gate of the top row; pin pad left of it
+  set pt [expr {[ardef::r pdiff_y1] + [ardef::r poly_ext] - 0.005}]
+  vpoly [x c0] 0 [lindex [poly_ends 0 c0] 0] 1 $pt
+  pad 0 0.33 $MID
+  # SET_B and R: the p gates of the two rows joined through the rail; SET_B's pad in the top
+  # row, R's in the bottom row, the A pads on c8
+  foreach c {c6 c7} { vpoly [x $c] 0 $pt 1 $pt }
+  pad 1 [x c6] $PAD
+  pad 0 [x c7] $PAD
+  pad 0 [x8pad] $PAD
+  pad 1 [x c8] $PAD
+  # CKN: from the bottom row's channel to the top row's, between the OAI and inverter columns
+  vpoly $XCK 0 $PAD 1 $PAD
+}
+
+# li rectangle from x1 to x2 over the whole row height of row h (n stripe to p stripe)
+proc cell::jog {h x1 x2} {
+  r $h locali $x1 [expr {[ardef::r ndiff_y0]-0.02}] $x2 [expr {[ardef::r pdiff_y1]+0.02}]
+}
+
+# li from the p stripe at x of the bottom row through the middle rail to the top row's
+proc cell::li_cross {xs} {
+  set c [expr {[ardef::r li_w]/2.0}]
+  set v [expr {[ardef::r pdiff_y1]-0.2}]
+  ardef::rect locali [expr {$xs-$c}] [y 0 $v] [expr {$xs+$c}] [y 1 $v]
+}
+
+# the storage node A of row h between the input gate and the feedback (li block in the gap);
+# the fault variant cuts latch L's from the n side of its feedback
+proc cell::storage_node {h variant} {
+  lassign [xa $h] x1 x2
+  set n0 [expr {[ardef::r ndiff_y0]-0.02}]; set n1 [expr {[ardef::r ndiff_y0]+0.44}]
+  set p1 [expr {[ardef::r pdiff_y1]+0.02}]; set p0 [expr {[ardef::r pdiff_y1]-0.52}]
+  # the input gate's output stripe joined to the block at the n and p levels
+  set s [expr {[x c1]+0.22-0.085}]
+  r $h locali $s $n0 $x1 $n1
+  r $h locali $s $p0 $x1 $p1
+  if {$h == 1 && $variant eq "fault"} {
+    r 1 locali $x1 1.00 $x2 $p1
+    r 1 locali $x1 $n0 [expr {$x1+0.17}] 1.00
+  } else {
+    jog $h $x1 $x2
+  }
+}
+
+# the n-to-p joins of the chain ends, the storage nodes and the rail crossings of DN and Y
+proc cell::joins {variant} {
+  foreach h {0 1} {
+    jog $h [expr {[x c1]-0.425}] [expr {[x c1]-0.255}]
+    storage_node $h $variant
+    jog $h [expr {[x c5]+0.255}] [expr {[x c5]+0.425}]
+    jog $h [expr {[x c6]-0.425}] [expr {[x c6]-0.255}]
+    jog $h [expr {[x c10]+0.255}] [expr {[x c10]+0.425}]
+  }
+  li_cross [expr {[x c1]-0.22}]
+  li_cross [expr {[x c5]+0.22}]
+  # bottom: CKN, joined to the crossing poly's pad; top: CKN from that poly's pad to the CKP
+  # inverter's pad, and on to its mcon; SET_B's pad reaches right for router access
+  jog 0 [expr {[x c9]-0.445}] [expr {[x c9]-0.275}]
+  variable XCK; variable INV; variable PAD
+  r 1 locali [expr {$XCK-0.16}] [expr {$INV-0.085}] [expr {[x9pad]+0.085}] [expr {$INV+0.085}]
+  r 1 locali [expr {[x c6]-0.085}] [expr {$PAD-0.085}] [expr {[x c6]+0.265}] [expr {$PAD+0.085}]
+}
+
+# mcon at (x, level v) of row h, its met1 long in dir (h or v)
+proc cell::mc {h xx v {dir h}} { ardef::mc $xx [y $h $v] $dir }
 
 # via1 at (x, level v) of row h
-proc cell::via {h x v} { ardef::v1 $x [y $h $v] }
+proc cell::via {h xx v} { ardef::v1 $xx [y $h $v] }
 
-# met1 along level v of row h from x1 to x2
-proc cell::m1 {h v x1 x2} { ardef::m1 [list $x1 [y $h $v] $x2 [y $h $v]] }
+# met1 / met2 wire through points {x v ...} of row h
+proc cell::m1 {h pts} { wire $h metal1 [ardef::r m1_w] $pts }
+proc cell::m2 {h pts} { wire $h metal2 [ardef::r m2_w] $pts }
 
-# li along level v of row h from x1 to x2
-proc cell::li {h v x1 x2} { ardef::li [list $x1 [y $h $v] $x2 [y $h $v]] }
-
-# met2 from (x, level va of row ha) to (x, level vb of row hb)
-proc cell::m2 {x ha va hb vb} { ardef::m2 [list $x [y $ha $va] $x [y $hb $vb]] }
-
-# poly joining a bottom-row p gate to the top-row p gate above it (SET_B, R columns)
-proc cell::cross {x} {
-  variable WP
-  set pe [expr {[ardef::r pdiff_y1] + [ardef::r poly_ext] - 0.005}]
-  ardef::po [list $x $pe $x [y 1 $pe]]
-}
-
-# gate columns of both rows
-proc cell::gates {} {
-  variable LO; variable HI; variable MID; variable QPAD
-  foreach {x k} {2.08 full 2.54 full 3.00 full 4.00 split 4.46 full 4.92 full
-                 5.38 split 6.40 split} { gate 0 $x $k; gate 1 $x $k }
-  foreach x {0.60 1.06} { gate 0 $x full }
-  gate 0 7.40 q
-  foreach x {0.60 7.40} { gate 1 $x full }
-  cross 2.08
-  cross 2.54
-  # BL / BH: one pad on a poly block joining the two stack gates
-  foreach h {0 1} {
-    r $h poly 4.385 [expr {$MID-0.165}] 4.995 [expr {$MID+0.165}]
-    pad $h 4.69 $MID h
-  }
-  # clocked columns: n part at LO, p part at HI
-  foreach h {0 1} { foreach x {4.00 5.38 6.40} { pad $h $x $LO; pad $h $x $HI } }
-  pad 0 0.60 $LO         ;# CLK pin
-  pad 0 1.06 $HI         ;# CKN into the CKP buffer
-  pad 0 3.00 $HI         ;# AL into OAI L
-  pad 0 7.40 $QPAD h     ;# Y into the output driver
-  pad 1 0.60 $HI         ;# RESET_B pin
-  pad 1 2.08 $HI         ;# SET_B pin (poly crosses to row 0)
-  pad 1 2.54 $LO         ;# R into both OAIs (poly crosses to row 0)
-  pad 1 3.00 $HI         ;# AH into OAI H
-  pad 1 7.40 $LO         ;# D pin
-}
-
-# an mcon and a via1 sharing one met1 pad at (x, level v) of row h; via at xv
-proc cell::stack {h x v {xv ""}} {
-  if {$xv eq ""} { set xv $x }
-  mc $h $x $v
-  via $h $xv $v
-  ardef::m1 [list $x [y $h $v] $xv [y $h $v]]
-}
-
-# clock tracks: row 0 T1=CKP T2=CKN, row 1 T1=CKN T2=CKP; mcons on the clocked pads
-proc cell::clocks {} {
+# the two clocks of a row's latch onto its tracks: the input gate's pads are the other way
+# round from the feedback and mux-leg pads, so they change tracks in the gap beside it
+proc cell::clock_twist {h} {
   variable T1; variable T2
-  foreach h {0 1} {
-    foreach x {4.00 5.30 6.40} { mc $h $x $T1; mc $h $x $T2 }
-    m1 $h $T1 4.00 6.40
-    m1 $h $T2 4.00 6.40
-  }
-  # muxes: the pads' li reaches the offset mcons
-  foreach h {0 1} { foreach v [list $T1 $T2] {
-    r $h locali 5.215 [expr {$v-0.085}] 5.465 [expr {$v+0.085}] } }
-  # sources in row 0: CKN from its jog through li to the CKP-buffer pad, CKP jog to T1
-  li 0 $cell::HI 0.26 1.06
-  mc 0 1.06 $T2
-  m1 0 $T2 1.06 4.00
-  mc 0 1.40 $T1
-  m1 0 $T1 1.40 4.00
-  # crossings: CKP row0 T1 -> row1 T2 ; CKN row0 T2 -> row1 T1
-  via 0 4.23 $T1; via 1 4.23 $T2; m2 4.23 0 $T1 1 $T2
-  via 0 5.15 $T2; via 1 5.15 $T1; m2 5.15 0 $T2 1 $T1
+  set xh [x1hi $h]
+  set xm [expr {$xh+0.37}]; set xv [expr {$xm+0.37}]
+  mc $h [x c1] $T1; mc $h [x c2] $T2
+  m1 $h [list [x c1] $T1 $xm $T1 $xm $T2 [x c2] $T2]
+  mc $h $xh $T2; via $h $xh $T2
+  m2 $h [list $xh $T2 $xv $T2 $xv $T1]
+  via $h $xv $T1; mc $h [x c2] $T1
+  m1 $h [list $xv $T1 [x c2] $T1]
 }
 
-# the signal nets other than the clocks
-proc cell::signals {variant} {
-  variable T0; variable T1; variable MID; variable T3; variable QPAD; variable HI; variable LO
-  foreach h {0 1} {
-    # OAI internals: X (n 2.31, 3.22) on T0; B (p 3.22 to the jog at 1.74) on T3; B to the stack pad on MID
-    mc $h 2.31 $T0; mc $h 3.22 $T0; m1 $h $T0 2.31 3.22
-    mc $h 1.74 $T3; mc $h 3.22 $T3; m1 $h $T3 1.74 3.22
-    # (row 0 moves the B mcon right, clear of the CKP mcon at 1.40)
-    set xb [expr {$h ? 1.74 : 1.95}]
-    li $h $MID 1.74 $xb; mc $h $xb $MID; mc $h 4.69 $MID; m1 $h $MID $xb 4.69
-    # storage node of the row's latch: pad at 3.00 (HI) to the jog at 3.66
-    li $h $HI 3.00 3.66
-    # Y landing
-    stack $h 5.72 $MID
-  }
-  # row 0: AL on T3 (3.66 -> 6.06, up to TGinL in row 1), AH on T0 (6.06 -> 3.70, up to row 1)
-  mc 0 3.66 $T3; m1 0 $T3 3.66 6.06; via 0 6.06 $T3
-  mc 0 6.06 $T0; m1 0 $T0 3.70 6.06; via 0 3.70 $T0
-  stack 1 6.06 $T0
-  stack 1 3.66 $T0 3.70
-  m2 6.06 0 $T3 1 $T0
-  m2 3.70 0 $T0 1 $T0
-  # DN: row 1 (TGinL + data inverter block) down to TGinH
-  stack 0 6.74 $T0; stack 1 6.74 $T0; m2 6.74 0 $T0 1 $T0
-  # Y: row-0 landing to the output driver's pad; the two landings joined by met2
-  m2 5.72 0 $MID 1 $MID
-  m1 0 $MID 5.72 7.40
-  ardef::m1 [list 7.40 [y 0 $MID] 7.40 [y 0 $QPAD]]
-  mc 0 7.40 $QPAD
-  # R: row-1 inverter output on T1 to the R pad
-  mc 1 0.94 $T1; mc 1 2.54 $T1; m1 1 $T1 0.94 2.54
+# the clock tracks of a row from the latch's columns out to the inverter region: T1 steps down to
+# T1O past the B landing; t1end/t2end: the points where each track ends
+proc cell::clock_tracks {h t1end t2end} {
+  variable T1; variable T2; variable T1O
+  foreach v [list $T1 $T2] { mc $h [x c5] $v }
+  set xs [expr {[x c6]-0.25}]
+  m1 $h [list [x c2] $T1 $xs $T1 $xs $T1O [lindex $t1end 0] $T1O {*}$t1end]
+  m1 $h [list [x c2] $T2 [lindex $t2end 0] $T2 {*}$t2end]
 }
 
-# the n-to-p joins of all chain ends (the fault variant cuts latch L's feedback node)
-proc cell::joins {variant} {
-  foreach {h s side} {0 0.38 L 0 1.28 R 0 1.86 L 0 5.60 R 0 6.18 L 0 6.62 R
-                      1 0.82 R 1 1.86 L 1 3.78 L 1 5.60 R 1 6.18 L} {
-    jog $h $s $side
-  }
-  if {$variant eq "fault"} {
-    jog 0 3.78 L 0.255 1.00
-    jog 0 3.78 L 1.17 2.465
-  } else {
-    jog 0 3.78 L
-  }
-  # DN in row 1: TGinL output and data inverter output as one li block
-  r 1 locali 6.655 0.255 7.145 2.465
-  # Q: stripe tabs at the n and p levels and a join clear of the driver's pad
-  r 0 locali 7.535 0.255 7.905 0.945
-  r 0 locali 7.535 1.525 7.905 2.465
-  r 0 locali 7.735 0.255 7.905 2.465
+# the ends of the clock tracks: bottom CKN on its jog, CLK on the CLK pad; top CKP on its
+# n-to-p wall, CKN on the li from the crossing poly
+proc cell::clock_ends {} {
+  variable T0; variable T3; variable T1O; variable CLKM; variable XCK
+  set xn [expr {[x c9]-0.36}]
+  clock_tracks 0 [list $xn 0.90] [list [x9pad] $CLKM]
+  mc 0 $xn 0.90
+  mc 0 [x9pad] $CLKM
+  set xw [expr {[x c9]-0.22}]; set xk [expr {$XCK-0.075}]
+  clock_tracks 1 [list $xw $T1O] [list $xk 1.24]
+  mc 1 $xk 1.24 v
+  mc 1 $xw $T0; mc 1 $xw $T3
+  wire 1 metal1 0.23 [list $xw $T0 $xw $T3]
+}
+
+# storage node A of a row to its OAI's A pad over met2; B from the OAI to the stack gates' pad;
+# the OAI's own n-stack node (T0) and p output (T3)
+proc cell::storage {h xa} {
+  variable T0; variable T3; variable MID; variable M2A; variable PADM
+  set xs [expr {([lindex [xa $h] 0]+[lindex [xa $h] 1])/2.0}]
+  mc $h $xs $T3; via $h $xs $M2A
+  m2 $h [list $xs $M2A $xa $M2A $xa 1.32]
+  via $h $xa 1.32; mc $h $xa $PADM
+  set b [expr {([x c3]+[x c4])/2.0}]; set xb [expr {[x c6]-0.34}]
+  mc $h $b $MID; mc $h $xb $MID
+  m1 $h [list $b $MID $xb $MID]
+  set s6l [expr {[x c6]-0.22}]; set s67 [expr {([x c6]+[x c7])/2.0}]; set s8r [expr {[x c8]+0.22}]
+  mc $h $s67 $T0; mc $h $s8r $T0; m1 $h [list $s67 $T0 $s8r $T0]
+  mc $h $s6l $T3; mc $h $s8r $T3; m1 $h [list $s6l $T3 $s8r $T3]
+}
+
+# met2 from an mcon at (x0, v0) (via at xv) to the pad of column c (mcon on the pad), along level v
+proc cell::m2_to_pad {h x0 v0 xv v c} {
+  variable PADM
+  mc $h $x0 $v0; via $h $xv $v
+  m1 $h [list $x0 $v0 $xv $v0 $xv $v]
+  m2 $h [list $xv $v [x $c] $v [x $c] 1.32]
+  via $h [x $c] 1.32; mc $h [x $c] $PADM
+}
+
+# the signal nets other than clocks and storage: R (bottom), Y to the output inverter (top)
+proc cell::signals {} {
+  variable T0; variable M2B
+  set r [expr {[x c10]+0.22}]
+  m2_to_pad 0 $r $T0 $r $M2B c7
+  m2_to_pad 1 [expr {[x c5]+0.22}] $T0 [expr {[x c5]+0.385}] $M2B c10
 }
 
 # pins in the kit's order
 proc cell::pins {} {
-  variable W; variable LO; variable HI
+  variable W; variable MID; variable INV; variable PAD; variable PADM; variable T2
   set H [ardef::r cell_h]; set rh [ardef::r row_h]
   set i 0
   # input pins: the whole li pad of the poly contact (router access needs all of it)
   set c [expr {[ardef::r licon]/2.0}]; set e [expr {$c + [ardef::r li_enc1]}]
-  foreach {name h x v use} [list CLK 0 0.60 $LO clock D 1 7.40 $LO signal \
-                             RESET_B 1 0.60 $HI signal SET_B 1 2.08 $HI signal] {
-    set yy [y $h $v]
-    ardef::pin $name locali [expr {$x-$c}] [expr {$yy-$e}] [expr {$x+$c}] [expr {$yy+$e}] [incr i] input $use
+  set k [expr {[ardef::r li_w]/2.0}]
+  variable INV0
+  foreach {name xx yy use} [list CLK [x9pad] $INV0 clock D 0.33 $MID signal \
+                                  RESET_B [x c10] $INV0 signal] {
+    ardef::pin $name locali [expr {$xx-$c}] [expr {$yy-$e}] [expr {$xx+$c}] [expr {$yy+$e}] [incr i] input $use
   }
+  # SET_B: the li reaching right from its pad (top row), clear of the B landing beside the pad
+  set ys [y 1 $PAD]
+  ardef::pin SET_B locali [expr {[x c6]-$c}] [expr {$ys-$k}] [expr {[x c6]+0.265}] [expr {$ys+$k}] [incr i] input signal
+  # CLK also on its met1 (the pad itself carries the mcon to the latch's clock track)
+  variable CLKM
+  ardef::pin CLK metal1 [expr {[x9pad]-0.07}] $CLKM [expr {[x9pad]+0.07}] $T2 1 input clock
   set m [ardef::r m1_rail_hw]; set l [ardef::r li_rail_hw]
   foreach yc [list 0 $H] {
     ardef::pin VGND metal1 0 [expr {$yc-$m}] $W [expr {$yc+$m}] [expr {$yc ? $i : [incr i]}] inout ground
@@ -293,11 +411,15 @@ proc cell::pins {} {
   set o [ardef::r nwell_ox]; set n0 [ardef::r nwell_y0]
   ardef::pin VPB nwell -$o $n0 [expr {$W+$o}] [expr {$H-$n0}] [incr i] inout power
   ardef::pin VPWR metal1 0 [expr {$rh-$m}] $W [expr {$rh+$m}] [incr i] inout power
-  ardef::pin VPWR locali 0 [expr {$rh-$l}] $W [expr {$rh+$l}] $i inout power
-  ardef::pin Q locali 7.735 1.00 7.905 1.50 [incr i] output signal
+  foreach seg [rail_segments] {
+    ardef::pin VPWR locali [lindex $seg 0] [expr {$rh-$l}] [lindex $seg 1] [expr {$rh+$l}] $i inout power
+  }
+  set q1 [expr {[x c10]+0.255}]
+  ardef::pin Q locali $q1 [y 1 [expr {[ardef::r pdiff_y1]+0.02}]] [expr {$q1+0.17}] \
+    [y 1 [expr {[ardef::r ndiff_y0]-0.02}]] [incr i] output signal
 }
 
-# implant hints reaching the cell edges (npc stays Magic-generated: none is near an edge), so abutted cells leave no slivers
+# implant hints reaching the cell edges, so abutted cells leave no slivers
 proc cell::hints {} {
   variable W
   set H [ardef::r cell_h]; set o [ardef::r impl_ox]
@@ -311,15 +433,17 @@ proc cell::hints {} {
 # draw the cell; variant good or fault (slave latch feedback node cut)
 proc cell_draw {variant} {
   if {$variant ni {good fault}} { error "unknown variant '$variant'" }
-  cell::levels
   cell::place
   ardef::flatten_devices
   cell::rails
   cell::supplies
   cell::gates
   cell::joins $variant
-  cell::clocks
-  cell::signals $variant
+  foreach h {0 1} { cell::clock_twist $h }
+  cell::storage 0 [cell::x8pad]
+  cell::storage 1 [cell::x c8]
+  cell::clock_ends
+  cell::signals
   cell::pins
   ardef::props $cell::W ardef_sc_dbl [cell::hints]
 }
