@@ -21,6 +21,7 @@ import ardef_common as ac  # noqa: E402
 import bench  # noqa: E402
 import liberty as lb  # noqa: E402
 import libparse as lp  # noqa: E402
+import limits  # noqa: E402
 import sim  # noqa: E402
 
 ROOT = ac.ROOT
@@ -183,7 +184,7 @@ def cell_group(lib, cell, prof, cfg, r, area, area_note):
     d_pin(g, cfg, r, prof["edges"])
     for pin in ("RESET_B", "SET_B"):
         async_pin(g, pin, cfg, r, prof["edges"])
-    q_pin(g, cfg, r, prof["edges"])
+    q_pin(g, cfg, r, prof["edges"], f"{cell} {lib.args[0]}")
     return g
 
 
@@ -242,20 +243,41 @@ def arc_tables(cfg, r, key, qdirs):
     return tabs
 
 
-def q_pin(g, cfg, r, edges):
-    """Q: function over the ff groups, max load, CLK->Q of each edge, preset and clear arcs."""
+def q_arcs(edges):
+    """Every arc into Q: (related pin, timing type, sense, result key, Q directions)."""
+    return [("CLK", f"{EDGE[e]}_edge", "non_unate", ("clkq", e), ("rise", "fall")) for e in edges] + \
+        [("SET_B", "preset", "negative_unate", ("async", "SET_B"), ("rise",)),
+         ("RESET_B", "clear", "positive_unate", ("async", "RESET_B"), ("fall",))]
+
+
+def q_max_capacitance(cfg, r, edges, where):
+    """Largest load at which every Q transition, at every characterized input slew, stays within
+    max_transition: interpolated in the tables as written (7 digits), rounded down, never past
+    the largest characterized load. ArdefError if Q is too slow even at the smallest load."""
+    s, c = cfg["slews"], cfg["loads"]
+    tabs = [(c, [[float(lb.num(r[key + (qd, a, b)][1])) for b in c] for a in s])
+            for _, _, _, key, qdirs in q_arcs(edges) for qd in qdirs]
+    cap = limits.max_load(tabs, cfg["max_transition"])
+    if cap is None:
+        raise ac.ArdefError(f"{where}: a Q transition exceeds max_transition {cfg['max_transition']:g} ns "
+                            f"already at the smallest characterized load {c[0]:g} pF")
+    return limits.floor_sig(cap)
+
+
+def q_pin(g, cfg, r, edges, where):
+    """Q: function over the ff groups, limits, CLK->Q of each edge, preset and clear arcs."""
     q = g.group(lb.Group("pin", "Q"))
     q.attr("direction", '"output"')
     q.attr("function", '"(CLK&IQ)|(!CLK&IQ2)"' if "fall" in edges else '"IQ"')
-    q.attr("max_capacitance", lb.num(max(cfg["loads"])))
+    q.attr("max_capacitance", lb.num(q_max_capacitance(cfg, r, edges, where)))
+    q.attr("max_transition", lb.num(cfg["max_transition"]))
     q.attr("related_ground_pin", '"VGND"').attr("related_power_pin", '"VPWR"')
-    for e in edges:
-        lb.timing(q, "CLK", f"{EDGE[e]}_edge", "non_unate", arc_tables(cfg, r, ("clkq", e), ("rise", "fall")))
-    lb.timing(q, "SET_B", "preset", "negative_unate", arc_tables(cfg, r, ("async", "SET_B"), ("rise",)))
-    lb.timing(q, "RESET_B", "clear", "positive_unate", arc_tables(cfg, r, ("async", "RESET_B"), ("fall",)))
+    for related, ttype, sense, key, qdirs in q_arcs(edges):
+        lb.timing(q, related, ttype, sense, arc_tables(cfg, r, key, qdirs))
     if "fall" not in edges:
         qn = g.group(lb.Group("pin", "Q_N"))
         qn.attr("direction", '"output"').attr("function", '"IQ_N"')
+        qn.attr("max_transition", lb.num(cfg["max_transition"]))
         qn.attr("related_ground_pin", '"VGND"').attr("related_power_pin", '"VPWR"')
 
 
@@ -268,7 +290,7 @@ def input_pin(cell, name, r, cfg, clock=False):
     p.attr("clock", '"true"' if clock else '"false"')
     p.attr("direction", '"input"')
     p.attr("fall_capacitance", lb.num(fall))
-    p.attr("max_transition", lb.num(max(cfg["slews"])))
+    p.attr("max_transition", lb.num(cfg["max_transition"]))
     p.attr("related_ground_pin", '"VGND"').attr("related_power_pin", '"VPWR"')
     p.attr("rise_capacitance", lb.num(rise))
     return p
@@ -306,6 +328,17 @@ def parse_args():
     ap.add_argument("--settings", default=os.path.join(HERE, "settings.tsv"))
     ap.add_argument("--verbose", action="store_true", help="print each measurement's run count and time")
     return ap.parse_args()
+
+
+def settings(path, vdd):
+    """The bench settings with the corner's VDD; ArdefError if max_transition is missing or lies
+    beyond the largest characterized input slew (the inputs' limit would be extrapolated)."""
+    cfg = dict(bench.load_settings(path), vdd=vdd)
+    mt = cfg.get("max_transition")
+    if not isinstance(mt, float) or not 0 < mt <= max(cfg["slews"]):
+        raise ac.ArdefError(f"{path}: max_transition must be one number in (0, {max(cfg['slews']):g}] ns "
+                            f"(the largest characterized slew), found {mt!r}")
+    return cfg
 
 
 def snapshot_deck(netlist, cell, corner, run_dir, pdk_root, pdk):
@@ -347,7 +380,7 @@ def main():
     lib_name = a.lib_name or f"ardef_sc__{corner['name']}"
     out = a.out or os.path.join(ROOT, "build", "char", "lib", f"{lib_name}.lib")
     run_dir = os.path.abspath(a.run_dir or os.path.join(ROOT, "build", "char", a.cell, corner["name"]))
-    cfg = dict(bench.load_settings(a.settings), vdd=corner["vdd"])
+    cfg = settings(a.settings, corner["vdd"])
     area, _ = lef_area(a.cell, lef_candidates(a.cell, prof["lef"], pdk_root, pdk))
     note = None if area else f"{PLACEHOLDER}: no LEF with SIZE for {a.cell}; area unknown"
     deck, digest = snapshot_deck(netlist, a.cell, corner, run_dir, pdk_root, pdk)

@@ -86,7 +86,7 @@ def header(lib_name, corner, settings, templates):
     lib.attr("default_input_pin_cap", "0.0")
     lib.attr("default_output_pin_cap", "0.0")
     lib.attr("default_leakage_power_density", "0.0")
-    lib.attr("default_max_transition", num(max(settings["slews"])))
+    lib.attr("default_max_transition", num(settings["max_transition"]))
     lib.attr("default_operating_conditions", f'"{corner["name"]}"')
     oc = lib.group(Group("operating_conditions", corner["name"]))
     oc.attr("process", "1.0").attr("temperature", num(corner["temp"]))

@@ -2,8 +2,9 @@
 # bench, and the comparison report.
 #   make liberty          regenerate $(BUILD)/char/lib/ardef_sc__<corner>.lib for CORNERS (R+C netlist)
 #   make liberty-install  copy the regenerated files over lib/ (a deliberate act; CI only compares)
-#   make liberty-check    regenerate, then compare with lib/ (every figure within 1 % or 0.5 ps)
-#                         and check the new files with OpenSTA (char/sta_check.py)
+#   make liberty-check    regenerate, then compare with lib/ (every figure within 1 % or 0.5 ps),
+#                         check the new files with OpenSTA (char/sta_check.py) and check every
+#                         output's max_transition at its max_capacitance (char/limits.py)
 #   make ref              extract sky130_fd_sc_hd__dfbbp_1 (R+C) from the kit's own layout
 #   make figures          reports/figures.md: ours next to dfbbp_1 at the CI corners
 #   make sweep            reports/sweep.md: the same at tt -40 / 27 / 125 C
@@ -48,7 +49,8 @@ liberty-install: liberty
 liberty-check: liberty
 	@rc=0; for c in $(CORNERS); do $(PYTHON_EXE) $(TOP)/char/compare_lib.py $(TOP)/lib/ardef_sc__$$c.lib \
 	  $(CHAR_LIB)/ardef_sc__$$c.lib || rc=1; $(PYTHON_EXE) $(TOP)/char/sta_check.py $(CHAR_LIB)/ardef_sc__$$c.lib \
-	  --cell $(CHAR_CELL) --run-dir $(BUILD)/char/sta/$$c || rc=1; done; exit $$rc
+	  --cell $(CHAR_CELL) --run-dir $(BUILD)/char/sta/$$c || rc=1; \
+	  $(PYTHON_EXE) $(TOP)/char/limits.py $(CHAR_LIB)/ardef_sc__$$c.lib || rc=1; done; exit $$rc
 
 ref: $(REF_NETLIST)
 

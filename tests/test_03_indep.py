@@ -6,7 +6,10 @@ passes a fresh measurement of that netlist: the measurement repeats and the plum
 Failing cases, each a corrupted copy of that Liberty compared with the same measurement
 (benches/indep/corruptions.py): a factor of 2 and of 1/2 on every measured entry; rise/fall
 swaps; rising/falling-edge swaps; setup given for hold, recovery for removal; the checked arc
-(rising_edge cell_rise) moved 5.5 % up or down fails, 4.5 % passes. One swap is physically
+(rising_edge cell_rise) moved 5.5 % up or down fails, 4.5 % passes; Q's output limit: its
+max_transition x2 or x0.5 fails against the transition measured at max_capacitance, a changed
+max_capacitance fails the stored measurement, and a max_capacitance twice too large, measured
+afresh, gives a transition far past max_transition. One swap is physically
 indistinguishable on this netlist (setup_falling D rise/fall, 4 ps apart) and must be reported so.
 Bad input (missing Liberty, netlist, arc; unknown corner) is an error that names it.
 """
@@ -18,12 +21,15 @@ import sys
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-sys.path[:0] = [os.path.join(ROOT, "benches", "indep"), os.path.join(ROOT, "benches", "verilog")]
+sys.path[:0] = [os.path.join(ROOT, "benches", "indep"), os.path.join(ROOT, "benches", "verilog"),
+                os.path.join(ROOT, "tools")]
+import ardef_common as ac  # noqa: E402
 import corruptions  # noqa: E402
 import indep  # noqa: E402
 import libedit  # noqa: E402
 import liberty  # noqa: E402
 import plan  # noqa: E402
+import spicerun  # noqa: E402
 
 CELL = "ardef_sc__tgdetbb_1"
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -70,12 +76,12 @@ def t(lib, pin, related, ttype):
 def test_every_entry_type_is_checked(measured):
     kinds = {e.kind for e in indep.load_measured(measured)[0]}
     keys = {e.key for e in indep.load_measured(measured)[0]}
-    assert kinds == {"delay", "transition", "constraint", "mpw", "power", "leakage", "cap"}
+    assert kinds == {"delay", "transition", "limit", "constraint", "mpw", "power", "leakage", "cap"}
     for k in ("rising_edge cell_rise", "rising_edge cell_fall", "rising_edge rise_transition",
               "falling_edge cell_fall", "falling_edge fall_transition", "setup_rising", "hold_rising",
               "setup_falling", "hold_falling", "recovery_rising", "removal_rising", "preset cell_rise",
               "clear cell_fall", "min_pulse_width", "rise_power", "fall_power", "cell_leakage_power",
-              "leakage_power when", "CLK capacitance"):
+              "leakage_power when", "CLK capacitance", "Q max_transition at max_capacitance"):
         assert any(k in key for key in keys), k
 
 
@@ -103,7 +109,9 @@ def test_corruption_list_covers_the_brief():
              "setup-for-hold D setup_falling<->hold_falling")
     for k in kinds:
         assert any(n.startswith(k) for n in NAMES), k
-    assert sum(n.startswith("x2 ") for n in NAMES) == len(CASE_ENTRIES)
+    assert sum(n.startswith("x2 ") for n in NAMES) == len(CASE_ENTRIES) + 1     # + Q max_capacitance
+    assert {"x2 Q max_transition at max_capacitance", "x0.5 Q max_transition at max_capacitance",
+            "x2 Q max_capacitance", "x0.5 Q max_capacitance"} <= set(NAMES)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -141,6 +149,22 @@ def test_arc_limit_five_percent(measured, tmp_path, rel, fails):
     lib = case()
     libedit.set_point(lib, t(lib, "Q", "CLK", "rising_edge"), "cell_rise", point, value * rel)
     assert failing(measured, lib, tmp_path) == ({ARC} if fails else set())
+
+
+def test_max_capacitance_twice_too_large_is_measured_past_the_limit(tmp_path):
+    lib = case()
+    mt, mc = (float(lib.pin("Q").attrs[k]) for k in ("max_transition", "max_capacitance"))
+    lib.pin("Q").attrs["max_capacitance"] = f"{2 * mc:g}"
+    path = tmp_path / "cap_x2.lib"
+    path.write_text(libedit.dump(lib))
+    bad = liberty.Library(str(path), CELL)
+    entries = [e for e in plan.plan(bad) if e.kind == "limit"]
+    assert [e.point["total_output_net_capacitance"] for e in entries] == [2 * mc]
+    meas = indep.measure(bad, entries, ac.corner("tt_027C_1v80"), NET,
+                         spicerun.run_folder(str(tmp_path / "run")), 5e-15, 2)
+    lines, n = indep.compare(bad, entries, meas)
+    assert n == 1 and lines[0].startswith("FAIL Q max_transition at max_capacitance"), lines
+    assert meas[entries[0].key][0] > 1.3 * mt, meas       # the transition grows with the load
 
 
 def test_two_ps_floor():

@@ -1,6 +1,7 @@
 """Level 3: every tolerance kind of the independent check (benches/indep/plan.TOL) has a case just
 past its limit on each side (fails) and just inside it (passes), in the relative regime and,
-where the kind has one, in the absolute regime."""
+where the kind has one, in the absolute regime. The output limit is two-sided where max_capacitance
+is bound by max_transition, and one-sided (only above fails) where it is the largest load."""
 import os
 import sys
 
@@ -16,7 +17,7 @@ KINDS = [k for k in plan.TOL if k != "power"]
 
 def entry(kind):
     """An entry of the given kind with its tolerance."""
-    return plan.Entry(kind, f"case {kind}", {}, {}, plan.TOL[kind])
+    return plan.Entry(kind, f"case {kind}", {"bound": True} if kind == "limit" else {}, {}, plan.TOL[kind])
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -43,3 +44,18 @@ def test_power_span_limit(side, ok):
     hi, lo = max(span) * (1 + rel), min(span) * (1 - rel)
     val = dict(above=hi * 1.01, below=lo * 0.99, inside_hi=hi * 0.99, inside_lo=lo * 1.01)[side]
     assert indep.judge(entry("power"), val, span)[0] is ok
+
+
+@pytest.mark.parametrize("factor,ok", [(1.1, False), (0.9, True), (-0.9, True), (-1.1, True), (-50, True)])
+@pytest.mark.parametrize("meas", [0.5e-9, 10e-12])   # relative and absolute regime
+def test_limit_one_sided_when_not_bound(factor, ok, meas):
+    rel, ab = plan.TOL["limit"]
+    e = plan.Entry("limit", "case limit", {"bound": False}, {}, plan.TOL["limit"])
+    lim = max(rel * meas, ab)
+    assert indep.judge(e, meas - factor * lim, meas)[0] is ok     # Liberty limit below the measurement fails
+
+
+def test_limit_fails_a_moved_max_capacitance():
+    e = plan.Entry("limit", "case limit", {"bound": True}, {}, plan.TOL["limit"])
+    assert indep.judge(e, float("nan"), 0.5e-9) == (False, "the Liberty's max_capacitance is not the load "
+                                                           "measured at (measure again)")

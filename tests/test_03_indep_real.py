@@ -1,7 +1,8 @@
 """Level 3, gate 7 on the real views: the independent bench (benches/indep, its own decks, not
 the characterizer's code) re-measures one entry of every Liberty entry type of the committed
 Liberty at each CI corner on the R+C netlist; every entry is within its tolerance, the checked
-arc within max(5 %, 2 ps); and every corrupted copy of the same Liberty (x2, x0.5 - a halved
+arc within max(5 %, 2 ps); Q's worst transition, measured at its max_capacitance and the largest
+input slew, is its max_transition within max(5 %, 2 ps); and every corrupted copy of the same Liberty (x2, x0.5 - a halved
 delay among them -, rise/fall and edge swaps, setup for hold, recovery for removal) is caught or
 reported as physically indistinguishable, none missed."""
 import os
@@ -35,8 +36,12 @@ def test_committed_liberty_passes_independent_check(netlist, corner):
     out = p.stdout + p.stderr
     assert p.returncode == 0 and "PASS: 0 of" in out, out[-3000:]
     assert "PASS Q<-CLK rising_edge cell_rise" in out
+    assert "PASS Q max_transition at max_capacitance" in out
     c = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "indep", "corruptions.py"), "--lib", lib,
                         "--measured", os.path.join(run, "measured.json"), "--out", os.path.join(run, "corrupt")],
                        capture_output=True, text=True, timeout=600)
     assert c.returncode == 0 and " 0 missed" in c.stdout, c.stdout[-3000:] + c.stderr
     assert "CAUGHT            x0.5 Q<-CLK rising_edge cell_rise  " in c.stdout  # a halved delay
+    for what in ("x2 Q max_transition at max_capacitance", "x0.5 Q max_transition at max_capacitance",
+                 "x2 Q max_capacitance", "x0.5 Q max_capacitance"):
+        assert f"CAUGHT            {what}  " in c.stdout, what

@@ -3,7 +3,8 @@
 
   corruptions.py --lib L --measured <run>/measured.json [--out folder]
 
-The standard list, built from the entries the check measured: every entry x2 and x0.5; rise/fall
+The standard list, built from the entries the check measured: every entry x2 and x0.5 (and the
+max_capacitance of the measured output limit); rise/fall
 swaps (cell_rise/cell_fall, rise/fall_transition, rise/fall_constraint, CLK rise/fall_power);
 rising/falling-edge swaps (CLK->Q arcs, setup, hold, recovery, removal); setup given for hold and
 recovery for removal. Each copy is written out, read back and compared with the measurement.
@@ -29,7 +30,7 @@ def _group(lib, ref):
     """Group holding an entry's value in a (copied) Library."""
     if ref["what"] == "table":
         return planmod._group(lib, ref)
-    if ref["what"] == "pin_attr":
+    if ref["what"] in ("pin_attr", "limit"):
         return lib.pin(ref["pin"])
     if ref["what"] == "cell_leakage":
         return lib.cell
@@ -45,7 +46,7 @@ def _scale(ref, factor):
             libedit.scale_table(g, ref["table"], factor)
         else:
             libedit.scale_attr(g, {"pin_attr": ref.get("attr"), "cell_leakage": "cell_leakage_power",
-                                   "leakage_when": "value"}[ref["what"]], factor)
+                                   "leakage_when": "value", "limit": "max_transition"}[ref["what"]], factor)
     return fn
 
 
@@ -68,6 +69,10 @@ def standard(lib, entries):
     out = []
     for e in entries:
         out += [(f"x2 {e.key}", _scale(e.ref, 2.0)), (f"x0.5 {e.key}", _scale(e.ref, 0.5))]
+    for e in (e for e in entries if e.ref["what"] == "limit"):
+        cap = dict(what="pin_attr", pin=e.ref["pin"], attr="max_capacitance")
+        out += [(f"x2 {e.ref['pin']} max_capacitance", _scale(cap, 2.0)),
+                (f"x0.5 {e.ref['pin']} max_capacitance", _scale(cap, 0.5))]
     seen = set()
     for e in entries:
         r = e.ref

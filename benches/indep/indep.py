@@ -8,9 +8,10 @@
 
 Entry types: cell_rise/cell_fall/rise_transition/fall_transition of the rising_edge and
 falling_edge CLK->Q arcs; setup/hold rising/falling (D rise and fall); recovery; removal;
-preset and clear delays; CLK min_pulse_width (high and low); CLK internal power rise/fall;
-leakage; input pin capacitance. Tolerances and their reasons: plan.TOL. Exit 1 on a failure,
-2 on bad input. Does not use char/ (the characterizer); shares nothing with it.
+preset and clear delays; Q's max_transition at its max_capacitance and the largest input slew
+(the worst transition of every arc into Q); CLK min_pulse_width (high and low); CLK internal
+power rise/fall; leakage; input pin capacitance. Tolerances and their reasons: plan.TOL.
+Exit 1 on a failure, 2 on bad input. Does not use char/ (the characterizer); shares nothing with it.
 """
 import argparse
 import json
@@ -32,7 +33,8 @@ from ardef_common import ArdefError, atomic_write, corners, main_guard  # noqa: 
 
 CELL = "ardef_sc__tgdetbb_1"
 RC_NETLIST = os.path.join(ROOT, "build", "cells", CELL, "extract", f"{CELL}_rc.spice")
-SI = {"delay": "t", "transition": "t", "constraint": "t", "mpw": "t", "power": "e", "leakage": "p", "cap": "c"}
+SI = {"delay": "t", "transition": "t", "limit": "t", "constraint": "t", "mpw": "t", "power": "e", "leakage": "p",
+      "cap": "c"}
 
 
 def corner_of(lib_path, given):
@@ -67,7 +69,7 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     vdd, th = c["vdd"], decks.Thresholds(lib)
     delay_pts, tags = {}, {}
     for e in entries:
-        if e.kind in ("delay", "transition"):
+        if e.kind in ("delay", "transition", "limit"):
             key = (_pt_si(lib, e, "input_net_transition"), _pt_si(lib, e, "total_output_net_capacitance"))
             tags[e.key] = delay_pts.setdefault(key, f"dl{len(delay_pts)}")
     pw = [e for e in entries if e.kind == "power"]
@@ -85,7 +87,7 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
             ramps.append(r)
     order = sorted(range(len(probes)), key=lambda i: probes[i].tend)
     groups = max(1, min(nproc, len(probes)))
-    size = -(-len(probes) // groups)
+    size = max(1, -(-len(probes) // groups))          # no probes (a plan without constraints): no bisection
     split = [order[k:k + size] for k in range(0, len(order), size)]
     jobs = [(folder, "delay.sp", delay), (folder, "energy.sp", energy), (folder, "leakage.sp", leak)]
     for g, idx in enumerate(split):
@@ -97,7 +99,20 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
 def _period(lib, entries):
     """Event spacing of the delay deck: 2.5x the largest Liberty delay/transition planned, >= 1.5 ns."""
     vals = [planmod.lib_value(lib, e.ref, e.point) * lib.t_unit for e in entries if e.kind in ("delay", "transition")]
+    vals += [_q_time_near(lib, e.point) * lib.t_unit for e in entries if e.kind == "limit"]
     return max([1.5e-9] + [2.5 * v for v in vals if v > 0])
+
+
+def _q_time_near(lib, point):
+    """Largest Liberty delay or transition into Q near a point (clipped into each table's range)."""
+    out = 0.0
+    for t in lib.pin("Q").find("timing"):
+        for g in t.groups:
+            if g.name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                tb = lib.table(t, g.name)
+                pt = {v: min(max(point[v], float(i[0])), float(i[-1])) for v, i in zip(tb.vars, tb.index)}
+                out = max(out, tb.at(**pt))
+    return out
 
 
 def _bisect_results(logs, info):
@@ -134,6 +149,11 @@ def measure(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
             m, scale = info["what"][info["tags"][e.key]][(e.ref["ttype"], e.ref["table"])]
             v = st.get(m)
             out[e.key] = (None if v is None else v * scale / f, "")
+        elif e.kind == "limit":
+            tr = {k: (None if st.get(m) is None else st[m] * scale / f)
+                  for k, (m, scale) in info["what"][info["tags"][e.key]].items() if k[1].endswith("_transition")}
+            worst = max(tr, key=lambda k: -1.0 if tr[k] is None else tr[k])
+            out[e.key] = (None if None in tr.values() else tr[worst], f"worst of {len(tr)} arcs: {' '.join(worst)}")
         elif e.kind in ("constraint", "mpw"):
             v, note = bis[e.key]
             out[e.key] = (None if v is None else v / f, note)
@@ -161,6 +181,12 @@ def judge(entry, lib_val, meas):
     rel, ab = entry.tol
     if meas is None:
         return False, "not measured"
+    if entry.kind == "limit":
+        if lib_val != lib_val:
+            return False, "the Liberty's max_capacitance is not the load measured at (measure again)"
+        if not entry.ref.get("bound"):
+            lim = max(rel * abs(meas), ab)
+            return meas <= lib_val + lim, f"one-sided (max_capacitance = largest load): limit +{lim:.4g}"
     if isinstance(meas, list):
         lo, hi = min(meas) * (1 - rel), max(meas) * (1 + rel)
         return lo <= lib_val <= hi, f"span {min(meas):.6g}..{max(meas):.6g} +-{rel:.0%}"

@@ -39,6 +39,15 @@ TOL = {
     "leakage": (0.10, 0.0),
     # pin capacitance: charge integration window and Miller charge of internal nodes: 20 %.
     "cap": (0.20, 0.0),
+    # output limit: the worst Q transition of every arc, measured at max_capacitance and the
+    # largest characterized input slew, against max_transition. Where max_capacitance lies below
+    # the largest characterized load the Liberty claims it is where the worst transition reaches
+    # max_transition (two-sided); else only that it stays within (one-sided). The Liberty
+    # interpolates linearly between loads (tt Q rise: 12.3 ns/pF from 5 to 20 fF, 12.7 from 20 to
+    # 80 fF) and takes the worst over every slew (< 1 % apart); measured 0.497 / 0.498 ns against
+    # 0.5 ns at tt / ss: the transition limit, 5 % or 2 ps. A max_capacitance twice too large
+    # nearly doubles the transition there.
+    "limit": (0.05, 2e-12),
 }
 SLEW_VARS = ("input_net_transition", "related_pin_transition", "constrained_pin_transition", "input_transition_time")
 LOAD_VARS = ("total_output_net_capacitance",)
@@ -79,7 +88,12 @@ def table_point(table, lib, slew_s, load_f):
 
 
 def lib_value(lib, ref, point):
-    """The Liberty's value of an entry, in library units."""
+    """The Liberty's value of an entry, in library units (a limit: NaN, failing every judgement,
+    when the Liberty's max_capacitance is no longer the load it was measured at)."""
+    if ref["what"] == "limit":
+        mt, mc = _limits(lib, ref["pin"])
+        load = point["total_output_net_capacitance"]
+        return mt if abs(mc - load) <= 1e-9 * max(abs(load), 1e-30) else float("nan")
     if ref["what"] == "table":
         grp = _group(lib, ref)
         return lib.table(grp, ref["table"]).at(**point)
@@ -181,9 +195,31 @@ def _static_entries(lib, slew):
     return out
 
 
+def _limits(lib, pin):
+    """(max_transition, max_capacitance) of an output pin, or LibertyError naming the missing one."""
+    p = lib.pin(pin)
+    for attr in ("max_transition", "max_capacitance"):
+        if attr not in p.attrs:
+            raise liberty.LibertyError(f"{lib.path}: pin {pin} has no {attr}")
+    return float(p.attrs["max_transition"]), float(p.attrs["max_capacitance"])
+
+
+def _limit_entries(lib):
+    """Q's max_transition, re-measured at max_capacitance and the largest input slew of its
+    CLK->Q transition table; bound: max_capacitance below the largest characterized load."""
+    _, mc = _limits(lib, "Q")
+    t = lib.table(lib.timing("Q", "CLK", "rising_edge"), "rise_transition")
+    if t.vars != ["input_net_transition", "total_output_net_capacitance"]:
+        raise liberty.LibertyError(f"{lib.path}: Q rise_transition axes {t.vars}, not input slew x load")
+    ref = dict(what="limit", pin="Q", bound=bool(mc < float(t.index[1][-1]) * (1 - 1e-9)))
+    point = {"input_net_transition": float(t.index[0][-1]), "total_output_net_capacitance": mc}
+    return [Entry("limit", "Q max_transition at max_capacitance", ref, point)]
+
+
 def plan(lib, slew=0.1e-9, load=5e-15, full=False):
     """All entries to re-measure. full: every recovery/removal arc and SET_B/RESET_B pulse widths."""
-    return _delay_entries(lib, slew, load) + _constraint_entries(lib, slew, load, full) + _static_entries(lib, slew)
+    return (_delay_entries(lib, slew, load) + _limit_entries(lib) + _constraint_entries(lib, slew, load, full)
+            + _static_entries(lib, slew))
 
 
 def leakage_states(lib):

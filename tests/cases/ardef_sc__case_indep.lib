@@ -4,7 +4,10 @@
    pass case is self-consistent by construction: it shows the measurement is repeatable and the
    plumbing (table points, units, tolerances) right. The failing cases (corrupted copies made by
    the test) are what show the check's sensitivity. Every table holds only the one point the
-   check uses (transition 0.1 ns, load 5 fF); entries the check does not measure are left out. */
+   check uses (transition 0.1 ns, load 5 fF); entries the check does not measure are left out.
+   Q's max_capacitance 0.004 pF was chosen below that one load (so the limit is "bound" and the
+   check two-sided); its max_transition is the worst Q transition of the same run at 0.004 pF and
+   0.1 ns (falling_edge rise_transition). */
 library ("ardef_sc__case_indep") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -167,6 +170,8 @@ library ("ardef_sc__case_indep") {
         }
         pin ("Q") {
             direction : "output";
+            max_capacitance : 0.004;
+            max_transition : 0.05764;
             timing () {
                 related_pin : "CLK";
                 timing_type : "rising_edge";

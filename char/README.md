@@ -9,15 +9,21 @@ The same bench runs on the kit's `sky130_fd_sc_hd__dfbbp_1` (extracted from its 
 
 Files: `bench.sp.tmpl` (the deck: cell, four PWL sources, a load), `sim.py` (ngspice processes in
 pipe mode, one a worker thread, many transients each through `alter`), `bench.py` (stimuli,
-measurements, searches), `liberty.py` (writer), `libparse.py` (reader), `settings.tsv` (every number
-of the bench), `cells.tsv` (cells the characterizer knows: clock edges, LEF for the area).
+measurements, searches), `liberty.py` (writer), `libparse.py` (reader), `limits.py` (output
+limits: max_capacitance from the tables, and their check), `settings.tsv` (every number of the
+bench), `cells.tsv` (cells the characterizer knows: clock edges, LEF for the area).
 
 Method (numbers in `settings.tsv`):
 - thresholds: delay 50-50 %, slew 20-80 %, derate 1.0 (kit); a slew s is a linear ramp of s/0.6.
 - tables: input slew 0.03 / 0.1 / 0.5 ns x load 0.0017 / 0.005 / 0.02 / 0.08 pF. 0.1 ns / 5 fF is the
-  figures point (on the grid, no interpolation in the report); 0.5 ns is a kit constraint index;
-  0.08 pF is the largest characterized load, written as `max_capacitance` (no extrapolation), and
-  0.5 ns as `max_transition` of the inputs.
+  figures point (on the grid, no interpolation in the report); 0.5 ns is a kit constraint index.
+- limits (`limits.py`): `max_transition` 0.5 ns (settings.tsv, the largest characterized slew) on
+  every pin and as `default_max_transition`, as the kit states one number for inputs and outputs.
+  `max_capacitance` of Q, per corner: the largest load at which every Q transition (every arc, every
+  characterized input slew) stays within it, interpolated in the tables as written, rounded down to
+  7 digits, never past 0.08 pF (no extrapolation). The current cell: 0.0373 pF at tt_027C_1v80,
+  0.0199 pF at ss_n40C_1v60 (Q rise is the slow edge). `limits.py LIB...` checks every output of
+  every cell of a Liberty (run by `make liberty-check` and tests/test_03_liberty_limits.py).
 - each run starts from a fresh circuit (`reset`: no solution carried over from the run before) and
   from Q set by a SET_B or RESET_B pulse released at 0.5 ns; the measured edge is at 5 ns; D's
   early change comes 4 ns before it (recovery/removal: D at its value from the start).
