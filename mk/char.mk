@@ -6,11 +6,13 @@
 #                         check the new files with OpenSTA (char/sta_check.py) and check every
 #                         output's max_transition at its max_capacitance (char/limits.py)
 #   make ref              extract sky130_fd_sc_hd__dfbbp_1 (R+C) from the kit's own layout
-#   make figures          reports/figures.md: ours next to dfbbp_1 at the CI corners
+#   make figures          reports/figures.md (and .tsv): ours next to dfbbp_1 at the CI corners and
+#                         ff_n40C_1v95; then the targets not met into reports/unmet.tsv
+#   make targets-check    the unmet list holds exactly the targets (char/targets.tsv) not met
 #   make sweep            reports/sweep.md: the same at tt -40 / 27 / 125 C
 # CHAR_NETLIST picks the netlist (default: the R+C extraction; the hand schematic for trials);
 # CHAR_JOBS ngspice processes run at once (default: all cores).
-.PHONY: liberty liberty-install liberty-check ref figures sweep
+.PHONY: liberty liberty-install liberty-check ref figures sweep targets-check
 
 CHAR_CELL    ?= $(firstword $(CELLS))
 CHAR_NETLIST ?= $(BUILD)/cells/$(CHAR_CELL)/extract/$(CHAR_CELL)_rc.spice
@@ -23,6 +25,8 @@ REF_DIR      := $(BUILD)/ref/$(REF_CELL)
 REF_NETLIST  := $(REF_DIR)/$(REF_CELL)_rc.spice
 REF_LIB      := $(BUILD)/ref/lib
 SWEEP_CORNERS := tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
+# figures.md: the CI corners and the fast-cold corner of the hold target (char/targets.tsv)
+FIGURE_CORNERS := $(CI_CORNERS) ff_n40C_1v95
 # the dfbbp_1 CLK->Q of the bench must agree with the kit's own Liberty within this (%)
 KIT_CHECK_PCT ?= 10
 
@@ -54,10 +58,15 @@ liberty-check: liberty
 
 ref: $(REF_NETLIST)
 
-figures: $(foreach c,$(CI_CORNERS),$(CHAR_LIB)/ardef_sc__$(c).lib $(REF_LIB)/ardef_ref__$(c).lib)
-	$(PYTHON_EXE) $(TOP)/char/figures.py --ours $(CHAR_LIB) --ref $(REF_LIB) --corners $(CI_CORNERS) \
-	  --out $(TOP)/reports/figures.md --kit-check $(KIT_CHECK_PCT) \
-	  --title "ARDEF figures: ardef_sc__tgdetbb_1 and sky130_fd_sc_hd__dfbbp_1 at the CI corners"
+figures: $(foreach c,$(FIGURE_CORNERS),$(CHAR_LIB)/ardef_sc__$(c).lib $(REF_LIB)/ardef_ref__$(c).lib)
+	$(PYTHON_EXE) $(TOP)/char/figures.py --ours $(CHAR_LIB) --ref $(REF_LIB) --corners $(FIGURE_CORNERS) \
+	  --out $(TOP)/reports/figures.md --tsv $(TOP)/reports/figures.tsv --kit-check $(KIT_CHECK_PCT) \
+	  --title "ARDEF figures: ardef_sc__tgdetbb_1 and sky130_fd_sc_hd__dfbbp_1 at the CI corners and ff -40 C"
+	$(PYTHON_EXE) $(TOP)/char/targets.py update
+
+# the design targets (char/targets.tsv) against reports/figures.tsv: the unmet list holds the misses
+targets-check:
+	$(PYTHON_EXE) $(TOP)/char/targets.py check
 
 sweep: $(foreach c,$(SWEEP_CORNERS),$(CHAR_LIB)/ardef_sc__$(c).lib $(REF_LIB)/ardef_ref__$(c).lib)
 	$(PYTHON_EXE) $(TOP)/char/figures.py --ours $(CHAR_LIB) --ref $(REF_LIB) --corners $(SWEEP_CORNERS) \
