@@ -5,7 +5,9 @@
 The defect of the first ardef_sc__tgdetbb_1 layout (issue 5): met2 of internal nets crossing the
 middle VPWR rail. Each strap is a 0.26 um met2 vertical from a via1 on an internal met1 shape
 near the rail to STRAP_BEYOND_UM past the rail's centre line, so it covers the grid's met2 pad
-(0.37 um tall, centred on the rail). In the cell alone a strap only joins metal of its own net
+(0.37 um tall, centred on the rail); or a 0.14 um met2 extension of an internal met2 shape near the
+rail, the same distance past it (as the first layout's straps were: met2 of a net that crossed the
+rail). In the cell alone a strap only joins metal of its own net
 (cell LVS still matches); under a grid via stack it shorts that net to the supply, which block
 LVS must catch. Interior rails: full-width met1 shapes not on the cell's top or bottom edge.
 Straps keep m2.2 (0.14 um) from the cell's met2 and from each other, one every --pitch um at
@@ -78,6 +80,32 @@ def anchors(m1, rail, reach):
     return out
 
 
+def m2_straps(ly, m2, rail, reach, window, bnd):
+    """Candidate straps extending internal met2 shapes within reach of the rail: [(x, None, met2 box)]."""
+    w2, space = um(ly, 0.14) // 2, um(ly, M2_SPACE_UM)
+    rc, beyond = rail.center().y, um(ly, STRAP_BEYOND_UM)
+    out = []
+    for p in m2.each():
+        b = p.bbox()
+        above = b.bottom >= rail.top and b.bottom - rail.top <= reach
+        if not above and not (b.top <= rail.bottom and rail.bottom - b.top <= reach):
+            continue
+        others = m2 - kdb.Region(p)
+        for x in range(b.left + w2, b.right - w2 + 1, um(ly, STEP_UM)):
+            # the anchor's edge facing the rail under this strap
+            part = kdb.Region(p) & kdb.Region(kdb.Box(x - w2, b.bottom, x + w2, b.top))
+            if part.is_empty() or part.bbox().width() < 2 * w2:
+                continue
+            pb = part.bbox()
+            y0, y1 = (rc - beyond, pb.bottom + w2) if above else (pb.top - w2, rc + beyond)
+            box = kdb.Box(x - w2, y0, x + w2, y1)
+            if (box.left < bnd.left or box.right > bnd.right or not in_window(box, window)
+                    or not others.interacting(kdb.Region(box.enlarged(space, space))).is_empty()):
+                continue
+            out.append((x, None, box))
+    return out
+
+
 def in_window(box, window):
     """True when a box reaches into the x range window (dbu pair, or None for anywhere)."""
     return window is None or (box.right > window[0] and box.left < window[1])
@@ -117,8 +145,9 @@ def plan(ly, cell, path, pitch_um, window=None):
                         or not v1.interacting(kdb.Region(cut.enlarged(vspace, vspace))).is_empty()):
                     continue
                 cands.append((x, cut, m2box, anchor.bbox()))
+        cands += [(x, None, box, box) for x, _, box in m2_straps(ly, m2, rail, um(ly, REACH_UM), window, bnd)]
     out = []
-    for x, cut, m2box, ab in sorted(cands, key=lambda c: (c[0], c[1].bottom)):
+    for x, cut, m2box, ab in sorted(cands, key=lambda c: (c[0], c[2].bottom)):
         if out and (x - out[-1][1].center().x < pitch or m2box.left - out[-1][1].right < space):
             continue
         out.append((cut, m2box, ab))
@@ -138,10 +167,12 @@ def damage(gds, cell_name, out, pitch_um=0.6, within=None):
     old, straps = plan(ly, cell, gds, pitch_um, window)
     lm2, lv1 = ly.layer(*so.layers()["met2"]["shapes"][0]), ly.layer(*VIA1)
     for cut, m2box, _ in straps:
-        cell.shapes(lv1).insert(cut)
+        if cut is not None:
+            cell.shapes(lv1).insert(cut)
         cell.shapes(lm2).insert(m2box)
     so.write_layout(ly, out, tops=[cell])
-    return [b.to_dtype(ly.dbu) for b in old], [tuple(b.to_dtype(ly.dbu) for b in s) for s in straps]
+    return [b.to_dtype(ly.dbu) for b in old], [tuple(None if b is None else b.to_dtype(ly.dbu) for b in s)
+                                               for s in straps]
 
 
 def main():
@@ -158,7 +189,7 @@ def main():
     for b in old:
         print(f"strap met2 {b} (the cell's own)")
     for cut, m2box, ab in straps:
-        print(f"strap met2 {m2box} via1 {cut} on met1 {ab}")
+        print(f"strap met2 {m2box} " + (f"via1 {cut} on met1 {ab}" if cut is not None else "extending met2"))
     print(f"damaged {args.cell}: {len(old)} met2 of its own and {len(straps)} added across its interior "
           f"rail(s) -> {args.out}")
 

@@ -18,7 +18,15 @@ MACRO ardef_sc__tgdetbb_1
     END
     PORT
       LAYER met1 ;
-        RECT 6.295 1.300 6.435 1.670 ;
+        RECT 6.220 1.185 6.510 1.415 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 6.295 1.415 6.435 1.600 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 1.485 1.600 6.435 1.740 ;
     END
   END CLK
   PIN D
@@ -27,7 +35,7 @@ MACRO ardef_sc__tgdetbb_1
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER li1 ;
-        RECT 0.245 1.155 0.415 1.485 ;
+        RECT 0.370 1.155 0.540 1.485 ;
     END
   END D
   PIN RESET_B
@@ -115,16 +123,16 @@ MACRO ardef_sc__tgdetbb_1
         RECT 2.640 5.185 2.810 5.355 ;
         RECT 5.040 5.185 5.210 5.355 ;
         RECT 6.530 5.185 6.700 5.355 ;
-        RECT 0.590 4.725 0.880 5.185 ;
+        RECT 0.710 4.725 0.930 5.185 ;
         RECT 1.150 4.725 1.900 5.185 ;
         RECT 2.170 4.725 2.360 5.185 ;
         RECT 2.630 4.725 2.820 5.185 ;
         RECT 3.090 4.725 3.280 5.185 ;
         RECT 3.550 4.725 3.840 5.185 ;
-        RECT 0.590 3.855 0.760 4.725 ;
-        RECT 0.930 4.225 1.100 4.555 ;
+        RECT 0.760 3.855 0.930 4.725 ;
+        RECT 1.100 4.225 1.270 4.555 ;
         RECT 0.195 2.805 0.365 3.855 ;
-        RECT 0.590 3.515 0.805 3.855 ;
+        RECT 0.635 2.975 0.930 3.855 ;
         RECT 1.100 3.685 1.270 4.015 ;
         RECT 1.440 3.515 1.780 4.725 ;
         RECT 1.950 4.225 2.120 4.555 ;
@@ -133,7 +141,6 @@ MACRO ardef_sc__tgdetbb_1
         RECT 3.330 4.225 3.500 4.555 ;
         RECT 3.330 3.685 3.500 4.015 ;
         RECT 3.670 3.515 3.840 4.725 ;
-        RECT 0.590 2.975 0.880 3.515 ;
         RECT 1.150 2.975 1.900 3.515 ;
         RECT 2.170 2.975 2.360 3.515 ;
         RECT 2.630 2.975 2.820 3.515 ;
@@ -171,16 +178,16 @@ MACRO ardef_sc__tgdetbb_1
         RECT 6.530 2.805 6.700 2.975 ;
         RECT 4.580 2.465 4.750 2.635 ;
         RECT 6.530 2.465 6.700 2.635 ;
-        RECT 0.590 1.925 0.880 2.465 ;
+        RECT 0.710 1.925 0.930 2.465 ;
         RECT 1.150 1.925 1.900 2.465 ;
         RECT 2.170 1.925 2.360 2.465 ;
         RECT 2.630 1.925 2.820 2.465 ;
         RECT 3.090 1.925 3.280 2.465 ;
         RECT 3.550 1.925 3.840 2.465 ;
-        RECT 0.590 0.715 0.760 1.925 ;
-        RECT 0.930 1.425 1.100 1.755 ;
-        RECT 0.930 0.885 1.100 1.215 ;
-        RECT 1.270 0.715 1.780 1.925 ;
+        RECT 0.760 0.715 0.930 1.925 ;
+        RECT 1.100 1.425 1.270 1.755 ;
+        RECT 1.100 0.885 1.270 1.215 ;
+        RECT 1.440 0.715 1.780 1.925 ;
         RECT 1.950 1.425 2.120 1.755 ;
         RECT 1.950 0.885 2.120 1.215 ;
         RECT 2.640 1.155 2.810 1.485 ;
@@ -188,7 +195,7 @@ MACRO ardef_sc__tgdetbb_1
         RECT 3.330 0.885 3.500 1.215 ;
         RECT 3.670 0.715 3.840 1.925 ;
         RECT 0.195 0.085 0.365 0.715 ;
-        RECT 0.590 0.255 0.880 0.715 ;
+        RECT 0.635 0.255 0.930 0.715 ;
         RECT 1.150 0.255 1.900 0.715 ;
         RECT 2.170 0.255 2.360 0.715 ;
         RECT 2.630 0.255 2.820 0.715 ;
@@ -233,13 +240,13 @@ MACRO ardef_sc__tgdetbb_1
         RECT 3.640 4.710 3.960 4.830 ;
         RECT 6.050 4.690 6.280 4.830 ;
         RECT 1.765 4.585 2.085 4.600 ;
-        RECT 0.870 4.540 1.160 4.585 ;
+        RECT 1.040 4.540 1.330 4.585 ;
         RECT 1.765 4.540 2.180 4.585 ;
         RECT 3.270 4.540 3.560 4.585 ;
         RECT 4.115 4.550 6.280 4.690 ;
         RECT 4.115 4.540 4.255 4.550 ;
-        RECT 0.870 4.400 1.625 4.540 ;
-        RECT 0.870 4.355 1.160 4.400 ;
+        RECT 1.040 4.400 1.625 4.540 ;
+        RECT 1.040 4.355 1.330 4.400 ;
         RECT 1.025 3.640 1.345 3.900 ;
         RECT 1.485 3.840 1.625 4.400 ;
         RECT 1.765 4.400 4.255 4.540 ;
@@ -271,20 +278,18 @@ MACRO ardef_sc__tgdetbb_1
         RECT 4.070 3.100 4.360 3.145 ;
         RECT 5.430 3.100 5.720 3.145 ;
         RECT 6.020 3.100 6.310 3.330 ;
-        RECT 1.380 2.330 1.670 2.340 ;
-        RECT 1.365 2.070 1.685 2.330 ;
+        RECT 1.465 2.330 1.755 2.340 ;
+        RECT 1.450 2.070 1.770 2.330 ;
         RECT 4.070 2.295 4.360 2.340 ;
         RECT 5.430 2.295 5.720 2.340 ;
         RECT 4.070 2.155 5.720 2.295 ;
         RECT 4.070 2.110 4.360 2.155 ;
         RECT 5.430 2.110 5.720 2.155 ;
-        RECT 0.855 1.540 1.175 1.800 ;
+        RECT 1.025 1.540 1.345 1.800 ;
         RECT 1.890 1.740 2.180 1.785 ;
         RECT 3.270 1.740 3.560 1.785 ;
-        RECT 1.315 1.670 6.435 1.740 ;
-        RECT 1.315 1.600 6.295 1.670 ;
-        RECT 0.870 1.040 1.160 1.085 ;
-        RECT 1.315 1.040 1.455 1.600 ;
+        RECT 1.040 1.040 1.330 1.085 ;
+        RECT 1.485 1.040 1.625 1.600 ;
         RECT 1.890 1.555 2.180 1.600 ;
         RECT 3.270 1.555 3.560 1.600 ;
         RECT 2.580 1.390 2.870 1.435 ;
@@ -294,22 +299,19 @@ MACRO ardef_sc__tgdetbb_1
         RECT 3.950 1.205 4.240 1.250 ;
         RECT 4.735 1.190 5.055 1.450 ;
         RECT 5.215 1.190 5.535 1.450 ;
-        RECT 6.220 1.300 6.295 1.415 ;
-        RECT 6.435 1.300 6.510 1.415 ;
         RECT 4.750 1.185 5.040 1.190 ;
         RECT 5.230 1.185 5.520 1.190 ;
-        RECT 6.220 1.185 6.510 1.300 ;
-        RECT 0.870 0.900 1.455 1.040 ;
-        RECT 1.595 1.085 1.915 1.100 ;
-        RECT 1.595 1.040 2.180 1.085 ;
+        RECT 1.040 0.900 1.625 1.040 ;
+        RECT 1.765 1.085 2.085 1.100 ;
+        RECT 1.765 1.040 2.180 1.085 ;
         RECT 3.270 1.040 3.560 1.085 ;
-        RECT 1.595 0.900 4.255 1.040 ;
-        RECT 0.870 0.855 1.160 0.900 ;
-        RECT 1.595 0.855 2.180 0.900 ;
+        RECT 1.765 0.900 4.255 1.040 ;
+        RECT 1.040 0.855 1.330 0.900 ;
+        RECT 1.765 0.855 2.180 0.900 ;
         RECT 3.270 0.855 3.560 0.900 ;
         RECT 4.115 0.890 4.255 0.900 ;
         RECT 5.880 0.890 6.170 1.015 ;
-        RECT 1.595 0.840 1.915 0.855 ;
+        RECT 1.765 0.840 2.085 0.855 ;
         RECT 4.115 0.785 6.170 0.890 ;
         RECT 4.115 0.750 6.095 0.785 ;
         RECT 4.520 0.565 4.810 0.610 ;
@@ -335,17 +337,17 @@ MACRO ardef_sc__tgdetbb_1
         RECT 5.285 3.310 5.425 3.960 ;
         RECT 1.480 3.170 5.425 3.310 ;
         RECT 1.480 3.080 1.740 3.170 ;
-        RECT 1.395 2.270 1.655 2.360 ;
-        RECT 1.395 2.130 5.445 2.270 ;
-        RECT 1.395 2.040 1.655 2.130 ;
-        RECT 0.885 1.740 1.145 1.830 ;
-        RECT 0.885 1.600 1.825 1.740 ;
-        RECT 0.885 1.510 1.145 1.600 ;
-        RECT 1.685 1.130 1.825 1.600 ;
+        RECT 1.480 2.270 1.740 2.360 ;
+        RECT 1.480 2.130 5.445 2.270 ;
+        RECT 1.480 2.040 1.740 2.130 ;
+        RECT 1.055 1.740 1.315 1.830 ;
+        RECT 1.055 1.600 1.995 1.740 ;
+        RECT 1.055 1.510 1.315 1.600 ;
+        RECT 1.855 1.130 1.995 1.600 ;
         RECT 5.305 1.480 5.445 2.130 ;
         RECT 4.765 1.160 5.025 1.480 ;
         RECT 5.245 1.160 5.505 1.480 ;
-        RECT 1.625 0.810 1.885 1.130 ;
+        RECT 1.795 0.810 2.055 1.130 ;
         RECT 4.825 0.670 4.965 1.160 ;
         RECT 6.935 0.670 7.195 0.760 ;
         RECT 4.825 0.530 7.195 0.670 ;

@@ -2,19 +2,19 @@
 // source: lib/ardef_sc__tt_027C_1v80.lib (cell ardef_sc__tgdetbb_1)
 // table point: input/related/constrained transition 0.1 ns, output load 0.005 pF (multilinear interpolation); values in ns
 // regenerate: make verilog-specify; check: make verilog-check
-    ( posedge CLK => ( Q +: D ) ) = ( 0.3702 , 0.4100 ) ;  // rising_edge: cell_rise, cell_fall
-    ( negedge CLK => ( Q +: D ) ) = ( 0.3586 , 0.4438 ) ;  // falling_edge: cell_rise, cell_fall
-    ( negedge SET_B => ( Q -: SET_B ) ) = ( 0.3089 ) ;  // preset: cell_rise
-    ( negedge RESET_B => ( Q +: RESET_B ) ) = ( 0.5348 ) ;  // clear: cell_fall
-    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1615 , -0.0681 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
-    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1659 , -0.0578 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
-    $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1901 , -0.1686 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
-    $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1682 , -0.1396 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
-    $recrem ( posedge SET_B , posedge CLK &&& cond_r , -0.0517 , 0.1778 , notifier ) ;  // recovery_rising, removal_rising
-    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.0806 , 0.1661 , notifier ) ;  // recovery_falling, removal_falling
-    $recrem ( posedge RESET_B , posedge CLK &&& cond_s , 0.1346 , -0.0626 , notifier ) ;  // recovery_rising, removal_rising
-    $recrem ( posedge RESET_B , negedge CLK &&& cond_s , 0.1550 , -0.1160 , notifier ) ;  // recovery_falling, removal_falling
-    $width ( posedge CLK &&& cond_sr , 0.1727 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
-    $width ( negedge CLK &&& cond_sr , 0.2673 , 0 , notifier ) ;  // min_pulse_width CLK: fall_constraint
-    $width ( negedge SET_B &&& awake , 0.1869 , 0 , notifier ) ;  // min_pulse_width SET_B: fall_constraint
+    ( posedge CLK => ( Q +: D ) ) = ( 0.3711 , 0.4103 ) ;  // rising_edge: cell_rise, cell_fall
+    ( negedge CLK => ( Q +: D ) ) = ( 0.3591 , 0.4442 ) ;  // falling_edge: cell_rise, cell_fall
+    ( negedge SET_B => ( Q -: SET_B ) ) = ( 0.3090 ) ;  // preset: cell_rise
+    ( negedge RESET_B => ( Q +: RESET_B ) ) = ( 0.5347 ) ;  // clear: cell_fall
+    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1611 , -0.0685 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
+    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1665 , -0.0580 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
+    $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1899 , -0.1685 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
+    $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1681 , -0.1398 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
+    $recrem ( posedge SET_B , posedge CLK &&& cond_r , -0.0520 , 0.1789 , notifier ) ;  // recovery_rising, removal_rising
+    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.0806 , 0.1665 , notifier ) ;  // recovery_falling, removal_falling
+    $recrem ( posedge RESET_B , posedge CLK &&& cond_s , 0.1342 , -0.0621 , notifier ) ;  // recovery_rising, removal_rising
+    $recrem ( posedge RESET_B , negedge CLK &&& cond_s , 0.1551 , -0.1164 , notifier ) ;  // recovery_falling, removal_falling
+    $width ( posedge CLK &&& cond_sr , 0.1729 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
+    $width ( negedge CLK &&& cond_sr , 0.2681 , 0 , notifier ) ;  // min_pulse_width CLK: fall_constraint
+    $width ( negedge SET_B &&& awake , 0.1868 , 0 , notifier ) ;  // min_pulse_width SET_B: fall_constraint
     $width ( negedge RESET_B &&& awake , 0.2006 , 0 , notifier ) ;  // min_pulse_width RESET_B: fall_constraint

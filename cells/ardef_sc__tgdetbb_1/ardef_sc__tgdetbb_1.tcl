@@ -208,19 +208,24 @@ proc cell::x9pad {} { return [expr {[x c9]-0.02}] }
 # x of the bottom row's AH pad on column c8 (right of the column: clear of the R pad, poly.2)
 proc cell::x8pad {} { return [expr {[x c8]+0.02}] }
 
-# x of the HI pad of the input gate c1: in the top row right of the column, clear (licon.9) of
-# the wide pmos of D's inverter beside it
-proc cell::x1hi {h} { return [expr {$h ? [x c1]+0.17 : [x c1]}] }
+# x of the pads of the input gate c1: right of the column, clear (licon.9) of the wide pmos of D's
+# inverter beside it in the top row and leaving room for D's pin pad (npc.2 from the cell edge)
+proc cell::x1pad {} { return [expr {[x c1]+0.17}] }
+
+# x of D's pin pad: its npc (npc_enc around the licon) keeps npc.2 from the cell's left edge
+proc cell::xdpad {} {
+  return [expr {[ardef::r npc_s] + [ardef::r npc_enc] + [ardef::r licon]/2.0}]
+}
 
 # x range of the li block of storage node A between the input gate and the feedback
-proc cell::xa {h} { return [list [expr {[x1hi $h]+0.255}] [expr {[x c2]-0.255}]] }
+proc cell::xa {h} { return [list [expr {[x1pad]+0.255}] [expr {[x c2]-0.255}]] }
 
 # the latch columns of both rows: split input/feedback/mux-leg gates, the B stack gates
 proc cell::latch_gates {h} {
   variable MID; variable LO; variable HI
-  foreach c {c1 c2 c5} { gate $h $c split; pad $h [x $c] $LO }
-  foreach c {c2 c5} { pad $h [x $c] $HI }
-  pad $h [x1hi $h] $HI
+  foreach c {c1 c2 c5} { gate $h $c split }
+  foreach c {c2 c5} { pad $h [x $c] $LO; pad $h [x $c] $HI }
+  pad $h [x1pad] $LO; pad $h [x1pad] $HI
   foreach c {c3 c4} { gate $h $c full }
   # B: one pad on a poly block joining the two stack gates
   r $h poly [expr {[x c3]-0.075}] [expr {$MID-0.165}] [expr {[x c4]+0.075}] [expr {$MID+0.165}]
@@ -240,7 +245,7 @@ proc cell::gates {} {
   # D: n gate of the bottom row, on through the rail to the p gate of the top row; pin pad left of it
   set pt [expr {[ardef::r pdiff_y1] + [ardef::r poly_ext] - 0.005}]
   vpoly [x c0] 0 [lindex [poly_ends 0 c0] 0] 1 $pt
-  pad 0 0.33 $MID
+  pad 0 [xdpad] $MID
   # SET_B and R: the p gates of the two rows joined through the rail; SET_B's pad in the top
   # row, R's in the bottom row, the A pads on c8
   foreach c {c6 c7} { vpoly [x $c] 0 $pt 1 $pt }
@@ -285,7 +290,7 @@ proc cell::storage_node {h variant} {
 # the n-to-p joins of the chain ends, the storage nodes and the rail crossings of DN and Y
 proc cell::joins {variant} {
   foreach h {0 1} {
-    jog $h [expr {[x c1]-0.425}] [expr {[x c1]-0.255}]
+    jog $h [expr {[x1pad]-0.425}] [expr {[x1pad]-0.255}]
     storage_node $h $variant
     jog $h [expr {[x c5]+0.255}] [expr {[x c5]+0.425}]
     jog $h [expr {[x c6]-0.425}] [expr {[x c6]-0.255}]
@@ -315,10 +320,10 @@ proc cell::m2 {h pts} { wire $h metal2 [ardef::r m2_w] $pts }
 # round from the feedback and mux-leg pads, so they change tracks in the gap beside it
 proc cell::clock_twist {h} {
   variable T1; variable T2
-  set xh [x1hi $h]
+  set xh [x1pad]
   set xm [expr {$xh+0.37}]; set xv [expr {$xm+0.37}]
-  mc $h [x c1] $T1; mc $h [x c2] $T2
-  m1 $h [list [x c1] $T1 $xm $T1 $xm $T2 [x c2] $T2]
+  mc $h $xh $T1; mc $h [x c2] $T2
+  m1 $h [list $xh $T1 $xm $T1 $xm $T2 [x c2] $T2]
   mc $h $xh $T2; via $h $xh $T2
   m2 $h [list $xh $T2 $xv $T2 $xv $T1]
   via $h $xv $T1; mc $h [x c2] $T1
@@ -392,16 +397,20 @@ proc cell::pins {} {
   set c [expr {[ardef::r licon]/2.0}]; set e [expr {$c + [ardef::r li_enc1]}]
   set k [expr {[ardef::r li_w]/2.0}]
   variable INV0
-  foreach {name xx yy use} [list CLK [x9pad] $INV0 clock D 0.33 $MID signal \
+  foreach {name xx yy use} [list CLK [x9pad] $INV0 clock D [xdpad] $MID signal \
                                   RESET_B [x c10] $INV0 signal] {
     ardef::pin $name locali [expr {$xx-$c}] [expr {$yy-$e}] [expr {$xx+$c}] [expr {$yy+$e}] [incr i] input $use
   }
   # SET_B: the li reaching right from its pad (top row), clear of the B landing beside the pad
   set ys [y 1 $PAD]
   ardef::pin SET_B locali [expr {[x c6]-$c}] [expr {$ys-$k}] [expr {[x c6]+0.265}] [expr {$ys+$k}] [incr i] input signal
-  # CLK also on its met1 (the pad itself carries the mcon to the latch's clock track)
+  # CLK also on its met1 (the pad itself carries the mcon to the latch's clock track): the landing,
+  # the wire up to the track and the track back to the twist, so the router reaches CLK on met1
   variable CLKM
-  ardef::pin CLK metal1 [expr {[x9pad]-0.07}] $CLKM [expr {[x9pad]+0.07}] $T2 1 input clock
+  set w [expr {[ardef::r m1_w]/2.0}]; set xp [x9pad]; set t2 [y 0 $T2]
+  ardef::pin CLK metal1 [expr {$xp-0.145}] [expr {$CLKM-0.115}] [expr {$xp+0.145}] [expr {$CLKM+0.115}] 1 input clock
+  ardef::pin CLK metal1 [expr {$xp-$w}] [expr {$CLKM+0.115}] [expr {$xp+$w}] [expr {$t2-$w}] 1 input clock
+  ardef::pin CLK metal1 [expr {[x1pad]+0.37-$w}] [expr {$t2-$w}] [expr {$xp+$w}] [expr {$t2+$w}] 1 input clock
   set m [ardef::r m1_rail_hw]; set l [ardef::r li_rail_hw]
   foreach yc [list 0 $H] {
     ardef::pin VGND metal1 0 [expr {$yc-$m}] $W [expr {$yc+$m}] [expr {$yc ? $i : [incr i]}] inout ground

@@ -23,6 +23,8 @@ namespace eval ardef {
     pc_pdiff      {0.235  "licon.9 + psdm.5a"} \
     pc_enc        {0.05   licon.8} \
     pc_enc1       {0.08   licon.8a} \
+    npc_enc       {0.1    "npc around a poly licon as Magic writes it (licon.6 asks 0.045)"} \
+    npc_s         {0.27   npc.2} \
     li_w          {0.17   li.1} \
     li_s          {0.17   li.3} \
     li_enc1       {0.08   li.5} \

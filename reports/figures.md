@@ -8,15 +8,15 @@ constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPW
 | figure | unit | tgdetbb_1 tt_027C_1v80 | dfbbp_1 tt_027C_1v80 | tgdetbb_1 ss_n40C_1v60 | dfbbp_1 ss_n40C_1v60 | tgdetbb_1 ff_n40C_1v95 | dfbbp_1 ff_n40C_1v95 |
 |---|---|---|---|---|---|---|---|
 | area | um2 | 40.04 | 32.53 | 40.04 | 32.53 | 40.04 | 32.53 |
-| CLK rise -> Q rise / fall | ns | 0.370 / 0.410 | 0.575 / 0.475 | 0.620 / 0.758 | 1.095 / 0.818 | 0.273 / 0.281 | 0.418 / 0.334 |
-| CLK fall -> Q rise / fall | ns | 0.359 / 0.444 | - | 0.638 / 0.867 | - | 0.276 / 0.324 | - |
-| setup, rising edge, D rise / fall | ns | 0.162 / 0.166 | 0.072 / 0.192 | 0.356 / 0.369 | 0.134 / 0.426 | 0.111 / 0.127 | 0.050 / 0.134 |
-| setup, falling edge, D rise / fall | ns | 0.190 / 0.168 | - | 0.312 / 0.318 | - | 0.135 / 0.122 | - |
-| hold, rising edge, D rise / fall | ns | -0.068 / -0.058 | -0.061 / -0.121 | -0.113 / -0.152 | -0.101 / -0.250 | -0.045 / -0.049 | -0.042 / -0.094 |
+| CLK rise -> Q rise / fall | ns | 0.371 / 0.410 | 0.575 / 0.475 | 0.621 / 0.758 | 1.095 / 0.818 | 0.273 / 0.282 | 0.418 / 0.334 |
+| CLK fall -> Q rise / fall | ns | 0.359 / 0.444 | - | 0.639 / 0.868 | - | 0.277 / 0.324 | - |
+| setup, rising edge, D rise / fall | ns | 0.161 / 0.166 | 0.072 / 0.192 | 0.355 / 0.371 | 0.134 / 0.426 | 0.111 / 0.126 | 0.050 / 0.134 |
+| setup, falling edge, D rise / fall | ns | 0.190 / 0.168 | - | 0.311 / 0.318 | - | 0.135 / 0.122 | - |
+| hold, rising edge, D rise / fall | ns | -0.068 / -0.058 | -0.061 / -0.121 | -0.113 / -0.153 | -0.101 / -0.250 | -0.045 / -0.050 | -0.042 / -0.094 |
 | hold, falling edge, D rise / fall | ns | -0.169 / -0.140 | - | -0.236 / -0.268 | - | -0.125 / -0.104 | - |
-| clock energy a cycle (rise + fall edge) | fJ | 49.0 | 36.6 | 37.9 | 28.2 | 57.2 | 42.7 |
-| clock energy a captured bit (a cycle / edges used) | fJ | 24.5 | 36.6 | 18.9 | 28.2 | 28.6 | 42.7 |
-| CLK capacitance | fF | 5.90 | 1.94 | 5.60 | 1.81 | 5.97 | 1.96 |
+| clock energy a cycle (rise + fall edge) | fJ | 49.1 | 36.6 | 38.0 | 28.2 | 57.4 | 42.7 |
+| clock energy a captured bit (a cycle / edges used) | fJ | 24.6 | 36.6 | 19.0 | 28.2 | 28.7 | 42.7 |
+| CLK capacitance | fF | 5.89 | 1.94 | 5.58 | 1.81 | 5.96 | 1.96 |
 | leakage (mean of states) | nW | 0.0192 | 0.0226 | 0.0037 | 0.0045 | 0.0539 | 0.0593 |
 
 Bench check: dfbbp_1 through this bench (extracted here) next to the kit's own Liberty (kit tables interpolated; the kit's tt is 25 C):
