@@ -64,16 +64,16 @@ Each cell of the reports and `sky130_fd_sc_hd__dfbbp_1` are R+C-extracted from t
 | figure | tgdetbb_1 tt 27 C 1.80 V | dfbbp_1 tt 27 C 1.80 V | tgdetbb_1 ss -40 C 1.60 V | dfbbp_1 ss -40 C 1.60 V | tgdetbb_1 ff -40 C 1.95 V | dfbbp_1 ff -40 C 1.95 V |
 |---|---|---|---|---|---|---|
 | area (um2) | 40.04 | 32.53 | 40.04 | 32.53 | 40.04 | 32.53 |
-| CLK rise -> Q rise / fall (ns) | 0.370 / 0.410 | 0.575 / 0.475 | 0.620 / 0.758 | 1.095 / 0.818 | 0.273 / 0.281 | 0.418 / 0.334 |
-| CLK fall -> Q rise / fall (ns) | 0.359 / 0.444 | - | 0.638 / 0.867 | - | 0.276 / 0.324 | - |
-| setup, rising / falling edge, worst D edge (ns) | 0.166 / 0.190 | 0.192 / - | 0.369 / 0.318 | 0.426 / - | 0.127 / 0.135 | 0.134 / - |
+| CLK rise -> Q rise / fall (ns) | 0.371 / 0.410 | 0.575 / 0.475 | 0.621 / 0.758 | 1.095 / 0.818 | 0.273 / 0.282 | 0.418 / 0.334 |
+| CLK fall -> Q rise / fall (ns) | 0.359 / 0.444 | - | 0.639 / 0.868 | - | 0.277 / 0.324 | - |
+| setup, rising / falling edge, worst D edge (ns) | 0.166 / 0.190 | 0.192 / - | 0.371 / 0.318 | 0.426 / - | 0.126 / 0.135 | 0.134 / - |
 | hold, rising / falling edge, worst D edge (ns) | -0.058 / -0.140 | -0.061 / - | -0.113 / -0.236 | -0.101 / - | -0.045 / -0.104 | -0.042 / - |
-| clock energy a cycle / a captured bit (fJ) | 49.0 / 24.5 | 36.6 / 36.6 | 37.9 / 18.9 | 28.2 / 28.2 | 57.2 / 28.6 | 42.7 / 42.7 |
+| clock energy a cycle / a captured bit (fJ) | 49.1 / 24.6 | 36.6 / 36.6 | 38.0 / 19.0 | 28.2 / 28.2 | 57.4 / 28.7 | 42.7 / 42.7 |
 
-- At tt 1.80 V from -40 to 125 C (`reports/sweep.md`), these figures move over temperature: tgdetbb_1: CLK->Q by at most 0.068 ns (CLK fall -> Q fall: 0.476 ns at -40 C, 0.408 ns at 125 C); setup by at most 0.038 ns (setup rising edge D fall: 0.185 ns at -40 C, 0.147 ns at 125 C); hold by at most 0.031 ns (hold rising edge D fall: -0.073 ns at -40 C, -0.042 ns at 125 C). dfbbp_1: CLK->Q by at most 0.047 ns (CLK rise -> Q rise: 0.599 ns at -40 C, 0.552 ns at 125 C); setup by at most 0.028 ns (setup rising edge D fall: 0.204 ns at -40 C, 0.176 ns at 125 C); hold by at most 0.020 ns (hold rising edge D fall: -0.130 ns at -40 C, -0.110 ns at 125 C).
-- At tt 27 C 1.80 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (24.5 / 36.6 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.444 ns (dfbbp_1: CLK rise -> Q rise, 0.575 ns).
-- At ss -40 C 1.60 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (18.9 / 28.2 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.867 ns (dfbbp_1: CLK rise -> Q rise, 1.095 ns).
-- At ff -40 C 1.95 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (28.6 / 42.7 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.324 ns (dfbbp_1: CLK rise -> Q rise, 0.418 ns).
+- At tt 1.80 V from -40 to 125 C (`reports/sweep.md`), these figures move over temperature: tgdetbb_1: CLK->Q by at most 0.067 ns (CLK fall -> Q fall: 0.476 ns at -40 C, 0.409 ns at 125 C); setup by at most 0.038 ns (setup rising edge D fall: 0.185 ns at -40 C, 0.147 ns at 125 C); hold by at most 0.031 ns (hold rising edge D fall: -0.073 ns at -40 C, -0.042 ns at 125 C). dfbbp_1: CLK->Q by at most 0.047 ns (CLK rise -> Q rise: 0.599 ns at -40 C, 0.552 ns at 125 C); setup by at most 0.028 ns (setup rising edge D fall: 0.204 ns at -40 C, 0.176 ns at 125 C); hold by at most 0.020 ns (hold rising edge D fall: -0.130 ns at -40 C, -0.110 ns at 125 C).
+- At tt 27 C 1.80 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (24.6 / 36.6 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.444 ns (dfbbp_1: CLK rise -> Q rise, 0.575 ns).
+- At ss -40 C 1.60 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (19 / 28.2 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.868 ns (dfbbp_1: CLK rise -> Q rise, 1.095 ns).
+- At ff -40 C 1.95 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (28.7 / 42.7 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.324 ns (dfbbp_1: CLK rise -> Q rise, 0.418 ns).
 <!-- end results -->
 
 ## Tree
