@@ -48,5 +48,9 @@ R (bottom) and Y (top) to their pads on met2, all between 0.39 and 2.36 um from 
 rail. Internal met1 and met2 are obstructions in the LEF; pins are on li1 (CLK also on its met1).
 
 ## Figures next to the targets of issue 5 (R+C extraction, same bench as dfbbp_1)
-reports/figures.md holds the figures; reports/unmet.tsv the targets this cell still misses (the
-area: 16 sites, not 15; the two edges' CLK->Q at ss, 13 % apart, not 10 %).
+reports/figures.md holds the figures, char/targets.tsv the targets; the rows `target ...` of
+reports/unmet.tsv are the targets this cell still misses, with their measured values (`make figures`
+writes them). Known causes: the area (16 sites, not 15) pays for the storage-node gap beside each
+input gate (where the clock tracks change over), the break for the CKN poly crossing and the D
+inverter split over both rows; at ss the falling edge is the slower one because latch H's mux-leg
+pmos opens on CLK while latch L's leg nmos (on CKP, two inverters later) still conducts.
