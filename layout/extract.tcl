@@ -2,17 +2,19 @@
 # Inputs from the environment: ARDEF_CELL (cell name), ARDEF_IN (.mag folder or .gds file),
 # ARDEF_OUT (run folder). Writes <cell>_lvs.spice and <cell>_rc.spice there.
 # Magic writes the parasitic R and C elements in an order, and with their two terminals in an
-# order, that change from run to run (same elements, other names): order the terminals, sort the
-# elements and renumber, so the same layout always gives the same netlist and simulation
+# order, that change from run to run (same elements, other names), and a value's last printed
+# digit can differ too (0.18066f or 0.18067f, one run in three): round each value to 4 significant
+# digits, order the terminals, sort the elements and renumber, so the same layout always gives the
+# same netlist and simulation
 proc canonical_order {file} {
   set f [open $file]; set lines [split [read $f] "\n"]; close $f
   foreach kind {R C} {
     set idx {}; set body {}
     for {set i 0} {$i < [llength $lines]} {incr i} {
       set l [lindex $lines $i]
-      if {[regexp "^${kind}\\d+ (\\S+) (\\S+) (.*)$" $l -> a b rest]} {
+      if {[regexp "^${kind}\\d+ (\\S+) (\\S+) (\\S+)(.*)$" $l -> a b v rest]} {
         # a two-terminal R or C: its terminals in a fixed order too
-        lappend idx $i; lappend body "[join [lsort [list $a $b]]] $rest"
+        lappend idx $i; lappend body "[join [lsort [list $a $b]]] [round_value $v]$rest"
       }
     }
     set k 0
@@ -22,6 +24,12 @@ proc canonical_order {file} {
     }
   }
   set f [open $file w]; puts -nonewline $f [join $lines "\n"]; close $f
+}
+
+# an R or C value as Magic writes it (a number, a unit letter or none) to 4 significant digits
+proc round_value {v} {
+  if {![regexp {^([-+0-9.eE]+)([a-zA-Z]*)$} $v -> n unit]} { error "unknown element value '$v'" }
+  return "[format %.4g $n]$unit"
 }
 
 # load the cell from a .mag folder or a GDS file; stop on a cell the source does not hold

@@ -6,15 +6,15 @@
     ( negedge CLK => ( Q +: D ) ) = ( 0.3591 , 0.4442 ) ;  // falling_edge: cell_rise, cell_fall
     ( negedge SET_B => ( Q -: SET_B ) ) = ( 0.3090 ) ;  // preset: cell_rise
     ( negedge RESET_B => ( Q +: RESET_B ) ) = ( 0.5347 ) ;  // clear: cell_fall
-    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1611 , -0.0685 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
-    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1665 , -0.0580 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
+    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1612 , -0.0683 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
+    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1664 , -0.0580 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
     $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1899 , -0.1685 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
-    $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1681 , -0.1398 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
+    $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1677 , -0.1399 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
     $recrem ( posedge SET_B , posedge CLK &&& cond_r , -0.0520 , 0.1789 , notifier ) ;  // recovery_rising, removal_rising
-    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.0806 , 0.1665 , notifier ) ;  // recovery_falling, removal_falling
+    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.0803 , 0.1665 , notifier ) ;  // recovery_falling, removal_falling
     $recrem ( posedge RESET_B , posedge CLK &&& cond_s , 0.1342 , -0.0621 , notifier ) ;  // recovery_rising, removal_rising
     $recrem ( posedge RESET_B , negedge CLK &&& cond_s , 0.1551 , -0.1164 , notifier ) ;  // recovery_falling, removal_falling
-    $width ( posedge CLK &&& cond_sr , 0.1729 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
+    $width ( posedge CLK &&& cond_sr , 0.1728 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
     $width ( negedge CLK &&& cond_sr , 0.2681 , 0 , notifier ) ;  // min_pulse_width CLK: fall_constraint
     $width ( negedge SET_B &&& awake , 0.1868 , 0 , notifier ) ;  // min_pulse_width SET_B: fall_constraint
     $width ( negedge RESET_B &&& awake , 0.2006 , 0 , notifier ) ;  // min_pulse_width RESET_B: fall_constraint

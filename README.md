@@ -64,11 +64,11 @@ Each cell of the reports and `sky130_fd_sc_hd__dfbbp_1` are R+C-extracted from t
 | figure | tgdetbb_1 tt 27 C 1.80 V | dfbbp_1 tt 27 C 1.80 V | tgdetbb_1 ss -40 C 1.60 V | dfbbp_1 ss -40 C 1.60 V | tgdetbb_1 ff -40 C 1.95 V | dfbbp_1 ff -40 C 1.95 V |
 |---|---|---|---|---|---|---|
 | area (um2) | 40.04 | 32.53 | 40.04 | 32.53 | 40.04 | 32.53 |
-| CLK rise -> Q rise / fall (ns) | 0.371 / 0.410 | 0.575 / 0.475 | 0.621 / 0.758 | 1.095 / 0.818 | 0.273 / 0.282 | 0.418 / 0.334 |
+| CLK rise -> Q rise / fall (ns) | 0.371 / 0.410 | 0.575 / 0.475 | 0.622 / 0.758 | 1.095 / 0.818 | 0.273 / 0.282 | 0.418 / 0.334 |
 | CLK fall -> Q rise / fall (ns) | 0.359 / 0.444 | - | 0.639 / 0.868 | - | 0.277 / 0.324 | - |
 | setup, rising / falling edge, worst D edge (ns) | 0.166 / 0.190 | 0.192 / - | 0.371 / 0.318 | 0.426 / - | 0.126 / 0.135 | 0.134 / - |
 | hold, rising / falling edge, worst D edge (ns) | -0.058 / -0.140 | -0.061 / - | -0.113 / -0.236 | -0.101 / - | -0.045 / -0.104 | -0.042 / - |
-| clock energy a cycle / a captured bit (fJ) | 49.1 / 24.6 | 36.6 / 36.6 | 38.0 / 19.0 | 28.2 / 28.2 | 57.4 / 28.7 | 42.7 / 42.7 |
+| clock energy a cycle / a captured bit (fJ) | 49.2 / 24.6 | 36.6 / 36.6 | 38.0 / 19.0 | 28.2 / 28.2 | 57.4 / 28.7 | 42.7 / 42.7 |
 
 - At tt 1.80 V from -40 to 125 C (`reports/sweep.md`), these figures move over temperature: tgdetbb_1: CLK->Q by at most 0.067 ns (CLK fall -> Q fall: 0.476 ns at -40 C, 0.409 ns at 125 C); setup by at most 0.038 ns (setup rising edge D fall: 0.185 ns at -40 C, 0.147 ns at 125 C); hold by at most 0.031 ns (hold rising edge D fall: -0.073 ns at -40 C, -0.042 ns at 125 C). dfbbp_1: CLK->Q by at most 0.047 ns (CLK rise -> Q rise: 0.599 ns at -40 C, 0.552 ns at 125 C); setup by at most 0.028 ns (setup rising edge D fall: 0.204 ns at -40 C, 0.176 ns at 125 C); hold by at most 0.020 ns (hold rising edge D fall: -0.130 ns at -40 C, -0.110 ns at 125 C).
 - At tt 27 C 1.80 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (24.6 / 36.6 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.444 ns (dfbbp_1: CLK rise -> Q rise, 0.575 ns).

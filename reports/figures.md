@@ -8,16 +8,16 @@ constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPW
 | figure | unit | tgdetbb_1 tt_027C_1v80 | dfbbp_1 tt_027C_1v80 | tgdetbb_1 ss_n40C_1v60 | dfbbp_1 ss_n40C_1v60 | tgdetbb_1 ff_n40C_1v95 | dfbbp_1 ff_n40C_1v95 |
 |---|---|---|---|---|---|---|---|
 | area | um2 | 40.04 | 32.53 | 40.04 | 32.53 | 40.04 | 32.53 |
-| CLK rise -> Q rise / fall | ns | 0.371 / 0.410 | 0.575 / 0.475 | 0.621 / 0.758 | 1.095 / 0.818 | 0.273 / 0.282 | 0.418 / 0.334 |
+| CLK rise -> Q rise / fall | ns | 0.371 / 0.410 | 0.575 / 0.475 | 0.622 / 0.758 | 1.095 / 0.818 | 0.273 / 0.282 | 0.418 / 0.334 |
 | CLK fall -> Q rise / fall | ns | 0.359 / 0.444 | - | 0.639 / 0.868 | - | 0.277 / 0.324 | - |
-| setup, rising edge, D rise / fall | ns | 0.161 / 0.166 | 0.072 / 0.192 | 0.355 / 0.371 | 0.134 / 0.426 | 0.111 / 0.126 | 0.050 / 0.134 |
-| setup, falling edge, D rise / fall | ns | 0.190 / 0.168 | - | 0.311 / 0.318 | - | 0.135 / 0.122 | - |
+| setup, rising edge, D rise / fall | ns | 0.161 / 0.166 | 0.072 / 0.192 | 0.355 / 0.371 | 0.134 / 0.426 | 0.110 / 0.126 | 0.050 / 0.134 |
+| setup, falling edge, D rise / fall | ns | 0.190 / 0.168 | - | 0.311 / 0.318 | - | 0.135 / 0.121 | - |
 | hold, rising edge, D rise / fall | ns | -0.068 / -0.058 | -0.061 / -0.121 | -0.113 / -0.153 | -0.101 / -0.250 | -0.045 / -0.050 | -0.042 / -0.094 |
 | hold, falling edge, D rise / fall | ns | -0.169 / -0.140 | - | -0.236 / -0.268 | - | -0.125 / -0.104 | - |
-| clock energy a cycle (rise + fall edge) | fJ | 49.1 | 36.6 | 38.0 | 28.2 | 57.4 | 42.7 |
+| clock energy a cycle (rise + fall edge) | fJ | 49.2 | 36.6 | 38.0 | 28.2 | 57.4 | 42.7 |
 | clock energy a captured bit (a cycle / edges used) | fJ | 24.6 | 36.6 | 19.0 | 28.2 | 28.7 | 42.7 |
-| CLK capacitance | fF | 5.89 | 1.94 | 5.58 | 1.81 | 5.96 | 1.96 |
-| leakage (mean of states) | nW | 0.0192 | 0.0226 | 0.0037 | 0.0045 | 0.0539 | 0.0593 |
+| CLK capacitance | fF | 5.89 | 1.94 | 5.59 | 1.81 | 5.95 | 1.97 |
+| leakage (mean of states) | nW | 0.0192 | 0.0228 | 0.0037 | 0.0047 | 0.0539 | 0.0595 |
 
 Bench check: dfbbp_1 through this bench (extracted here) next to the kit's own Liberty (kit tables interpolated; the kit's tt is 25 C):
 
@@ -28,8 +28,8 @@ Bench check: dfbbp_1 through this bench (extracted here) next to the kit's own L
 | setup, rising edge, D rise / fall | ns | 0.072 / 0.192 | 0.079 / 0.185 | 0.134 / 0.426 | 0.202 / 0.506 | 0.050 / 0.134 | 0.050 / 0.118 |
 | hold, rising edge, D rise / fall | ns | -0.061 / -0.121 | -0.055 / -0.105 | -0.101 / -0.250 | -0.099 / -0.292 | -0.042 / -0.094 | -0.034 / -0.077 |
 | clock energy a cycle (rise + fall edge) | fJ | 36.6 | 50.0 | 28.2 | 34.9 | 42.7 | 58.5 |
-| CLK capacitance | fF | 1.94 | 1.79 | 1.81 | 1.53 | 1.96 | 1.87 |
-| leakage (mean of states) | nW | 0.0226 | 0.0136 | 0.0045 | 0.0024 | 0.0593 | 0.0259 |
+| CLK capacitance | fF | 1.94 | 1.79 | 1.81 | 1.53 | 1.97 | 1.87 |
+| leakage (mean of states) | nW | 0.0228 | 0.0136 | 0.0047 | 0.0024 | 0.0595 | 0.0259 |
 
 - tt_027C_1v80: dfbbp_1 CLK->Q x1.088 / x1.034 of the kit's tt_025C_1v80 Liberty (limit 10 %)
 - ss_n40C_1v60: dfbbp_1 CLK->Q x0.970 / x0.858 of the kit's ss_n40C_1v60 Liberty (not checked)

@@ -11,10 +11,10 @@ constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPW
 | CLK rise -> Q rise / fall | ns | 0.373 / 0.420 | 0.599 / 0.474 | 0.371 / 0.410 | 0.575 / 0.475 | 0.370 / 0.400 | 0.552 / 0.477 |
 | CLK fall -> Q rise / fall | ns | 0.374 / 0.476 | - | 0.359 / 0.444 | - | 0.343 / 0.409 | - |
 | setup, rising edge, D rise / fall | ns | 0.171 / 0.185 | 0.071 / 0.204 | 0.161 / 0.166 | 0.072 / 0.192 | 0.151 / 0.147 | 0.073 / 0.176 |
-| setup, falling edge, D rise / fall | ns | 0.183 / 0.175 | - | 0.190 / 0.168 | - | 0.197 / 0.165 | - |
+| setup, falling edge, D rise / fall | ns | 0.183 / 0.174 | - | 0.190 / 0.168 | - | 0.197 / 0.164 | - |
 | hold, rising edge, D rise / fall | ns | -0.066 / -0.073 | -0.057 / -0.130 | -0.068 / -0.058 | -0.061 / -0.121 | -0.071 / -0.042 | -0.065 / -0.110 |
-| hold, falling edge, D rise / fall | ns | -0.163 / -0.150 | - | -0.169 / -0.140 | - | -0.175 / -0.130 | - |
-| clock energy a cycle (rise + fall edge) | fJ | 48.5 | 36.1 | 49.1 | 36.6 | 50.5 | 37.6 |
-| clock energy a captured bit (a cycle / edges used) | fJ | 24.3 | 36.1 | 24.6 | 36.6 | 25.2 | 37.6 |
+| hold, falling edge, D rise / fall | ns | -0.162 / -0.150 | - | -0.169 / -0.140 | - | -0.175 / -0.130 | - |
+| clock energy a cycle (rise + fall edge) | fJ | 48.5 | 36.2 | 49.2 | 36.6 | 50.5 | 37.7 |
+| clock energy a captured bit (a cycle / edges used) | fJ | 24.3 | 36.2 | 24.6 | 36.6 | 25.2 | 37.7 |
 | CLK capacitance | fF | 5.81 | 1.90 | 5.89 | 1.94 | 6.02 | 1.99 |
-| leakage (mean of states) | nW | 0.0184 | 0.0216 | 0.0192 | 0.0226 | 0.7826 | 0.6657 |
+| leakage (mean of states) | nW | 0.0184 | 0.0220 | 0.0192 | 0.0228 | 0.7826 | 0.6659 |
