@@ -62,6 +62,12 @@ def test_python_helpers_name_what_they_do_not_know():
     assert ac.check_kit(pdk="sky130A")[1] == "sky130A"
 
 
+def test_kit_dir_names_an_unknown_kit(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(ac.ArdefError, match="nokit: kit 'nokit'"):
+        ac.kit_dir()
+
+
 def test_damage_script_nokit(tmp_path):
     rc, out = run([sys.executable, os.path.join(ROOT, "checks", "damage_lvs.py"), "ardef_sc__tgdetbb_1",
                    str(tmp_path / "nonexistent"), str(tmp_path / "out")], PDK="nokit")

@@ -80,10 +80,10 @@ def test_cli_passes_committed_files():
 
 
 def test_kit_holds_the_spec_files(spec):
-    root, pdk = ac.check_kit()
+    kit = ac.kit_dir()
     for c in ("tt", "ss"):
-        assert os.path.isfile(os.path.join(root, pdk, "libs.ref", "sky130_fd_sc_hd", "lib", spec[f"corner.{c}.kit"]))
-        assert os.path.isfile(os.path.join(root, pdk, "libs.tech", "openlane", spec[f"corner.{c}.rc"]))
+        assert os.path.isfile(os.path.join(kit, "libs.ref", "sky130_fd_sc_hd", "lib", spec[f"corner.{c}.kit"]))
+        assert os.path.isfile(os.path.join(kit, "libs.tech", "openlane", spec[f"corner.{c}.rc"]))
 
 
 def test_changed_period_fails(spec, run):

@@ -164,8 +164,8 @@ def test_lib_figures_plausible(corner):
 # ---------------------------------------------------------------- area from the LEF
 def lef_files():
     """LEF candidates of our cell (committed, then built)."""
-    pdk_root, pdk = ac.check_kit()
-    return characterize.lef_candidates(CELL, "-", pdk_root, pdk)
+    kit = ac.kit_dir()
+    return characterize.lef_candidates(CELL, "-", os.path.dirname(kit), os.path.basename(kit))
 
 
 @pytest.mark.parametrize("corner", CI)
@@ -303,8 +303,7 @@ def test_search_finds_known_thresholds():
 # ---------------------------------------------------------------- the bench against the kit
 def kit_subckt(run):
     """The kit's pre-layout netlist of dfbbp_1 (no junction or wiring capacitance) in a file."""
-    pdk_root, pdk = ac.check_kit()
-    src = os.path.join(pdk_root, pdk, "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    src = os.path.join(ac.kit_dir(), "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
     with open(src) as f:
         text = f.read()
     m = re.search(rf"^\.subckt {KIT_DFF} .*?^\.ends", text, re.S | re.M)
@@ -316,17 +315,17 @@ def kit_subckt(run):
 
 def clk_q_ratio(netlist, run):
     """dfbbp_1 CLK->Q (rise, fall) at tt, slew 0.1 ns, 5 fF through the bench, over the kit's Liberty."""
-    pdk_root, pdk = ac.check_kit()
+    kit = ac.kit_dir()
     c = dict(cfg(), vdd=ac.corner("tt_027C_1v80")["vdd"])
     deck = os.path.join(run, "bench.sp")
-    sim.write_deck(deck, netlist, KIT_DFF, ac.corner("tt_027C_1v80"), pdk_root, pdk)
+    sim.write_deck(deck, netlist, KIT_DFF, ac.corner("tt_027C_1v80"), os.path.dirname(kit), os.path.basename(kit))
     ng = sim.Ngspice(os.path.join(run, "w0"), deck)
     try:
         got = [bench.clk_q(ng, c, "rise", qd, 0.1, 0.005)[0] for qd in ("rise", "fall")]
     finally:
         ng.close()
-    kit = os.path.join(pdk_root, pdk, "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
-    t = lp.timing(figures.read_cell(kit, KIT_DFF).one("pin", "Q"), "CLK", "rising_edge")
+    lib = os.path.join(kit, "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    t = lp.timing(figures.read_cell(lib, KIT_DFF).one("pin", "Q"), "CLK", "rising_edge")
     want = [lp.lookup(t.one(tab), 0.1, 0.005) for tab in ("cell_rise", "cell_fall")]
     return [g / w for g, w in zip(got, want)]
 

@@ -22,6 +22,12 @@ def check_kit(pdk=None, pdk_root=None):
     return pdk_root, pdk
 
 
+def kit_dir():
+    """The folder of the kit in use ($PDK_ROOT/$PDK), checked as check_kit does (nokit otherwise)."""
+    pdk_root, pdk = check_kit()
+    return os.path.join(pdk_root, pdk)
+
+
 def corners(path=None):
     """Read tech/corners.tsv: {name: dict(section, temp, vdd, rc, ci)} in file order."""
     path = path or os.path.join(ROOT, "tech", "corners.tsv")
