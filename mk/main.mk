@@ -4,7 +4,8 @@
 .PHONY: signoff unmet print-figures
 
 SIGNOFF_GATES := layout drc lef-check lef-read pdn-zones xor damage-lvs damage-drc damage-lef damage-pdn-zones liberty-check \
-                 verilog-check vcompare indep selfcheck selfcheck-fault block block-check
+                 verilog-check vcompare indep selfcheck selfcheck-fault block block-check block-damage-lvs \
+                 targets-check
 
 signoff: setup
 	@for g in $(SIGNOFF_GATES); do echo "== gate $$g"; $(MAKE) --no-print-directory $$g || { echo "gate $$g FAILED"; exit 1; }; done
