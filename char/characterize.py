@@ -30,8 +30,10 @@ EDGE = dict(rise="rising", fall="falling")
 
 
 def cell_profiles():
-    """char/cells.tsv: {cell: dict(edges=[...], lef=spec)}."""
-    out = {}
+    """{cell: dict(edges=[...], lef=spec)}: the library's cells from the one list (cells/cells.tsv,
+    LEF "-") and the reference cells of char/cells.tsv."""
+    out = {r["cell"]: dict(edges=["rise", "fall"] if r["edges"] == "both" else ["rise"], lef="-")
+           for r in ac.cell_list()}
     with open(os.path.join(HERE, "cells.tsv")) as f:
         for line in f:
             if line.strip() and not line.startswith("#"):
@@ -45,8 +47,6 @@ def profile(cell):
     prof = cell_profiles()
     if cell not in prof:
         raise ac.ArdefError(f"unknown cell '{cell}' (characterizer knows: {', '.join(prof)})")
-    if cell.startswith("ardef_sc__"):
-        ac.cell(cell)
     return prof[cell]
 
 

@@ -15,8 +15,9 @@ export PDK_ROOT PDK PYTHON_EXE FLOW_HOME
 
 TOP     := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUILD   ?= $(TOP)/build
-CELLS   ?= ardef_sc__tgdetbb_1
-KNOWN_CELLS := $(notdir $(wildcard $(TOP)/cells/ardef_sc__*))
+# the one list of cells (cells/cells.tsv); CELLS=<names> narrows a run to some of them
+KNOWN_CELLS := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "cell" {print $$1}' $(TOP)/cells/cells.tsv)
+CELLS   ?= $(KNOWN_CELLS)
 CI_CORNERS  := $(shell awk '!/^\#/ && $$6==1 {print $$1}' $(TOP)/tech/corners.tsv)
 ALL_CORNERS := $(shell awk '!/^\#/ && NF>=5 {print $$1}' $(TOP)/tech/corners.tsv)
 CORNERS ?= $(CI_CORNERS)
@@ -26,6 +27,8 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(
 NETGEN_SETUP := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl
 KLAYOUT_DRC  := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
 
+$(if $(KNOWN_CELLS),,$(error cell list $(TOP)/cells/cells.tsv names no cell))
+$(foreach c,$(KNOWN_CELLS),$(if $(wildcard $(TOP)/cells/$(c)/$(c).tcl),,$(error cell '$(c)' of cells/cells.tsv has no cells/$(c)/$(c).tcl)))
 # unknown cells or corners named on the command line stop with the name
 $(foreach c,$(CELLS),$(if $(filter $(c),$(KNOWN_CELLS)),,$(error unknown cell '$(c)' (known: $(KNOWN_CELLS)))))
 $(foreach c,$(CORNERS),$(if $(filter $(c),$(ALL_CORNERS)),,$(error unknown corner '$(c)' (known: $(ALL_CORNERS)))))

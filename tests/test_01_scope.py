@@ -120,10 +120,10 @@ def test_update_restores_the_rows_and_keeps_the_others(tmp_path, items):
 
 @pytest.fixture
 def tree(tmp_path):
-    """A small copy of the repository: config, site, corners, one cell, Liberty, reports."""
+    """A small copy of the repository: config, cell list, site, corners, one cell, Liberty, reports."""
     for d in ("mk", "tech", "lib", "reports", os.path.join("cells", CELL)):
         os.makedirs(tmp_path / d)
-    for f in ("mk/config.mk", "tech/ardef_sc__sites.lef", "tech/corners.tsv", "lib/ardef_sc__tt_027C_1v80.lib",
+    for f in ("mk/config.mk", "cells/cells.tsv", "tech/ardef_sc__sites.lef", "tech/corners.tsv", "lib/ardef_sc__tt_027C_1v80.lib",
               "reports/figures.md"):
         shutil.copy(os.path.join(ROOT, f), tmp_path / f)
     for f in os.listdir(os.path.join(ROOT, "cells", CELL)):
@@ -141,7 +141,8 @@ def edit(path, old, new):
 def test_rule_cell(tree):
     t = scope.Tree(str(tree))
     assert t.built(f"cell:{CELL}")
-    edit(tree / "mk" / "config.mk", f"CELLS   ?= {CELL}", "CELLS   ?= ardef_sc__other_1")
+    lst = tree / "cells" / "cells.tsv"
+    lst.write_text("".join(ln for ln in lst.read_text().splitlines(True) if not ln.startswith(CELL + "\t")))
     assert not t.built(f"cell:{CELL}")
 
 

@@ -50,10 +50,49 @@ def corner(name):
     return c[name]
 
 
+CELL_LIST = os.path.join(ROOT, "cells", "cells.tsv")
+CELL_COLUMNS = ("cell", "edges", "pulse", "function")
+
+
+def cell_list(path=None):
+    """The one list of the library's cells (cells/cells.tsv): [dict(cell, edges, pulse, function)] in
+    file order; ArdefError naming a broken line, a repeated cell or a row without its folder."""
+    path = path or CELL_LIST
+    if not os.path.isfile(path):
+        raise ArdefError(f"cell list '{path}' not found")
+    rows, head = [], None
+    for n, line in enumerate(open(path).read().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        cols = line.split("\t")
+        if head is None:
+            if tuple(cols) != CELL_COLUMNS:
+                raise ArdefError(f"cell list '{path}' line {n}: header must be {' '.join(CELL_COLUMNS)}")
+            head = cols
+            continue
+        row = dict(zip(head, cols))
+        if len(cols) != len(head) or row["edges"] not in ("both", "rise") or not row["cell"].startswith("ardef_sc__"):
+            raise ArdefError(f"cell list '{path}' line {n}: want {len(head)} columns, edges both|rise, "
+                             f"an ardef_sc__ name: {line!r}")
+        if any(r["cell"] == row["cell"] for r in rows):
+            raise ArdefError(f"cell list '{path}' line {n}: cell '{row['cell']}' repeated")
+        if not os.path.isdir(os.path.join(os.path.dirname(os.path.abspath(path)), row["cell"])):
+            raise ArdefError(f"cell list '{path}' line {n}: no folder cells/{row['cell']}/")
+        rows.append(row)
+    return rows
+
+
 def cells():
-    """Names of the library's cells (one folder a cell under cells/)."""
-    d = os.path.join(ROOT, "cells")
-    return sorted(n for n in os.listdir(d) if n.startswith("ardef_sc__"))
+    """Names of the library's cells, in the order of the one list (cells/cells.tsv)."""
+    return [r["cell"] for r in cell_list()]
+
+
+def cell_info(name):
+    """The list row of one cell (dict), or ArdefError naming the unknown cell."""
+    for r in cell_list():
+        if r["cell"] == name:
+            return r
+    raise ArdefError(f"unknown cell '{name}' (known: {', '.join(cells())})")
 
 
 def cell(name):

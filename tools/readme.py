@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """README blocks generated from the committed reports, so every figure README quotes is the
-report's own: the cell table (cells/, mk/config.mk, docs/scope.tsv) and the results
+report's own: the cell table (cells/, cells/cells.tsv, docs/scope.tsv) and the results
 (reports/figures.md and reports/sweep.md: the table, the drift over temperature, energy and area).
 
   readme.py [--readme F]           rewrite the generated blocks of README.md in place (make readme)
@@ -23,7 +23,7 @@ import scope  # noqa: E402
 
 README = os.path.join(ac.ROOT, "README.md")
 ROW_HEIGHT = 2.72  # um, the kit's unithd row (sky130_fd_sc_hd)
-SOURCES = {"cells": "cells/, mk/config.mk and docs/scope.tsv",
+SOURCES = {"cells": "cells/, cells/cells.tsv and docs/scope.tsv",
            "results": "reports/figures.md and reports/sweep.md"}
 CQ_ARCS = (("CLK rise -> Q rise", rp.ROW_CQ_RISE, 0), ("CLK rise -> Q fall", rp.ROW_CQ_RISE, 1),
            ("CLK fall -> Q rise", rp.ROW_CQ_FALL, 0), ("CLK fall -> Q fall", rp.ROW_CQ_FALL, 1))
@@ -93,7 +93,7 @@ def cell_rows(root, tree, items):
                        f" | {w * h:.2f} | {transistors(os.path.join(d, f'{c}.spice'))} | built |")
         else:
             it = desc.get(c)
-            what = it["description"] if it else "folder only (not in CELLS or incomplete)"
+            what = it["description"] if it else "folder only (not in cells/cells.tsv or incomplete)"
             when = f"not built ({scope.RELEASE[it['release']]})" if it else "not built"
             out.append(f"| `{c}` | {what} | - | - | - | {when} |")
     return out

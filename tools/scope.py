@@ -70,12 +70,8 @@ class Tree:
         return os.path.join(self.root, *parts)
 
     def cells_list(self):
-        """The cell list CELLS of mk/config.mk (continuation lines joined)."""
-        text = open(self.path("mk", "config.mk")).read().replace("\\\n", " ")
-        m = re.search(r"^CELLS\s*[?:]?=(.*)$", text, re.M)
-        if not m:
-            raise ac.ArdefError(f"{self.path('mk', 'config.mk')} sets no CELLS")
-        return m.group(1).split("#")[0].split()
+        """The one list of cells (cells/cells.tsv) of this tree."""
+        return [r["cell"] for r in ac.cell_list(self.path("cells", "cells.tsv"))]
 
     def pins(self, cell):
         """Pins of the .subckt of the cell's hand schematic."""
@@ -92,7 +88,7 @@ class Tree:
         return os.path.isfile(lef) and re.search(rf"^\s*SITE\s+{re.escape(site)}\s*$", open(lef).read(), re.M) is not None
 
     def cell(self, cell):
-        """Cell folder complete, in CELLS, on our site, with set and reset pins."""
+        """Cell folder complete, in the cell list, on our site, with set and reset pins."""
         d = self.path("cells", cell)
         if not all(os.path.isfile(os.path.join(d, f.format(c=cell))) for f in CELL_FILES):
             return False
