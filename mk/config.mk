@@ -23,6 +23,11 @@ ALL_CORNERS := $(shell awk '!/^\#/ && NF>=5 {print $$1}' $(TOP)/tech/corners.tsv
 CORNERS ?= $(CI_CORNERS)
 NPROC   := $(shell nproc)
 
+# gate records: a per-cell gate that passed on a cell says so with $(call gate_ok,<gate>,<cell>) as the
+# last line of its recipe; tools/gates.py (and the last test) checks every gate ran on every listed cell
+GATE_DIR := $(BUILD)/gates
+gate_ok   = @mkdir -p $(GATE_DIR)/$(1) && touch $(GATE_DIR)/$(1)/$(2).ok
+
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 NETGEN_SETUP := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl
 KLAYOUT_DRC  := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
