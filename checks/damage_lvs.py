@@ -1,6 +1,6 @@
 """Damaged copies of a built cell for the LVS gate: each copy must FAIL netgen LVS.
 
-Kinds (one row each in tests/cases/<cell>.damage.tsv):
+Kinds (one row each in cells/<cell>/<cell>.damage.tsv):
   contact  erase the only contact of a node (Magic erase of one contact layer in a box)
   cut      cut an inner node (erase a wire layer in a box)
   swap     swap the labels of two inputs of the asymmetric cell
@@ -18,8 +18,8 @@ import ardef_common as ac  # noqa: E402
 
 
 def read_cases(cell):
-    """Rows of tests/cases/<cell>.damage.tsv as dicts."""
-    path = os.path.join(ac.ROOT, "tests", "cases", f"{cell}.damage.tsv")
+    """Rows of cells/<cell>/<cell>.damage.tsv as dicts."""
+    path = os.path.join(ac.ROOT, "cells", cell, f"{cell}.damage.tsv")
     if not os.path.exists(path):
         raise ac.ArdefError(f"no damage cases for cell '{cell}' ({path})")
     rows = []

@@ -80,7 +80,8 @@ Each cell of the reports and `sky130_fd_sc_hd__dfbbp_1` are R+C-extracted from t
 
 ```
 cells/<cell>/      one folder a cell: layout source (.tcl), hand schematic (.spice, the LVS reference),
-                   Verilog model (.v) + generated specify (.specify.vh), committed LEF, NOTES.md
+                   Verilog model (.v) + generated specify (.specify.vh), committed LEF, NOTES.md,
+                   damaged copies for the LVS gate (.damage.tsv)
 lib/               library Liberty per corner, kit-named (ardef_sc__tt_027C_1v80.lib, ...), generated
 tech/              corners (corners.tsv), site LEF, sky130A/rules.tcl: the rules dict (rule id beside each number)
 layout/            Magic Tcl drawing library (ardef.tcl), build and extraction scripts

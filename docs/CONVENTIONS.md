@@ -2,7 +2,8 @@
 
 ## Tree
 - `cells/<cell>/`   one folder a cell: layout source `<cell>.tcl`, hand schematic `<cell>.spice` (LVS reference),
-                    Verilog model `<cell>.v`, generated specify `<cell>.specify.vh`, committed LEF `<cell>.lef`, `NOTES.md`.
+                    Verilog model `<cell>.v`, generated specify `<cell>.specify.vh`, committed LEF `<cell>.lef`, `NOTES.md`,
+                    damaged copies for the LVS gate `<cell>.damage.tsv` (read by `checks/damage_lvs.py`).
 - `lib/`            library-level Liberty, kit-named: `ardef_sc__tt_027C_1v80.lib`, `ardef_sc__ss_n40C_1v60.lib` (generated, committed).
 - `tech/`           technology numbers and corners (`corners.tsv`), site LEF, drawing rules dict. No drawing code.
 - `layout/`         Magic Tcl drawing library and build/extract scripts.
