@@ -254,7 +254,8 @@ proc cell::gates_top {} {
   foreach c {d fb y s a r rb q} { gate $c }
   half tg n $LO; pad 1 [px tg] $LO
   half fc p $HI; pad 1 [px fc] $HI
-  r 1 poly [expr {[x fb]-0.075}] [expr {$MID-0.165}] [expr {[x y]+0.075}] [expr {$MID+0.165}]
+  set k [expr {[ardef::r poly_w]/2.0}]; set e [expr {[ardef::r licon]/2.0 + [ardef::r pc_enc1]}]
+  r 1 poly [expr {[x fb]-$k}] [expr {$MID-$e}] [expr {[x y]+$k}] [expr {$MID+$e}]
   pad 1 [bx] $MID
   pad 1 [px d] $PAD
   foreach c {s a r rb} { pad 1 [px $c] $OPAD }
