@@ -113,6 +113,25 @@ def test_weakened_pulse_is_caught(gate, cell, tmp_path):
     assert "FAIL" in p.stdout
 
 
+@pytest.mark.parametrize("cell", PULSED)
+def test_liberty_clk_pulse_width_reflects_the_shortest_capture(gate, cell):
+    """The committed Liberty's CLK min_pulse_width (high, low) lies within the checked range at each CI
+    corner; halved or doubled, or just under the shortest failing pulse, it is caught."""
+    s = pulse.settings()
+    for k in CI:
+        r = result(cell, k)
+        assert r["mpw_ok"], r
+        for lvl in ("high", "low"):
+            lib_w = r[f"lib_mpw_{lvl}_ns"]
+            br = (r[f"clk_{lvl}_capture_lo_ns"], r[f"clk_{lvl}_capture_ns"])
+            assert pulse.judge_mpw(lib_w, br, s["mpw_ratio_max"])[0]
+            assert not pulse.judge_mpw(lib_w / 2, br, s["mpw_ratio_max"])[0]
+            assert not pulse.judge_mpw(lib_w * 2, br, s["mpw_ratio_max"])[0]
+            assert not pulse.judge_mpw(br[0], br, s["mpw_ratio_max"])[0]
+            assert not pulse.judge_mpw(br[1] * s["mpw_ratio_max"] * 1.001, br, s["mpw_ratio_max"])[0]
+            assert not pulse.judge_mpw(lib_w, None, s["mpw_ratio_max"])[0]
+
+
 def test_capture_search_helpers():
     assert pulse.first_pass([1, 2, 3, 4], [False, False, True, True]) == 2
     assert pulse.first_pass([1, 2, 3], [False, False, False]) is None

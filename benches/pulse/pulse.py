@@ -198,9 +198,9 @@ def first_pass(grid, ok):
 
 
 def narrowest(cell, corner, netlist, pins, s, make_stimulus, wmax, run, title):
-    """Narrowest capturing width (s) of each value q, None where even wmax fails: `rounds` decks, each
-    trying `points` widths per value in the bracket (widest failing, narrowest passing] of the last.
-    make_stimulus(vdd) gives the deck's stimulus."""
+    """Bracket (widest failing, narrowest passing] (s) of the capturing width of each value q, None
+    where even wmax fails: `rounds` decks, each trying `points` widths per value within the bracket of
+    the deck before. make_stimulus(vdd) gives the deck's stimulus."""
     n, lo, hi = int(s["points"]), {0: 0.0, 1: 0.0}, {0: wmax, 1: wmax}
     found = {0: False, 1: False}
     vdd = ac_corner(corner)["vdd"]
@@ -211,10 +211,17 @@ def narrowest(cell, corner, netlist, pins, s, make_stimulus, wmax, run, title):
         for q in (0, 1):
             i = first_pass(grids[q], res[q])
             if i is None and not found[q]:
-                return {0: hi[0] if found[0] else None, 1: hi[1] if found[1] else None, q: None}
+                return {p: ((lo[p], hi[p]) if found[p] else None) for p in (0, 1)} | {q: None}
             if i is not None:
                 lo[q], hi[q], found[q] = (grids[q][i - 1] if i else lo[q]), grids[q][i], True
-    return dict(hi)
+    return {q: (lo[q], hi[q]) for q in (0, 1)}
+
+
+def worst(brackets):
+    """The wider of the two values' brackets (by its passing end), None if either is None."""
+    if None in brackets.values():
+        return None
+    return max(brackets.values(), key=lambda b: b[1])
 
 
 def judge(real, capture, ratio_min):
@@ -242,8 +249,8 @@ def measure(cell, corner, netlist, node, run, s):
     if real > 0 and None not in ramps:
         cap = narrowest(cell, corner, netlist, pins, s, lambda vdd: node_stimulus(node, ramps, s, vdd), real, run,
                         "capture")
-    worst = None if None in cap.values() else max(cap.values())
-    ok, margin, msg = judge(real, worst, s["ratio_min"])
+    wb = worst(cap)
+    ok, margin, msg = judge(real, None if wb is None else wb[1], s["ratio_min"])
     if real > 0 and None in ramps:
         msg = "the pulse at the node does not swing from 20 % to 80 % of VDD"
     ns = lambda x: None if x is None else round(x * 1e9, 5)  # noqa: E731
@@ -251,7 +258,8 @@ def measure(cell, corner, netlist, node, run, s):
                 width_rise_ns=ns(min(v[0] for v in w.values())), width_fall_ns=ns(min(v[1] for v in w.values())),
                 width_ns=ns(real), nodes={n: [ns(a), ns(b)] for n, (a, b) in w.items()},
                 ramp_rise_ns=ns(ramps[0]), ramp_fall_ns=ns(ramps[1]),
-                capture_q1_ns=ns(cap[0]), capture_q0_ns=ns(cap[1]), capture_ns=ns(worst),
+                capture_q1_ns=ns(cap[0] and cap[0][1]), capture_q0_ns=ns(cap[1] and cap[1][1]),
+                capture_ns=ns(wb and wb[1]), capture_res_ns=ns(wb and wb[1] - wb[0]),
                 margin=round(margin, 4), ratio_min=s["ratio_min"], ok=ok, message=msg)
 
 
@@ -266,31 +274,35 @@ def lib_mpw(lib, cell, slew_ns):
         raise ArdefError(f"Liberty {lib}: {e}")
 
 
-def judge_mpw(lib_w, capture, ratio_max):
-    """(ok, message): the Liberty's CLK pulse width is never shorter than the shortest one that captures
-    both values, and not more than ratio_max times it."""
-    if capture is None:
-        return False, "the cell does not capture with any CLK pulse tried"
-    ok = capture <= lib_w <= ratio_max * capture
-    return ok, (f"Liberty {lib_w * 1e9:.4f} ns, shortest capturing {capture * 1e9:.4f} ns "
-                f"({'within' if ok else 'outside'} 1 .. {ratio_max:g} x)")
+def judge_mpw(lib_w, bracket, ratio_max):
+    """(ok, message): the Liberty's CLK pulse width against the bracket (lo, hi] of the shortest CLK
+    pulse that captures both values: not optimistic (lib_w > lo) and not more than ratio_max x hi."""
+    if bracket is None:
+        return False, f"the cell does not capture with any CLK pulse up to twice the Liberty's {lib_w * 1e9:.4f} ns"
+    lo, hi = bracket
+    ok = lo < lib_w <= ratio_max * hi
+    return ok, (f"Liberty {lib_w * 1e9:.4f} ns, shortest capturing pulse in ({lo * 1e9:.4f}, {hi * 1e9:.4f}] ns: "
+                f"{'within' if ok else 'outside'} the range (> {lo * 1e9:.4f}, <= {ratio_max:g} x {hi * 1e9:.4f})")
 
 
-def clock_check(cell, corner, netlist, lib, s, run):
-    """The Liberty's CLK min_pulse_width (high and low) against the shortest CLK pulse of each level
-    with which the cell still captures both values; a result dict (times in ns)."""
+def clock_check(cell, corner, netlist, lib, mpw, s, run):
+    """The Liberty's CLK min_pulse_width (high and low, mpw as lib_mpw gives them) against the
+    shortest CLK pulse of each level, searched up to twice the Liberty's, with which the cell still
+    captures both values; a result dict (times in ns)."""
     text = netlist_text(netlist)
     pins = subckt_pins(text, cell, netlist)
     run = spicerun.run_folder(run)
-    mpw, out, oks = lib_mpw(lib, cell, s["clk_slew"]), {}, []
+    out, oks = {}, []
     for level, name in ((1, "high"), (0, "low")):
+        lib_w = mpw[1 - level]
         cap = narrowest(cell, corner, netlist, pins, s, lambda vdd: clock_stimulus(level, s, vdd),
-                        s["clk_wmax_ns"] * 1e-9, run, f"clock {name}")
-        worst = None if None in cap.values() else max(cap.values())
-        ok, msg = judge_mpw(mpw[1 - level], worst, s["mpw_ratio_max"])
+                        2 * lib_w, run, f"clock {name}")
+        wb = worst(cap)
+        ok, msg = judge_mpw(lib_w, wb, s["mpw_ratio_max"])
         oks.append(ok)
-        out.update({f"clk_{name}_capture_ns": None if worst is None else round(worst * 1e9, 5),
-                    f"lib_mpw_{name}_ns": round(mpw[1 - level] * 1e9, 5), f"mpw_{name}_message": msg})
+        out.update({f"clk_{name}_capture_ns": None if wb is None else round(wb[1] * 1e9, 5),
+                    f"clk_{name}_capture_lo_ns": None if wb is None else round(wb[0] * 1e9, 5),
+                    f"lib_mpw_{name}_ns": round(lib_w * 1e9, 5), f"mpw_{name}_message": msg})
     return dict(out, lib=os.path.relpath(os.path.abspath(lib), ROOT), mpw_ok=all(oks))
 
 
@@ -324,9 +336,10 @@ def main(argv=None):
     run = a.run or os.path.join(ROOT, "build", "pulse", a.cell, a.corner)
     if a.lib and not os.path.isfile(a.lib):
         raise ArdefError(f"Liberty not found: {a.lib}")
+    mpw = lib_mpw(a.lib, a.cell, s["clk_slew"]) if a.lib else None
     res = measure(a.cell, a.corner, netlist, node, run, s)
     if a.lib:
-        res.update(clock_check(a.cell, a.corner, netlist, a.lib, s, run))
+        res.update(clock_check(a.cell, a.corner, netlist, a.lib, mpw, s, run))
         res["ok"] = res["ok"] and res["mpw_ok"]
     atomic_write(a.json or os.path.join(run, "pulse.json"), json.dumps(res, indent=1) + "\n")
     cap = "-" if res["capture_ns"] is None else format(res["capture_ns"], ".4f")
