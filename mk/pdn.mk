@@ -3,6 +3,7 @@
 # (OpenROAD: tech LEF, site, pdn.tcl; under a second) on every run, never typed in.
 #   make pdn-zones          every cell of CELLS passes (per cell: pdn-zones-<cell>)
 #   make damage-pdn-zones   a copy with a met2 strap across the middle rail fails (damage-pdn-zones-<cell>)
+# Each per-cell target records its gate (pdn-zones, damage-pdn-zones) when it passed.
 .PHONY: pdn-zones damage-pdn-zones pdn-zones-derive
 
 PDN_RUN   := $(BUILD)/checks/pdn_zones
@@ -17,6 +18,7 @@ define PDN_CELL
 .PHONY: pdn-zones-$(1) damage-pdn-zones-$(1)
 pdn-zones-$(1): pdn-zones-derive $(BUILD)/cells/$(1)/$(1).gds
 	@$(PDN_PY) check --cell $(1) --zones $(PDN_ZONES) --gds $(BUILD)/cells/$(1)/$(1).gds --lef $(BUILD)/cells/$(1)/$(1).lef
+	$(call gate_ok,pdn-zones,$(1))
 damage-pdn-zones-$(1): pdn-zones-derive $(BUILD)/cells/$(1)/$(1).gds
 	@mkdir -p $(PDN_RUN)/damage && $(PDN_PY) damage --cell $(1) --zones $(PDN_ZONES) \
 	  --gds $(BUILD)/cells/$(1)/$(1).gds --lef $(BUILD)/cells/$(1)/$(1).lef --out $(PDN_RUN)/damage/$(1).gds \
@@ -27,8 +29,9 @@ damage-pdn-zones-$(1): pdn-zones-derive $(BUILD)/cells/$(1)/$(1).gds
 	  if [ $$$$rc -eq 1 ] && grep -qF "shape $$$$strap in the PDN zone of rail" $(PDN_RUN)/damage/$(1).txt; then \
 	    echo "damage-pdn-zones $(1): strap caught"; else cat $(PDN_RUN)/damage/$(1).txt; \
 	    echo "error: pdn_zones did not name the met2 strap $$$$strap across the middle rail of $(1)"; exit 1; fi
+	$(call gate_ok,damage-pdn-zones,$(1))
 endef
-$(foreach c,$(CELLS),$(eval $(call PDN_CELL,$(c))))
+$(foreach c,$(KNOWN_CELLS),$(eval $(call PDN_CELL,$(c))))
 
 pdn-zones:        $(foreach c,$(CELLS),pdn-zones-$(c))
 damage-pdn-zones: $(foreach c,$(CELLS),damage-pdn-zones-$(c))

@@ -5,6 +5,7 @@
 #                         coverage below 100 % becomes rows of reports/unmet.tsv
 #   make selfcheck-fault  planted fault: succeeds only if the deck reports a wrong state, and the
 #                         retention step is >= SC_MARGIN x the cut node's measured loss time
+# Per cell: selfcheck-<cell>, selfcheck-fault-<cell> (each records its gate when it passed).
 # Run folders: $(SC_RUN) = $(BUILD)/selfcheck/<cell>/<corner>/{good,fault,hold-good,hold-fault}/
 # The deck's corner for the fault is SC_CORNER (hot: the cut node leaks fastest); see benches/selfcheck/README.md.
 .PHONY: selfcheck selfcheck-fault
@@ -38,7 +39,17 @@ sc-leak.$(1).$(2): $(call sc_fault,$(1))
 	@$(SC_RET) --cell $(1) --corner $(2) --netlist $$< --hold $(SC_HOLD) --margin $(SC_MARGIN) \
 	  --expect fault --run-dir $(SC_RUN)/$(1)/$(2)/hold-fault
 endef
-$(foreach c,$(CELLS),$(foreach k,$(sort $(SC_CORNERS) $(SC_CORNER)),$(eval $(call SC_RULES,$(c),$(k)))))
+$(foreach c,$(KNOWN_CELLS),$(foreach k,$(sort $(SC_CORNERS) $(SC_CORNER)),$(eval $(call SC_RULES,$(c),$(k)))))
 
-selfcheck: $(foreach c,$(CELLS),$(foreach k,$(SC_CORNERS),sc-good.$(c).$(k) sc-hold.$(c).$(k)))
-selfcheck-fault: $(foreach c,$(CELLS),sc-fault.$(c).$(SC_CORNER) sc-leak.$(c).$(SC_CORNER))
+# one cell's gates (recorded when passed, and only on the cell's own extracted netlists): $(1) = cell name
+define SC_CELL
+.PHONY: selfcheck-$(1) selfcheck-fault-$(1)
+selfcheck-$(1): $(foreach k,$(SC_CORNERS),sc-good.$(1).$(k) sc-hold.$(1).$(k))
+	$(if $(SC_NETLIST),@echo "selfcheck $(1): SC_NETLIST given: no gate record",$(call gate_ok,selfcheck,$(1)))
+selfcheck-fault-$(1): sc-fault.$(1).$(SC_CORNER) sc-leak.$(1).$(SC_CORNER)
+	$(if $(SC_FAULT_NETLIST),@echo "selfcheck-fault $(1): SC_FAULT_NETLIST given: no gate record",$(call gate_ok,selfcheck-fault,$(1)))
+endef
+$(foreach c,$(KNOWN_CELLS),$(eval $(call SC_CELL,$(c))))
+
+selfcheck: $(foreach c,$(CELLS),selfcheck-$(c))
+selfcheck-fault: $(foreach c,$(CELLS),selfcheck-fault-$(c))
