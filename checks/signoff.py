@@ -425,10 +425,24 @@ def lef_macro(lef, name):
 
 
 # ---------------------------------------------------------------- runners shared by make and tests
+def build_dir(*parts):
+    """A path under the build folder (make's BUILD, default build/ of the repository)."""
+    return os.path.join(os.environ.get("BUILD", os.path.join(ROOT, "build")), *parts)
+
+
+def make(*targets, timeout=3600):
+    """Run `make -s` on targets in the repository (tests reach the gates through make, which records
+    them and reuses what is up to date); returns (exit code, stdout + stderr)."""
+    import subprocess
+    p = subprocess.run(["make", "-s", "--no-print-directory", *targets], cwd=ROOT, capture_output=True,
+                       text=True, timeout=timeout)
+    return p.returncode, p.stdout + p.stderr
+
+
 def run_folder(*parts, clean=True):
     """A run folder build/checks/<parts...> (emptied first unless clean=False)."""
     import shutil
-    d = os.path.join(os.environ.get("BUILD", os.path.join(ROOT, "build")), "checks", *parts)
+    d = build_dir("checks", *parts)
     if clean and os.path.isdir(d):
         shutil.rmtree(d)
     os.makedirs(d, exist_ok=True)
