@@ -86,7 +86,7 @@ def main():
         else:
             erase_copy(mag_dir, cell, d, row["layer"], row["box"])
         caught = lvs_fails(cell, d)
-        print(f"damage {row['kind']:8s} ({row['what']}): LVS {'FAILS - caught' if caught else 'PASSES - NOT caught'}")
+        print(f"damage {cell} {row['kind']} ({row['what']}): LVS {'FAILS - caught' if caught else 'PASSES - NOT caught'}")
         bad += not caught
     sys.exit(1 if bad else 0)
 

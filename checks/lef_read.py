@@ -3,14 +3,14 @@
   lef_read.py [LEF ...] [--platform sky130hd]
 
 OpenROAD (checks/lef_read.tcl) reads the platform's tech LEF (TECH_LEF of its config.mk), then each
-given LEF in order; without arguments: tech/ardef_sc__sites.lef and every committed cells/*/*.lef.
+given LEF in order; without arguments: tech/ardef_sc__sites.lef and the committed LEF of every cell of
+the cell list (cells/cells.tsv).
 Every message OpenROAD prints while reading one of our files (a WARNING or ERROR line, a failed
 read, or no "LEF file: <file>" confirmation) fails that file. Lines are attributed by markers
 printed before each read, so a message that does not name the file still counts.
 Exit 0 when every file reads cleanly, 1 when one does not, 2 on bad input (missing file, platform).
 """
 import argparse
-import glob
 import os
 import subprocess
 
@@ -19,9 +19,9 @@ from signoff import ArdefError
 
 
 def our_lefs():
-    """Our LEF files: the site LEF first (cell LEFs name its site), then every committed cell LEF."""
+    """Our LEF files: the site LEF first (cell LEFs name its site), then the committed LEF of each listed cell."""
     return [os.path.join(so.ROOT, "tech", "ardef_sc__sites.lef")] + \
-        sorted(glob.glob(os.path.join(so.ROOT, "cells", "*", "*.lef")))
+        [os.path.join(so.ROOT, "cells", c, f"{c}.lef") for c in so.cells()]
 
 
 def openroad_read(lefs, platform=None):

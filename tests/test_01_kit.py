@@ -44,8 +44,9 @@ def test_magic_runner_nokit():
 
 
 def test_lvs_nokit_and_unknown_cell(tmp_path):
-    sch = os.path.join(ROOT, "cells", "ardef_sc__tgdetbb_1", "ardef_sc__tgdetbb_1.spice")
-    rc, out = run([os.path.join(ROOT, "checks", "lvs.sh"), sch, sch, "ardef_sc__tgdetbb_1", str(tmp_path)],
+    cell = ac.cells()[0]   # the checker is the same for every cell
+    sch = os.path.join(ROOT, "cells", cell, f"{cell}.spice")
+    rc, out = run([os.path.join(ROOT, "checks", "lvs.sh"), sch, sch, cell, str(tmp_path)],
                   PDK="nokit")
     assert rc == 2 and "kit 'nokit'" in out
     rc, out = run([os.path.join(ROOT, "checks", "lvs.sh"), sch, sch, "ardef_sc__nosuch_1", str(tmp_path)])
@@ -69,6 +70,6 @@ def test_kit_dir_names_an_unknown_kit(monkeypatch):
 
 
 def test_damage_script_nokit(tmp_path):
-    rc, out = run([sys.executable, os.path.join(ROOT, "checks", "damage_lvs.py"), "ardef_sc__tgdetbb_1",
+    rc, out = run([sys.executable, os.path.join(ROOT, "checks", "damage_lvs.py"), ac.cells()[0],
                    str(tmp_path / "nonexistent"), str(tmp_path / "out")], PDK="nokit")
     assert rc == 2 and "kit 'nokit'" in out

@@ -18,7 +18,8 @@ import ardef_common as ac  # noqa: E402
 import scope  # noqa: E402
 import unmet  # noqa: E402
 
-CELL = "ardef_sc__tgdetbb_1"
+CELL = ac.cells()[0]   # the scope checker is the same for every cell: the list's first, built and characterized
+SHORT = CELL.replace("ardef_sc__", "", 1)   # its name in the figures tables
 UNMET = os.path.join(ROOT, "reports", "unmet.tsv")
 
 
@@ -46,8 +47,12 @@ def copy_without(tmp_path, drop=(), add=()):
 
 
 def test_scope_names_the_brief(items):
+    """Every cell of release 1 in the scope (the list's first among them) has its fault, self-check and
+    figures at the nine corners."""
     names = {(it["kind"], it["name"]) for it in items}
-    for c in (CELL, "ardef_sc__pldetbb_1", "ardef_sc__tgdetbb2_1"):
+    release1 = [it["name"] for it in items if it["kind"] == "cell" and it["release"] == "1"]
+    assert CELL in release1 and len(release1) > 1
+    for c in release1:
         for kind in ("cell", "fault", "selfcheck"):
             assert (kind, c) in names
         for t in ("n40C", "027C", "125C"):
@@ -120,12 +125,16 @@ def test_update_restores_the_rows_and_keeps_the_others(tmp_path, items):
 
 @pytest.fixture
 def tree(tmp_path):
-    """A small copy of the repository: config, cell list, site, corners, one cell, Liberty, reports."""
+    """A small copy of the repository: config, cell list of one cell, site, corners, that cell, Liberty, reports."""
     for d in ("mk", "tech", "lib", "reports", os.path.join("cells", CELL)):
         os.makedirs(tmp_path / d)
-    for f in ("mk/config.mk", "cells/cells.tsv", "tech/ardef_sc__sites.lef", "tech/corners.tsv", "lib/ardef_sc__tt_027C_1v80.lib",
+    for f in ("mk/config.mk", "tech/ardef_sc__sites.lef", "tech/corners.tsv", "lib/ardef_sc__tt_027C_1v80.lib",
               "reports/figures.md"):
         shutil.copy(os.path.join(ROOT, f), tmp_path / f)
+    # the cell list of the small tree: its comments, header and the one cell's row
+    with open(os.path.join(ROOT, "cells", "cells.tsv")) as f:
+        rows = [ln for ln in f if ln.startswith(("#", "cell\t", CELL + "\t"))]
+    (tmp_path / "cells" / "cells.tsv").write_text("".join(rows))
     for f in os.listdir(os.path.join(ROOT, "cells", CELL)):
         shutil.copy(os.path.join(ROOT, "cells", CELL, f), tmp_path / "cells" / CELL / f)
     return tmp_path
@@ -182,7 +191,7 @@ def test_rules_corner_lib_libcell(tree):
     t = scope.Tree(str(tree))
     assert t.built("corner:tt_125C_1v80") and not t.built("corner:ff_125C_1v95")
     assert t.built("lib:tt_027C_1v80") and not t.built("lib:ss_n40C_1v60")
-    assert t.built(f"libcell:{CELL},tt_027C_1v80") and not t.built("libcell:ardef_sc__pldetbb_1,tt_027C_1v80")
+    assert t.built(f"libcell:{CELL},tt_027C_1v80") and not t.built("libcell:ardef_sc__nosuch_1,tt_027C_1v80")
 
 
 def test_rule_figures(tree):
@@ -193,7 +202,7 @@ def test_rule_figures(tree):
     assert not t.built(f"figures:{CELL},ss_n40C_1v60"), "dfbbp_1 next to it is needed"
     assert t.built(f"figures:{CELL},tt_027C_1v80")
     lines = rep.read_text().splitlines()
-    col = next(ln for ln in lines if ln.startswith("| figure |")).split("|").index(" tgdetbb_1 tt_027C_1v80 ")
+    col = next(ln for ln in lines if ln.startswith("| figure |")).split("|").index(f" {SHORT} tt_027C_1v80 ")
     i = next(k for k, ln in enumerate(lines) if ln.startswith("| setup, rising edge"))
     cells = lines[i].split("|")
     cells[col] = " - "

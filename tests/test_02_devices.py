@@ -2,8 +2,13 @@
 a legal request and refuses any request the generator would silently clamp."""
 import os
 import subprocess
+import sys
+
+import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import ardef_common as ac  # noqa: E402
 
 
 def test_gencell_wrapper_places_and_refuses(tmp_path):
@@ -20,10 +25,10 @@ def test_gencell_wrapper_places_and_refuses(tmp_path):
     assert any("XLOWP" in l and "w requested 0.36" in l for l in refused)
 
 
-def test_cell_devices_are_gencells_with_requested_sizes():
+@pytest.mark.parametrize("cell", ac.cells())
+def test_cell_devices_are_gencells_with_requested_sizes(cell):
     """Every transistor of the built cell has the width/length of the hand schematic."""
-    cell = "ardef_sc__tgdetbb_1"
-    subprocess.run(["make", "-s", "extract"], cwd=ROOT, check=True, timeout=600)
+    subprocess.run(["make", "-s", f"extract-{cell}"], cwd=ROOT, check=True, timeout=600)
     lay = open(os.path.join(ROOT, "build", "cells", cell, "extract", f"{cell}_lvs.spice")).read()
     sch = open(os.path.join(ROOT, "cells", cell, f"{cell}.spice")).read()
 
@@ -36,4 +41,5 @@ def test_cell_devices_are_gencells_with_requested_sizes():
                 out.append((model, float(f["w"]), float(f["l"])))
         return sorted(out)
     assert sizes(lay) == sizes(sch)
-    assert len(sizes(sch)) == 42
+    devices = [ln for ln in sch.splitlines() if ln[:1] in "XMxm"]
+    assert sizes(sch) and len(sizes(sch)) == len(devices), "a device of the schematic is not a kit transistor"

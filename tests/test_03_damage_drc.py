@@ -79,13 +79,10 @@ def test_dirty_input_is_refused(kit_cell):
 
 @pytest.mark.parametrize("cell", so.cells())
 def test_our_cell_cut_is_caught_by_both(cell):
-    if so.missing_views(cell):
-        pytest.fail(so.missing_views(cell))
-    v = so.cell_views(cell)
-    run = so.run_folder("test_03_damage", cell)
-    p = cli("damage_drc.py", "--gds", v["gds"], "--cell", cell, "--lef", v["lef"], "--run", run)
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert "magic caught" in p.stdout and "klayout caught" in p.stdout
+    """make damage-drc-<cell>: the cut copy between taps is caught by Magic and KLayout."""
+    rc, out = so.make(f"damage-drc-{cell}")
+    assert rc == 0, out
+    assert f"damage_drc {cell} magic caught" in out and f"damage_drc {cell} klayout caught" in out, out
 
 
 def test_default_layer_falls_back_to_li1():

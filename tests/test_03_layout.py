@@ -1,13 +1,31 @@
-"""Level 3: the cell is rebuilt from its Tcl source, matches its hand-written schematic in netgen
-LVS, and every damaged copy for the LVS gate (a removed only contact, an inner node cut, two
-inputs swapped) and the planted-fault copy fail LVS."""
+"""Level 3: every cell of the list is rebuilt from its Tcl source, matches its hand-written schematic
+in netgen LVS, and every damaged copy for the LVS gate (each kind of its damage table: a removed
+only contact, an inner node cut, two inputs swapped), its planted-fault copy and a schematic with one
+transistor width changed fail LVS. The make targets run here record the gates build, extract, lvs,
+fault and damage-lvs of each cell."""
+import hashlib
+import glob
 import os
+import re
 import shutil
 import subprocess
+import sys
+
+import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-CELL = "ardef_sc__tgdetbb_1"
-B = os.path.join(ROOT, "build", "cells", CELL)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "checks"))
+import ardef_common as ac  # noqa: E402
+import damage_lvs  # noqa: E402
+
+CELLS = ac.cells()
+DAMAGE_KINDS = ("contact", "cut", "swap")
+
+
+def built(cell):
+    """The cell's build folder."""
+    return os.path.join(ROOT, "build", "cells", cell)
 
 
 def make(*targets):
@@ -16,72 +34,97 @@ def make(*targets):
     return r.returncode, r.stdout + r.stderr
 
 
-def test_rebuild_from_source_and_lvs():
-    shutil.rmtree(B, ignore_errors=True)
-    rc, out = make("lvs")
+@pytest.mark.parametrize("cell", CELLS)
+def test_rebuild_from_source_and_lvs(cell):
+    b = built(cell)
+    shutil.rmtree(b, ignore_errors=True)
+    rc, out = make(f"build-{cell}", f"extract-{cell}", f"lvs-{cell}")
     assert rc == 0, out
     for ext in ("mag", "gds", "lef"):
-        assert os.path.getsize(os.path.join(B, f"{CELL}.{ext}")) > 1000
-    assert "circuits match uniquely" in out
-    rep = open(os.path.join(B, "lvs", "report.txt")).read()
+        assert os.path.getsize(os.path.join(b, f"{cell}.{ext}")) > 1000
+    assert f"LVS {cell}: circuits match uniquely" in out
+    rep = open(os.path.join(b, "lvs", "report.txt")).read()
     assert "Circuits match uniquely" in rep and "Cell pin lists are equivalent" in rep
 
 
-def test_lvs_catches_each_damaged_copy():
-    rc, out = make("damage-lvs")
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_catches_each_damaged_copy(cell):
+    kinds = [row["kind"] for row in damage_lvs.read_cases(cell)]
+    assert sorted(kinds) == sorted(DAMAGE_KINDS), f"{cell}: damage table kinds {kinds}"
+    rc, out = make(f"damage-lvs-{cell}")
     assert rc == 0, out
-    for kind in ("contact", "cut", "swap"):
-        assert f"damage {kind}" in out and "NOT caught" not in out
+    for kind in DAMAGE_KINDS:
+        assert re.search(rf"^damage {cell} {kind} .*: LVS FAILS - caught$", out, re.M), out
+    assert "NOT caught" not in out
 
 
-def test_lvs_checker_rejects_the_planted_fault_copy(tmp_path):
-    rc, out = make("fault")
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_checker_rejects_the_planted_fault_copy(cell, tmp_path):
+    rc, out = make(f"fault-{cell}")
     assert rc == 0, out
-    lay = os.path.join(ROOT, "build", "fault", CELL, "extract", f"{CELL}_lvs.spice")
-    sch = os.path.join(ROOT, "cells", CELL, f"{CELL}.spice")
-    r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), lay, sch, CELL, str(tmp_path)],
+    lay = os.path.join(ROOT, "build", "fault", cell, "extract", f"{cell}_lvs.spice")
+    sch = os.path.join(ROOT, "cells", cell, f"{cell}.spice")
+    r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), lay, sch, cell, str(tmp_path)],
                        capture_output=True, text=True)
     assert r.returncode == 1, r.stdout + r.stderr
 
 
-def test_lvs_checker_rejects_a_width_error(tmp_path):
+def widened(sch):
+    """The schematic text with the first transistor's width grown by 0.1 um, and that device's name."""
+    m = re.search(r"^(X\S+) (.*sky130_fd_pr__\S+ .*\bw=)([\d.]+)", sch, re.M)
+    assert m, "no transistor with w= in the schematic"
+    w = float(m.group(3))
+    return sch[:m.start(3)] + f"{w + 0.1:g}" + sch[m.end(3):], m.group(1)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_checker_rejects_a_width_error(cell, tmp_path):
     """A schematic with one transistor width changed must not pass (property error)."""
-    sch = open(os.path.join(ROOT, "cells", CELL, f"{CELL}.spice")).read()
-    bad = sch.replace("XQ_N Q Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.6", "XQ_N Q Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.5")
+    sch = open(os.path.join(ROOT, "cells", cell, f"{cell}.spice")).read()
+    bad, dev = widened(sch)
     assert bad != sch
     p = tmp_path / "bad.spice"
     p.write_text(bad)
-    make("extract")
-    r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), os.path.join(B, "extract", f"{CELL}_lvs.spice"),
-                        str(p), CELL, str(tmp_path / "lvs")], capture_output=True, text=True)
-    assert r.returncode == 1, r.stdout + r.stderr
+    rc, out = make(f"extract-{cell}")
+    assert rc == 0, out
+    lay = os.path.join(built(cell), "extract", f"{cell}_lvs.spice")
+    r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), lay, str(p), cell, str(tmp_path / "lvs")],
+                       capture_output=True, text=True)
+    assert r.returncode == 1, f"{dev} widened: " + r.stdout + r.stderr
+    good = tmp_path / "good.spice"
+    good.write_text(sch)
+    r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), lay, str(good), cell, str(tmp_path / "lvs_good")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
 
 
-def test_extraction_is_reproducible(tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_extraction_is_reproducible(cell, tmp_path):
     """Two extractions of the same layout give the same R+C netlist, byte for byte (Magic's own
     element order changes from run to run; layout/extract.tcl puts it in a canonical order)."""
-    make("build")
+    rc, out = make(f"build-{cell}")
+    assert rc == 0, out
     text = []
     for k in range(2):
         out = tmp_path / f"e{k}"
-        env = dict(os.environ, ARDEF_CELL=CELL, ARDEF_IN=B, ARDEF_OUT=str(out))
+        env = dict(os.environ, ARDEF_CELL=cell, ARDEF_IN=built(cell), ARDEF_OUT=str(out))
         subprocess.run([os.path.join(ROOT, "layout", "run_magic.sh"), os.path.join(ROOT, "layout", "extract.tcl"),
                         str(tmp_path / f"e{k}.log"), "ARDEF-EXTRACT-OK"], env=env, check=True, timeout=300)
-        text.append((out / f"{CELL}_rc.spice").read_text())
+        text.append((out / f"{cell}_rc.spice").read_text())
     assert text[0] == text[1]
     caps = [l.split()[1:] for l in text[0].splitlines() if l.startswith("C")]
     assert caps == sorted(caps) and len(caps) > 100
 
 
-def test_committed_liberty_was_made_from_this_layout():
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_liberty_was_made_from_this_layout(cell):
     """The R+C netlist extracted now is the one the committed Liberty records (sha256 prefix in its
     header): a layout or extraction change that is not followed by `make liberty-install` stops here."""
-    import hashlib
-    import glob
-    make("extract")
-    net = open(os.path.join(B, "extract", f"{CELL}_rc.spice"), "rb").read()
+    rc, out = make(f"extract-{cell}")
+    assert rc == 0, out
+    net = open(os.path.join(built(cell), "extract", f"{cell}_rc.spice"), "rb").read()
     digest = hashlib.sha256(net).hexdigest()[:16]
     libs = glob.glob(os.path.join(ROOT, "lib", "ardef_sc__*.lib"))
     assert libs
     for lib in libs:
-        assert f"(sha256 {digest})" in open(lib).read(), f"{lib} was not made from the current netlist {digest}"
+        assert f"(sha256 {digest})" in open(lib).read(), f"{lib} was not made from the current netlist of {cell} {digest}"

@@ -111,15 +111,12 @@ def test_site_and_size(views, size, site, bad):
 
 @pytest.mark.parametrize("cell", so.cells())
 def test_our_cell_lef(cell):
-    if so.missing_views(cell, ("gds", "lef", "committed")):
-        pytest.fail(so.missing_views(cell, ("gds", "lef", "committed")))
-    v = so.cell_views(cell)
-    p = cli("lef_check.py", "--cell", cell, "--lef", v["lef"], "--committed", v["committed"], "--gds", v["gds"])
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert all(f"{c} PASS" in p.stdout for c in ("diff", "pins", "site"))
-    run = so.run_folder("test_03_lef", cell)
-    moved = os.path.join(run, "moved.lef")
-    assert cli("damage_lef.py", "moved", "--lef", v["lef"], "--gds", v["gds"], "--cell", cell,
-               "--out", moved).returncode == 0
-    p = cli("lef_check.py", "--check", "pins", "--cell", cell, "--lef", moved, "--gds", v["gds"])
-    assert p.returncode == 1 and "pins FAIL" in p.stdout
+    """make lef-check-<cell> damage-lef-<cell>: the three checks pass; a moved pin fails, a truncated
+    LEF is named (the make recipe fails otherwise)."""
+    rc, out = so.make(f"lef-check-{cell}", f"damage-lef-{cell}")
+    assert rc == 0, out
+    assert all(f"{c} PASS" in out for c in ("diff", "pins", "site")), out
+    assert "pins FAIL" in out and "moved PIN" in out, out
+    err = so.build_dir("checks", "damage-lef", cell, "truncated.err")
+    with open(err) as f:
+        assert "broken LEF" in f.read()

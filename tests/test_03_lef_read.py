@@ -1,6 +1,7 @@
 """OpenROAD reads every LEF of ours cleanly (checks/lef_read.py): after the platform's tech LEF,
 tech/ardef_sc__sites.lef and every committed cells/*/*.lef give no WARNING or ERROR line.
 
+Every cell of the list: `make lef-read-<cell>` passes (and records the gate).
 Failing cases: a copy of each committed cell LEF with NOWIREEXTENSIONATPIN put back (what Magic
 writes; layout/build.tcl removes it) is caught naming the copy; a cell LEF read without the site LEF
 (a warning that does not name the file) and a truncated copy are caught; a missing file is named.
@@ -56,6 +57,14 @@ def test_obsolete_statement_is_caught(cell):
     p = cli(SITES, bad)
     assert p.returncode == 1 and f"lef_read {lef_read.shown(bad)} FAIL" in p.stdout, p.stdout + p.stderr
     assert "NOWIREEXTENSIONATPIN" in p.stdout and "lef_read tech/ardef_sc__sites.lef PASS" in p.stdout
+
+
+@pytest.mark.parametrize("cell", so.cells())
+def test_make_lef_read_of_each_cell(cell):
+    """make lef-read-<cell>: the site LEF and the cell's committed LEF read cleanly (gate lef-read)."""
+    rc, out = so.make(f"lef-read-{cell}")
+    assert rc == 0, out
+    assert f"lef_read {os.path.relpath(committed(cell), so.ROOT)} PASS" in out, out
 
 
 @pytest.mark.parametrize("cell", so.cells())

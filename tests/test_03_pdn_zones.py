@@ -161,8 +161,9 @@ def test_bad_input_is_named(zones):
 
 @pytest.mark.parametrize("cell", so.cells())
 def test_our_cell_passes(zones, cell):
-    if so.missing_views(cell):
-        pytest.fail(so.missing_views(cell))
+    """make pdn-zones-<cell> passes (gate pdn-zones); the same check from Python finds nothing."""
+    rc, out = so.make(f"pdn-zones-{cell}")
+    assert rc == 0 and f"pdn_zones {cell} PASS" in out, out
     v = so.cell_views(cell)
     errs = pdn_zones.check_cell(v["gds"], cell, v["lef"], zones["z"])
     assert errs == [], "\n".join(errs)
@@ -170,17 +171,20 @@ def test_our_cell_passes(zones, cell):
 
 @pytest.mark.parametrize("cell", so.cells())
 def test_our_cell_strap_across_middle_rail_fails(zones, cell):
-    if so.missing_views(cell):
-        pytest.fail(so.missing_views(cell))
+    """make damage-pdn-zones-<cell> (gate damage-pdn-zones): its strapped copy has exactly one new
+    error, naming the strap and the middle rail."""
+    rc, out = so.make(f"damage-pdn-zones-{cell}")
+    assert rc == 0 and f"damage-pdn-zones {cell}: strap caught" in out, out
     v = so.cell_views(cell)
-    out = os.path.join(zones["run"], f"{cell}__strap.gds")
-    strap = pdn_zones.damage(v["gds"], cell, v["lef"], zones["z"], out)
+    damaged = so.build_dir("checks", "pdn_zones", "damage", f"{cell}.gds")
+    with open(so.build_dir("checks", "pdn_zones", "damage", f"{cell}.strap")) as f:
+        strap = f.read().split("met2 strap ", 1)[1].strip()
     before = pdn_zones.check_cell(v["gds"], cell, v["lef"], zones["z"])
-    after = pdn_zones.check_cell(out, cell, v["lef"], zones["z"])
+    after = pdn_zones.check_cell(damaged, cell, v["lef"], zones["z"])
     ly = so.load_layout(v["gds"])
     rails = pdn_zones.cell_rails(ly, ly.cell(cell), v["gds"], v["lef"], zones["z"])
     name, y = rails[len(rails) // 2]
     new = [e for e in after if e not in before]
     assert len(new) == 1, new
-    assert f"met2 69/20 shape {pdn_zones.box_text(strap)} in the PDN zone of rail {name} y={y / 1000:.3f}" in new[0]
+    assert f"met2 69/20 shape {strap} in the PDN zone of rail {name} y={y / 1000:.3f}" in new[0]
     assert new[0].startswith(f"cell {cell}: ")

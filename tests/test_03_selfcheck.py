@@ -1,7 +1,9 @@
 """Level 3: the self-checking counter (benches/selfcheck, Ribas et al. section III) on the
-RC-extracted cell: the good cell runs every step and writes full coverage tables; the planted-fault
-copy fails and the deck names the step; the deck's checker, the fault target and the retention
-bench each fail where they must."""
+RC-extracted netlist of every cell of the list: each good cell runs every step and writes full
+coverage tables; each cell's planted-fault copy fails and the deck names the step (`make selfcheck
+selfcheck-fault`, which records both gates on every cell). The deck's checker, the fault target and
+the retention bench fail where they must (on the list's first cell: they are the same for every cell);
+a cell that is not dual-edge is refused by name."""
 import json
 import os
 import subprocess
@@ -16,55 +18,57 @@ import deck  # noqa: E402
 import report  # noqa: E402
 import sc_model  # noqa: E402
 import selfcheck  # noqa: E402
-from ardef_common import ArdefError, corner, corners  # noqa: E402
+from ardef_common import ArdefError, cells, corner, corners  # noqa: E402
 
-CELL = "ardef_sc__tgdetbb_1"
+CELLS = cells()
+CELL = CELLS[0]                           # for the checks that are the same for every cell
 HOT = "tt_125C_1v80"                      # SC_CORNER: the retention corner
 GOOD_CORNERS = [HOT] + [c for c, v in corners().items() if v["ci"] and c != HOT]
-RUN = os.path.join(ROOT, "build", "selfcheck", CELL)
 GOOD_NET = os.path.join(ROOT, "build", "cells", CELL, "extract", f"{CELL}_rc.spice")
 SC_PY = [os.environ.get("PYTHON_EXE", sys.executable), os.path.join(ROOT, "benches", "selfcheck", "selfcheck.py")]
 RET_PY = SC_PY[:1] + [os.path.join(ROOT, "benches", "selfcheck", "retention.py")]
 
 
-def _popen_make(target):
-    """Start make for one target (jobs sized to nproc)."""
-    return subprocess.Popen(["make", f"-j{len(os.sched_getaffinity(0))}", target], cwd=ROOT, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-
-
 @pytest.fixture(scope="module")
 def runs():
-    """`make selfcheck` and `make selfcheck-fault`, run side by side: {target: (rc, output)}."""
-    procs = {t: _popen_make(t) for t in ("selfcheck", "selfcheck-fault")}
-    return {t: (p.wait(), p.stdout.read()) for t, p in procs.items()}
+    """`make selfcheck selfcheck-fault` over every cell (jobs sized to the cores we may use): (rc, output)."""
+    p = subprocess.run(["make", f"-j{len(os.sched_getaffinity(0))}", "selfcheck", "selfcheck-fault"], cwd=ROOT,
+                       text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    return p.returncode, p.stdout
 
 
-def _result(corner_name, label):
+def _run(cell):
+    """The cell's selfcheck run folder."""
+    return os.path.join(ROOT, "build", "selfcheck", cell)
+
+
+def _result(cell, corner_name, label):
     """result.json of one run folder."""
-    return json.load(open(os.path.join(RUN, corner_name, label, "result.json")))
+    return json.load(open(os.path.join(_run(cell), corner_name, label, "result.json")))
 
 
 # ---------------- simulator runs through make ----------------
 
-def test_good_cell_passes_every_step(runs):
-    rc, out = runs["selfcheck"]
+@pytest.mark.parametrize("cell", CELLS)
+def test_good_cell_passes_every_step(runs, cell):
+    rc, out = runs
     assert rc == 0, out
     for c in GOOD_CORNERS:
-        res = _result(c, "good")
+        res = _result(cell, c, "good")
         assert res["status"] == "pass", res
         assert res["steps"] == res["total_steps"] == len(sc_model.build_schedule().steps)
-        assert res["netlist"] == GOOD_NET
-        assert f"selfcheck good {CELL} {c}: PASS" in out
-        log = open(os.path.join(RUN, c, "good", "ngspice.log")).read()
+        assert res["netlist"] == os.path.join(ROOT, "build", "cells", cell, "extract", f"{cell}_rc.spice")
+        assert f"selfcheck good {cell} {c}: PASS" in out
+        log = open(os.path.join(_run(cell), c, "good", "ngspice.log")).read()
         assert f"SELFCHECK PASS steps {res['steps']}" in log
 
 
-def test_coverage_tables_written_and_match_unmet(runs):
+@pytest.mark.parametrize("cell", CELLS)
+def test_coverage_tables_written_and_match_unmet(runs, cell):
     for c in GOOD_CORNERS:
-        res = _result(c, "good")
-        md = open(os.path.join(RUN, c, "good", "coverage.md")).read()
-        rows = [ln.split("\t") for ln in open(os.path.join(RUN, c, "good", "coverage.tsv"))
+        res = _result(cell, c, "good")
+        md = open(os.path.join(_run(cell), c, "good", "coverage.md")).read()
+        rows = [ln.split("\t") for ln in open(os.path.join(_run(cell), c, "good", "coverage.tsv"))
                 if ln[:2] in ("a\t", "b\t", "c\t")]
         for t in "abc":
             got, total = res["coverage"][t]
@@ -76,37 +80,40 @@ def test_coverage_tables_written_and_match_unmet(runs):
         # a run that passed every step reaches what the schedule was designed for: every row
         assert a == [20, 20] and b == [20, 20]
         unmet = open(os.path.join(ROOT, "reports", "unmet.tsv")).read()
-        assert f"selfcheck {CELL} {c} " not in unmet
+        assert f"selfcheck {cell} {c} " not in unmet
 
 
-def test_planted_fault_fails_and_names_the_step(runs):
-    rc, out = runs["selfcheck-fault"]
+@pytest.mark.parametrize("cell", CELLS)
+def test_planted_fault_fails_and_names_the_step(runs, cell):
+    rc, out = runs
     assert rc == 0, out
-    res = _result(HOT, "fault")
+    res = _result(cell, HOT, "fault")
     assert res["status"] == "fail", res
     k = res["step"]
     assert 0 < k < res["total_steps"]
+    assert f"selfcheck fault {cell} {HOT}: FAIL" in out
     assert f"wrong state at step {k} ({res['step_name']})" in out
-    log = open(os.path.join(RUN, HOT, "fault", "ngspice.log")).read()
+    log = open(os.path.join(_run(cell), HOT, "fault", "ngspice.log")).read()
     assert f"SELFCHECK FAIL step {k} " in log
     assert res["coverage"]["b"][0] < 20          # coverage counts stop at the wrong state
 
 
-def test_retention_step_exposes_the_cut_node(runs):
-    fault = json.load(open(os.path.join(RUN, HOT, "hold-fault", "retention.json")))
+@pytest.mark.parametrize("cell", CELLS)
+def test_retention_step_exposes_the_cut_node(runs, cell):
+    fault = json.load(open(os.path.join(_run(cell), HOT, "hold-fault", "retention.json")))
     lost = [v for v in fault["loss_s"].values() if v is not None]
-    assert fault["ok"] and lost and fault["hold_s"] >= fault["margin"] * max(lost)
-    good = json.load(open(os.path.join(RUN, HOT, "hold-good", "retention.json")))
+    assert fault["cell"] == cell and fault["ok"] and lost and fault["hold_s"] >= fault["margin"] * max(lost)
+    good = json.load(open(os.path.join(_run(cell), HOT, "hold-good", "retention.json")))
     assert good["ok"] and all(v is None for v in good["loss_s"].values())
 
 
 def test_fault_target_fails_when_given_a_good_cell(runs, tmp_path):
-    r = subprocess.run(SC_PY + ["--netlist", GOOD_NET, "--corner", HOT, "--run-dir", str(tmp_path / "sc"),
-                                "--label", "fault", "--expect-fail"], capture_output=True, text=True)
+    r = subprocess.run(SC_PY + ["--cell", CELL, "--netlist", GOOD_NET, "--corner", HOT, "--run-dir",
+                                str(tmp_path / "sc"), "--label", "fault", "--expect-fail"], capture_output=True, text=True)
     assert r.returncode == 1, r.stdout + r.stderr
     assert "planted fault NOT detected" in r.stdout
-    r = subprocess.run(RET_PY + ["--netlist", GOOD_NET, "--corner", HOT, "--run-dir", str(tmp_path / "ret"),
-                                 "--expect", "fault"], capture_output=True, text=True)
+    r = subprocess.run(RET_PY + ["--cell", CELL, "--netlist", GOOD_NET, "--corner", HOT, "--run-dir",
+                                 str(tmp_path / "ret"), "--expect", "fault"], capture_output=True, text=True)
     assert r.returncode == 1 and "holds every value" in r.stdout, r.stdout + r.stderr
 
 
@@ -194,6 +201,21 @@ def test_bad_inputs_are_named(tmp_path):
     bad.write_text(f".subckt {CELL} CLK D RESET_B SET_B VGND VNB VPB VPWR QQ\n.ends\n")
     with pytest.raises(ArdefError, match="lacks pins Q"):
         deck.instance_line(1, deck.subckt_ports(str(bad), CELL), str(bad), CELL)
-    r = subprocess.run(SC_PY + ["--netlist", str(bad), "--corner", "tt_999C", "--run-dir", str(tmp_path / "r")],
-                       capture_output=True, text=True)
+    r = subprocess.run(SC_PY + ["--cell", CELL, "--netlist", str(bad), "--corner", "tt_999C", "--run-dir",
+                                str(tmp_path / "r")], capture_output=True, text=True)
     assert r.returncode == 2 and "unknown corner 'tt_999C'" in r.stderr
+    r = subprocess.run(SC_PY + ["--cell", "ardef_sc__nosuch_1", "--netlist", str(bad), "--run-dir", str(tmp_path / "r")],
+                       capture_output=True, text=True)
+    assert r.returncode == 2 and "unknown cell 'ardef_sc__nosuch_1'" in r.stderr
+
+
+def test_a_cell_that_is_not_dual_edge_is_refused(monkeypatch):
+    """The counter counts at both CLK edges: a cell of the list with edges 'rise' is refused by name."""
+    import ardef_common
+    rows = [dict(r) for r in ardef_common.cell_list()]
+    rows[0]["edges"] = "rise"
+    monkeypatch.setattr(ardef_common, "cell_list", lambda path=None: rows)
+    with pytest.raises(ArdefError, match=f"cell '{CELL}' loads Q on CLK edges 'rise'"):
+        deck.dual_edge_cell(CELL)
+    rows[0]["edges"] = "both"
+    assert deck.dual_edge_cell(CELL)["cell"] == CELL

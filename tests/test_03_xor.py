@@ -89,9 +89,6 @@ def test_empty_or_unknown_cell_is_refused(run):
 
 @pytest.mark.parametrize("cell", so.cells())
 def test_our_cell_equals_no_kit_cell(cell):
-    if so.missing_views(cell, ("gds",)):
-        pytest.fail(so.missing_views(cell, ("gds",)))
-    run = so.run_folder("test_03_xor", cell)
-    gds = so.cell_views(cell)["gds"]
-    p = cli("xor_kit.py", "--gds", gds, "--cell", cell, "--report", os.path.join(run, "xor.txt"))
-    assert p.returncode == 0 and "result PASS 0 equal" in p.stdout, p.stdout + p.stderr
+    """make xor-<cell>: no kit cell equals ours (gate xor)."""
+    rc, out = so.make(f"xor-{cell}")
+    assert rc == 0 and f"xor_kit {cell} " in out and "result PASS 0 equal" in out, out

@@ -11,7 +11,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tools"))
-from ardef_common import ArdefError  # noqa: E402
+from ardef_common import ArdefError, cell_info  # noqa: E402
 
 PINS = ("CLK", "D", "RESET_B", "SET_B", "VGND", "VNB", "VPB", "VPWR", "Q")
 T_STEP = 5e-9        # length of an ordinary step (s)
@@ -21,6 +21,16 @@ C_LOAD = 2e-15       # load on each Q (F), about two kit gate inputs
 T_STROBE = 0.2e-9    # width of the in-circuit checker's strobe (s)
 HI, LO = 0.8, 0.2    # logic thresholds as fractions of VDD
 LOGIC_W = 0.05       # sigmoid width of the ideal next-state logic (V): gain about 9
+
+
+def dual_edge_cell(cell):
+    """Check that `cell` is on the cell list with edges 'both' (the counter counts at every CLK edge);
+    returns its list row, or ArdefError naming the cell."""
+    row = cell_info(cell)
+    if row["edges"] != "both":
+        raise ArdefError(f"cell '{cell}' loads Q on CLK edges '{row['edges']}': the self-checking counter "
+                         f"counts at both CLK edges (cells/cells.tsv edges 'both')")
+    return row
 
 
 def subckt_ports(netlist, cell):

@@ -15,8 +15,8 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "tools"))
 sys.path.insert(0, HERE)
-from ardef_common import ArdefError, atomic_write, cell as check_cell, check_kit, corner as get_corner, main_guard  # noqa: E402,E501
-from deck import ns, instance_line, subckt_ports  # noqa: E402
+from ardef_common import ArdefError, atomic_write, check_kit, corner as get_corner, main_guard  # noqa: E402,E501
+from deck import dual_edge_cell, ns, instance_line, subckt_ports  # noqa: E402
 from selfcheck import SPICEINIT  # noqa: E402
 
 CASES = (("H1", 1, 1), ("H0", 1, 0), ("L1", 0, 1), ("L0", 0, 0))  # name, CLK held, stored Q
@@ -94,7 +94,7 @@ def judge(loss, expect, hold, margin, window):
 def parse_args(argv):
     """Command line."""
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("--cell", default="ardef_sc__tgdetbb_1")
+    p.add_argument("--cell", required=True, help="a cell of the list (cells/cells.tsv)")
     p.add_argument("--netlist", required=True)
     p.add_argument("--corner", default="tt_125C_1v80")
     p.add_argument("--run-dir", required=True)
@@ -108,7 +108,7 @@ def parse_args(argv):
 def main(argv=None):
     """Write, run, parse, judge."""
     a = parse_args(argv)
-    check_cell(a.cell)
+    dual_edge_cell(a.cell)
     corner = get_corner(a.corner)
     window = a.window or 10 * a.hold
     os.makedirs(a.run_dir, exist_ok=True)

@@ -14,8 +14,9 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "tools"))
 sys.path.insert(0, HERE)
-from ardef_common import ArdefError, atomic_write, cell as check_cell, check_kit, corner as get_corner, main_guard  # noqa: E402,E501
+from ardef_common import ArdefError, atomic_write, check_kit, corner as get_corner, main_guard  # noqa: E402,E501
 import deck  # noqa: E402
+from deck import dual_edge_cell  # noqa: E402
 import report  # noqa: E402
 import sc_model  # noqa: E402
 
@@ -73,7 +74,7 @@ def verdict(run_dir, rc, sched, vdd):
 def parse_args(argv):
     """Command line."""
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("--cell", default="ardef_sc__tgdetbb_1")
+    p.add_argument("--cell", required=True, help="a cell of the list (cells/cells.tsv)")
     p.add_argument("--netlist", required=True, help="cell netlist (.subckt with the kit pins)")
     p.add_argument("--corner", default="tt_125C_1v80")
     p.add_argument("--run-dir", required=True)
@@ -87,7 +88,7 @@ def parse_args(argv):
 def main(argv=None):
     """Generate, run, judge, report."""
     a = parse_args(argv)
-    check_cell(a.cell)
+    dual_edge_cell(a.cell)
     corner = get_corner(a.corner)
     if a.hold <= 0:
         raise ArdefError(f"--hold must be positive, got {a.hold}")

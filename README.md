@@ -89,7 +89,8 @@ benches/           SPICE benches: independent check (indep), self-checking count
                    Verilog-vs-ngspice (vcompare), specify generation (verilog)
 checks/            sign-off checkers: DRC (Magic, KLayout), LVS, LEF, XOR, damaged copies
 block/             the ORFS block (config.mk, Verilog, SDC, spec.tsv) and its sign-off scripts
-tests/             pytest by level: 01 rules/spec/kit, 02 devices, 03 cells, 04 arrays, 05 block;
+tests/             pytest by level: 01 rules/spec/kit, 02 devices, 03 cells, 04 arrays, 05 block,
+                   06 (last) every per-cell gate recorded on every cell in this session;
                    tests/cases (inputs we wrote), tests/fixtures (files taken from elsewhere)
 reports/           figures.md, sweep.md, unmet.tsv (generated, short)
 docs/              CONVENTIONS.md, scope.tsv (the brief's scope: every item and how "built" is detected)
@@ -104,6 +105,7 @@ build/             everything generated (not committed)
 |---|---|
 | `make layout` | build each cell from its Tcl source (Magic), extract (LVS and R+C), LVS against the hand schematic, planted-fault copy |
 | `make drc` | Magic `drc(full)` and the kit's KLayout deck on each cell between tap cells and in a 2 x 2 abutment array |
+| `make drc-mixed` | the same two engines on the mixed abutment array: every cell next to every cell (itself too) in R0/MX/MY/R180, side by side and stacked on the double-height rows, between tap cells |
 | `make lef-check xor` | regenerated LEF = committed LEF, pins on labelled shapes; no kit cell equal to ours |
 | `make lef-read` | OpenROAD reads the site LEF and each committed cell LEF (after the platform's tech LEF) without a warning |
 | `make pdn-zones damage-pdn-zones` | no met2/met3 where the platform's power-grid via stacks land on a cell's rails (zones derived from its pdn.tcl by OpenROAD, plus met2.2/met3.2); a strap across the middle rail is caught |
@@ -118,6 +120,11 @@ build/             everything generated (not committed)
 | `make readme readme-check` | README's cell table and results from the cell folders and reports; compare |
 | `make pictures` | `build/pictures/<cell>.png`: each cell's layout drawn by KLayout |
 | `make release TAG=<name>` | tag HEAD; refused while `reports/unmet.tsv` holds a row or the tree has changes |
+| `make print-gates` | the (gate, cell) pairs every run must record: each per-cell gate on each cell of `cells/cells.tsv` (`tools/gates.py check --since FILE` names the ones without a fresh record; the last test runs it) |
+
+Every gate runs on every cell of `cells/cells.tsv`; `make <gate>-<cell>` runs one gate on one cell
+(e.g. `make drc-ardef_sc__tgdetbb_1`), `CELLS=<names>` narrows a whole target. A gate that passed on a
+cell writes its record `build/gates/<gate>/<cell>.ok`.
 
 Generated views are installed deliberately (`make lef-install liberty-install verilog-specify`);
 CI only regenerates and compares.

@@ -11,7 +11,7 @@
 - `checks/`         sign-off checkers (DRC runners, LVS, LEF, Liberty compare, XOR, damaged copies).
 - `block/`          the ORFS block (config.mk, Verilog, SDC, spec).
 - `tests/`          pytest, numbered by level: test_01_* rules/spec/kit, test_02_* devices, test_03_* cells,
-                    test_04_* arrays, test_05_* block. `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere.
+                    test_04_* arrays, test_05_* block, test_06_gates.py last: every per-cell gate recorded on every cell. `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere.
 - `reports/`        short committed reports: `figures.md`, `unmet.tsv` (THE one list of unmet figures: what, target, measured).
                     Each writer replaces only the rows with its own prefix (`tools/unmet.py`): `selfcheck <cell> <corner> `
                     (make selfcheck), `scope ` (make unmet-scope, from `docs/scope.tsv`); other rows are written by hand.
@@ -20,14 +20,30 @@
 - `build/`          every generated file (ignored by git). One run folder per worker: `build/<area>/<run>/`.
 
 ## Interfaces
-- Cell `ardef_sc__tgdetbb_1`, pins in kit order `CLK D RESET_B SET_B VGND VNB VPB VPWR Q`.
+- Cells: THE one list `cells/cells.tsv` (columns cell, edges, pulse, function); Python reads it through
+  `tools/ardef_common.py` (`cells()`, `cell_info()`, `cell_list()`), make through `KNOWN_CELLS` / `CELLS`
+  (`mk/config.mk`; `CELLS=<names>` narrows a run). Adding a cell = its folder `cells/<cell>/` + its row, nothing
+  else: every gate, test and report runs over the list. Pins in kit order `CLK D RESET_B SET_B VGND VNB VPB VPWR Q`.
   Dual-edge: Q takes D at both CLK edges; SET_B and RESET_B active low, asynchronous; SET_B wins when both are low.
-- Layout targets: `make build extract lvs fault` (or `make layout`, about 5 s). The cell is 42 transistors:
-  two latches, each an input transmission gate, an OAI21 storage gate forced by SET_B/RESET_B,
+  What each cell is, and its planted fault, is in its `cells/<cell>/NOTES.md`. The first cell, `ardef_sc__tgdetbb_1`,
+  is 42 transistors: two latches, each an input transmission gate, an OAI21 storage gate forced by SET_B/RESET_B,
   a clocked-inverter (C2MOS) feedback and a clocked-inverter mux leg; the mux legs share node Y, Q = !Y.
   Latch L (transparent CLK=0, drives Q while CLK=1) is the slave latch of the fault check: the fault
   copy cuts its feedback node AL (the n side of its feedback clocked inverter is disconnected from AL),
   so AL only holds dynamically while CLK=1 with D=1 stored (AL=0): a retention fault.
+- Layout targets: `make build extract lvs fault` (or `make layout`, a few seconds a cell); per cell
+  `build-<cell> extract-<cell> lvs-<cell> fault-<cell>`.
+- Per-cell gates: every gate `<gate>` of `PER_CELL_GATES` (`mk/main.mk`, THE list; `make -s print-gates` prints the
+  expected gate:cell pairs) has a per-cell target `<gate>-<cell>` (or its area's equivalent) whose recipe ends with
+  `$(call gate_ok,<gate>,<cell>)` (writes `build/gates/<gate>/<cell>.ok`). The `pulse` gate applies only to cells whose
+  `pulse` column is not `-`. `tools/gates.py check --since FILE` names every pair without a record newer than FILE;
+  `tests/conftest.py` writes `build/gates/session.start` and the last test (`tests/test_06_gates.py`) runs that check.
+  Tests reach per-cell gates through make (`checks/signoff.py` `make()`), so a test session records them and
+  shares what make has already built (DRC runs leave `.ok` stamps only when clean).
+- Mixed abutment array (`make drc-mixed`, `checks/wrap.py mixed`): rows of two cells between taps; left cells walk
+  every ordered pair of (cell, orientation R0/MX/MY/R180) nodes when stacked, right cells give every node every
+  node as its right neighbour: (4 x cells)^2 pairs side by side and stacked, checked in the GDS before it is
+  written (`build/checks/drc-mixed/ardef_sc__mixed.pairs.txt`). Magic drc(full) and the KLayout deck must count 0.
 - Layout outputs (target `make build extract`): `build/cells/<cell>/<cell>.gds`, `.mag`, `<cell>.lef`;
   `build/cells/<cell>/extract/<cell>_lvs.spice` and `<cell>_rc.spice` (R+C, same pin order as the schematic).
   Planted-fault copy: `build/fault/<cell>/extract/<cell>_rc.spice`.

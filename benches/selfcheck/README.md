@@ -2,7 +2,11 @@
 
 The modified up-counter of Ribas et al., *Self-Checking Test Circuits for Latches and Flip-Flops*
 (`../shared/reference/001_e812393bf52040aa.txt`, section III, lines 48-57; Table III at lines
-62-90; Table IV at lines 59-61 and 91-100), rebuilt for the dual-edge cell `ardef_sc__tgdetbb_1`.
+62-90; Table IV at lines 59-61 and 91-100), rebuilt for the dual-edge cells of the list (`cells/cells.tsv`,
+edges `both`): `make selfcheck selfcheck-fault` runs it on every cell and on its planted-fault copy
+(per cell: `selfcheck-<cell>`, `selfcheck-fault-<cell>`). It drives the kit pins `CLK D RESET_B SET_B Q`
+of ONE flip-flop per instance: a multi-bit cell needs a deck of its own. `--cell` is required; a cell
+whose `edges` is not `both` is refused by name. The figures under "Measured" are of `ardef_sc__tgdetbb_1`.
 
 | file | what it does |
 |---|---|
