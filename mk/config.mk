@@ -18,6 +18,8 @@ BUILD   ?= $(TOP)/build
 # the one list of cells (cells/cells.tsv); CELLS=<names> narrows a run to some of them
 KNOWN_CELLS := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "cell" {print $$1}' $(TOP)/cells/cells.tsv)
 CELLS   ?= $(KNOWN_CELLS)
+# the pulsed cells of the list (their `pulse` column names the latch's clock node)
+PULSED_CELLS := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "cell" && $$3 != "-" {print $$1}' $(TOP)/cells/cells.tsv)
 CI_CORNERS  := $(shell awk '!/^\#/ && $$6==1 {print $$1}' $(TOP)/tech/corners.tsv)
 ALL_CORNERS := $(shell awk '!/^\#/ && NF>=5 {print $$1}' $(TOP)/tech/corners.tsv)
 CORNERS ?= $(CI_CORNERS)

@@ -13,15 +13,14 @@ PER_CELL_GATES := build extract lvs fault drc drc-mixed lef-check lef-read xor d
                   pulse
 # gates that apply only to the cells of the list whose `pulse` column is not '-' (pulsed cells)
 PULSE_GATES := pulse
-PULSE_CELLS := $(shell awk -F'\t' '!/^\#/ && NF && $$1 != "cell" && $$3 != "-" {print $$1}' $(TOP)/cells/cells.tsv)
-gate_cells   = $(if $(filter $(1),$(PULSE_GATES)),$(PULSE_CELLS),$(KNOWN_CELLS))
+gate_cells   = $(if $(filter $(1),$(PULSE_GATES)),$(PULSED_CELLS),$(KNOWN_CELLS))
 
 print-gates:
 	@printf '%s\n' $(foreach g,$(PER_CELL_GATES),$(foreach c,$(call gate_cells,$(g)),$(g):$(c)))
 
 SIGNOFF_GATES := layout drc drc-mixed lef-check lef-read pdn-zones xor damage-lvs damage-drc damage-lef damage-pdn-zones liberty-check \
                  verilog-check vcompare indep selfcheck selfcheck-fault block block-check block-damage-lvs \
-                 targets-check
+                 targets-check pulse
 
 signoff: setup
 	@for g in $(SIGNOFF_GATES); do echo "== gate $$g"; $(MAKE) --no-print-directory $$g || { echo "gate $$g FAILED"; exit 1; }; done

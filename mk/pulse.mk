@@ -12,7 +12,7 @@
 
 PULSE_RUN   ?= $(BUILD)/pulse
 override PULSE_RUN := $(abspath $(PULSE_RUN))
-PULSE_CELLS := $(filter $(CELLS),$(shell awk -F'\t' '!/^\#/ && NF && $$1 != "cell" && $$3 != "-" {print $$1}' $(TOP)/cells/cells.tsv))
+PULSE_CELLS := $(filter $(CELLS),$(PULSED_CELLS))
 PULSE_PY    := $(PYTHON_EXE) $(TOP)/benches/pulse/pulse.py
 PULSE_SRC   := $(TOP)/benches/pulse/pulse.py $(TOP)/benches/pulse/settings.tsv $(TOP)/benches/indep/spicerun.py
 PULSE_COMMA := ,

@@ -21,6 +21,9 @@ from selfcheck import SPICEINIT  # noqa: E402
 
 CASES = (("H1", 1, 1), ("H0", 1, 0), ("L1", 0, 1), ("L0", 0, 0))  # name, CLK held, stored Q
 T_CAPTURE, T_FLIP = 2e-9, 4e-9      # CLK edge, then D flips against the stored value
+T_FINE = 10e-12      # largest time step from the CLK edge to 1 ns after the D flip: the window's own
+                     # largest step (window / 200) let ngspice step 0.3 ns over a pulsed cell's
+                     # internal pulse at ss_n40C_1v60, so that its capture came 2 ns late
 
 
 def case_lines(name, clk_held, q, vdd, ports, netlist, cell):
@@ -36,6 +39,14 @@ def case_lines(name, clk_held, q, vdd, ports, netlist, cell):
             f"CQ{name} q{name} 0 2f"]
 
 
+def fine_steps():
+    """A source on a node of its own whose PWL corners (breakpoints) keep ngspice's time step at
+    T_FINE around the capture and the D flip."""
+    n = int(round((T_FLIP + 1e-9 - T_CAPTURE) / T_FINE))
+    pts = " ".join(f"{ns(T_CAPTURE + k * T_FINE)} {k % 2}" for k in range(n + 1))
+    return f"VSTEPS steps 0 PWL(0 0 {pts})\nRSTEPS steps 0 1meg"
+
+
 def write_deck(path, netlist, cell, corner, window):
     """The retention deck: four cases, a transient over window, one 'when' measure per case."""
     pdk_root, pdk = check_kit()
@@ -48,6 +59,7 @@ def write_deck(path, netlist, cell, corner, window):
            f"VPWR vpwr 0 {vdd:g}", "VGND vgnd 0 0"]
     for name, clk_held, q in CASES:
         out += case_lines(name, clk_held, q, vdd, ports, netlist, cell)
+    out.append(fine_steps())
     out += [".control", "set noaskquit",
             "save " + " ".join(f"v(q{n})" for n, _, _ in CASES),
             f"tran 10p {ns(window)} 0 {ns(window / 200)}"]
