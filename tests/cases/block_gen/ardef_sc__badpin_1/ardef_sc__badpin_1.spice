@@ -1,0 +1,3 @@
+* ardef_sc__badpin_1: generator case (tests/cases/block_gen/README.md), pins only
+.subckt ardef_sc__badpin_1 CLK D SCE RESET_B SET_B VGND VNB VPB VPWR Q
+.ends

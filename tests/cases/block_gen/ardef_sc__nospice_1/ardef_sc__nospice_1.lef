@@ -1,0 +1,7 @@
+VERSION 5.7 ;
+MACRO ardef_sc__nospice_1
+  CLASS CORE ;
+  SIZE 7.360 BY 5.440 ;
+  SITE ardef_sc_dbl ;
+END ardef_sc__nospice_1
+END LIBRARY
