@@ -10,6 +10,9 @@
 #   novia     - delete the met1-met2 vias of the stack on its rails (the stripe stays)
 #   onenet    - move each of our cells under a stripe of the first net (by name) under the
 #               nearest stripe of another net, same row
+#   fewer     - one instance less of our first master (by name): with a second master of ours in
+#               the block its last instance becomes one of the second (same pins, same place, the
+#               total stays), else it is deleted
 #   PLATFORM_DIR and ADDITIONAL_SITES as in the flow (nofix sources the platform pdn.tcl);
 #   ARDEF_MASTERS (glob) and ARDEF_STRIPE_LAYER for the stripe faults.
 source [file join [file dirname [info script]] pdn_rows.tcl]
@@ -135,6 +138,25 @@ proc fault_onenet {block} {
   if { $n == 0 } { error "rails_fault: no cell of ours under a $first stripe" }
 }
 
+# one instance of our first master less: swapped to our second master, or deleted
+proc fault_fewer {block} {
+  set insts [our_insts $block [env_or_die ARDEF_MASTERS]]
+  set masters [lsort -unique [lmap i $insts {[$i getMaster] getName}]]
+  if { [llength $masters] == 0 } { error "rails_fault: no instance of a master matching '$::env(ARDEF_MASTERS)'" }
+  set first [lindex $masters 0]
+  set mine {}
+  foreach i $insts { if { [[$i getMaster] getName] eq $first } { lappend mine $i } }
+  set inst [lindex $mine end]
+  if { [llength $masters] > 1 } {
+    set other [[ord::get_db] findMaster [lindex $masters 1]]
+    if { ![$inst swapMaster $other] } { error "rails_fault: [$inst getName] cannot take master [$other getName]" }
+    puts "rails_fault: [$inst getName] is now an instance of [$other getName] (was $first)"
+  } else {
+    puts "rails_fault: deleted [$inst getName] ($first)"
+    odb::dbInst_destroy $inst
+  }
+}
+
 read_db $::env(ARDEF_ODB)
 set block [ord::get_db_block]
 switch $::env(ARDEF_FAULT) {
@@ -143,8 +165,9 @@ switch $::env(ARDEF_FAULT) {
   offstripe - left - right { fault_shift $block $::env(ARDEF_FAULT) }
   novia { fault_novia $block }
   onenet { fault_onenet $block }
+  fewer { fault_fewer $block }
   default {
-    puts stderr "error: rails_fault: unknown ARDEF_FAULT '$::env(ARDEF_FAULT)' (nofix moved offstripe left right novia onenet)"
+    puts stderr "error: rails_fault: unknown ARDEF_FAULT '$::env(ARDEF_FAULT)' (nofix moved offstripe left right novia onenet fewer)"
     exit 2
   }
 }

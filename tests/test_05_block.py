@@ -1,23 +1,26 @@
-"""Gate 10: the ORFS block on ardef_sc__tgdetbb_1 (block/, mk/block.mk).
+"""Gate 10: the ORFS block on every cell of the list (block/, mk/block.mk).
 
-Runs `make block` (flow through route and merged GDS) then each check target, and the failing
-cases of each checker on deliberately wrong copies in the run folder:
+The design is generated from the cell list (block/gen_block.py; its own cases: test_05_block_gen.py):
+each cell of the block at least BLOCK_MIN_CELLS times. Runs `make block` (flow through route and
+merged GDS) then each check target, and the failing cases of each checker on deliberately wrong
+copies in the run folder; every cell of the block is checked where a check is per cell:
   rails  pass on the flow's database; fail when pdngen runs with the double-height rows present
          (the unfixed flow), when one double-height cell moves up one row, when too few are asked for;
-  stripes every cell of ours under a whole met4 stripe with full via stacks on its rails: pass;
-         fail with a cell moved off its stripe, one dbu past either edge of it (and pass at the
-         edge), its met1-met2 vias deleted, no instance under a VDD stripe, too few cells, and on
+  stripes every cell of ours under a whole met4 stripe with full via stacks on its rails, each cell
+         of the block BLOCK_MIN_CELLS times: pass; fail with a cell moved off its stripe, one dbu past
+         either edge of it (and pass at the edge), its met1-met2 vias deleted, no instance under a
+         VDD stripe, one instance too few of one cell (and pass when one fewer is asked for), and on
          the platform's own stripe offset (taps under the stripes, our cells beside them);
-  straps our cell with met2 straps across its middle rail (checks/damage_straps.py; the first
-         layout is such a copy as it is) swapped into the merged GDS fails block LVS, while the
-         copy alone still matches its schematic;
+  straps each cell with met2 straps across its middle rail (checks/damage_straps.py) swapped into
+         the merged GDS fails block LVS, while the copy alone still matches its schematic;
   STA    pass at tt and ss; fail with the clock period cut to 3 ns, and with the output delay
          dropped (unconstrained endpoints), in copies of the SDC;
   DRC    Magic and KLayout count 0; both count a met1 sliver in the top cell and in our cell,
          and a poly sliver in our cell (KLayout: BEOL and FEOL groups really on);
-  LVS    pass; fail with two nets swapped in the reference and with a gate swapped in our cell's spice.
+  LVS    pass; fail with two nets swapped in the reference and with a gate swapped in each cell's spice.
+  gates  each block gate that passed records itself for every cell of the block; a failing one does not.
 Missing views or a missing build fail (no skip). Views and run folder follow `make block-vars`
-(ARDEF_VIEWS_DIR / BLOCK_RUN in the environment select a stand-in run).
+(ARDEF_VIEWS_DIR / ARDEF_LIB_DIR / BLOCK_RUN / CELLS in the environment select a stand-in run).
 """
 import os
 import re
@@ -34,7 +37,7 @@ import lvs_verdict as lv  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile", f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"]
-CELL = "ardef_sc__tgdetbb_1"
+LISTS = ("ARDEF_CELL_SPICE", "ARDEF_CELL_GDS", "BLOCK_CELLS")   # block-vars values that are lists
 
 
 def make(*targets):
@@ -49,6 +52,19 @@ def tool(cmd, cwd, **env):
     return subprocess.run(cmd, cwd=cwd, env=e, capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
+def fresh_gate(blk, gate):
+    """Remove a gate's records (before its target runs); the records folder."""
+    d = os.path.join(blk["GATE_DIR"], gate)
+    shutil.rmtree(d, ignore_errors=True)
+    return d
+
+
+def recorded(blk, gate):
+    """True when the gate recorded itself for exactly the cells of the block."""
+    d = os.path.join(blk["GATE_DIR"], gate)
+    return os.path.isdir(d) and sorted(os.listdir(d)) == sorted(f"{c}.ok" for c in blk["CELLS"])
+
+
 def report_value(path, key):
     """The value after 'key ' on its line of a report."""
     m = re.search(rf"^{re.escape(key)} (\S+)", open(path).read(), re.M)
@@ -56,12 +72,32 @@ def report_value(path, key):
     return m.group(1)
 
 
+def instance_list(path):
+    """The generated instance list: ({instance: cell}, {comment key: value})."""
+    insts, info = {}, {}
+    for line in open(path):
+        if line.startswith("# ") and len(line.split()) >= 3:
+            info[line.split()[1]] = line.split(None, 2)[2].strip()
+        elif not line.startswith("#") and not line.startswith("instance\t"):
+            w = line.rstrip("\n").split("\t")
+            insts[w[0]] = w[1]
+    return insts, info
+
+
 @pytest.fixture(scope="module")
 def blk():
-    """The built block: make block, then the settings of make block-vars and a cases folder."""
+    """The built block: make block, then the settings of make block-vars (lists split, the cells'
+    views by cell), the generated instance list and a cases folder."""
     p = make("block")
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
-    v = dict(line.split("=", 1) for line in make("block-vars").stdout.split())
+    v = dict(line.split("=", 1) for line in make("block-vars").stdout.splitlines() if "=" in line)
+    for k in LISTS:
+        v[k] = v[k].split()
+    v["CELLS"] = v["BLOCK_CELLS"]
+    v["GDS"] = dict(zip(v["CELLS"], v["ARDEF_CELL_GDS"]))
+    v["SPICE"] = dict(zip(v["CELLS"], v["ARDEF_CELL_SPICE"]))
+    assert v["CELLS"] and len(v["GDS"]) == len(v["SPICE"]) == len(v["CELLS"]), v
+    v["INSTS"], v["INFO"] = instance_list(v["BLOCK_LIST"])
     cases = os.path.join(v["BLOCK_RUN"], "cases")
     shutil.rmtree(cases, ignore_errors=True)
     os.makedirs(cases)
@@ -69,28 +105,51 @@ def blk():
     return v
 
 
+def spice_list(blk, cell=None, path=None):
+    """ARDEF_CELL_SPICE of the block, with one cell's schematic replaced by another file."""
+    return " ".join(path if c == cell else blk["SPICE"][c] for c in blk["CELLS"])
+
+
 # ---------------------------------------------------------------- flow
+def test_block_records_its_gate_for_every_cell(blk):
+    fresh_gate(blk, "block")
+    p = make("block")
+    assert p.returncode == 0 and recorded(blk, "block"), p.stdout[-2000:]
+
+
 def test_route_has_no_drc_violation(blk):
     log = open(os.path.join(blk["BLOCK_RUN"], "logs", "sky130hd", "ardef_blk", "base", "5_2_route.log")).read()
     assert re.findall(r"Number of violations = (\d+)\.", log)[-1] == "0"
 
 
 def def_rows_and_cells(path):
-    """Rows {site: set of y} and our cells [(name, x, y, orient)] of a DEF."""
+    """Rows {site: set of y} and our cells [(name, x, y, orient, master)] of a DEF."""
     text = open(path).read()
     rows = {}
     for site, y in re.findall(r"^ROW \S+ (\S+) \d+ (\d+) ", text, re.M):
         rows.setdefault(site, set()).add(int(y))
-    cells = re.findall(rf"^\s*- (\S+) {CELL} \+ (?:PLACED|FIXED) \( (\d+) (\d+) \) (\S+)", text, re.M)
-    return rows, [(n, int(x), int(y), o) for n, x, y, o in cells]
+    cells = re.findall(r"^\s*- (\S+) (ardef_sc__\S+) \+ (?:PLACED|FIXED) \( (\d+) (\d+) \) (\S+)", text, re.M)
+    return rows, [(n, int(x), int(y), o, m) for n, m, x, y, o in cells]
 
 
-def test_four_cells_sit_on_double_height_rows(blk):
+def test_every_cell_sits_on_double_height_rows_min_times(blk):
     rows, cells = def_rows_and_cells(os.path.join(blk["BLOCK_RES"], "6_final.def"))
-    assert len(cells) >= 4, cells
+    # the generated instances, no other of ours; each cell of the block at least BLOCK_MIN_CELLS times
+    assert {c[0]: c[4] for c in cells} == blk["INSTS"], cells
+    for cell in blk["CELLS"]:
+        assert sum(c[4] == cell for c in cells) >= int(blk["BLOCK_MIN_CELLS"]), (cell, cells)
+    assert int(blk["INFO"]["instances"]) == len(cells)
     assert rows.get("ardef_sc_dbl"), f"no ardef_sc_dbl rows: {sorted(rows)}"
-    for name, x, y, o in cells:
+    for name, x, y, o, m in cells:
         assert y in rows["ardef_sc_dbl"], f"{name} at y={y} is not on a double-height row"
+
+
+def test_die_is_the_generated_one(blk):
+    text = open(os.path.join(blk["BLOCK_RES"], "6_final.def")).read()
+    m = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;.*?^DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \) ;", text, re.M | re.S)
+    u = int(m.group(1))
+    die = [int(g) / u for g in m.groups()[1:]]
+    assert die == [float(x) for x in blk["INFO"]["die"].split()], (die, blk["INFO"]["die"])
 
 
 # ---------------------------------------------------------------- rails
@@ -113,11 +172,12 @@ def rails_fault(blk, fault):
 
 
 def test_rails_target_passes(blk):
+    fresh_gate(blk, "block-rails")
     p = make("block-rails")
-    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    assert p.returncode == 0 and recorded(blk, "block-rails"), p.stdout[-2000:] + p.stderr[-2000:]
     rpt = os.path.join(blk["BLOCK_RUN"], "rails", "rails.rpt")
     assert report_value(rpt, "errors") == "0"
-    assert int(report_value(rpt, "double_height_cells")) >= 4
+    assert int(report_value(rpt, "double_height_cells")) >= len(blk["INSTS"])
 
 
 def test_rails_fail_without_the_row_fix(blk):
@@ -156,7 +216,7 @@ def stripes(blk, odb, name, min_cells=None, masters=None):
     p = tool(["openroad", "-no_init", "-exit", os.path.join(TOP, "block", "check_stripes.tcl")], blk["CASES"],
              ARDEF_ODB=odb, ARDEF_MASTERS=masters or blk["BLOCK_MASTERS"],
              ARDEF_STRIPE_LAYER=blk["BLOCK_STRIPE_LAYER"], ARDEF_MIN_CELLS=min_cells or blk["BLOCK_MIN_CELLS"],
-             ARDEF_RPT=rpt)
+             ARDEF_CELLS=" ".join(blk["CELLS"]), ARDEF_RPT=rpt)
     return p.returncode, open(rpt).read() if os.path.isfile(rpt) else p.stdout + p.stderr
 
 
@@ -178,20 +238,27 @@ def errors_of(rpt):
 def test_flow_fixes_our_cells(blk):
     _, cells = def_rows_and_cells(os.path.join(blk["BLOCK_RES"], "6_final.def"))
     text = open(os.path.join(blk["BLOCK_RES"], "6_final.def")).read()
-    for name, *_ in cells:
-        assert re.search(rf"^\s*- {name} {CELL} \+ FIXED ", text, re.M), name
+    assert cells
+    for name, *_, master in cells:
+        assert re.search(rf"^\s*- {name} {master} \+ FIXED ", text, re.M), name
 
 
 def test_stripes_target_passes(blk):
+    fresh_gate(blk, "block-stripes")
     p = make("block-stripes")
-    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    assert p.returncode == 0 and recorded(blk, "block-stripes"), p.stdout[-2000:] + p.stderr[-2000:]
     rpt = open(os.path.join(blk["BLOCK_RUN"], "stripes", "stripes.rpt")).read()
     assert report_value(os.path.join(blk["BLOCK_RUN"], "stripes", "stripes.rpt"), "errors") == "0"
     _, cells = def_rows_and_cells(os.path.join(blk["BLOCK_RES"], "6_final.def"))
-    covered = re.findall(r"^COVERED (\S+) \S+ net (\S+) .* stacks (\d+)/(\d+)$", rpt, re.M)
-    # every one of our cells, VDD stripes (one stack, VPWR) and VSS stripes (two, the VGND rails)
-    assert {c[0] for c in covered} == {c[0] for c in cells} and len(cells) >= 4, covered
-    assert {(n, a, b) for _, n, a, b in covered} == {("VDD", "1", "1"), ("VSS", "2", "2")}, covered
+    covered = re.findall(r"^COVERED (\S+) (\S+) net (\S+) .* stacks (\d+)/(\d+)$", rpt, re.M)
+    # every one of our cells; for each master VDD stripes (one stack, VPWR) and VSS stripes (two, the
+    # VGND rails)
+    assert {c[0] for c in covered} == {c[0] for c in cells} == set(blk["INSTS"]), covered
+    for cell in blk["CELLS"]:
+        got = {(n, a, b) for _, m, n, a, b in covered if m == cell}
+        assert got == {("VDD", "1", "1"), ("VSS", "2", "2")}, (cell, covered)
+        assert re.search(rf"^cell_instances {cell} (\d+)$", rpt, re.M).group(1) == str(
+            sum(c == cell for c in blk["INSTS"].values()))
     assert "stack met1/met2 met2/met3 met3/met4" in rpt
 
 
@@ -218,7 +285,8 @@ def test_stripes_fail_without_the_stack(blk):
 
 def test_stripes_fail_with_no_cell_under_a_vdd_stripe(blk):
     rc, rpt = stripes(blk, stripes_fault(blk, "onenet"), "onenet")
-    assert rc == 1 and errors_of(rpt) == [("NETMISSING", CELL)] and "under a VDD stripe" in rpt, rpt[:2000]
+    assert rc == 1 and sorted(errors_of(rpt)) == [("NETMISSING", c) for c in sorted(blk["CELLS"])], rpt[:2000]
+    assert "under a VDD stripe" in rpt
 
 
 def test_stripes_fail_on_the_platform_offset(blk):
@@ -229,9 +297,42 @@ def test_stripes_fail_on_the_platform_offset(blk):
 
 def test_stripes_fail_when_fewer_than_asked(blk):
     rc, rpt = stripes(blk, blk["BLOCK_ODB"], "toofew", min_cells=99)
-    assert rc == 1 and [e[0] for e in errors_of(rpt)] == ["TOOFEW"], rpt
+    assert rc == 1 and sorted(errors_of(rpt)) == [("TOOFEW", c) for c in sorted(blk["CELLS"])], rpt
     rc, rpt = stripes(blk, blk["BLOCK_ODB"], "nomaster", masters="nocell__*")
-    assert rc == 1 and "instances 0" in rpt and [e[0] for e in errors_of(rpt)] == ["TOOFEW"], rpt
+    assert rc == 1 and "instances 0" in rpt and sorted(errors_of(rpt)) == [("TOOFEW", c) for c in sorted(blk["CELLS"])], rpt
+
+
+def per_cell_counts(rpt):
+    """{cell: instances} of a stripe report."""
+    return {c: int(n) for c, n in re.findall(r"^cell_instances (\S+) (\d+)$", rpt, re.M)}
+
+
+def test_stripes_fail_with_one_cell_one_instance_short(blk):
+    # one instance of the first cell less (with two cells or more it becomes one of the second: the
+    # total stays, only the count of each cell catches it)
+    odb = stripes_fault(blk, "fewer")
+    least = min(sum(c == cell for c in blk["INSTS"].values()) for cell in blk["CELLS"])
+    rc, rpt = stripes(blk, odb, "fewer", min_cells=least)
+    first = sorted(blk["CELLS"])[0]
+    assert rc == 1 and errors_of(rpt) == [("TOOFEW", first)], rpt[:2000]
+    assert per_cell_counts(rpt)[first] == least - 1
+    if len(blk["CELLS"]) > 1:
+        assert int(report_value(os.path.join(blk["CASES"], "stripes_fewer.rpt"), "instances")) == len(blk["INSTS"])
+    # the limit: asking for as many as the short cell has passes
+    rc, rpt = stripes(blk, odb, "fewer_limit", min_cells=least - 1)
+    assert rc == 0 and not errors_of(rpt), rpt[:2000]
+
+
+def test_stripes_target_fails_on_a_short_cell_and_records_no_gate(blk):
+    # make block-stripes itself on the database with one instance short: it fails, names the cell,
+    # and writes no gate record
+    odb = stripes_fault(blk, "fewer")
+    gates = fresh_gate(blk, "block-stripes")
+    p = make("block-stripes", f"BLOCK_ODB={odb}")
+    assert p.returncode != 0 and "TOOFEW " + sorted(blk["CELLS"])[0] in p.stdout, p.stdout[-2000:]
+    assert not os.path.isdir(gates) or not os.listdir(gates), os.listdir(gates)
+    p = make("block-stripes")
+    assert p.returncode == 0 and recorded(blk, "block-stripes"), p.stdout[-2000:]
 
 
 def test_stripes_name_a_missing_database(blk):
@@ -251,50 +352,53 @@ def gds_regions(path, top):
 
 
 def test_swap_with_the_same_cell_changes_nothing(blk):
-    out = os.path.join(blk["CASES"], "same.gds")
-    p = tool([sys.executable, os.path.join(TOP, "block", "swap_cell_gds.py"), "--gds", blk["BLOCK_GDS"],
-              "--cell", CELL, "--cell-gds", blk["ARDEF_CELL_GDS"], "--out", out], blk["CASES"])
-    assert p.returncode == 0, p.stderr
-    a, b = gds_regions(blk["BLOCK_GDS"], blk["BLOCK_DESIGN"]), gds_regions(out, blk["BLOCK_DESIGN"])
-    assert set(a) == set(b) and all((a[k] ^ b[k]).is_empty() for k in a)
+    a = gds_regions(blk["BLOCK_GDS"], blk["BLOCK_DESIGN"])
+    for cell in blk["CELLS"]:
+        out = os.path.join(blk["CASES"], f"same_{cell}.gds")
+        p = tool([sys.executable, os.path.join(TOP, "block", "swap_cell_gds.py"), "--gds", blk["BLOCK_GDS"],
+                  "--cell", cell, "--cell-gds", blk["GDS"][cell], "--out", out], blk["CASES"])
+        assert p.returncode == 0, p.stderr
+        b = gds_regions(out, blk["BLOCK_DESIGN"])
+        assert set(a) == set(b) and all((a[k] ^ b[k]).is_empty() for k in a), cell
 
 
 def test_swap_refuses_another_outline(blk):
     import klayout.db as db
+    cell = blk["CELLS"][0]
     ly = db.Layout()
-    ly.read(blk["ARDEF_CELL_GDS"])
-    c = ly.cell(CELL)
+    ly.read(blk["GDS"][cell])
+    c = ly.cell(cell)
     bnd = ly.layer(235, 4)
     c.shapes(bnd).insert(db.DBox(0, 0, 9.2, 5.44))
     wide = os.path.join(blk["CASES"], "wide.gds")
     ly.write(wide)
     p = tool([sys.executable, os.path.join(TOP, "block", "swap_cell_gds.py"), "--gds", blk["BLOCK_GDS"],
-              "--cell", CELL, "--cell-gds", wide, "--out", os.path.join(blk["CASES"], "x.gds")], blk["CASES"])
+              "--cell", cell, "--cell-gds", wide, "--out", os.path.join(blk["CASES"], "x.gds")], blk["CASES"])
     assert p.returncode == 2 and "wide.gds" in p.stderr and "outline" in p.stderr, p.stderr
 
 
-def damage_straps(gds, out, *within):
+def damage_straps(gds, cell, out, *within):
     """Run checks/damage_straps.py; the completed process."""
-    args = [sys.executable, os.path.join(TOP, "checks", "damage_straps.py"), "--gds", gds, "--cell", CELL, "--out", out]
+    args = [sys.executable, os.path.join(TOP, "checks", "damage_straps.py"), "--gds", gds, "--cell", cell, "--out", out]
     if within:
         args += ["--within", *map(str, within)]
     return tool(args, os.path.dirname(out))
 
 
-def test_damage_straps_adds_straps_on_internal_nets(blk):
-    # a cell with no met2 near the rail (the first layout without its met2 and via1) gets straps
+def straps_on_bare(blk, cell):
+    """Strap tool cases on one cell with no met2 near the rail (its layout without met2 and via1)."""
     import klayout.db as db
     ly = db.Layout()
-    ly.read(blk["ARDEF_CELL_GDS"])
-    c = ly.cell(CELL)
+    ly.read(blk["GDS"][cell])
+    c = ly.cell(cell)
     for ld in ((69, 20), (68, 44)):
         c.shapes(ly.layer(*ld)).clear()
-    bare = os.path.join(blk["CASES"], "bare.gds")
+    bare = os.path.join(blk["CASES"], f"bare_{cell}.gds")
     ly.write(bare)
-    out = os.path.join(blk["CASES"], "bare_straps.gds")
-    p = damage_straps(bare, out)
+    out = os.path.join(blk["CASES"], f"bare_straps_{cell}.gds")
+    p = damage_straps(bare, cell, out)
     assert p.returncode == 0, p.stdout + p.stderr
-    r = gds_regions(out, CELL)
+    r = gds_regions(out, cell)
     m1, m2, v1 = r[(68, 20)], r[(69, 20)], r[(68, 44)]
     bb = r[(235, 4)].bbox()
     yc = (bb.bottom + bb.top) // 2
@@ -308,35 +412,51 @@ def test_damage_straps_adds_straps_on_internal_nets(blk):
     # only where asked: a window on the first strap keeps it; a window clear of every strap (but
     # inside the cell) leaves none, and says there is no room
     first = sorted((s.bbox() for s in m2.each()), key=lambda b: b.left)[0]
-    out2 = os.path.join(blk["CASES"], "bare_window.gds")
-    p = damage_straps(bare, out2, first.left / 1000, first.right / 1000)
+    out2 = os.path.join(blk["CASES"], f"bare_window_{cell}.gds")
+    p = damage_straps(bare, cell, out2, first.left / 1000, first.right / 1000)
     assert p.returncode == 0, p.stdout + p.stderr
-    m2w = gds_regions(out2, CELL)[(69, 20)]
+    m2w = gds_regions(out2, cell)[(69, 20)]
     assert m2w.count() >= 1 and all(b.bbox().right > first.left and b.bbox().left < first.right for b in m2w.each())
     clear = [x for x in range(0, bb.right - 500, 100)
              if all(x + 500 + 300 < s.bbox().left or x - 300 > s.bbox().right for s in m2.each())]
     assert clear, "no strap-free x range in the cell"
-    p = damage_straps(bare, os.path.join(blk["CASES"], "y.gds"), clear[0] / 1000, (clear[0] + 500) / 1000)
-    assert p.returncode == 2 and "bare.gds" in p.stderr, p.stdout + p.stderr
+    p = damage_straps(bare, cell, os.path.join(blk["CASES"], "y.gds"), clear[0] / 1000, (clear[0] + 500) / 1000)
+    assert p.returncode == 2 and os.path.basename(bare) in p.stderr, p.stdout + p.stderr
     # no room (a window outside the cell): a clear error naming the file
-    p = damage_straps(bare, os.path.join(blk["CASES"], "x.gds"), -2.0, -1.0)
-    assert p.returncode == 2 and "bare.gds" in p.stderr, p.stderr
+    p = damage_straps(bare, cell, os.path.join(blk["CASES"], "x.gds"), -2.0, -1.0)
+    assert p.returncode == 2 and os.path.basename(bare) in p.stderr, p.stderr
+
+
+def test_damage_straps_adds_straps_on_internal_nets(blk):
+    # the strap tool is cell-generic: every cell of the block, stripped of its met2, gets straps
+    for cell in blk["CELLS"]:
+        straps_on_bare(blk, cell)
 
 
 def test_straps_fail_block_lvs(blk):
+    fresh_gate(blk, "block-damage-lvs")
     p = make("block-damage-lvs")
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
-    assert "caught" in p.stdout
-    dmg = os.path.join(blk["BLOCK_RUN"], "damage")
-    # the strapped copy: at least one strap where the stacks land, and alone it matches its schematic
-    m = re.search(r"damaged \S+: (\d+) met2 of its own and (\d+) added", open(os.path.join(dmg, "straps.txt")).read())
-    assert m and int(m.group(1)) + int(m.group(2)) >= 1
-    cell_rpt = open(os.path.join(dmg, "cell", "lvs", "report.txt"), errors="replace").read()
-    assert "Circuits match uniquely" in cell_rpt
-    # in the block our cell's internal nodes became pins: they are shorted to the grid
-    rpt = open(os.path.join(dmg, "lvs.rpt"), errors="replace").read()
-    assert not lv.verdict(rpt)[0]
-    assert re.search(r"\(no pin, node is \S+\)", rpt), rpt[-3000:]
+    for cell in blk["CELLS"]:
+        assert f"block-damage-lvs: {cell} caught" in p.stdout, p.stdout[-3000:]
+        dmg = os.path.join(blk["BLOCK_RUN"], "damage", cell)
+        # the strapped copy: at least one strap where the stacks land, and alone it matches its schematic
+        m = re.search(rf"damaged {cell}: (\d+) met2 of its own and (\d+) added",
+                      open(os.path.join(dmg, "straps.txt")).read())
+        assert m and int(m.group(1)) + int(m.group(2)) >= 1
+        cell_rpt = open(os.path.join(dmg, "cell", "lvs", "report.txt"), errors="replace").read()
+        assert "Circuits match uniquely" in cell_rpt
+        # in the block the cell's internal nodes became pins: they are shorted to the grid
+        rpt = open(os.path.join(dmg, "lvs.rpt"), errors="replace").read()
+        assert not lv.verdict(rpt)[0]
+        assert re.search(r"\(no pin, node is \S+\)", rpt), rpt[-3000:]
+    # the gate recorded itself for each cell whose case was caught
+    assert recorded(blk, "block-damage-lvs")
+
+
+def test_damage_lvs_refuses_a_cell_not_in_the_block(blk):
+    p = make("block-damage-lvs-ardef_sc__nocell_1")
+    assert p.returncode != 0 and "ardef_sc__nocell_1" in p.stdout + p.stderr, p.stdout + p.stderr
 
 
 # ---------------------------------------------------------------- STA
@@ -355,15 +475,17 @@ def sta(blk, sdc, out):
 
 
 def test_sta_meets_the_sdc_at_both_corners(blk):
+    fresh_gate(blk, "block-sta")
     p = make("block-sta")
-    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    assert p.returncode == 0 and recorded(blk, "block-sta"), p.stdout[-3000:] + p.stderr[-3000:]
     _, rows, _ = sta(blk, os.path.join(TOP, "block", "constraint.sdc"), os.path.join(blk["CASES"], "sta_pass"))
     for c in ("tt", "ss"):
         setup, hold = float(rows[c][0]), float(rows[c][1])
         assert setup >= 0 and hold >= 0, (c, rows[c])
     assert rows["max_slew_violators"] == ["0"] and rows["max_cap_violators"] == ["0"]
-    # both edges: every register is clocked on the rising and on the falling edge
-    assert int(rows["registers_rise_clk"][0]) >= 4 and rows["registers_fall_clk"] == rows["registers_rise_clk"]
+    # both edges: every register is clocked on the rising and on the falling edge, each of ours one
+    assert int(rows["registers_rise_clk"][0]) >= len(blk["INSTS"])
+    assert rows["registers_fall_clk"] == rows["registers_rise_clk"]
     assert rows["result"] == ["PASS"]
 
 
@@ -396,12 +518,37 @@ def group_text(text, header):
 
 
 def test_our_liberty_limits_q_capacitance(blk):
-    # max_capacitance comes from the Liberty: the cap check can only fail if Q has a limit
+    # max_capacitance comes from the Liberty: the cap check can only fail if every Q pin has a limit
     for corner in ("tt_027C_1v80", "ss_n40C_1v60"):
         lib = open(os.path.join(blk["ARDEF_LIB_DIR"], f"ardef_sc__{corner}.lib")).read()
-        cell = group_text(lib, rf'cell\s*\(\s*"?{CELL}"?\s*\)')
-        q = group_text(cell, r'pin\s*\(\s*"?Q"?\s*\)')
-        assert re.search(r"max_capacitance\s*:\s*[0-9.]+", q), corner
+        for name in blk["CELLS"]:
+            cell = group_text(lib, rf'cell\s*\(\s*"?{name}"?\s*\)')
+            qs = re.findall(r'pin\s*\(\s*"?(Q\d*)"?\s*\)', cell)
+            assert qs, (corner, name)
+            for pin in qs:
+                q = group_text(cell, rf'pin\s*\(\s*"?{pin}"?\s*\)')
+                assert re.search(r"max_capacitance\s*:\s*[0-9.]+", q), (corner, name, pin)
+
+
+def test_flow_repair_margin_covers_the_ss_limits(blk):
+    # the flow repairs loads on the tt Liberty; the generated CAP_MARGIN brings every Q limit of ours
+    # there under its ss limit (a margin of 0 would not: the ss limits are lower)
+    margin = int(blk["INFO"]["cap_margin"])
+    log = open(os.path.join(blk["BLOCK_RUN"], "logs", "sky130hd", blk["BLOCK_DESIGN"], "base",
+                            "3_4_place_resized.log")).read()
+    assert f"repair_design -verbose -cap_margin {margin} " in log
+    caps = {}
+    for corner in ("tt_027C_1v80", "ss_n40C_1v60"):
+        lib = open(os.path.join(blk["ARDEF_LIB_DIR"], f"ardef_sc__{corner}.lib")).read()
+        for name in blk["CELLS"]:
+            cell = group_text(lib, rf'cell\s*\(\s*"?{name}"?\s*\)')
+            for pin in re.findall(r'pin\s*\(\s*"?(Q\d*)"?\s*\)', cell):
+                q = group_text(cell, rf'pin\s*\(\s*"?{pin}"?\s*\)')
+                caps[(corner, name, pin)] = float(re.search(r"max_capacitance\s*:\s*([0-9.]+)", q).group(1))
+    for (corner, name, pin), tt in caps.items():
+        if corner == "tt_027C_1v80":
+            ss = caps[("ss_n40C_1v60", name, pin)]
+            assert tt * (1 - margin / 100) <= ss < tt, (name, pin, tt, ss, margin)
 
 
 def test_sta_fails_an_unconstrained_output(blk):
@@ -431,7 +578,7 @@ def sliver_gds(blk, where, layer="met1"):
     import klayout.db as db
     ly = db.Layout()
     ly.read(blk["BLOCK_GDS"])
-    cell = ly.cell(blk["BLOCK_DESIGN"] if where == "top" else CELL)
+    cell = ly.cell(blk["BLOCK_DESIGN"] if where == "top" else blk["CELLS"][0])
     m1 = ly.layer(*LAYERS[layer])
     taken = db.Region(cell.begin_shapes_rec(m1))
     bb = cell.dbbox()
@@ -447,8 +594,9 @@ def sliver_gds(blk, where, layer="met1"):
 
 
 def test_drc_target_counts_zero(blk):
+    fresh_gate(blk, "block-drc")
     p = make("block-drc")
-    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    assert p.returncode == 0 and recorded(blk, "block-drc"), p.stdout[-3000:] + p.stderr[-3000:]
     d = os.path.join(blk["BLOCK_RUN"], "drc")
     assert report_value(os.path.join(d, "magic_drc.rpt"), "count") == "0"
     assert report_value(os.path.join(d, "klayout_drc.rpt"), "count") == "0"
@@ -469,7 +617,7 @@ def test_klayout_counts_a_sliver(blk, where, layer):
     # a poly sliver is only seen with the FEOL group on, a met1 one only with BEOL
     out = os.path.join(blk["CASES"], f"kdrc_{where}_{layer}")
     p = tool([sys.executable, os.path.join(TOP, "block", "klayout_drc.py"), "--gds", sliver_gds(blk, where, layer),
-              "--top", blk["BLOCK_DESIGN"], "--out", out, "--threads", str(os.cpu_count() or 1)], blk["CASES"])
+              "--top", blk["BLOCK_DESIGN"], "--out", out, "--threads", str(os.environ.get("NUM_CORES") or os.cpu_count() or 1)], blk["CASES"])
     assert p.returncode == 1, p.stdout + p.stderr
     total, per = kd.count_rdb(os.path.join(out, "klayout_drc.lyrdb"))
     tag = {"met1": "m1.", "poly": "poly."}[layer]
@@ -498,48 +646,54 @@ def netgen(blk, ref_v, cell_spice, name):
 
 @pytest.fixture(scope="module")
 def lvs_done(blk):
-    """make block-lvs (extraction, powered Verilog, netgen, verdict)."""
+    """make block-lvs (extraction, powered Verilog, netgen, verdict), its gate records cleared first."""
+    fresh_gate(blk, "block-lvs")
     p = make("block-lvs")
     return p
 
 
 def test_lvs_target_matches_uniquely(blk, lvs_done):
     assert lvs_done.returncode == 0, lvs_done.stdout[-3000:] + lvs_done.stderr[-3000:]
+    assert recorded(blk, "block-lvs")
     rpt = open(os.path.join(blk["BLOCK_RUN"], "lvs", "lvs.rpt"), errors="replace").read()
     assert lv.verdict(rpt) == (True, "Circuits match uniquely.")
-    # our cell was compared as a subcircuit, not flattened away
-    assert re.search(rf"Circuit 1: +{CELL}\s*\|Circuit 2: +{CELL}", rpt), "our cell not compared"
+    # every cell of the block was compared as a subcircuit (its hand schematic), not flattened away
+    for cell in blk["CELLS"]:
+        assert re.search(rf"Circuit 1: +{cell}\s*\|Circuit 2: +{cell}", rpt), f"{cell} not compared"
 
 
 def test_lvs_fails_with_two_nets_swapped_in_the_reference(blk, lvs_done):
     ref = os.path.join(blk["BLOCK_RUN"], "lvs", f"{blk['BLOCK_DESIGN']}_pwr.v")
     text = open(ref).read()
-    m = re.search(rf"{CELL} u_ff0 \((.*?)\);", text, re.S)
-    assert m, "u_ff0 not in the powered Verilog"
-    body = m.group(1)
-    d = re.search(r"\.D\(([^)]*)\)", body).group(1)
+    # the first instance of ours: its first data input and its RESET_B net swapped
+    m = re.search(r"^\s*ardef_sc__\S+ (\S+) \((.*?)\);", text, re.S | re.M)
+    assert m, "no instance of ours in the powered Verilog"
+    body = m.group(2)
+    dpin, d = re.search(r"\.(D\d*)\(([^)]*)\)", body).groups()
     r = re.search(r"\.RESET_B\(([^)]*)\)", body).group(1)
-    swapped = body.replace(f".D({d})", ".D(@@)").replace(f".RESET_B({r})", f".RESET_B({d})").replace(".D(@@)", f".D({r})")
+    assert d != r, body
+    swapped = (body.replace(f".{dpin}({d})", "@@").replace(f".RESET_B({r})", f".RESET_B({d})")
+               .replace("@@", f".{dpin}({r})"))
     bad = os.path.join(blk["CASES"], "swapped.v")
     open(bad, "w").write(text.replace(body, swapped))
-    ok, why = netgen(blk, bad, blk["ARDEF_CELL_SPICE"], "swapped")
+    ok, why = netgen(blk, bad, spice_list(blk), "swapped")
     assert not ok, why
 
 
-def test_lvs_fails_with_a_gate_swapped_in_our_cell_spice(blk, lvs_done):
-    sp = open(blk["ARDEF_CELL_SPICE"]).read()
-    lines = sp.splitlines()
-    # first transistor line: swap its gate with its drain
-    i = next(k for k, l in enumerate(lines) if re.match(r"^X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__", l))
-    w = lines[i].split()
-    assert w[1] != w[2], lines[i]
-    w[1], w[2] = w[2], w[1]
-    lines[i] = " ".join(w)
-    bad = os.path.join(blk["CASES"], f"{CELL}_bad.spice")
-    open(bad, "w").write("\n".join(lines) + "\n")
+def test_lvs_fails_with_a_gate_swapped_in_each_cell_spice(blk, lvs_done):
     ref = os.path.join(blk["BLOCK_RUN"], "lvs", f"{blk['BLOCK_DESIGN']}_pwr.v")
-    ok, why = netgen(blk, ref, bad, "badcell")
-    assert not ok, why
+    for cell in blk["CELLS"]:
+        lines = open(blk["SPICE"][cell]).read().splitlines()
+        # first transistor line: swap its gate with its drain
+        i = next(k for k, l in enumerate(lines) if re.match(r"^X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__", l))
+        w = lines[i].split()
+        assert w[1] != w[2], lines[i]
+        w[1], w[2] = w[2], w[1]
+        lines[i] = " ".join(w)
+        bad = os.path.join(blk["CASES"], f"{cell}_bad.spice")
+        open(bad, "w").write("\n".join(lines) + "\n")
+        ok, why = netgen(blk, ref, spice_list(blk, cell, bad), f"badcell_{cell}")
+        assert not ok, (cell, why)
 
 
 def test_lvs_verdict_refuses_pin_failures():

@@ -88,7 +88,7 @@ char/              Liberty characterization: Python driving ngspice decks
 benches/           SPICE benches: independent check (indep), self-checking counter (selfcheck),
                    Verilog-vs-ngspice (vcompare), specify generation (verilog)
 checks/            sign-off checkers: DRC (Magic, KLayout), LVS, LEF, XOR, damaged copies
-block/             the ORFS block (config.mk, Verilog, SDC, spec.tsv) and its sign-off scripts
+block/             the ORFS block (config.mk, design generator, SDC, spec.tsv) and its sign-off scripts
 tests/             pytest by level: 01 rules/spec/kit, 02 devices, 03 cells, 04 arrays, 05 block;
                    tests/cases (inputs we wrote), tests/fixtures (files taken from elsewhere)
 reports/           figures.md, sweep.md, unmet.tsv (generated, short)
@@ -110,8 +110,8 @@ build/             everything generated (not committed)
 | `make liberty-check` | Liberty regenerated from ngspice on the R+C netlist, within 1 % / 0.5 ps of `lib/`, read by OpenSTA |
 | `make indep verilog-check vcompare` | independent re-measurement of every Liberty entry type; specify = Liberty; Verilog model = ngspice |
 | `make selfcheck selfcheck-fault` | the self-checking counter (Ribas et al.) passes; on the planted-fault copy it fails |
-| `make block block-check` | OpenROAD block with every cell, each under a met4 stripe of the grid; rails, stripes and via stacks, STA at both CI corners, DRC and LVS of the merged GDS |
-| `make damage-lvs damage-drc damage-lef block-damage-lvs` | damaged copies, each caught by its gate (the last: met2 straps across our cell's rail under the grid's stacks, block LVS) |
+| `make block block-check` | OpenROAD block generated from the cell list (every cell at least four times, one dual-edge counter), each instance under a met4 stripe of the grid; rails, stripes and via stacks, STA at both CI corners, DRC and LVS of the merged GDS |
+| `make damage-lvs damage-drc damage-lef block-damage-lvs` | damaged copies, each caught by its gate (the last: met2 straps across each cell's rail under the grid's stacks, block LVS) |
 | `make figures sweep` | `reports/figures.md`, `reports/sweep.md` |
 | `make unmet` | print the list of unmet figures |
 | `make scope-check unmet-scope` | every item of `docs/scope.tsv` built or in `reports/unmet.tsv`; rewrite its `scope ...` rows |
