@@ -34,6 +34,7 @@ proc ardef_build {} {
   if {![file exists $root/cells/$cell/$cell.tcl]} { error "unknown cell '$cell'" }
   source $root/tech/$::env(PDK)/rules.tcl
   source $root/layout/ardef.tcl
+  source $root/layout/dblcell.tcl
   source $root/cells/$cell/$cell.tcl
   file mkdir $out
   cd $out

@@ -84,24 +84,6 @@ namespace eval cell {
   variable FCUT 1.00
 }
 
-# x of a column
-proc cell::x {c} {
-  variable X
-  return [dict get $X $c]
-}
-
-# y of a bottom-row coordinate v in row h (row 1 is mirrored about the cell's top)
-proc cell::y {h v} {
-  if {$h} { return [expr {[ardef::r cell_h] - $v}] }
-  return $v
-}
-
-# centre y of a device of type t (n/p) and width w in row h
-proc cell::dev_y {h t w} {
-  if {$t eq "n"} { return [y $h [expr {[ardef::r ndiff_y0] + $w/2.0}]] }
-  return [y $h [expr {[ardef::r pdiff_y1] - $w/2.0}]]
-}
-
 # width of the device of type t in column c (0 if none)
 proc cell::w {t c} {
   variable devs
@@ -120,15 +102,6 @@ proc cell::row {c} {
   error "unknown column '$c'"
 }
 
-# place every transistor of the table
-proc cell::place {} {
-  variable devs
-  foreach {name t w c h} $devs {
-    set model [expr {$t eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_hvt"}]
-    ardef::mos $name $model $w [x $c] [dev_y $h $t $w]
-  }
-}
-
 # the three rails (whole: no net crosses the middle one in li) and the nwell
 proc cell::rails {} {
   variable W
@@ -138,18 +111,6 @@ proc cell::rails {} {
   ardef::hrail $W $H
   set ox [ardef::r nwell_ox]; set y0 [ardef::r nwell_y0]
   ardef::rect nwell -$ox $y0 [expr {$W+$ox}] [expr {$H-$y0}]
-}
-
-# rectangle in bottom-row coordinates, mirrored for row h
-proc cell::r {h layer x1 y1 x2 y2} {
-  ardef::rect $layer $x1 [y $h $y1] $x2 [y $h $y2]
-}
-
-# a wire of width w on layer through points {x v x v ...} of row h
-proc cell::wire {h layer w pts} {
-  set p {}
-  foreach {xx v} $pts { lappend p $xx [y $h $v] }
-  ardef::wire $layer $w $p
 }
 
 # a length snapped to the manufacturing grid
@@ -162,16 +123,6 @@ proc cell::g {v} {
 proc cell::sx {c1 {c2 ""} {side 1}} {
   if {$c2 ne ""} { return [g [expr {([x $c1]+[x $c2])/2.0}]] }
   return [expr {[x $c1] + $side*[ardef::r sd_off]}]
-}
-
-# li from the S/D stripe at x (row h, type t) to its rail
-proc cell::to_rail {h t xs} {
-  set c [expr {[ardef::r li_w]/2.0}]
-  if {$t eq "n"} {
-    r $h locali [expr {$xs-$c}] 0 [expr {$xs+$c}] 0.40
-  } else {
-    r $h locali [expr {$xs-$c}] 2.30 [expr {$xs+$c}] [ardef::r row_h]
-  }
 }
 
 # S/D stripes on the rails: {row type x} of every stripe that is VGND or VPWR
@@ -208,21 +159,9 @@ proc cell::half {c part v} {
   wire [row $c] poly [ardef::r poly_w] [list [x $c] $e [x $c] $v]
 }
 
-# poly contact at (x, level v) of row h, its li long in dir (v or h)
-proc cell::pad {h xx v {dir v}} { ardef::pc $xx [y $h $v] $dir }
-
-# mcon at (x, level v) of row h, its met1 long in dir (h or v)
-proc cell::mc {h xx v {dir h}} { ardef::mc $xx [y $h $v] $dir }
-
-# via1 at (x, level v) of row h
-proc cell::via {h xx v} { ardef::v1 $xx [y $h $v] }
-
 # mcon and via1 stacked at (x, level v) of row h
 proc cell::stack {h xx v} { mc $h $xx $v; via $h $xx $v }
 
-# met1 / met2 / poly wire through points {x v ...} of row h
-proc cell::m1 {h pts} { wire $h metal1 [ardef::r m1_w] $pts }
-proc cell::m2 {h pts} { wire $h metal2 [ardef::r m2_w] $pts }
 proc cell::po {h pts} { wire $h poly [ardef::r poly_w] $pts }
 
 # x of the pad of column c
@@ -453,17 +392,6 @@ proc cell::pins {} {
   set e [expr {[ardef::r licon]/2.0}]
   ardef::setbox [expr {[px tg]-$e}] [y 1 [expr {$LO-$e}]] [expr {[px tg]+$e}] [y 1 [expr {$LO+$e}]]
   label P c locali
-}
-
-# implant hints reaching the cell edges, so abutted cells leave no slivers
-proc cell::hints {} {
-  variable W
-  set H [ardef::r cell_h]; set o [ardef::r impl_ox]
-  set n1 [ardef::r nsdm_y1]; set p0 [ardef::r psdm_y0]; set v0 [ardef::r hvtp_y0]
-  return [list \
-    NSDM [list [list 0 -$o $W $n1] [list 0 [expr {$H-$n1}] $W [expr {$H+$o}]]] \
-    PSDM [list [list 0 $p0 $W [expr {$H-$p0}]]] \
-    HVTP [list [list 0 $v0 $W [expr {$H-$v0}]]]]
 }
 
 # draw the cell; variant good or fault (the latch's feedback node A cut from the feedback's n side)

@@ -1,0 +1,79 @@
+# ARDEF double-height cell frame (Magic Tcl, read by layout/build.tcl before the cell's source).
+# The procs every two-row cell shares, in the namespace `cell` of the cell's own source, which sets:
+#   W (cell width), X (dict: column -> x), devs (device table: name type w column row ...).
+# Coordinates are the cell's floorplan in um: x, and y of the bottom row; row 1 (the top row) is
+# mirrored about the cell's top edge. Technology numbers come from [ardef::r].
+namespace eval cell {}
+
+# x of a column
+proc cell::x {c} {
+  variable X
+  return [dict get $X $c]
+}
+
+# y of a bottom-row coordinate v in row h (row 1 is mirrored about the cell's top)
+proc cell::y {h v} {
+  if {$h} { return [expr {[ardef::r cell_h] - $v}] }
+  return $v
+}
+
+# centre y of a device of type t (n/p) and width w in row h
+proc cell::dev_y {h t w} {
+  if {$t eq "n"} { return [y $h [expr {[ardef::r ndiff_y0] + $w/2.0}]] }
+  return [y $h [expr {[ardef::r pdiff_y1] - $w/2.0}]]
+}
+
+# place every transistor of the table
+proc cell::place {} {
+  variable devs
+  foreach {name t w c h} $devs {
+    set model [expr {$t eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_hvt"}]
+    ardef::mos $name $model $w [x $c] [dev_y $h $t $w]
+  }
+}
+
+# rectangle in bottom-row coordinates, mirrored for row h
+proc cell::r {h layer x1 y1 x2 y2} {
+  ardef::rect $layer $x1 [y $h $y1] $x2 [y $h $y2]
+}
+
+# a wire of width w on layer through points {x v x v ...} of row h
+proc cell::wire {h layer w pts} {
+  set p {}
+  foreach {xx v} $pts { lappend p $xx [y $h $v] }
+  ardef::wire $layer $w $p
+}
+
+# li from the S/D stripe at x (row h, type t) to its rail
+proc cell::to_rail {h t xs} {
+  set c [expr {[ardef::r li_w]/2.0}]
+  if {$t eq "n"} {
+    r $h locali [expr {$xs-$c}] 0 [expr {$xs+$c}] 0.40
+  } else {
+    r $h locali [expr {$xs-$c}] 2.30 [expr {$xs+$c}] [ardef::r row_h]
+  }
+}
+
+# poly contact at (x, level v) of row h, its li pad long in dir (v or h)
+proc cell::pad {h xx v {dir v}} { ardef::pc $xx [y $h $v] $dir }
+
+# mcon at (x, level v) of row h, its met1 long in dir (h or v)
+proc cell::mc {h xx v {dir h}} { ardef::mc $xx [y $h $v] $dir }
+
+# via1 at (x, level v) of row h
+proc cell::via {h xx v} { ardef::v1 $xx [y $h $v] }
+
+# met1 / met2 wire through points {x v ...} of row h
+proc cell::m1 {h pts} { wire $h metal1 [ardef::r m1_w] $pts }
+proc cell::m2 {h pts} { wire $h metal2 [ardef::r m2_w] $pts }
+
+# implant hints reaching the cell edges, so abutted cells leave no slivers
+proc cell::hints {} {
+  variable W
+  set H [ardef::r cell_h]; set o [ardef::r impl_ox]
+  set n1 [ardef::r nsdm_y1]; set p0 [ardef::r psdm_y0]; set v0 [ardef::r hvtp_y0]
+  return [list \
+    NSDM [list [list 0 -$o $W $n1] [list 0 [expr {$H-$n1}] $W [expr {$H+$o}]]] \
+    PSDM [list [list 0 $p0 $W [expr {$H-$p0}]]] \
+    HVTP [list [list 0 $v0 $W [expr {$H-$v0}]]]]
+}

@@ -6,7 +6,8 @@
                     damaged copies for the LVS gate `<cell>.damage.tsv` (read by `checks/damage_lvs.py`).
 - `lib/`            library-level Liberty, kit-named: `ardef_sc__tt_027C_1v80.lib`, `ardef_sc__ss_n40C_1v60.lib` (generated, committed).
 - `tech/`           technology numbers and corners (`corners.tsv`), site LEF, drawing rules dict. No drawing code.
-- `layout/`         Magic Tcl drawing library and build/extract scripts.
+- `layout/`         Magic Tcl drawing library (ardef.tcl), the double-height cell frame (dblcell.tcl: the procs
+                    every two-row cell source shares) and build/extract scripts.
 - `char/`           Liberty characterization (Python driving ngspice decks).
 - `benches/`        SPICE benches: independent check, self-checking deck, Verilog-vs-ngspice compare.
 - `checks/`         sign-off checkers (DRC runners, LVS, LEF, Liberty compare, XOR, damaged copies).
