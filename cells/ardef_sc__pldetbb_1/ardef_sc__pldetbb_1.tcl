@@ -1,4 +1,5 @@
-# ardef_sc__pldetbb_1 layout source (Magic Tcl, read by layout/build.tcl).
+# ardef_sc__pldetbb_1 layout source (Magic Tcl, read by layout/build.tcl after layout/dblcell.tcl, the double-height
+# cell frame whose procs it uses).
 # Pulsed-latch dual-edge D flip-flop with active-low set and reset, double height, 16 sites.
 #   bottom row (VGND y=0, VPWR y=2.72): the pulse generator. CB and C2 inverters (columns cb, c2),
 #   the P and PB inverters (p, pb), the C3 and C4 inverters (c3, c4), the AOI22 (a4 ab ak a3:

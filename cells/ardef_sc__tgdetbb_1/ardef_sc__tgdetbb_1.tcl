@@ -1,4 +1,5 @@
-# ardef_sc__tgdetbb_1 layout source (Magic Tcl, read by layout/build.tcl).
+# ardef_sc__tgdetbb_1 layout source (Magic Tcl, read by layout/build.tcl after layout/dblcell.tcl, the double-height
+# cell frame whose procs it uses).
 # Transmission-gate dual-edge D flip-flop with active-low set and reset, double height,
 # 16 sites. Each row holds one latch, so no net crosses the middle VPWR rail on met2:
 #   bottom row (VGND y=0, VPWR y=2.72): latch H, OAI21 H, CKN and R inverters, the n half of D's
