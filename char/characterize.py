@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""ARDEF Liberty characterizer: ngspice on a cell netlist -> one library-level Liberty file.
+"""ARDEF Liberty characterizer: ngspice on a cell netlist -> one Liberty file holding that cell.
 
 usage: characterize.py --cell CELL --corner CORNER [--netlist SPICE] [--out LIB] [--run-dir DIR]
                        [--jobs N] [--lib-name NAME] [--verbose]
 The default netlist is the R+C extraction build/cells/<cell>/extract/<cell>_rc.spice; the default
-output build/char/lib/<lib-name>.lib (lib/ is written only by `make liberty-install`).
+output build/char/cells/<cell>/<lib-name>.lib. char/merge_lib.py merges the files of every cell of
+a corner into the library file (`make liberty`); lib/ is written only by `make liberty-install`.
 """
 import argparse
 import concurrent.futures as cf
@@ -19,7 +20,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 import ardef_common as ac  # noqa: E402
 import bench  # noqa: E402
-import liberty as lb  # noqa: E402
+import libwrite as lb  # noqa: E402
 import libparse as lp  # noqa: E402
 import limits  # noqa: E402
 import sim  # noqa: E402
@@ -318,7 +319,7 @@ def default_netlist(cell):
 def parse_args():
     """Command-line arguments."""
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cell", default="ardef_sc__tgdetbb_1")
+    ap.add_argument("--cell", required=True, help="a cell of cells/cells.tsv or of char/cells.tsv")
     ap.add_argument("--corner", required=True)
     ap.add_argument("--netlist", default=None, help="SPICE netlist (default: R+C extraction)")
     ap.add_argument("--out", default=None, help="Liberty file (default build/char/lib/<lib-name>.lib)")
@@ -378,8 +379,8 @@ def main():
     if not os.path.exists(netlist):
         raise ac.ArdefError(f"netlist not found: {netlist} (run `make extract`, or give --netlist)")
     lib_name = a.lib_name or f"ardef_sc__{corner['name']}"
-    out = a.out or os.path.join(ROOT, "build", "char", "lib", f"{lib_name}.lib")
-    run_dir = os.path.abspath(a.run_dir or os.path.join(ROOT, "build", "char", a.cell, corner["name"]))
+    out = a.out or os.path.join(ROOT, "build", "char", "cells", a.cell, f"{lib_name}.lib")
+    run_dir = os.path.abspath(a.run_dir or os.path.join(ROOT, "build", "char", "run", a.cell, corner["name"]))
     cfg = settings(a.settings, corner["vdd"])
     area, _ = lef_area(a.cell, lef_candidates(a.cell, prof["lef"], pdk_root, pdk))
     note = None if area else f"{PLACEHOLDER}: no LEF with SIZE for {a.cell}; area unknown"

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Compare a regenerated Liberty file with the committed one.
 
-usage: compare_lib.py COMMITTED NEW [--rel 0.01] [--abs-ps 0.5] [--show 10]
+usage: compare_lib.py COMMITTED NEW [--cell CELL ...] [--rel 0.01] [--abs-ps 0.5] [--show 10]
 Every number must agree within --rel of the committed value, or within --abs-ps for
 figures in time units (delays, transitions, constraints), whichever is larger; table
 indices and every non-numeric attribute must be equal, and both files must hold the same
-groups. Exit 0: equal within limits; 1: mismatches (the first ones named); 2: unreadable input.
+groups. Cells are paired by name: without --cell both files must hold the same cells in the
+same order (a cell missing from or extra in either file is named); with --cell only those cells
+are compared (each must be in both files), with the library header. Exit 0: equal within limits;
+1: mismatches (the first ones named); 2: unreadable input.
 """
 import argparse
 import os
@@ -120,8 +123,44 @@ def _flat(v):
     return [v]
 
 
-def compare(ref_path, new_path, rel=0.01, abs_ps=0.5):
-    """(mismatch list, figures compared) of two Liberty files; LibertyError if one is unreadable."""
+def cell_names(lib):
+    """Names of the cell groups of a library, in file order."""
+    return [g.args[0] if g.args else "" for g in lib.groups if g.kind == "cell"]
+
+
+def split_cells(lib):
+    """(copy of the library without its cell groups, {cell name: [cell groups]})."""
+    head = lp.Node(lib.kind, lib.args)
+    head.attrs, head.complex = lib.attrs, lib.complex
+    head.groups = [g for g in lib.groups if g.kind != "cell"]
+    cells = {}
+    for g in lib.groups:
+        if g.kind == "cell":
+            cells.setdefault(g.args[0] if g.args else "", []).append(g)
+    return head, cells
+
+
+def compare_cells(c, path, ref, new, only):
+    """Compare the cell groups of two libraries (only those named in `only`, if given)."""
+    rh, rc = split_cells(ref)
+    nh, nc = split_cells(new)
+    names = list(only) if only else cell_names(ref) + [n for n in cell_names(new) if n not in rc]
+    if not only and [n for n in cell_names(ref) if n in nc] != [n for n in cell_names(new) if n in rc]:
+        c.bad.append(f"{path}: cells in another order: committed {cell_names(ref)}, new {cell_names(new)}")
+    for name in names:
+        a, b = rc.get(name, []), nc.get(name, [])
+        if len(a) != 1 or len(b) != 1:
+            where = ("missing from both files" if not a and not b else "in the new file only" if not a
+                     else "in the committed file only" if not b else f"{len(a)} times committed, {len(b)} times new")
+            c.bad.append(f"{path}/cell({name}): {where}")
+            continue
+        c.group(f"{path}/cell({name})", a[0], b[0])
+    return rh, nh
+
+
+def compare(ref_path, new_path, rel=0.01, abs_ps=0.5, cells=None):
+    """(mismatch list, figures compared) of two Liberty files (all cells, or those named in
+    `cells`); LibertyError if one is unreadable."""
     ref, new = lp.read(ref_path), lp.read(new_path)
     unit = ref.attrs.get("time_unit", "1ns")
     if unit not in TIME_UNITS:
@@ -129,7 +168,8 @@ def compare(ref_path, new_path, rel=0.01, abs_ps=0.5):
     c = Compare(rel, abs_ps * 1e-3 / TIME_UNITS[unit])
     if label(ref) != label(new):
         c.bad.append(f"library: committed {label(ref)}, new {label(new)}")
-    c.group(label(ref), ref, new)
+    rh, nh = compare_cells(c, label(ref), ref, new, cells)
+    c.group(label(ref), rh, nh)
     return c.bad, c.count
 
 
@@ -138,12 +178,13 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("committed")
     ap.add_argument("new")
+    ap.add_argument("--cell", action="append", default=None, help="compare only this cell (repeatable)")
     ap.add_argument("--rel", type=float, default=0.01, help="relative limit (0.01 = 1 %%)")
     ap.add_argument("--abs-ps", type=float, default=0.5, help="absolute limit for times (ps)")
     ap.add_argument("--show", type=int, default=10, help="mismatches to print")
     a = ap.parse_args()
     try:
-        bad, n = compare(a.committed, a.new, a.rel, a.abs_ps)
+        bad, n = compare(a.committed, a.new, a.rel, a.abs_ps, a.cell)
     except lp.LibertyError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
@@ -152,7 +193,8 @@ def main():
         for m in bad[:a.show]:
             print(f"  {m}")
         return 1
-    print(f"compare_lib: {a.new} matches {a.committed} ({n} figures within "
+    which = f"cell(s) {', '.join(a.cell)} of " if a.cell else ""
+    print(f"compare_lib: {which}{a.new} matches {a.committed} ({n} figures within "
           f"{a.rel * 100:g} % or {a.abs_ps:g} ps)")
     return 0
 

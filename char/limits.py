@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Output limits of a Liberty: max_capacitance from the transition tables, and their check.
 
-usage: limits.py LIB [LIB ...]
-Checks EVERY output pin of EVERY cell: it states max_transition and max_capacitance;
+usage: limits.py [--cell CELL ...] LIB [LIB ...]
+Checks EVERY output pin of EVERY cell (or of the cells named; each must be in every file): it states max_transition and max_capacitance;
 max_capacitance lies inside the characterized loads (never extrapolated); and every transition
 table of the pin, at the worst characterized input slew, stays <= max_transition at every load
 up to max_capacitance (bilinear interpolation, as OpenSTA reads the table).
@@ -116,11 +116,16 @@ def pin_problems(where, pin):
     return bad
 
 
-def problems(path):
-    """Problems of every output pin of every cell of a Liberty file; LibertyError if unreadable."""
+def problems(path, cells=None):
+    """Problems of every output pin of every cell (or of the cells named) of a Liberty file;
+    LibertyError if unreadable."""
     lib = lp.read(path)
     bad, outputs = [], 0
+    have = [c.args[0] for c in lib.find("cell")]
+    bad += [f"{path}: no cell '{c}'" for c in cells or [] if c not in have]
     for cell in lib.find("cell"):
+        if cells and cell.args[0] not in cells:
+            continue
         for pin in cell.find("pin"):
             if pin.attrs.get("direction") == "output":
                 outputs += 1
@@ -130,21 +135,29 @@ def problems(path):
     return bad
 
 
-def main(paths):
+def main(args):
     """Command line: check each file; exit 0, 1 (problems) or 2 (unreadable)."""
-    if not paths:
+    cells, paths = [], []
+    while args:
+        a = args.pop(0)
+        if a == "--cell" and args:
+            cells.append(args.pop(0))
+        else:
+            paths.append(a)
+    if not paths or any(p.startswith("-") for p in paths):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     rc = 0
     for p in paths:
         try:
-            bad = problems(p)
+            bad = problems(p, cells)
         except lp.LibertyError as e:
             print(f"error: {e}", file=sys.stderr)
             return 2
         for b in bad:
             print(f"limits: {b}")
-        print(f"limits: {p}: {'FAIL' if bad else 'every output within max_transition at max_capacitance'}")
+        which = f" ({', '.join(cells)})" if cells else ""
+        print(f"limits: {p}{which}: {'FAIL' if bad else 'every output within max_transition at max_capacitance'}")
         rc = rc or (1 if bad else 0)
     return rc
 

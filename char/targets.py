@@ -3,8 +3,11 @@
 
   targets.py report [--targets F] [--figures F]          print each target, its measure and verdict
   targets.py update [--targets F] [--figures F] [--unmet F]  rewrite the 'target ' rows of the unmet list
-  targets.py check  [--targets F] [--figures F] [--unmet F]  exit 1 unless the unmet list holds exactly
-                                                            the rows of the targets not met
+  targets.py check  [--targets F] [--figures F] [--unmet F] [--cell C]  exit 1 unless the unmet list holds
+                     exactly the rows of the targets not met (of cell C only, with --cell)
+A target row's cell is a cell of the list (cells/cells.tsv) or `*`: every cell of the list, each
+judged on its own figures. A cell's target id may be given once (a `*` row and a row of the cell
+with the same id is an error).
 Exit: 0 fine, 1 a check failed, 2 bad input (unknown figure, corner or cell; broken file).
 """
 import argparse
@@ -74,11 +77,28 @@ def corners_of(spec):
     return out
 
 
-def judge(targets_path, figures_path):
-    """Every (cell, id, corner, measured, limit, unit, why, met) of the targets table."""
+def expand(rows, cells):
+    """Target rows per cell: a `*` row once for every cell; ArdefError naming an unknown cell or a
+    target id given twice for one cell."""
+    out, seen = [], set()
+    for cell, *rest in rows:
+        if cell != "*" and cell not in cells:
+            raise ac.ArdefError(f"unknown cell '{cell}' in the targets (known: *, {', '.join(cells)})")
+        for c in cells if cell == "*" else [cell]:
+            if (c, rest[0]) in seen:
+                raise ac.ArdefError(f"target '{rest[0]}' of cell {c} given twice (a `*` row and the cell's own?)")
+            seen.add((c, rest[0]))
+            out.append([c] + rest)
+    return out
+
+
+def judge(targets_path, figures_path, cells=None):
+    """Every (cell, id, corner, measured, limit, unit, why, met) of the targets table; `*` rows for
+    every cell of `cells` (default: the cell list)."""
     figs = read_figures(figures_path)
     out = []
-    for cell, tid, fig, spec, limit, unit, why in read_tsv(targets_path, 7, "targets table"):
+    rows = expand(read_tsv(targets_path, 7, "targets table"), cells if cells is not None else ac.cells())
+    for cell, tid, fig, spec, limit, unit, why in rows:
         for c in corners_of(spec):
             if (cell, c) not in figs:
                 raise ac.ArdefError(f"no figures of {cell} at {c} in '{figures_path}' (run make figures)")
@@ -110,8 +130,16 @@ def main():
     ap.add_argument("--targets", default=TARGETS)
     ap.add_argument("--figures", default=FIGURES)
     ap.add_argument("--unmet", default=unmet.PATH)
+    ap.add_argument("--cell", default=None, help="check: only the targets of this cell of the list")
+    ap.add_argument("--cells", nargs="+", default=None, help="the cells `*` stands for (default: the list)")
     a = ap.parse_args()
-    res = judge(a.targets, a.figures)
+    res = judge(a.targets, a.figures, a.cells)
+    if a.cell and a.action == "update":
+        raise ac.ArdefError("update rewrites every target row: --cell is for check and report")
+    if a.cell:
+        if a.cell not in (a.cells or ac.cells()):
+            raise ac.ArdefError(f"unknown cell '{a.cell}' (known: {', '.join(a.cells or ac.cells())})")
+        res = [r for r in res if r[0] == a.cell]
     want = rows(res)
     if a.action == "report":
         for cell, tid, c, got, lim, unit, why, met in res:
@@ -121,11 +149,13 @@ def main():
         unmet.replace_rows(a.unmet, PREFIX, want)
         print(f"targets: {len(want)} of {len(res)} not met, rows written to {a.unmet}")
         return 0
-    have = [r for r in ("\t".join(x) for x in unmet.read_rows(a.unmet)) if r.startswith(PREFIX)]
+    mine = f"{PREFIX}{a.cell} " if a.cell else PREFIX
+    have = [r for r in ("\t".join(x) for x in unmet.read_rows(a.unmet)) if r.startswith(mine)]
     bad = [f"missing row: {r}" for r in want if r not in have] + [f"stale row: {r}" for r in have if r not in want]
     for b in bad:
         print(f"targets: {b}")
-    print(f"targets: {len(res) - len(want)} of {len(res)} met, {len(want)} rows" + (" ok" if not bad else " MISMATCH"))
+    which = f"{a.cell}: " if a.cell else ""
+    print(f"targets: {which}{len(res) - len(want)} of {len(res)} met, {len(want)} rows" + (" ok" if not bad else " MISMATCH"))
     return 1 if bad else 0
 
 

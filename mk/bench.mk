@@ -1,36 +1,57 @@
-# ARDEF benches: Verilog specify (generate / check against the Liberty), Verilog-vs-ngspice
-# compare, independent Liberty check. Netlist: BENCH_NETLIST (default the RC extraction, built by
-# `make extract`); Liberty: lib/ardef_sc__<corner>.lib (the characterizer's, committed).
-#   make verilog-specify   regenerate cells/<cell>/<cell>.specify.vh from $(SPECIFY_LIB)
-#   make verilog-check     the committed specify agrees with $(SPECIFY_LIB) (exit 1 if not)
-#   make vcompare          model vs ngspice at $(CORNERS)          -> build/vcompare/main/report.txt
-#   make indep             independent check of each corner's Liberty -> build/indep/<corner>/report.txt
+# ARDEF benches, per cell of CELLS: Verilog specify (generate / check against the library Liberty),
+# Verilog-vs-ngspice compare, independent Liberty check. Netlist: bench_netlist (default the cell's
+# RC extraction, built by `make extract`); Liberty: lib/ardef_sc__<corner>.lib (the merged library,
+# committed; BENCH_LIBDIR overrides the folder).
+#   make verilog-specify   regenerate cells/<cell>/<cell>.specify.vh of each cell from $(SPECIFY_LIB)
+#   make verilog-check     each cell's committed specify agrees with $(SPECIFY_LIB) (exit 1 if not)
+#   make vcompare          each cell's model vs ngspice at $(CORNERS)  -> build/vcompare/<cell>/report.txt
+#   make indep             independent check of each cell in each corner's Liberty
+#                                                                -> build/indep/<cell>/<corner>/report.txt
+# Each per-cell gate is a target of its own (verilog-check-<cell>, vcompare-<cell>, indep-<cell>) that
+# records its pass (gate_ok). BENCH_JOBS: ngspice processes of one indep run; by default the cores
+# split over the make job slots (-jN) that the cells can use.
 .PHONY: verilog-specify verilog-check vcompare indep
 
-BENCH_CELL    ?= ardef_sc__tgdetbb_1
-BENCH_NETLIST ?= $(BUILD)/cells/$(BENCH_CELL)/extract/$(BENCH_CELL)_rc.spice
+bench_netlist  = $(BUILD)/cells/$(1)/extract/$(1)_rc.spice
 BENCH_LIBDIR  ?= $(TOP)/lib
 SPECIFY_LIB   ?= $(BENCH_LIBDIR)/ardef_sc__tt_027C_1v80.lib
-SPECIFY_VH    := $(TOP)/cells/$(BENCH_CELL)/$(BENCH_CELL).specify.vh
+specify_vh     = $(TOP)/cells/$(1)/$(1).specify.vh
 BENCH_EMPTY   :=
 BENCH_COMMA   := ,
 BENCH_CORNERS := $(subst $(BENCH_EMPTY) $(BENCH_EMPTY),$(BENCH_COMMA),$(strip $(CORNERS)))
 BENCH_PY      := cd $(TOP) && $(PYTHON_EXE)
+BENCH_J       := $(lastword $(filter -j%,$(MAKEFLAGS)))
+BENCH_SLOTS   := $(if $(BENCH_J),$(or $(patsubst -j%,%,$(BENCH_J)),$(NPROC)),1)
+BENCH_JOBS    ?= $(shell s=$(BENCH_SLOTS); n=$(words $(CELLS)); [ $$n -lt $$s ] && s=$$n; [ $$s -lt 1 ] && s=1; \
+                   j=$$(( $(NPROC) / s )); [ $$j -lt 1 ] && j=1; echo $$j)
 
-verilog-specify:
-	$(BENCH_PY) benches/verilog/gen_specify.py --lib $(SPECIFY_LIB) --cell $(BENCH_CELL) --out $(SPECIFY_VH)
+# the benches of one cell ($1)
+define BENCH_CELL
+.PHONY: verilog-specify-$(1) verilog-check-$(1) vcompare-$(1) indep-$(1)
+verilog-specify-$(1):
+	$(BENCH_PY) benches/verilog/gen_specify.py --lib $(SPECIFY_LIB) --cell $(1) --out $(call specify_vh,$(1))
 
-verilog-check:
-	$(BENCH_PY) benches/verilog/gen_specify.py --lib $(SPECIFY_LIB) --cell $(BENCH_CELL) --check $(SPECIFY_VH)
+verilog-check-$(1):
+	$(BENCH_PY) benches/verilog/gen_specify.py --lib $(SPECIFY_LIB) --cell $(1) --check $(call specify_vh,$(1))
+	$(call gate_ok,verilog-check,$(1))
 
 # without a generated specify file the model runs functional (zero delay); the compare is of levels
-vcompare: $(BENCH_NETLIST)
-	$(BENCH_PY) benches/vcompare/vcompare.py --netlist $(BENCH_NETLIST) --corners $(BENCH_CORNERS) \
-	  --run $(BUILD)/vcompare/main $(if $(wildcard $(SPECIFY_VH)),,--functional)
+vcompare-$(1): $(call bench_netlist,$(1))
+	$(BENCH_PY) benches/vcompare/vcompare.py --cell $(1) --netlist $(call bench_netlist,$(1)) \
+	  --corners $(BENCH_CORNERS) --run $(BUILD)/vcompare/$(1) $(if $(wildcard $(call specify_vh,$(1))),,--functional)
+	$(call gate_ok,vcompare,$(1))
 
-# one corner after the other, each using every core (nproc); every corner runs, then exit 1 if any failed
-indep: $(BENCH_NETLIST)
+# one corner after the other; every corner runs, then exit 1 if any failed
+indep-$(1): $(call bench_netlist,$(1))
 	@st=0; for c in $(CORNERS); do \
-	  $(BENCH_PY) benches/indep/indep.py --lib $(BENCH_LIBDIR)/ardef_sc__$$c.lib --corner $$c \
-	    --netlist $(BENCH_NETLIST) --run $(BUILD)/indep/$$c --full --jobs $(NPROC) || st=1; \
-	done; exit $$st
+	  $(BENCH_PY) benches/indep/indep.py --lib $(BENCH_LIBDIR)/ardef_sc__$$$$c.lib --cell $(1) --corner $$$$c \
+	    --netlist $(call bench_netlist,$(1)) --run $(BUILD)/indep/$(1)/$$$$c --full --jobs $(BENCH_JOBS) || st=1; \
+	done; exit $$$$st
+	$(call gate_ok,indep,$(1))
+endef
+$(foreach c,$(CELLS),$(eval $(call BENCH_CELL,$(c))))
+
+verilog-specify: $(foreach c,$(CELLS),verilog-specify-$(c))
+verilog-check:   $(foreach c,$(CELLS),verilog-check-$(c))
+vcompare:        $(foreach c,$(CELLS),vcompare-$(c))
+indep:           $(foreach c,$(CELLS),indep-$(c))

@@ -31,9 +31,9 @@ import liberty  # noqa: E402
 import plan  # noqa: E402
 import spicerun  # noqa: E402
 
-CELL = "ardef_sc__tgdetbb_1"
 CASES = os.path.join(ROOT, "tests", "cases")
 LIB = os.path.join(CASES, "ardef_sc__case_indep.lib")
+CELL = liberty.cell_of(LIB)          # the case Liberty's one cell (its frozen netlist: NET)
 NET = os.path.join(CASES, f"{CELL}_indep_case.spice")
 RUN = os.path.join(ROOT, "build", "indep", "test_03_indep")
 TOOL = os.path.join(ROOT, "benches", "indep", "indep.py")
@@ -198,6 +198,7 @@ def test_missing_arc_is_named_and_nothing_runs(tmp_path):
     (["--lib", LIB, "--corner", "xx_000C_0v00"], "xx_000C_0v00"),
     (["--lib", LIB, "--corner", "tt_027C_1v80", "--netlist", "no/such.spice"], "no/such.spice"),
     (["--lib", LIB, "--measured", "no/such.json"], "no/such.json"),
+    (["--lib", LIB, "--cell", "ardef_sc__nosuch_1", "--corner", "tt_027C_1v80"], "ardef_sc__nosuch_1"),
 ])
 def test_bad_input_is_named(tmp_path, args, word):
     p = cli(*args, "--run", str(tmp_path / "run"))
@@ -209,3 +210,18 @@ def test_unknown_kit_stops_before_any_run(tmp_path):
     p = subprocess.run([sys.executable, TOOL, "--lib", LIB, "--corner", "tt_027C_1v80", "--netlist", NET,
                         "--run", str(run)], capture_output=True, text=True, env=dict(os.environ, PDK="nokit"))
     assert p.returncode == 2 and "kit 'nokit'" in p.stderr and not run.exists(), p.stderr
+
+
+def test_a_library_of_several_cells_needs_the_cell_named(measured, tmp_path):
+    text = open(LIB).read()
+    a = text.index(f'cell ("{CELL}")')
+    two = tmp_path / "two.lib"
+    two.write_text(text[:a] + text[a:].replace(f'cell ("{CELL}")', 'cell ("ardef_sc__other_1")', 1)[:-2]
+                   + "\n" + text[a:])
+    assert liberty.cell_names(str(two)) == ["ardef_sc__other_1", CELL]
+    p = cli("--lib", str(two), "--corner", "tt_027C_1v80", "--netlist", NET, "--run", str(tmp_path / "run"))
+    assert p.returncode == 2 and "holds 2 cells" in p.stderr and "--cell" in p.stderr, p.stderr
+    p = cli("--lib", str(two), "--measured", measured)          # measured.json names the cell it measured
+    assert p.returncode == 0 and f", {CELL})" in p.stdout, p.stdout + p.stderr
+    p = cli("--lib", str(two), "--cell", CELL, "--measured", measured)
+    assert p.returncode == 0, p.stdout + p.stderr

@@ -2,10 +2,16 @@
 LVS, and every damaged copy for the LVS gate (a removed only contact, an inner node cut, two
 inputs swapped) and the planted-fault copy fail LVS."""
 import os
+import re
 import shutil
 import subprocess
+import sys
+
+import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import ardef_common as ac  # noqa: E402
 CELL = "ardef_sc__tgdetbb_1"
 B = os.path.join(ROOT, "build", "cells", CELL)
 
@@ -73,15 +79,19 @@ def test_extraction_is_reproducible(tmp_path):
     assert caps == sorted(caps) and len(caps) > 100
 
 
-def test_committed_liberty_was_made_from_this_layout():
-    """The R+C netlist extracted now is the one the committed Liberty records (sha256 prefix in its
-    header): a layout or extraction change that is not followed by `make liberty-install` stops here."""
+@pytest.mark.parametrize("cell", ac.cells())
+def test_committed_liberty_was_made_from_this_layout(cell):
+    """The R+C netlist of each cell of the list extracted now is the one the committed library Liberty
+    records for that cell (sha256 prefix in its header): a layout or extraction change that is not
+    followed by `make liberty-install` stops here."""
     import hashlib
     import glob
     make("extract")
-    net = open(os.path.join(B, "extract", f"{CELL}_rc.spice"), "rb").read()
+    net = open(os.path.join(ROOT, "build", "cells", cell, "extract", f"{cell}_rc.spice"), "rb").read()
     digest = hashlib.sha256(net).hexdigest()[:16]
     libs = glob.glob(os.path.join(ROOT, "lib", "ardef_sc__*.lib"))
     assert libs
     for lib in libs:
-        assert f"(sha256 {digest})" in open(lib).read(), f"{lib} was not made from the current netlist {digest}"
+        head = open(lib).read().split("*/", 1)[0]
+        assert re.search(rf"cell {cell}, netlist \S+ \(sha256 {digest}\)", head), \
+            f"{lib} was not made from the current netlist {digest} of {cell}"

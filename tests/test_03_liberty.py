@@ -1,12 +1,17 @@
-"""Liberty of ardef_sc__tgdetbb_1 (char/): OpenSTA reads the committed lib/ files without warnings
-and shows every arc of a dual-edge set/reset flip-flop (and counts it as a register of both CLK
-edges); the content is complete and plausible; the area is the LEF's; compare_lib passes the same
-file and fails each case past its limit; bad input names itself; the bench reproduces the kit's
-dfbbp_1 CLK->Q after extraction (and not on the kit's pre-layout netlist); a regeneration through
-`make liberty-check` matches the committed files.
+"""The library Liberty (char/): each committed lib/ file holds exactly the cells of the list
+(cells/cells.tsv) in its order, merged by char/merge_lib.py into one library group; OpenSTA reads
+it without warnings and shows every arc of a dual-edge set/reset flip-flop for every cell (and
+counts each as a register of both CLK edges); every cell's content is complete and plausible and its
+area is its LEF's; compare_lib passes the same file and fails each case past its limit and a cell
+missing or extra; bad input names itself; the bench reproduces the kit's dfbbp_1 CLK->Q after
+extraction (and not on the kit's pre-layout netlist); a regeneration through `make liberty-check`
+matches the committed files, cell by cell and as whole files (each cell characterized once a run).
 
-Failing cases: a timing-type typo (OpenSTA warning), one ff group on CLK only (not a register of the
-falling edge), a placeholder area, tests/cases/liberty/* past the limits, unknown corner/kit/cell.
+Failing cases: a timing-type typo (OpenSTA warning), one ff group on CLK only in one cell (that cell
+is not a register of the falling edge), a list row saying edges=rise for a dual-edge cell, a
+placeholder area, tests/cases/liberty/* past the limits, a file with a cell missing, extra or out
+of order, parts that do not merge (another header, a cell twice or not in the list, one missing),
+unknown corner/kit/cell.
 """
 import os
 import re
@@ -25,10 +30,11 @@ import characterize  # noqa: E402
 import compare_lib  # noqa: E402
 import figures  # noqa: E402
 import libparse as lp  # noqa: E402
+import merge_lib  # noqa: E402
 import sim  # noqa: E402
 import sta_check  # noqa: E402
 
-CELL = "ardef_sc__tgdetbb_1"
+CELLS = ac.cells()
 KIT_DFF = "sky130_fd_sc_hd__dfbbp_1"
 CI = [n for n, c in ac.corners().items() if c["ci"]]
 CASES = os.path.join(ROOT, "tests", "cases", "liberty")
@@ -48,15 +54,23 @@ def run_folder(name):
     return d
 
 
-def edited_lib(corner, name, old, new):
-    """Copy of a committed Liberty file with `old` replaced by `new` (which must occur)."""
+def edited_lib(corner, name, old, new, cell=None):
+    """Copy of a committed Liberty file with `old` replaced by `new` (which must occur), in every
+    cell, or only inside the group of `cell`."""
     with open(lib_path(corner)) as f:
         text = f.read()
-    assert old in text, old
+    a, b = cell_span(text, cell) if cell else (0, len(text))
+    assert old in text[a:b], old
     path = os.path.join(run_folder(name), f"{name}.lib")
     with open(path, "w") as f:
-        f.write(text.replace(old, new))
+        f.write(text[:a] + text[a:b].replace(old, new) + text[b:])
     return path
+
+
+def cell_span(text, cell):
+    """(start, end) of a cell group in a library file written by char/merge_lib.py."""
+    a = text.index(f'    cell ("{cell}") {{\n')
+    return a, text.index("\n    }\n", a) + len("\n    }\n")
 
 
 def cli(script, *args, env=None):
@@ -68,11 +82,14 @@ def cli(script, *args, env=None):
 # ---------------------------------------------------------------- OpenSTA on the committed files
 @pytest.mark.parametrize("corner", CI)
 def test_sta_reads_lib_without_warnings_and_shows_all_arcs(corner):
-    report = sta_check.run_sta(lib_path(corner), CELL, run_folder(f"sta_{corner}"))
-    assert "Timing arcs" in report, report
-    assert sta_check.problems(report) == []
-    have = sta_check.arcs(report)
-    assert have[("CLK", "Q", "Reg Clk to Q")] == {"^ -> ^", "^ -> v", "v -> ^", "v -> v"}
+    cells = sta_check.cells_of(lib_path(corner))
+    assert cells == CELLS
+    report = sta_check.run_sta(lib_path(corner), cells, run_folder(f"sta_{corner}"))
+    assert report.count("Timing arcs") == len(CELLS), report
+    assert sta_check.problems(report, cells) == []
+    for cell in CELLS:
+        have = sta_check.arcs(report, cell)
+        assert have[("CLK", "Q", "Reg Clk to Q")] == {"^ -> ^", "^ -> v", "v -> ^", "v -> v"}, cell
 
 
 def test_sta_reads_both_corners_in_one_session_without_warnings():
@@ -83,18 +100,39 @@ def test_sta_reads_both_corners_in_one_session_without_warnings():
     assert re.search(r"(?m)^Warning.*clearr", out), out
 
 
-def test_sta_check_fails_on_a_warning():
+@pytest.mark.parametrize("cell", CELLS)
+def test_sta_check_fails_on_a_warning(cell):
     path = edited_lib("tt_027C_1v80", "typo", 'timing_type : "removal_falling";',
-                      'timing_type : "removal_fallin";')
-    bad = sta_check.problems(sta_check.run_sta(path, CELL, run_folder("typo_sta")))
+                      'timing_type : "removal_fallin";', cell)
+    bad = sta_check.problems(sta_check.run_sta(path, CELLS, run_folder("typo_sta")), CELLS)
     assert any("Warning" in b and "removal_fallin" in b for b in bad), bad
-    assert "missing arc CLK -> RESET_B removal v -> ^" in bad
+    assert sorted(b for b in bad if "missing arc" in b) == [f"{cell}: missing arc CLK -> {pin} removal v -> ^"
+                                                            for pin in ("RESET_B", "SET_B")]
 
 
-def test_sta_check_fails_on_a_rising_edge_only_cell():
-    path = edited_lib("tt_027C_1v80", "one_edge", 'clocked_on : "!CLK";', 'clocked_on : "CLK";')
-    bad = sta_check.problems(sta_check.run_sta(path, CELL, run_folder("one_edge_sta")))
-    assert bad == ["not a register of the fall edge of CLK (all_registers -fall_clock)"]
+@pytest.mark.parametrize("cell", CELLS)
+def test_sta_check_fails_on_a_rising_edge_only_cell(cell):
+    path = edited_lib("tt_027C_1v80", "one_edge", 'clocked_on : "!CLK";', 'clocked_on : "CLK";', cell)
+    bad = sta_check.problems(sta_check.run_sta(path, CELLS, run_folder("one_edge_sta")), CELLS)
+    assert bad == [f"{cell}: not a register of the fall edge of CLK (all_registers -fall_clock)"]
+
+
+def test_sta_check_fails_a_fall_register_the_list_calls_rising_edge_only(monkeypatch):
+    cell = CELLS[-1]
+    row = dict(ac.cell_info(cell), edges="rise")
+    real = ac.cell_info
+    monkeypatch.setattr(sta_check.ac, "cell_info", lambda c: row if c == cell else real(c))
+    report = sta_check.run_sta(lib_path("tt_027C_1v80"), CELLS, run_folder("rise_row_sta"))
+    assert sta_check.problems(report, CELLS) == [
+        f"{cell}: a register of the fall edge of CLK, but its list row says edges=rise"]
+    assert all(not t.startswith("v") for f, _, r, tr in sta_check.required(("rise",)) if f == "CLK" and r != "width"
+               for t in tr)
+
+
+def test_sta_check_cli_names_a_cell_not_in_the_file():
+    p = cli("sta_check.py", lib_path("tt_027C_1v80"), "--cell", "ardef_sc__nosuch_1", "--run-dir",
+            run_folder("sta_nosuch"))
+    assert p.returncode == 2 and "ardef_sc__nosuch_1" in p.stderr, p.stdout + p.stderr
 
 
 # ---------------------------------------------------------------- content of the committed files
@@ -108,7 +146,93 @@ TIMINGS = {"Q": [("CLK", "rising_edge"), ("CLK", "falling_edge"), ("SET_B", "pre
 
 
 @pytest.mark.parametrize("corner", CI)
-def test_lib_content_complete(corner):
+def test_lib_holds_exactly_the_cells_of_the_list(corner):
+    assert merge_lib.cell_problems(lib_path(corner), CELLS) == []
+    lib = lp.read(lib_path(corner))
+    assert [g.kind for g in lib.groups].count("cell") == len(CELLS)
+    head = open(lib_path(corner)).read().split("*/", 1)[0]
+    for cell in CELLS:            # the comment names each cell's netlist and its sha256
+        assert re.search(rf"cell {cell}, netlist \S+ \(sha256 [0-9a-f]{{16}}\)", head), cell
+
+
+def test_cell_list_check_names_a_missing_an_extra_and_a_moved_cell(tmp_path):
+    text = open(lib_path("tt_027C_1v80")).read()
+    a, b = cell_span(text, CELLS[0])
+    group = text[a:b]
+    cases = {"missing": (text[:a] + text[b:], f"cell '{CELLS[0]}' of the list is missing"),
+             "extra": (text[:b] + group.replace(f'cell ("{CELLS[0]}")', 'cell ("ardef_sc__extra_1")') + text[b:],
+                       "cell 'ardef_sc__extra_1' is not in the list"),
+             "twice": (text[:b] + group + text[b:], f"cell '{CELLS[0]}' appears 2 times")}
+    if len(CELLS) > 1:
+        cases["order"] = (text[:a] + text[b:].replace("\n}\n", "\n" + group + "}\n"), "not the list's")
+    for name, (body, want) in cases.items():
+        path = tmp_path / f"{name}.lib"
+        path.write_text(body)
+        bad = merge_lib.cell_problems(str(path), CELLS)
+        assert any(want in x for x in bad), (name, bad)
+        p = cli("merge_lib.py", "--check-cells", str(path))
+        assert p.returncode == 1 and want in p.stdout, (name, p.stdout + p.stderr)
+    assert cli("merge_lib.py", "--check-cells", lib_path("tt_027C_1v80")).returncode == 0
+
+
+def parts_of(corner, folder):
+    """The committed library file of a corner split back into one-cell files as characterize.py writes
+    them (its comment, the library head, one cell group); [path] in the order of the list."""
+    text = open(lib_path(corner)).read()
+    head_comment, body = text.split("*/\n", 1)
+    rules = re.search(r"(Constraints: .*)$", head_comment, re.S).group(1).strip()
+    models = re.search(r"corner \S+ \(([^)]*)\)", head_comment).group(1)
+    start = body.index('    cell ("')
+    out = []
+    for cell in CELLS:
+        a, b = cell_span(body, cell)
+        net, digest = re.search(rf"cell {cell}, netlist (\S+) \(sha256 ([0-9a-f]+)\)", head_comment).groups()
+        path = os.path.join(folder, f"{cell}.lib")
+        with open(path, "w") as f:
+            f.write(f"/* generated by char/characterize.py, do not edit.\n   cell {cell}, corner {corner} ({models}),\n"
+                    f"   netlist {net} (sha256 {digest}).\n   {rules} */\n" + body[:start] + body[a:b] + "}\n")
+        out.append(path)
+    return out
+
+
+@pytest.mark.parametrize("corner", CI)
+def test_merge_rebuilds_the_committed_file_from_its_cells(corner):
+    d = run_folder(f"merge_{corner}")
+    parts = parts_of(corner, d)
+    out = os.path.join(d, "merged.lib")
+    p = cli("merge_lib.py", "--corner", corner, "--out", out, "--all", *reversed(parts))
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert open(out).read() == open(lib_path(corner)).read()
+
+
+def test_merge_refuses_parts_that_do_not_make_a_library():
+    d = run_folder("merge_bad")
+    parts = parts_of("tt_027C_1v80", d)
+    other = os.path.join(d, "other_head.lib")
+    with open(other, "w") as f:
+        f.write(open(parts[-1]).read().replace('index_1 ("0.03, 0.1, 0.5");', 'index_1 ("0.03, 0.1, 0.6");', 1))
+    stranger = os.path.join(d, "stranger.lib")
+    with open(stranger, "w") as f:
+        f.write(open(parts[0]).read().replace(CELLS[0], "ardef_sc__nosuch_1"))
+    out = os.path.join(d, "never.lib")
+    cases = [(parts[:-1] + [other], "library header differs") if len(parts) > 1 else None,
+             (parts + [parts[0]], f"cell '{CELLS[0]}' twice"),
+             (parts + [stranger], "ardef_sc__nosuch_1' is not in the cell list"),
+             (parts[:-1] + [os.path.join(d, "none.lib")], "none.lib")]
+    for parts_, want in [c for c in cases if c]:
+        p = cli("merge_lib.py", "--corner", "tt_027C_1v80", "--out", out, *parts_)
+        assert p.returncode == 2 and want in p.stderr, (want, p.stderr)
+        assert not os.path.exists(out)
+    with pytest.raises(ac.ArdefError, match="no part for cell.s. ardef_sc__other_1"):
+        merge_lib.order([merge_lib.Part(x) for x in parts], CELLS + ["ardef_sc__other_1"], True)
+    if len(CELLS) > 1:
+        p = cli("merge_lib.py", "--corner", "tt_027C_1v80", "--out", out, "--all", *parts[1:])
+        assert p.returncode == 2 and f"no part for cell(s) {CELLS[0]}" in p.stderr and not os.path.exists(out), p.stderr
+
+
+@pytest.mark.parametrize("corner", CI)
+@pytest.mark.parametrize("cell", CELLS)
+def test_lib_content_complete(corner, cell):
     lib = lp.read(lib_path(corner))
     c = ac.corner(corner)
     assert lib.args == [f"ardef_sc__{corner}"]
@@ -117,7 +241,7 @@ def test_lib_content_complete(corner):
     assert float(oc.attrs["voltage"]) == c["vdd"] and float(oc.attrs["temperature"]) == c["temp"]
     assert lib.attrs["slew_lower_threshold_pct_rise"] == "20" and lib.attrs["slew_upper_threshold_pct_fall"] == "80"
     assert lib.attrs["input_threshold_pct_rise"] == "50" and float(lib.attrs["slew_derate_from_library"]) == 1.0
-    cell = lp.cell(lib, CELL)
+    cell = lp.cell(lib, cell)
     clocks = sorted(g.attrs["clocked_on"] for g in cell.find("ff"))
     assert clocks == ["!CLK", "CLK"]
     for g in cell.find("ff"):
@@ -142,8 +266,9 @@ def test_lib_content_complete(corner):
 
 
 @pytest.mark.parametrize("corner", CI)
-def test_lib_figures_plausible(corner):
-    cell = lp.cell(lp.read(lib_path(corner)), CELL)
+@pytest.mark.parametrize("cell", CELLS)
+def test_lib_figures_plausible(corner, cell):
+    cell = lp.cell(lp.read(lib_path(corner)), cell)
     q, d = cell.one("pin", "Q"), cell.one("pin", "D")
     for ttype in ("rising_edge", "falling_edge"):
         for tab in ("cell_rise", "cell_fall"):
@@ -162,27 +287,34 @@ def test_lib_figures_plausible(corner):
 
 
 # ---------------------------------------------------------------- area from the LEF
-def lef_files():
-    """LEF candidates of our cell (committed, then built)."""
+def lef_files(cell):
+    """LEF candidates of a cell of the list (committed, then built)."""
     kit = ac.kit_dir()
-    return characterize.lef_candidates(CELL, "-", os.path.dirname(kit), os.path.basename(kit))
+    return characterize.lef_candidates(cell, "-", os.path.dirname(kit), os.path.basename(kit))
 
 
 @pytest.mark.parametrize("corner", CI)
-def test_area_is_the_lef_size(corner):
-    area, lef = characterize.lef_area(CELL, lef_files())
+@pytest.mark.parametrize("cell", CELLS)
+def test_area_is_the_lef_size(corner, cell):
+    area, lef = characterize.lef_area(cell, lef_files(cell))
     assert lef is not None, "no LEF of the cell: run `make build` (or commit cells/<cell>/<cell>.lef)"
-    assert characterize.area_problems(lib_path(corner), CELL, area) == []
+    assert characterize.area_problems(lib_path(corner), cell, area) == []
+    p = cli("area_check.py", "--cell", cell, lib_path(corner))
+    assert p.returncode == 0 and "every area is its LEF SIZE" in p.stdout, p.stdout + p.stderr
 
 
-def test_area_check_fails_on_placeholder():
-    area, _ = characterize.lef_area(CELL, lef_files())
-    cell = lp.cell(lp.read(lib_path("tt_027C_1v80")), CELL)
-    path = edited_lib("tt_027C_1v80", "placeholder", f"area : {cell.attrs['area']};",
-                      f"/* {characterize.PLACEHOLDER}: no LEF */ area : 0;")
-    bad = characterize.area_problems(path, CELL, area)
+@pytest.mark.parametrize("cell", CELLS)
+def test_area_check_fails_on_placeholder_and_on_another_size(cell):
+    area, _ = characterize.lef_area(cell, lef_files(cell))
+    attr = f"area : {lp.cell(lp.read(lib_path('tt_027C_1v80')), cell).attrs['area']};"
+    path = edited_lib("tt_027C_1v80", "placeholder", attr, f"/* {characterize.PLACEHOLDER}: no LEF */ area : 0;", cell)
+    bad = characterize.area_problems(path, cell, area)
     assert any(characterize.PLACEHOLDER in b for b in bad) and any("area 0" in b for b in bad)
-    assert characterize.lef_area(CELL, [os.path.join(CASES, "no_such.lef")]) == (None, None)
+    assert characterize.lef_area(cell, [os.path.join(CASES, "no_such.lef")]) == (None, None)
+    wrong = edited_lib("tt_027C_1v80", "wrong_area", attr, f"area : {area * 1.001:.4f};", cell)
+    p = cli("area_check.py", wrong)
+    assert p.returncode == 1 and f"is not the LEF's {area}" in p.stdout, p.stdout + p.stderr
+    assert p.stdout.count("is not the LEF's") == 1          # only the cell whose area was changed
 
 
 # ---------------------------------------------------------------- compare_lib
@@ -214,6 +346,30 @@ def test_compare_cases(case, rc, text):
     assert text in p.stdout
 
 
+def two_cell_case(tmp_path, which):
+    """base.lib with a second cell (a renamed copy of its cell) in the committed or the new file."""
+    text = open(os.path.join(CASES, "base.lib")).read()
+    a = text.index('    cell ("case_dff") {')
+    b = text.index("\n    }\n", a) + len("\n    }\n")
+    two = text[:b] + text[a:b].replace('cell ("case_dff")', 'cell ("case_dff2")') + text[b:]
+    path = tmp_path / "two.lib"
+    path.write_text(two)
+    return (str(path), os.path.join(CASES, "base.lib")) if which == "committed" else \
+        (os.path.join(CASES, "base.lib"), str(path))
+
+
+@pytest.mark.parametrize("which,text", [("committed", "cell(case_dff2): in the committed file only"),
+                                        ("new", "cell(case_dff2): in the new file only")])
+def test_compare_names_a_cell_missing_or_extra(tmp_path, which, text):
+    committed, new = two_cell_case(tmp_path, which)
+    p = cli("compare_lib.py", committed, new)
+    assert p.returncode == 1 and text in p.stdout, p.stdout + p.stderr
+    p = cli("compare_lib.py", committed, new, "--cell", "case_dff")
+    assert p.returncode == 0 and "cell(s) case_dff of" in p.stdout, p.stdout + p.stderr
+    p = cli("compare_lib.py", committed, new, "--cell", "case_dff2")
+    assert p.returncode == 1 and text in p.stdout, p.stdout + p.stderr
+
+
 def test_compare_cases_differ_from_base_in_one_place():
     with open(os.path.join(CASES, "base.lib")) as f:
         base = f.read().splitlines()[2:]
@@ -232,14 +388,15 @@ def test_compare_names_a_broken_liberty():
 # ---------------------------------------------------------------- bad input names itself
 def test_unknown_corner_named_and_nothing_written():
     out = os.path.join(run_folder("bad_corner"), "x.lib")
-    p = cli("characterize.py", "--corner", "tt_999C_9v99", "--out", out)
+    p = cli("characterize.py", "--cell", CELLS[0], "--corner", "tt_999C_9v99", "--out", out)
     assert p.returncode == 2 and "unknown corner 'tt_999C_9v99'" in p.stderr, p.stderr
     assert not os.path.exists(out)
 
 
 def test_unknown_kit_named():
     out = os.path.join(run_folder("bad_kit"), "x.lib")
-    p = cli("characterize.py", "--corner", "tt_027C_1v80", "--out", out, env=dict(os.environ, PDK="nokit"))
+    p = cli("characterize.py", "--cell", CELLS[0], "--corner", "tt_027C_1v80", "--out", out,
+            env=dict(os.environ, PDK="nokit"))
     assert p.returncode == 2 and "kit 'nokit'" in p.stderr, p.stderr
     assert not os.path.exists(out)
 
@@ -248,17 +405,39 @@ def test_unknown_cell_and_missing_netlist_named():
     p = cli("characterize.py", "--corner", "tt_027C_1v80", "--cell", "ardef_sc__nosuch_1")
     assert p.returncode == 2 and "ardef_sc__nosuch_1" in p.stderr, p.stderr
     missing = os.path.join(run_folder("bad_netlist"), "none.spice")
-    p = cli("characterize.py", "--corner", "tt_027C_1v80", "--netlist", missing)
+    p = cli("characterize.py", "--cell", CELLS[0], "--corner", "tt_027C_1v80", "--netlist", missing)
     assert p.returncode == 2 and missing in p.stderr, p.stderr
-    schematic = os.path.join(ROOT, "cells", CELL, f"{CELL}.spice")
+    schematic = os.path.join(ROOT, "cells", CELLS[0], f"{CELLS[0]}.spice")
     p = cli("characterize.py", "--corner", "tt_027C_1v80", "--cell", KIT_DFF, "--netlist", schematic,
             "--run-dir", run_folder("bad_subckt"))
     assert p.returncode == 2 and f".subckt {KIT_DFF}" in p.stderr, p.stderr
 
 
-def test_make_names_unknown_corner():
+def test_make_names_unknown_corner_and_cell():
     p = subprocess.run(["make", "-s", "-C", ROOT, "liberty", "CORNERS=ff_999C_0v00"], capture_output=True, text=True)
     assert p.returncode != 0 and "unknown corner 'ff_999C_0v00'" in p.stderr, p.stderr
+    p = subprocess.run(["make", "-s", "-C", ROOT, "liberty", "CELLS=ardef_sc__nosuch_1"], capture_output=True, text=True)
+    assert p.returncode != 0 and "unknown cell 'ardef_sc__nosuch_1'" in p.stderr, p.stderr
+
+
+def test_make_refuses_to_install_part_of_the_library(tmp_path):
+    if len(CELLS) < 2:
+        pytest.skip("one cell in the list: every run is the whole library")
+    p = subprocess.run(["make", "-s", "-C", ROOT, "-n", "liberty-install", f"CELLS={CELLS[0]}", f"CHAR_OUT={tmp_path}"],
+                       capture_output=True, text=True)
+    assert "liberty-install writes whole libraries" in p.stdout + p.stderr, p.stdout + p.stderr
+
+
+def test_char_jobs_split_the_cores_over_the_make_slots():
+    def jobs(*args):
+        """CHAR_JOBS as make computes it with these arguments."""
+        p = subprocess.run(["make", "-s", "-C", ROOT, *args, "--eval", "ardef-jobs: ; @echo CHAR_JOBS=$(CHAR_JOBS)",
+                            "ardef-jobs"], capture_output=True, text=True)
+        return int(re.search(r"(?m)^CHAR_JOBS=(\d+)$", p.stdout).group(1))
+    assert jobs("NPROC=8") == 8                              # no -j: one part at a time, every core
+    assert jobs("NPROC=8", "-j2") == 4
+    assert jobs("NPROC=8", "-j16", f"CELLS={CELLS[0]}", "CORNERS=tt_027C_1v80") == 8   # one part: every core
+    assert jobs("NPROC=2", "-j4") == 1
 
 
 def test_figures_names_unknown_corner():
@@ -342,9 +521,39 @@ def test_bench_matches_kit_after_extraction_not_before():
 
 
 # ---------------------------------------------------------------- regeneration (the make target)
-def test_regenerated_liberty_matches_committed():
-    out = run_folder("regen")        # empty: make regenerates every corner
-    p = subprocess.run(["make", "-C", ROOT, "liberty-check", f"CHAR_LIB={out}"], capture_output=True, text=True)
+@pytest.fixture(scope="session")
+def regen():
+    """One fresh run folder for the whole session: each cell is characterized once (per cell below),
+    the whole-library check reuses those parts."""
+    return run_folder("regen")
+
+
+def gate_record(gate, cell):
+    """The gate record a passing per-cell gate leaves (mk/config.mk gate_ok)."""
+    return os.path.join(ROOT, "build", "gates", gate, f"{cell}.ok")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_regenerated_liberty_matches_committed(regen, cell):
+    rec = gate_record("liberty-check", cell)
+    if os.path.exists(rec):
+        os.remove(rec)
+    p = subprocess.run(["make", "-C", ROOT, f"liberty-check-{cell}", f"CELLS={cell}", f"CHAR_OUT={regen}"],
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
-    assert p.stdout.count("compare_lib: ") == len(CI) and "mismatch" not in p.stdout
-    assert p.stdout.count("register of both edges") == len(CI)
+    assert p.stdout.count(f"compare_lib: cell(s) {cell} of ") == len(CI) and "mismatch" not in p.stdout
+    assert p.stdout.count(f"{cell}: read without warnings") == len(CI)
+    assert p.stdout.count("every area is its LEF SIZE") == len(CI)
+    assert p.stdout.count("every output within max_transition") == len(CI)
+    assert os.path.exists(rec)
+
+
+def test_regenerated_library_matches_committed(regen):
+    done = [c for c in CELLS if os.path.isdir(os.path.join(regen, "cells", c))]
+    p = subprocess.run(["make", "-C", ROOT, "liberty-check", f"CHAR_OUT={regen}"], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    assert not [c for c in done if f"characterize.py --cell {c} " in p.stdout], "a cell was characterized twice"
+    assert p.stdout.count("matches") == len(CI) * (len(CELLS) + 1)      # per cell, then the whole files
+    assert p.stdout.count("holds exactly the") == len(CI) and "files read as corners of one session: no warning" in p.stdout
+    for cell in CELLS:
+        assert os.path.exists(gate_record("liberty-check", cell))

@@ -11,7 +11,6 @@ the crossing and one step inside. Bad input: a broken Liberty, a max_transition 
 characterized slews, a Q too slow even at the smallest load.
 """
 import glob
-import importlib
 import math
 import os
 import subprocess
@@ -24,25 +23,9 @@ sys.path.insert(0, os.path.join(ROOT, "char"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import ardef_common as ac  # noqa: E402
 import bench  # noqa: E402
+import characterize  # noqa: E402
 import libparse as lp  # noqa: E402
 import limits  # noqa: E402
-
-
-def char_module(name):
-    """A char/ module imported afresh with char/'s own `liberty` (benches/verilog has a module of
-    that name too, which another test module may have imported first)."""
-    saved = {k: sys.modules.pop(k) for k in ("liberty", name) if k in sys.modules}
-    sys.path.insert(0, os.path.join(ROOT, "char"))
-    try:
-        return importlib.import_module(name)
-    finally:
-        sys.path.pop(0)
-        for k in ("liberty", name):
-            sys.modules.pop(k, None)
-        sys.modules.update(saved)
-
-
-characterize = char_module("characterize")
 
 CASES = os.path.join(ROOT, "tests", "cases", "liberty")
 SETTINGS = os.path.join(ROOT, "char", "settings.tsv")
@@ -107,8 +90,9 @@ def results_of(path, cell, edges):
 
 
 @pytest.mark.parametrize("path", LIBS, ids=os.path.basename)
-def test_writer_derives_the_committed_max_capacitance(path):
-    cell = lp.cell(lp.read(path))
+@pytest.mark.parametrize("name", ac.cells())
+def test_writer_derives_the_committed_max_capacitance(path, name):
+    cell = lp.cell(lp.read(path), name)
     edges = characterize.profile(cell.args[0])["edges"]
     r, slews, loads = results_of(path, cell.args[0], edges)
     cfg = dict(bench.load_settings(SETTINGS), slews=slews, loads=loads)
@@ -144,6 +128,21 @@ def test_limit_cases_differ_from_base_in_one_place():
             assert sum(a != b for a, b in zip(base, text)) == 1, case
         else:
             assert len(base) - len(text) == 1 and all(x in base for x in text), case
+
+
+@pytest.mark.parametrize("path", LIBS, ids=os.path.basename)
+def test_every_cell_of_the_list_has_its_outputs_checked(path):
+    names = {w.split(": ", 1)[1].split("/")[0] for w, _ in outputs(path)}
+    assert names == set(ac.cells())
+    for cell in ac.cells():
+        p = subprocess.run([PY, os.path.join(ROOT, "char", "limits.py"), "--cell", cell, path], capture_output=True, text=True)
+        assert p.returncode == 0 and f"({cell}): every output within" in p.stdout, p.stdout + p.stderr
+
+
+def test_limits_cli_names_a_cell_not_in_the_file():
+    p = subprocess.run([PY, os.path.join(ROOT, "char", "limits.py"), "--cell", "case_nosuch",
+                        os.path.join(CASES, "limits_base.lib")], capture_output=True, text=True)
+    assert p.returncode == 1 and "no cell 'case_nosuch'" in p.stdout, p.stdout + p.stderr
 
 
 def test_broken_liberty_is_named():

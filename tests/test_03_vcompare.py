@@ -1,11 +1,12 @@
 """Verilog model vs ngspice (benches/vcompare): one stimulus, Q sampled in every slot.
 
-Passing case: the model (functional, and with a specify block generated from the case Liberty)
-agrees with ngspice on the hand schematic at tt_027C_1v80 and ss_n40C_1v60 in all 108 samples.
-Failing cases: a rising-edge-only model and a reset-wins model (tests/cases) disagree, in the
-slots where they should; an intermediate ngspice level and a Verilog X are failures; the command
+Passing case, for every cell of the list: the cell's model (functional, and with a specify block
+generated from the case Liberty) agrees with ngspice on its hand schematic at tt_027C_1v80 and
+ss_n40C_1v60 in all 108 samples.
+Failing cases: a rising-edge-only model and a reset-wins model (tests/cases, of the cell their
+module names) disagree, in the slots where they should; an intermediate ngspice level and a Verilog X are failures; the command
 line exits 1 on a wrong model. Bad input (unknown corner, missing netlist) is a named error.
-The real run on the RC-extracted netlist is `make vcompare`.
+The real run on each cell's RC-extracted netlist is `make vcompare`.
 """
 import os
 import subprocess
@@ -19,28 +20,48 @@ sys.path[:0] = [os.path.join(ROOT, "benches", "vcompare"), os.path.join(ROOT, "t
 import stimulus as st  # noqa: E402
 import vcompare as vc  # noqa: E402
 
-CELL = "ardef_sc__tgdetbb_1"
-SCHEMATIC = os.path.join(ROOT, "cells", CELL, f"{CELL}.spice")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import ardef_common as ac  # noqa: E402
+
+CELLS = ac.cells()
 CASES = os.path.join(ROOT, "tests", "cases")
+RISE_ONLY = [os.path.join(CASES, f) for f in sorted(os.listdir(CASES)) if f.endswith("_rise_only.v")][0]
+RESET_WINS = [os.path.join(CASES, f) for f in sorted(os.listdir(CASES)) if f.endswith("_reset_wins.v")][0]
+CASE_CELL = vc.module_of(RISE_ONLY)      # the cell the wrong models stand in for
 CORNERS = ["tt_027C_1v80", "ss_n40C_1v60"]
 RUN = os.path.join(ROOT, "build", "vcompare", "test_03_vcompare")
+_SPICE = {}
+
+
+def schematic(cell):
+    """A cell's hand schematic (the LVS reference)."""
+    return os.path.join(ROOT, "cells", cell, f"{cell}.spice")
+
+
+def spice_of(cell):
+    """ngspice samples of a cell's schematic at both CI corners (one run each, in parallel; once a session)."""
+    if cell not in _SPICE:
+        run = vc.spicerun.run_folder(os.path.join(RUN, cell))
+        _SPICE[cell] = vc.run_spice(schematic(cell), cell, CORNERS, run, 5e-15, 0.1e-9)
+    return _SPICE[cell]
 
 
 @pytest.fixture(scope="module")
 def spice():
-    """ngspice samples of the schematic at both CI corners (one run each, in parallel)."""
-    return vc.run_spice(SCHEMATIC, CORNERS, vc.spicerun.run_folder(RUN), 5e-15, 0.1e-9)
+    """ngspice samples of the schematic of the cell the wrong models stand in for."""
+    return spice_of(CASE_CELL)
 
 
 @pytest.fixture(scope="module")
 def specify_dir(tmp_path_factory):
-    """A folder holding a specify file generated from the case Liberty."""
+    """A folder holding, for every cell of the list, a specify file generated from the case Liberty."""
     d = tmp_path_factory.mktemp("spec")
     gen = os.path.join(ROOT, "benches", "verilog", "gen_specify.py")
     lib = os.path.join(CASES, "ardef_sc__case_specify.lib")
-    p = subprocess.run([sys.executable, gen, "--lib", lib, "--out", str(d / f"{CELL}.specify.vh")],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
+    for cell in CELLS:
+        p = subprocess.run([sys.executable, gen, "--lib", lib, "--out", str(d / f"{cell}.specify.vh")],
+                           capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
     return str(d)
 
 
@@ -50,23 +71,26 @@ def verilog(model, functional=True, inc=None):
     return vc.run_verilog(model, folder, functional, inc)
 
 
-def test_spice_levels_are_clean(spice):
+@pytest.mark.parametrize("cell", CELLS)
+def test_spice_levels_are_clean(cell):
     for c in CORNERS:
-        assert set(spice[c]) == {"0", "1"}, (c, spice[c])
+        assert set(spice_of(cell)[c]) == {"0", "1"}, (c, spice_of(cell)[c])
 
 
-def test_model_agrees_functional(spice):
-    lines, bad = vc.compare(verilog(vc.MODEL), spice)
+@pytest.mark.parametrize("cell", CELLS)
+def test_model_agrees_functional(cell):
+    lines, bad = vc.compare(verilog(vc.model_of(cell)), spice_of(cell))
     assert bad == 0, "\n".join(ln for ln in lines if "MISMATCH" in ln)
 
 
-def test_model_agrees_with_specify_delays(spice, specify_dir):
-    lines, bad = vc.compare(verilog(vc.MODEL, False, specify_dir), spice)
+@pytest.mark.parametrize("cell", CELLS)
+def test_model_agrees_with_specify_delays(specify_dir, cell):
+    lines, bad = vc.compare(verilog(vc.model_of(cell), False, specify_dir), spice_of(cell))
     assert bad == 0, "\n".join(ln for ln in lines if "MISMATCH" in ln)
 
 
 def test_rise_only_model_fails(spice):
-    v = verilog(os.path.join(CASES, f"{CELL}_rise_only.v"))
+    v = verilog(RISE_ONLY)
     lines, bad = vc.compare(v, spice)
     assert bad > 0
     # the falling edge at slot 16 takes D=1 in the cell; a rising-edge flop keeps 0
@@ -74,7 +98,7 @@ def test_rise_only_model_fails(spice):
 
 
 def test_reset_wins_model_fails(spice):
-    v = verilog(os.path.join(CASES, f"{CELL}_reset_wins.v"))
+    v = verilog(RESET_WINS)
     lines, bad = vc.compare(v, spice)
     assert bad > 0
     # slots 71-72 and 78-80: SET_B and RESET_B both low: the cell gives 1 (set wins); nowhere else
@@ -86,12 +110,12 @@ def test_intermediate_level_is_a_failure(spice):
     t = np.array([0.0, 1.0])
     mid = vc.classify(t, np.array([0.9, 0.9]), 1.8)
     assert set(mid) == {"m"}
-    lines, bad = vc.compare(verilog(vc.MODEL), {"tt_027C_1v80": mid})
+    lines, bad = vc.compare(verilog(vc.model_of(CASE_CELL)), {"tt_027C_1v80": mid})
     assert bad == st.N_SLOTS
 
 
 def test_verilog_x_is_a_failure(spice):
-    v = ["x"] + verilog(vc.MODEL)[1:]
+    v = ["x"] + verilog(vc.model_of(CASE_CELL))[1:]
     assert vc.compare(v, spice)[1] == 1
 
 
@@ -108,23 +132,55 @@ def cli(*args):
 
 
 def test_cli_exits_1_on_wrong_model():
-    p = cli("--netlist", SCHEMATIC, "--corners", "tt_027C_1v80", "--functional",
-            "--model", os.path.join(CASES, f"{CELL}_rise_only.v"), "--run", RUN + "_cli")
+    p = cli("--cell", CASE_CELL, "--netlist", schematic(CASE_CELL), "--corners", "tt_027C_1v80", "--functional",
+            "--model", RISE_ONLY, "--run", RUN + "_cli")
     assert p.returncode == 1 and "FAIL" in p.stdout, p.stdout + p.stderr
     assert os.path.isfile(os.path.join(RUN + "_cli", "report.txt"))
 
 
 @pytest.mark.parametrize("args,word", [
-    (["--netlist", SCHEMATIC, "--corners", "xx_000C_0v00"], "xx_000C_0v00"),
-    (["--netlist", "no/such.spice"], "no/such.spice"),
+    (["--cell", CASE_CELL, "--netlist", schematic(CASE_CELL), "--corners", "xx_000C_0v00"], "xx_000C_0v00"),
+    (["--cell", CASE_CELL, "--netlist", "no/such.spice"], "no/such.spice"),
+    (["--cell", "ardef_sc__nosuch_1", "--netlist", schematic(CASE_CELL)], "ardef_sc__nosuch_1"),
 ])
 def test_bad_input_is_named(args, word):
     p = cli(*args, "--functional", "--run", RUN + "_bad")
     assert p.returncode == 2 and word in p.stderr, p.stderr
 
 
+def test_model_or_netlist_of_another_cell_is_named(tmp_path):
+    other = tmp_path / "other.v"
+    other.write_text(open(RISE_ONLY).read().replace(f"module {CASE_CELL} ", "module ardef_sc__other_1 "))
+    p = cli("--cell", CASE_CELL, "--netlist", schematic(CASE_CELL), "--model", str(other), "--functional",
+            "--run", str(tmp_path / "run"))
+    assert p.returncode == 2 and f"defines module ardef_sc__other_1, not {CASE_CELL}" in p.stderr, p.stderr
+    net = tmp_path / "other.spice"
+    net.write_text(open(schematic(CASE_CELL)).read().replace(f".subckt {CASE_CELL} ", ".subckt ardef_sc__other_1 "))
+    p = cli("--cell", CASE_CELL, "--netlist", str(net), "--functional", "--run", str(tmp_path / "run"))
+    assert p.returncode == 2 and f"has no .subckt {CASE_CELL}" in p.stderr, p.stderr
+
+
 def test_unknown_kit_is_named(tmp_path):
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "vcompare", "vcompare.py"), "--netlist",
-                        SCHEMATIC, "--functional", "--run", str(tmp_path / "run")], capture_output=True, text=True,
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "vcompare", "vcompare.py"), "--cell", CASE_CELL,
+                        "--netlist", schematic(CASE_CELL), "--functional", "--run", str(tmp_path / "run")],
+                       capture_output=True, text=True,
                        env=dict(os.environ, PDK="nokit"))
     assert p.returncode == 2 and "kit 'nokit'" in p.stderr, p.stderr
+
+
+def gate_record(gate, cell):
+    """The record a passing per-cell gate leaves (mk/config.mk gate_ok), removed first."""
+    rec = os.path.join(ROOT, "build", "gates", gate, f"{cell}.ok")
+    if os.path.exists(rec):
+        os.remove(rec)
+    return rec
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_make_vcompare_on_the_extracted_cell(cell):
+    """The gate itself: the cell's model with its committed specify vs ngspice on its R+C extraction."""
+    rec = gate_record("vcompare", cell)
+    p = subprocess.run(["make", "-C", ROOT, f"vcompare-{cell}", "CORNERS=" + " ".join(CORNERS)],
+                       capture_output=True, text=True, timeout=1800)
+    assert p.returncode == 0 and f"PASS: {cell}: 0 of {st.N_SLOTS} samples disagree" in p.stdout, p.stdout + p.stderr
+    assert "--functional" not in p.stdout and os.path.exists(rec)

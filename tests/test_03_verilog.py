@@ -1,12 +1,12 @@
-"""Verilog model of ardef_sc__tgdetbb_1 and its generated specify block (benches/verilog).
+"""Verilog model of every cell of the list and its generated specify block (benches/verilog).
 
 Generator and checker on the hand-written case Liberty tests/cases/ardef_sc__case_specify.lib
 (every number distinct): the generated file passes the check; one delay changed, a statement
 removed, rise/fall swapped or a different table point fail it; a Liberty without an arc, a point
-outside a table or a missing file are errors that write nothing. The model compiles in all its
-modes, applies the generated delays on both edges, and behaves as the cell: both edges,
-asynchronous set/reset, SET_B wins, X without power. The committed specify agrees with the
-committed Liberty when that Liberty exists (skipped, with the reason, when it does not).
+outside a table or a missing file are errors that write nothing. Each cell's model compiles in
+all its modes, applies the generated delays on both edges, and behaves as the cell: both edges,
+asynchronous set/reset, SET_B wins, X without power. Each cell's committed specify agrees with its
+cell in the committed library Liberty (skipped, with the reason, when that does not exist yet).
 """
 import os
 import re
@@ -20,12 +20,24 @@ sys.path[:0] = [os.path.join(ROOT, "benches", "verilog"), os.path.join(ROOT, "be
 import libedit  # noqa: E402
 import liberty  # noqa: E402
 
-CELL = "ardef_sc__tgdetbb_1"
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import ardef_common as ac  # noqa: E402
+
+CELLS = ac.cells()
 GEN = os.path.join(ROOT, "benches", "verilog", "gen_specify.py")
 CASE = os.path.join(ROOT, "tests", "cases", "ardef_sc__case_specify.lib")
-MODEL = os.path.join(ROOT, "cells", CELL, f"{CELL}.v")
+CELL = liberty.cell_of(CASE)         # the case Liberty's one cell
 REAL_LIB = os.path.join(ROOT, "lib", "ardef_sc__tt_027C_1v80.lib")
-SPECIFY = os.path.join(ROOT, "cells", CELL, f"{CELL}.specify.vh")
+
+
+def model(cell):
+    """A cell's hand-written Verilog model."""
+    return os.path.join(ROOT, "cells", cell, f"{cell}.v")
+
+
+def specify(cell):
+    """A cell's committed (generated) specify file."""
+    return os.path.join(ROOT, "cells", cell, f"{cell}.specify.vh")
 
 
 def gen(*args):
@@ -41,6 +53,16 @@ def case_vh(tmp_path_factory):
     p = gen("--lib", CASE, "--out", str(out))
     assert p.returncode == 0, p.stdout + p.stderr
     return out
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def cell_vh(request, tmp_path_factory):
+    """(cell of the list, its model, an include dir holding the case Liberty's specify under the cell's name)."""
+    cell = request.param
+    d = tmp_path_factory.mktemp(f"specify_{cell}")
+    p = gen("--lib", CASE, "--out", str(d / f"{cell}.specify.vh"))
+    assert p.returncode == 0, p.stdout + p.stderr
+    return cell, model(cell), d
 
 
 def edit(src, dst, old, new):
@@ -125,11 +147,11 @@ def test_bad_input_names_it_and_writes_nothing(tmp_path, args, word):
     assert p.returncode == 2 and word in p.stderr and not out.exists(), p.stderr
 
 
-def icarus(tmp_path, inc, tb, *defines):
-    """Compile the model with a testbench and run it; stdout of vvp."""
+def icarus(tmp_path, inc, tb, mdl, *defines):
+    """Compile a model with a testbench and run it; stdout of vvp."""
     vvp = tmp_path / "sim.vvp"
     cmd = ["iverilog", "-g2005", "-gspecify", *[f"-D{d}" for d in defines], "-I", str(inc),
-           "-o", str(vvp), str(tb), MODEL]
+           "-o", str(vvp), str(tb), mdl]
     p = subprocess.run(cmd, capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
@@ -142,9 +164,9 @@ module tb;
   reg CLK = 0, D = 0, S = 1, R = 0, P = 1;
   wire Q;
 `ifdef USE_POWER_PINS
-  ardef_sc__tgdetbb_1 u (.Q(Q), .D(D), .CLK(CLK), .SET_B(S), .RESET_B(R), .VPWR(P), .VGND(1'b0), .VPB(P), .VNB(1'b0));
+  CELL u (.Q(Q), .D(D), .CLK(CLK), .SET_B(S), .RESET_B(R), .VPWR(P), .VGND(1'b0), .VPB(P), .VNB(1'b0));
 `else
-  ardef_sc__tgdetbb_1 u (.Q(Q), .D(D), .CLK(CLK), .SET_B(S), .RESET_B(R));
+  CELL u (.Q(Q), .D(D), .CLK(CLK), .SET_B(S), .RESET_B(R));
 `endif
   always @(Q) $display("T %0t Q %b", $realtime, Q);
   initial begin
@@ -164,10 +186,16 @@ def events(out):
     return sorted(last.items())
 
 
-def test_model_function(tmp_path, case_vh):
+def tb_file(tmp_path, cell, text=TB):
+    """The testbench file for one cell."""
     tb = tmp_path / "tb.v"
-    tb.write_text(TB)
-    got = events(icarus(tmp_path, case_vh.parent, tb, "FUNCTIONAL", "USE_POWER_PINS"))
+    tb.write_text(text.replace("CELL u (", f"{cell} u ("))
+    return tb
+
+
+def test_model_function(tmp_path, cell_vh):
+    cell, mdl, inc = cell_vh
+    got = events(icarus(tmp_path, inc, tb_file(tmp_path, cell), mdl, "FUNCTIONAL", "USE_POWER_PINS"))
     # reset at 0; rise at 6 takes 1; fall at 10 takes 0; rise at 14 takes 1; fall at 16 keeps 1;
     # set at 18 (held over edges 20, 24 with D=0); released at 26; reset at 28; set+reset at 30: 1;
     # set released at 32 with reset low: 0; reset released 34; rise at 36 takes D=0 (already 0); power off 38: x
@@ -175,34 +203,57 @@ def test_model_function(tmp_path, case_vh):
                    (32000, "0"), (38000, "x")], got
 
 
-def test_specify_delays_applied_on_both_edges(tmp_path, case_vh):
-    tb = tmp_path / "tb.v"
-    tb.write_text(TB.replace("#2 P = 0; ", ""))
-    got = events(icarus(tmp_path, case_vh.parent, tb))
+def test_specify_delays_applied_on_both_edges(tmp_path, cell_vh):
+    cell, mdl, inc = cell_vh
+    got = events(icarus(tmp_path, inc, tb_file(tmp_path, cell, TB.replace("#2 P = 0; ", "")), mdl))
     # rising edge rise 0.2601, falling edge fall 0.2506, clear 0.2311, preset 0.2309 (ns, to 1 ps)
     assert (6260, "1") in got and (10251, "0") in got and (28231, "0") in got and (30231, "1") in got, got
 
 
-def test_model_compiles_without_power_pins(tmp_path, case_vh):
-    tb = tmp_path / "tb.v"
-    tb.write_text(TB.replace("#2 P = 0; ", ""))
-    got = events(icarus(tmp_path, case_vh.parent, tb, "FUNCTIONAL"))
+def test_model_compiles_without_power_pins(tmp_path, cell_vh):
+    cell, mdl, inc = cell_vh
+    got = events(icarus(tmp_path, inc, tb_file(tmp_path, cell, TB.replace("#2 P = 0; ", "")), mdl, "FUNCTIONAL"))
     assert got[:3] == [(0, "0"), (6000, "1"), (10000, "0")], got
 
 
-def test_committed_specify_agrees_with_committed_liberty():
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_specify_agrees_with_committed_liberty(cell):
     if not os.path.isfile(REAL_LIB):
         pytest.skip(f"{os.path.relpath(REAL_LIB, ROOT)} not there yet (characterizer output)")
-    assert os.path.isfile(SPECIFY), "run make verilog-specify"
-    p = gen("--lib", REAL_LIB, "--check", SPECIFY)
-    assert p.returncode == 0, p.stdout + p.stderr
+    assert os.path.isfile(specify(cell)), "run make verilog-specify"
+    p = gen("--lib", REAL_LIB, "--cell", cell, "--check", specify(cell))
+    assert p.returncode == 0 and f"cell {cell} (0 differences)" in p.stdout, p.stdout + p.stderr
+    assert f"(cell {cell})" in open(specify(cell)).read()
 
 
-def test_committed_specify_check_fails_when_changed(tmp_path):
-    if not (os.path.isfile(REAL_LIB) and os.path.isfile(SPECIFY)):
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_specify_check_fails_when_changed(tmp_path, cell):
+    if not (os.path.isfile(REAL_LIB) and os.path.isfile(specify(cell))):
         pytest.skip("committed Liberty or specify not there yet")
-    text = open(SPECIFY).read()
+    text = open(specify(cell)).read()
     m = re.search(r"\( posedge CLK => \( Q \+: D \) \) = \( (\d+\.\d+)", text)
     bad = tmp_path / "bad.vh"
     bad.write_text(text.replace(m.group(1), f"{float(m.group(1)) + 0.001:.4f}", 1))
-    assert gen("--lib", REAL_LIB, "--check", str(bad)).returncode == 1
+    assert gen("--lib", REAL_LIB, "--cell", cell, "--check", str(bad)).returncode == 1
+
+
+def test_a_library_of_several_cells_needs_the_cell_named(tmp_path):
+    text = open(CASE).read()
+    a = text.index(f'cell ("{CELL}")')
+    two = tmp_path / "two.lib"
+    two.write_text(text[:a] + text[a:].replace(f'cell ("{CELL}")', 'cell ("ardef_sc__other_1")', 1)[:-2]
+                   + "\n" + text[a:])
+    out = tmp_path / "never.vh"
+    p = gen("--lib", str(two), "--out", str(out))
+    assert p.returncode == 2 and "holds 2 cells" in p.stderr and not out.exists(), p.stderr
+    p = gen("--lib", str(two), "--cell", CELL, "--out", str(out))
+    assert p.returncode == 0 and out.exists(), p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_make_verilog_check_records_the_gate(cell):
+    rec = os.path.join(ROOT, "build", "gates", "verilog-check", f"{cell}.ok")
+    if os.path.exists(rec):
+        os.remove(rec)
+    p = subprocess.run(["make", "-C", ROOT, f"verilog-check-{cell}"], capture_output=True, text=True)
+    assert p.returncode == 0 and f"cell {cell} (0 differences)" in p.stdout and os.path.exists(rec), p.stdout + p.stderr

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Corrupted copies of a Liberty, and whether the independent check catches each of them.
 
-  corruptions.py --lib L --measured <run>/measured.json [--out folder]
+  corruptions.py --lib L --measured <run>/measured.json [--cell C] [--out folder]
 
 The standard list, built from the entries the check measured: every entry x2 and x0.5 (and the
 max_capacitance of the measured output limit); rise/fall
@@ -110,9 +110,10 @@ def _within(lib, e, meas):
     return indep.judge(ent, planmod.lib_value(lib, e.ref, e.point), meas)[0]
 
 
-def run(lib_path, measured_json, folder):
-    """[(name, verdict, failing keys)] of every standard corruption of a Liberty."""
-    good = liberty.Library(lib_path, indep.CELL)
+def run(lib_path, measured_json, folder, cell=None):
+    """[(name, verdict, failing keys)] of every standard corruption of a Liberty's cell (the one
+    given, else the one measured.json names, else the file's only cell)."""
+    good = indep.load_lib(lib_path, cell or indep.measured_cell(measured_json))
     entries, meas = indep.load_measured(measured_json)
     results = []
     for k, (name, fn) in enumerate(standard(good, entries)):
@@ -120,7 +121,7 @@ def run(lib_path, measured_json, folder):
         fn(bad)
         path = os.path.join(folder, f"corrupt{k:03d}.lib")
         atomic_write(path, libedit.dump(bad, f"corrupted copy: {name}"))
-        lib = liberty.Library(path, indep.CELL)
+        lib = liberty.Library(path, good.cell_name)
         lines, _ = indep.compare(lib, entries, meas)
         failing = {ln.split(" [")[0][5:] for ln in lines if ln.startswith("FAIL")}
         changed = [e for e in entries if planmod.lib_value(lib, e.ref, e.point) != planmod.lib_value(good, e.ref, e.point)]
@@ -139,6 +140,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--lib", required=True)
     ap.add_argument("--measured", required=True)
+    ap.add_argument("--cell", help="cell of the Liberty (default: measured.json's, else the only one)")
     ap.add_argument("--out", help="folder for the corrupted copies (default: beside measured.json)")
     a = ap.parse_args()
     for p in (a.lib, a.measured):
@@ -146,7 +148,7 @@ def main():
             raise ArdefError(f"not found: {p}")
     folder = a.out or os.path.join(os.path.dirname(os.path.abspath(a.measured)), "corrupt")
     try:
-        res = run(a.lib, a.measured, folder)
+        res = run(a.lib, a.measured, folder, a.cell)
     except liberty.LibertyError as e:
         raise ArdefError(str(e))
     lines = [f"{v:17s} {n}" + (f"  (fails: {', '.join(f)})" if f else "") for n, v, f in res]

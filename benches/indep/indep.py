@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Independent check of a Liberty: re-measure one entry of every entry type with our own decks.
 
-  indep.py --lib L [--corner C] [--netlist N] [--run build/indep/<run>] [--full]
+  indep.py --lib L [--cell C] [--corner C] [--netlist N] [--run build/indep/<run>] [--full]
       measure (ngspice, parallel decks) -> <run>/measured.json, then compare -> <run>/report.txt
-  indep.py --lib L --measured M.json [--report R]
+  indep.py --lib L [--cell C] --measured M.json [--report R]
       compare only: the Liberty's values at the measured table points against M.json
+
+--cell: the cell of the Liberty to check (default: the cell measured.json names, else the file's
+only cell); its netlist defaults to the R+C extraction build/cells/<cell>/extract/<cell>_rc.spice.
 
 Entry types: cell_rise/cell_fall/rise_transition/fall_transition of the rising_edge and
 falling_edge CLK->Q arcs; setup/hold rising/falling (D rise and fall); recovery; removal;
@@ -31,8 +34,6 @@ import plan as planmod  # noqa: E402
 import spicerun  # noqa: E402
 from ardef_common import ArdefError, atomic_write, corners, main_guard  # noqa: E402
 
-CELL = "ardef_sc__tgdetbb_1"
-RC_NETLIST = os.path.join(ROOT, "build", "cells", CELL, "extract", f"{CELL}_rc.spice")
 SI = {"delay": "t", "transition": "t", "limit": "t", "constraint": "t", "mpw": "t", "power": "e", "leakage": "p",
       "cap": "c"}
 
@@ -64,7 +65,7 @@ def _pt_si(lib, entry, var, default=None):
 
 def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     """Deck texts for the static, leakage and bisection runs, and how to read them back."""
-    pins = spicerun.subckt_pins(netlist)
+    pins = spicerun.subckt_pins(netlist, lib.cell_name)
     head, _ = spicerun.header(c["name"], netlist, f"independent check of {os.path.basename(lib.path)}")
     vdd, th = c["vdd"], decks.Thresholds(lib)
     delay_pts, tags = {}, {}
@@ -217,6 +218,18 @@ def compare(lib, entries, measured):
     return lines, bad
 
 
+def rc_netlist(cell):
+    """The R+C extraction of a cell (the default netlist)."""
+    return os.path.join(ROOT, "build", "cells", cell, "extract", f"{cell}_rc.spice")
+
+
+def measured_cell(path):
+    """The cell a measuring run (measured.json) measured, or None (an older file)."""
+    if not os.path.isfile(path):
+        raise ArdefError(f"measurement not found: {path}")
+    return json.load(open(path)).get("cell")
+
+
 def load_measured(path):
     """Entries and measurements stored by a measuring run (measured.json)."""
     if not os.path.isfile(path):
@@ -226,12 +239,12 @@ def load_measured(path):
     return entries, {d["key"]: (d["measured"], d["note"]) for d in data["entries"]}
 
 
-def _load_lib(path):
-    """The Liberty, or a named input error."""
+def load_lib(path, cell=None):
+    """The Liberty's cell (the one given, else the file's only cell), or a named input error."""
     if not os.path.isfile(path):
         raise ArdefError(f"Liberty not found: {path}")
     try:
-        return liberty.Library(path, CELL)
+        return liberty.Library(path, liberty.cell_of(path, cell))
     except liberty.LibertyError as e:
         raise ArdefError(str(e))
 
@@ -240,8 +253,9 @@ def main():
     """Command line: measure and compare, or compare a stored measurement."""
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--lib", required=True)
+    ap.add_argument("--cell", help="cell of the Liberty (default: measured.json's, else the only one)")
     ap.add_argument("--corner")
-    ap.add_argument("--netlist", default=RC_NETLIST)
+    ap.add_argument("--netlist", help="default: the cell's R+C extraction")
     ap.add_argument("--run", default=os.path.join(ROOT, "build", "indep", "main"))
     ap.add_argument("--measured", help="compare only, against this measured.json")
     ap.add_argument("--report")
@@ -250,7 +264,8 @@ def main():
     ap.add_argument("--full", action="store_true", help="every recovery/removal arc, SET_B/RESET_B widths")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     a = ap.parse_args()
-    lib = _load_lib(a.lib)
+    lib = load_lib(a.lib, a.cell or (measured_cell(a.measured) if a.measured else None))
+    a.netlist = a.netlist or rc_netlist(lib.cell_name)
     try:
         if a.measured:
             entries, measured = load_measured(a.measured)
@@ -260,11 +275,12 @@ def main():
             if c is None:
                 raise ArdefError(f"unknown corner '{a.corner}'")
             spicerun.check_kit()
-            spicerun.subckt_pins(a.netlist)
+            spicerun.subckt_pins(a.netlist, lib.cell_name)
             entries = planmod.plan(lib, a.slew, a.load, a.full)
             folder = spicerun.run_folder(a.run)
             measured = measure(lib, entries, c, a.netlist, folder, a.load, a.jobs, a.slew)
-            data = dict(generated_by="benches/indep/indep.py, do not edit", liberty=os.path.abspath(a.lib), corner=c["name"], netlist=os.path.abspath(a.netlist),
+            data = dict(generated_by="benches/indep/indep.py, do not edit", liberty=os.path.abspath(a.lib),
+                        cell=lib.cell_name, corner=c["name"], netlist=os.path.abspath(a.netlist),
                         entries=[dict(e.as_dict(), measured=measured[e.key][0], note=measured[e.key][1])
                                  for e in entries])
             atomic_write(os.path.join(folder, "measured.json"), json.dumps(data, indent=1) + "\n")
@@ -272,7 +288,7 @@ def main():
         lines, bad = compare(lib, entries, measured)
     except (liberty.LibertyError, ValueError) as e:
         raise ArdefError(str(e))
-    verdict = f"{'FAIL' if bad else 'PASS'}: {bad} of {len(entries)} entries outside tolerance ({a.lib})"
+    verdict = f"{'FAIL' if bad else 'PASS'}: {bad} of {len(entries)} entries outside tolerance ({a.lib}, {lib.cell_name})"
     if report:
         atomic_write(report, "\n".join([f"# generated by benches/indep/indep.py, do not edit"] + lines + [verdict]) + "\n")
     print("\n".join(lines + [verdict]))

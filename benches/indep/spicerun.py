@@ -20,7 +20,6 @@ set ng_nomodcheck
 set skywaterpdk
 set rndseed=12345
 """
-CELL = "ardef_sc__tgdetbb_1"
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
@@ -32,8 +31,16 @@ def run_folder(path):
     return path
 
 
-def subckt_pins(netlist, cell=CELL):
-    """Pin names of .subckt cell in a netlist, or ArdefError naming what is missing."""
+class Pins(list):
+    """Pin names of a cell's .subckt, in order; .cell is the subcircuit's (the cell's) name."""
+
+    def __init__(self, pins, cell):
+        super().__init__(pins)
+        self.cell = cell
+
+
+def subckt_pins(netlist, cell):
+    """Pins (names in order, and the cell) of .subckt cell in a netlist, or ArdefError naming what is missing."""
     if not os.path.isfile(netlist):
         raise ArdefError(f"netlist not found: {netlist}")
     text = re.sub(r"\n\+", " ", open(netlist).read())
@@ -44,13 +51,14 @@ def subckt_pins(netlist, cell=CELL):
     need = {"CLK", "D", "SET_B", "RESET_B", "Q", "VPWR", "VGND"}
     if not need <= set(pins):
         raise ArdefError(f"netlist {netlist}: .subckt {cell} lacks pins {sorted(need - set(pins))}")
-    return pins
+    return Pins(pins, cell)
 
 
 def instance(name, pins, nets, vdd_net="vdd"):
-    """X line of one cell instance: nets maps pin -> net, supplies default to vdd_net/0."""
+    """X line of one instance of the cell of `pins` (subckt_pins): nets maps pin -> net, supplies
+    default to vdd_net/0."""
     sup = dict(SUPPLY, VPWR=vdd_net, VPB=vdd_net)
-    return f"X{name} " + " ".join(nets.get(p, sup.get(p)) or _unknown(p) for p in pins) + f" {CELL}"
+    return f"X{name} " + " ".join(nets.get(p, sup.get(p)) or _unknown(p) for p in pins) + f" {pins.cell}"
 
 
 def _unknown(pin):

@@ -4,6 +4,8 @@
   gen_specify.py --lib L [--cell C] [--slew 0.1] [--load 0.005] --out F.specify.vh   (generate)
   gen_specify.py --lib L [--cell C] [--slew 0.1] [--load 0.005] --check F.specify.vh (check)
 
+--cell names the cell of a library file that holds several (default: the file's only cell).
+
 Every number is read from the Liberty at one stated table point: input, related-pin and
 constrained-pin transition = --slew ns, output load = --load pF, multilinear interpolation
 inside the table (a point outside a table is an error, never extrapolated). Written in ns
@@ -186,7 +188,7 @@ def main():
     """Command line: generate with --out, or check with --check."""
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--lib", required=True)
-    ap.add_argument("--cell", default="ardef_sc__tgdetbb_1")
+    ap.add_argument("--cell", help="cell of the Liberty (default: the file's only cell)")
     ap.add_argument("--slew", type=float, default=0.1, help="transition, ns (20-80%%)")
     ap.add_argument("--load", type=float, default=0.005, help="output load, pF")
     g = ap.add_mutually_exclusive_group(required=True)
@@ -196,7 +198,7 @@ def main():
     if not os.path.isfile(a.lib):
         raise ArdefError(f"Liberty not found: {a.lib}")
     try:
-        lib = liberty.Library(a.lib, a.cell)
+        lib = liberty.Library(a.lib, liberty.cell_of(a.lib, a.cell))
         point = Point(a.slew, a.load)
         if a.out:
             atomic_write(a.out, render(lib, point))
@@ -209,7 +211,7 @@ def main():
         raise ArdefError(str(e))
     for e in errs:
         print(f"FAIL {e}")
-    print(f"{'FAIL' if errs else 'PASS'}: {a.check} vs {a.lib} ({len(errs)} differences)")
+    print(f"{'FAIL' if errs else 'PASS'}: {a.check} vs {a.lib}, cell {lib.cell_name} ({len(errs)} differences)")
     return 1 if errs else 0
 
 

@@ -110,13 +110,35 @@ def _unit(text, table):
     return float(m.group(1) or 1) * table[m.group(2).lower()]
 
 
+def cell_names(path):
+    """Names of the cell groups of a Liberty file, in file order (read by pattern, not parsed)."""
+    try:
+        with open(path) as f:
+            text = re.sub(r"/\*.*?\*/", "", f.read(), flags=re.S)
+    except OSError as e:
+        raise LibertyError(f"cannot read Liberty {path}: {e.strerror}")
+    return re.findall(r'\bcell\s*\(\s*"?([^"\s)]+)"?\s*\)', text)
+
+
+def cell_of(path, given=None):
+    """The cell to read: the one given (it must be in the file), else the file's only cell."""
+    names = cell_names(path)
+    if given:
+        if given not in names:
+            raise LibertyError(f"{path}: no cell '{given}' (cells: {', '.join(names) or 'none'})")
+        return given
+    if len(names) != 1:
+        raise LibertyError(f"{path} holds {len(names)} cells ({', '.join(names)}): name one with --cell")
+    return names[0]
+
+
 class Library:
     """Header (units, templates) and one cell of a Liberty file."""
 
     def __init__(self, path, cell):
         self.path, self.cell_name = path, cell
         with open(path) as f:
-            text = f.read()
+            text = re.sub(r"/\*.*?\*/", " ", f.read(), flags=re.S)     # a comment may say "cell (..."
         m = re.search(r'\bcell\s*\(\s*"?%s"?\s*\)' % re.escape(cell), text)
         if not m:
             raise LibertyError(f"{path}: no cell '{cell}'")

@@ -1,4 +1,5 @@
-"""ARDEF characterization: Liberty text from measured figures (library header like the kit's)."""
+"""ARDEF characterization: Liberty text from measured figures (library header like the kit's); named apart from
+benches/verilog/liberty.py (the benches' reader), so that both can be imported in one test session."""
 
 
 def num(x):

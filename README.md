@@ -107,8 +107,8 @@ build/             everything generated (not committed)
 | `make lef-check xor` | regenerated LEF = committed LEF, pins on labelled shapes; no kit cell equal to ours |
 | `make lef-read` | OpenROAD reads the site LEF and each committed cell LEF (after the platform's tech LEF) without a warning |
 | `make pdn-zones damage-pdn-zones` | no met2/met3 where the platform's power-grid via stacks land on a cell's rails (zones derived from its pdn.tcl by OpenROAD, plus met2.2/met3.2); a strap across the middle rail is caught |
-| `make liberty-check` | Liberty regenerated from ngspice on the R+C netlist, within 1 % / 0.5 ps of `lib/`, read by OpenSTA |
-| `make indep verilog-check vcompare` | independent re-measurement of every Liberty entry type; specify = Liberty; Verilog model = ngspice |
+| `make liberty-check` | every cell characterized by ngspice on its R+C netlist (a make target a cell and corner) and merged into one library file a corner; each cell within 1 % / 0.5 ps of `lib/`, read by OpenSTA with every arc, outputs within their limits, area = its LEF; `lib/` holds exactly the cells of `cells/cells.tsv` |
+| `make indep verilog-check vcompare` | per cell: independent re-measurement of every Liberty entry type; specify = Liberty; Verilog model = ngspice |
 | `make selfcheck selfcheck-fault` | the self-checking counter (Ribas et al.) passes; on the planted-fault copy it fails |
 | `make block block-check` | OpenROAD block with every cell, each under a met4 stripe of the grid; rails, stripes and via stacks, STA at both CI corners, DRC and LVS of the merged GDS |
 | `make damage-lvs damage-drc damage-lef block-damage-lvs` | damaged copies, each caught by its gate (the last: met2 straps across our cell's rail under the grid's stacks, block LVS) |

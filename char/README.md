@@ -1,17 +1,33 @@
 # char/ — Liberty characterization
 
-`characterize.py` drives ngspice on one cell netlist at one corner and writes one library-level
-Liberty file (kit naming `ardef_sc__<corner>.lib`). `make liberty` regenerates into
-`build/char/lib/`; only `make liberty-install` copies to `lib/`; `make liberty-check` regenerates
-and compares with `lib/` (`compare_lib.py`) and checks the new files with OpenSTA (`sta_check.py`).
+`characterize.py` drives ngspice on one cell netlist at one corner and writes a Liberty file holding
+that one cell (`build/char/cells/<cell>/ardef_sc__<corner>.lib`, one make target a cell and corner,
+so cells and corners run in parallel). `merge_lib.py` merges the files of every cell of the list
+(`cells/cells.tsv`) into the library file of the corner (kit naming `build/char/lib/ardef_sc__<corner>.lib`):
+one library group, one set of templates (the parts' common header, which must be the same text),
+then the cells in the order of the list, each cell group copied as written; its comment names, per
+cell, the netlist and its sha256 prefix. `make liberty` does both; only `make liberty-install` copies
+to `lib/` (whole libraries only: every cell of the list). `make liberty-check` runs, per cell
+(`liberty-check-<cell>`, recorded as a gate), the comparison with `lib/` (`compare_lib.py --cell`),
+OpenSTA (`sta_check.py --cell`: no warning, every arc, the register edges of the cell's list row),
+the output limits (`limits.py --cell`) and the area (`area_check.py`: the cell's LEF SIZE); then, for
+the library, that `lib/` holds exactly the cells of the list in order (`merge_lib.py --check-cells`)
+and, with every cell, that the merged files equal `lib/` (a missing or extra cell named) and read as
+corners of one OpenSTA session. `CHAR_JOBS` (ngspice processes of one characterization) is by
+default the cores divided over the make job slots the parts can use (`make -j2` on 8 cores: 4 each).
 The same bench runs on the kit's `sky130_fd_sc_hd__dfbbp_1` (extracted from its own layout,
-`make ref`) for `reports/figures.md` (`make figures`, `figures.py`) and `reports/sweep.md` (`make sweep`).
+`make ref`) for `reports/figures.md` (`make figures`, `figures.py`: every cell of the list, then
+dfbbp_1, at each corner) and `reports/sweep.md` (`make sweep`).
 
 Files: `bench.sp.tmpl` (the deck: cell, four PWL sources, a load), `sim.py` (ngspice processes in
 pipe mode, one a worker thread, many transients each through `alter`), `bench.py` (stimuli,
-measurements, searches), `liberty.py` (writer), `libparse.py` (reader), `limits.py` (output
-limits: max_capacitance from the tables, and their check), `settings.tsv` (every number of the
-bench), `cells.tsv` (cells the characterizer knows: clock edges, LEF for the area).
+measurements, searches), `libwrite.py` (writer), `libparse.py` (reader), `limits.py` (output
+limits: max_capacitance from the tables, and their check), `merge_lib.py` (the library file from
+the cells' files; `--check-cells`), `compare_lib.py`, `sta_check.py`, `area_check.py` (the checks of
+`make liberty-check`), `figures.py`, `targets.py` (reports and design targets: a `*` row of
+`targets.tsv` is a target of every cell of the list), `settings.tsv` (every number of the bench),
+`cells.tsv` (the reference cells the characterizer knows besides the list: clock edges, LEF for the
+area; the library's own cells come from `cells/cells.tsv`).
 
 Method (numbers in `settings.tsv`):
 - thresholds: delay 50-50 %, slew 20-80 %, derate 1.0 (kit); a slew s is a linear ramp of s/0.6.
