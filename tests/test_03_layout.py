@@ -127,4 +127,6 @@ def test_committed_liberty_was_made_from_this_layout(cell):
     libs = glob.glob(os.path.join(ROOT, "lib", "ardef_sc__*.lib"))
     assert libs
     for lib in libs:
-        assert f"(sha256 {digest})" in open(lib).read(), f"{lib} was not made from the current netlist of {cell} {digest}"
+        head = open(lib).read().split("*/", 1)[0]
+        assert re.search(rf"cell {cell}, netlist \S+ \(sha256 {digest}\)", head), \
+            f"{lib} was not made from the current netlist {digest} of {cell}"
