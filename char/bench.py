@@ -329,11 +329,17 @@ def async_table(sim, cfg, kind, pin, edge):
                  [f"{kind} {pin} at CLK {edge} (slew {a})" for a in cs], cs, interp=kind == "recovery")
 
 
-def pulse_metric(sim, cfg, pin, level, slew, edges):
-    """metric(x): a pulse of `pin` at `level` (1 high, 0 low) x ns wide; Q must change once and stay."""
+def pulse_metric(sim, cfg, pin, level, slew, edges, q0=0):
+    """metric(x): a pulse of `pin` at `level` (1 high, 0 low) x ns wide; Q must change once and stay.
+
+    CLK: D is at 1 - q0 from d_early_ns before the pulse and stays there; Q starts at q0 and must take
+    D at the first edge of the pulse that loads Q (the opening edge of a cell that uses it, else the
+    closing edge) within the push-out, then hold it through the other edge and to the end. A cell
+    whose internal clock pulse (a pulsed latch) is cut short by a short CLK pulse fails when the cut
+    pulse no longer writes its latch in time."""
     te, s = cfg["edge_ns"], cfg["async_slew"]
     if pin == "CLK":
-        q0, first = 0, "rise" if level == 1 else "fall"
+        first = "rise" if level == 1 else "fall"
         at_first = first in edges      # Q changes at the opening edge if the cell uses it
 
         def waves_of(x):
@@ -350,10 +356,17 @@ def pulse_metric(sim, cfg, pin, level, slew, edges):
 
 
 def pulse_table(sim, cfg, pin, level, slews, edges):
-    """Minimum pulse width (ns) of `pin` at `level`, one value a slew."""
+    """Minimum pulse width (ns) of `pin` at `level`, one value a slew. CLK: the larger of the two
+    widths at which the cell takes D = 1 (Q rises) and D = 0 (Q falls): the pulse must let the cell
+    capture either value (a latch may need longer to write one of them)."""
     cfg = dict(cfg, search_lo=cfg["pulse_lo"])
-    return chain(cfg, [pulse_metric(sim, cfg, pin, level, a, edges) for a in slews],
-                 [f"min pulse width {pin} {'high' if level else 'low'} (slew {a})" for a in slews], slews)
+    rows = []
+    for q0 in ((0, 1) if pin == "CLK" else (None,)):
+        rows.append(chain(cfg, [pulse_metric(sim, cfg, pin, level, a, edges, q0) for a in slews],
+                          [f"min pulse width {pin} {'high' if level else 'low'}"
+                           + ("" if q0 is None else f" Q {'rise' if q0 == 0 else 'fall'}") + f" (slew {a})"
+                           for a in slews], slews))
+    return [max(v) for v in zip(*rows)]
 
 
 def charge(w, col, t0, t1):

@@ -36,6 +36,7 @@ def test_committed_liberty_passes_independent_check(cell):
         assert f"PASS: 0 of" in report and f"({lib}, {cell})" in report, report[-3000:]
         assert "PASS Q<-CLK rising_edge cell_rise" in report
         assert "PASS Q max_transition at max_capacitance" in report
+        assert "[D=1]" in report and "[D=0]" in report          # the CLK pulse widths: both values
         c = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "indep", "corruptions.py"), "--lib", lib,
                             "--measured", os.path.join(run, "measured.json"), "--out", os.path.join(run, "corrupt")],
                            capture_output=True, text=True, timeout=600)

@@ -19,6 +19,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -477,6 +478,62 @@ def test_search_finds_known_thresholds():
     assert 0.0373 <= step < 0.0373 + c["search_res"]
     with pytest.raises(ValueError, match="synthetic never"):
         bench.search(c, lambda x: float("inf"), "synthetic never", 0.1)
+
+
+class PulsedLatch:
+    """A behavioural dual-edge pulsed latch standing in for ngspice in the bench's pulse searches: its
+    latch is open while P = CLK xor CLK delayed by `tp` (a CLK pulse shorter than tp cuts the internal
+    pulse short, and the closing edge's pulse comes tp after the opening edge); an open interval writes
+    D when it lasts at least `write[D]` ns, and Q follows `dq` ns after the write completes."""
+
+    def __init__(self, vdd, tp=0.12, write=(0.06, 0.04), dq=0.15, step=0.001):
+        self.vdd, self.tp, self.write, self.dq, self.step = vdd, tp, write, dq, step
+        self.count = 0
+
+    def run(self, waves, cload, tstop, tmax):
+        """One 'transient': {time, q} on a fine grid (ns, V)."""
+        self.count += 1
+        t = np.arange(0.0, tstop, self.step)
+        level = {k: np.interp(t, *zip(*waves[k])) > self.vdd / 2 for k in ("vclk", "vd", "vsb", "vrb")}
+        late = np.interp(t - self.tp, t, level["vclk"].astype(float)) > 0.5
+        p = level["vclk"] ^ late
+        q = np.where(~level["vsb"], 1.0, np.where(~level["vrb"], 0.0, np.nan))
+        state, events = q[0], []
+        for a, b in self.open_intervals(t, p):
+            d = float(level["vd"][min(np.searchsorted(t, b), len(t) - 1)])
+            if b - a >= self.write[int(d)] - 1e-9 and d != state:
+                state = d
+                events.append((a + self.write[int(d)] + self.dq + self.step / 3, d))   # off the grid
+        out = np.full_like(t, q[0])
+        for when, v in events:             # a 20 ps linear ramp centred on each output event
+            ramp = np.clip((t - when) / 0.02 + 0.5, 0, 1)
+            out = np.where(t >= when - 0.01, out + (v - out) * ramp, out)
+        return {"time": t, "q": out * self.vdd}
+
+    @staticmethod
+    def open_intervals(t, p):
+        """[(start, end)] of the intervals where p is true."""
+        edges = np.flatnonzero(np.diff(p.astype(int)))
+        starts = [t[i + 1] for i in edges if not p[i]]
+        ends = [t[i + 1] for i in edges if p[i]]
+        return list(zip(starts, ends + [t[-1]] * (len(starts) - len(ends))))
+
+
+@pytest.mark.parametrize("level", [1, 0])
+@pytest.mark.parametrize("write", [(0.06, 0.04), (0.04, 0.06)])
+def test_clk_pulse_width_is_the_worst_captured_value_of_a_pulsed_latch(level, write):
+    """A CLK pulse shorter than the latch's internal pulse cuts it: the search must find the width at
+    which the cut pulse still writes the latch, for the slower of D = 0 and D = 1 (not for D = 1 only)."""
+    c = dict(cfg(), vdd=1.8)
+    fake = PulsedLatch(c["vdd"], write=write)
+    got = bench.pulse_table(fake, c, "CLK", level, [0.03, 0.1], ("rise", "fall"))
+    tol = c["search_res"] + fake.step  # the search's resolution and the model's time grid
+    for w in got:                      # the cut pulse's own length: the CLK pulse's, between 50 % points
+        assert abs(w - max(write)) <= tol, (got, write)
+    assert max(write) < fake.tp        # the search went below the internal pulse: the pulse was cut
+    only_d1 = bench.chain(dict(c, search_lo=c["pulse_lo"]), [bench.pulse_metric(fake, c, "CLK", level, 0.1,
+                          ("rise", "fall"), 0)], ["D=1 only"], [0.1])[0]
+    assert abs(only_d1 - write[1]) <= tol      # what a search of D = 1 alone (the old bench) reports
 
 
 # ---------------------------------------------------------------- the bench against the kit

@@ -277,14 +277,24 @@ def probe_for(entry, ramps):
     raise ValueError(f"no probe for {ttype}")
 
 
-def _mpw_probe(key, pin, table, ramps):
-    """Pulse-width probe: pulse of width off (>= its full ramp); Q must switch in time and stay."""
+def probes_for(entry, ramps):
+    """The Probes of an entry: one, or for a CLK pulse width two (D = 1 and D = 0, keys '<key> [D=1]'
+    and '<key> [D=0]'): the entry's value is the larger width, the pulse must let either value in."""
+    r = entry.ref
+    if r["ttype"] == "min_pulse_width" and r["pin"] == "CLK":
+        return [_mpw_probe(f"{entry.key} [D={d}]", "CLK", r["table"], ramps, d) for d in (1, 0)]
+    return [probe_for(entry, ramps)]
+
+
+def _mpw_probe(key, pin, table, ramps, d=1):
+    """Pulse-width probe: pulse of width off (>= its full ramp); Q must switch in time and stay.
+    CLK: D at d from the start, Q starting at the other value."""
     lo, hi = ramps[pin] + 1e-12, BRACKET["min_pulse_width"][1]
     te = _edge_time(ramps, 0.0)
     if pin == "CLK":
         c0 = 0 if table == "rise_constraint" else 1
-        sig = dict(_init(0), CLK=(c0, [(te, 1 - c0), (f"{te:.6e}+off", c0)]), D=(1, []))
-        return Probe(key, sig, te, "rise", lo, hi, te + hi + SETTLE, hold10=True)
+        sig = dict(_init(1 - d), CLK=(c0, [(te, 1 - c0), (f"{te:.6e}+off", c0)]), D=(d, []))
+        return Probe(key, sig, te, "rise" if d else "fall", lo, hi, te + hi + SETTLE, hold10=True)
     q0 = 0 if pin == "SET_B" else 1
     sig = dict(_init(q0), CLK=(0, []), D=(q0, []))
     sig[pin] = (1, sig[pin][1] + [(te, 0), (f"{te:.6e}+off", 1)])

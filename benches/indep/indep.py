@@ -14,6 +14,7 @@ falling_edge CLK->Q arcs; setup/hold rising/falling (D rise and fall); recovery;
 preset and clear delays; Q's max_transition at its max_capacitance and the largest input slew
 (the worst transition of every arc into Q); CLK min_pulse_width (high and low); CLK internal
 power rise/fall; leakage; input pin capacitance. Tolerances and their reasons: plan.TOL.
+A CLK pulse width is the larger of the widths measured with D = 1 and D = 0 (either value must get in).
 Exit 1 on a failure, 2 on bad input. Does not use char/ (the characterizer); shares nothing with it.
 """
 import argparse
@@ -84,8 +85,9 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
             r = {"*": th.ramp(slew), e.ref["related"]: th.ramp(_pt_si(lib, e, "related_pin_transition", slew))}
             if e.ref["pin"] != e.ref["related"]:
                 r[e.ref["pin"]] = th.ramp(_pt_si(lib, e, "constrained_pin_transition", slew))
-            probes.append(decks.probe_for(e, r))
-            ramps.append(r)
+            for pr in decks.probes_for(e, r):
+                probes.append(pr)
+                ramps.append(r)
     order = sorted(range(len(probes)), key=lambda i: probes[i].tend)
     groups = max(1, min(nproc, len(probes)))
     size = max(1, -(-len(probes) // groups))          # no probes (a plan without constraints): no bisection
@@ -156,8 +158,10 @@ def measure(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
             worst = max(tr, key=lambda k: -1.0 if tr[k] is None else tr[k])
             out[e.key] = (None if None in tr.values() else tr[worst], f"worst of {len(tr)} arcs: {' '.join(worst)}")
         elif e.kind in ("constraint", "mpw"):
-            v, note = bis[e.key]
-            out[e.key] = (None if v is None else v / f, note)
+            parts = [(k, bis[k]) for k in bis if k == e.key or k.startswith(e.key + " [")]
+            vals = [v for _, (v, _) in parts]
+            note = "; ".join(n if k == e.key else f"{k[len(e.key) + 1:]} {n}" for k, (_, n) in parts)
+            out[e.key] = (None if None in vals else max(vals) / f, note)
         elif e.kind == "power":
             es = []
             for d in (0, 1):

@@ -14,7 +14,7 @@
     $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.0803 , 0.1665 , notifier ) ;  // recovery_falling, removal_falling
     $recrem ( posedge RESET_B , posedge CLK &&& cond_s , 0.1342 , -0.0621 , notifier ) ;  // recovery_rising, removal_rising
     $recrem ( posedge RESET_B , negedge CLK &&& cond_s , 0.1551 , -0.1164 , notifier ) ;  // recovery_falling, removal_falling
-    $width ( posedge CLK &&& cond_sr , 0.1728 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
-    $width ( negedge CLK &&& cond_sr , 0.2681 , 0 , notifier ) ;  // min_pulse_width CLK: fall_constraint
+    $width ( posedge CLK &&& cond_sr , 0.2169 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
+    $width ( negedge CLK &&& cond_sr , 0.4240 , 0 , notifier ) ;  // min_pulse_width CLK: fall_constraint
     $width ( negedge SET_B &&& awake , 0.1868 , 0 , notifier ) ;  // min_pulse_width SET_B: fall_constraint
     $width ( negedge RESET_B &&& awake , 0.2006 , 0 , notifier ) ;  // min_pulse_width RESET_B: fall_constraint

@@ -49,6 +49,13 @@ Method (numbers in `settings.tsv`):
   within 10 % of VDD of its forced value. Pulse widths: the same push-out/hold test on a pulse.
   Constraint tables: CLK slew x D slew (3 x 3); recovery/removal/CLK pulse width by CLK slew;
   SET_B/RESET_B pulse width at 0.1 ns. Load 5 fF.
+- CLK pulse width (high and low): D at its new value 4 ns before the pulse; Q must take it at the
+  first edge of the pulse that the cell uses, within the push-out, and hold it through the other
+  edge to the end. Searched for D = 1 (Q rises) AND D = 0 (Q falls); the larger width is written
+  (either value must get in). A cell that captures at both edges is judged at the opening edge: a
+  pulsed latch whose internal pulse a short CLK pulse cuts short fails once the cut pulse no longer
+  writes its latch in time (tests/test_03_liberty.py, a behavioural pulsed latch). Searching D = 1
+  alone (before) under-stated ardef_sc__tgdetbb_1's CLK pulse widths: its latch takes a 0 more slowly.
 - search: from a guess (the neighbour's result, extrapolated), a doubling step out to a bracket,
   then Illinois false position / bisection; at most 24 runs; stops within 0.5 ps or 0.5 % of the
   reference delay; the result is interpolated between the last failing and passing points.
