@@ -77,3 +77,23 @@ proc cell::hints {} {
     PSDM [list [list 0 $p0 $W [expr {$H-$p0}]]] \
     HVTP [list [list 0 $v0 $W [expr {$H-$v0}]]]]
 }
+
+# one rectangular S/D contact on the stripe shared by columns c1 (left, device width w1) and c2 (right,
+# w2) of row h, type t (n/p): two gencell contacts of different heights 0.075 um apart merge into an
+# L-shaped region, for which Magic's GDS output (squares-grid) may write no cut at all; the stripe keeps
+# the wider device's contact column only, a rectangle inside both diffusions
+proc cell::sd_contact {h t c1 w1 c2 w2} {
+  set layer [expr {$t eq "n" ? "ndiffc" : "pdiffc"}]
+  set off [ardef::r sd_off]; set k [expr {[ardef::r licon]/2.0}]; set e [ardef::r sd_cont_inset]
+  set w [expr {max($w1, $w2)}]
+  set xc [expr {$w2 >= $w1 ? [x $c2]-$off : [x $c1]+$off}]
+  if {$t eq "n"} {
+    set v0 [ardef::r ndiff_y0]; set v1 [expr {$v0 + $w}]
+  } else {
+    set v1 [ardef::r pdiff_y1]; set v0 [expr {$v1 - $w}]
+  }
+  set xa [expr {[x $c1]+$off-$k}]; set xb [expr {[x $c2]-$off+$k}]
+  ardef::setbox $xa [y $h $v0] $xb [y $h $v1]
+  erase $layer
+  r $h $layer [expr {$xc-$k}] [expr {$v0+$e}] [expr {$xc+$k}] [expr {$v1-$e}]
+}

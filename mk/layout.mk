@@ -14,8 +14,10 @@ $3/$1/$1.gds: $(LAYOUT_SRC) $(TOP)/cells/$1/$1.tcl
 	@ARDEF_ROOT=$(TOP) ARDEF_CELL=$1 ARDEF_OUT=$3/$1 ARDEF_VARIANT=$2 \
 	  $(RUN_MAGIC) $(TOP)/layout/build.tcl $3/$1/build.log ARDEF-BUILD-OK && echo "built $1 ($2)"
 $3/$1/$1.lef $3/$1/$1.mag: $3/$1/$1.gds
+# extraction reads the GDS, the layout as it is made: a contact Magic holds but writes no cut for
+# (an L-shaped contact region) is an open there, not in the .mag
 $3/$1/extract/$1_rc.spice: $3/$1/$1.gds $(TOP)/layout/extract.tcl
-	@ARDEF_CELL=$1 ARDEF_IN=$3/$1 ARDEF_OUT=$3/$1/extract \
+	@ARDEF_CELL=$1 ARDEF_IN=$3/$1/$1.gds ARDEF_OUT=$3/$1/extract \
 	  $(RUN_MAGIC) $(TOP)/layout/extract.tcl $3/$1/extract.log ARDEF-EXTRACT-OK && echo "extracted $1 ($2)"
 endef
 

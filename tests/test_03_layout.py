@@ -99,6 +99,36 @@ def test_lvs_checker_rejects_a_width_error(cell, tmp_path):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+def test_lvs_sees_a_contact_missing_only_in_the_gds(cell, tmp_path):
+    """The cell's extraction reads its GDS: a copy of the GDS without the cuts of the damage table's
+    'contact' box (the .mag keeps them) fails LVS; the GDS as built passes."""
+    rc, out = make(f"lvs-{cell}")
+    assert rc == 0, out
+    box = next(r["box"] for r in damage_lvs.read_cases(cell) if r["kind"] == "contact")
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(os.path.join(built(cell), f"{cell}.gds"))
+    top = ly.cell(cell)
+    cut = kdb.Region(kdb.DBox(*[float(v) for v in box]).to_itype(ly.dbu))
+    shapes = top.shapes(ly.find_layer(66, 44))
+    gone = [s for s in shapes.each() if kdb.Region(s.polygon).overlapping(cut).count()]
+    assert gone, f"no licon cut in the contact box {box} of {cell}.gds"
+    for s in gone:
+        shapes.erase(s)
+    ly.write(str(tmp_path / f"{cell}.gds"))
+    for gds, expect in ((tmp_path / f"{cell}.gds", 1), (os.path.join(built(cell), f"{cell}.gds"), 0)):
+        out = tmp_path / ("cut" if expect else "as_built")
+        env = dict(os.environ, ARDEF_CELL=cell, ARDEF_IN=str(gds), ARDEF_OUT=str(out))
+        subprocess.run([os.path.join(ROOT, "layout", "run_magic.sh"), os.path.join(ROOT, "layout", "extract.tcl"),
+                        str(out) + ".log", "ARDEF-EXTRACT-OK"], env=env, check=True, timeout=300)
+        r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), str(out / f"{cell}_lvs.spice"),
+                            os.path.join(ROOT, "cells", cell, f"{cell}.spice"), cell, str(out / "lvs")],
+                           capture_output=True, text=True)
+        assert r.returncode == expect, r.stdout + r.stderr
+    assert "ARDEF_IN=$3/$1/$1.gds" in open(os.path.join(ROOT, "mk", "layout.mk")).read()
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_extraction_is_reproducible(cell, tmp_path):
     """Two extractions of the same layout give the same R+C netlist, byte for byte (Magic's own
     element order changes from run to run; layout/extract.tcl puts it in a canonical order)."""
@@ -107,7 +137,7 @@ def test_extraction_is_reproducible(cell, tmp_path):
     text = []
     for k in range(2):
         out = tmp_path / f"e{k}"
-        env = dict(os.environ, ARDEF_CELL=cell, ARDEF_IN=built(cell), ARDEF_OUT=str(out))
+        env = dict(os.environ, ARDEF_CELL=cell, ARDEF_IN=os.path.join(built(cell), f"{cell}.gds"), ARDEF_OUT=str(out))
         subprocess.run([os.path.join(ROOT, "layout", "run_magic.sh"), os.path.join(ROOT, "layout", "extract.tcl"),
                         str(tmp_path / f"e{k}.log"), "ARDEF-EXTRACT-OK"], env=env, check=True, timeout=300)
         text.append((out / f"{cell}_rc.spice").read_text())

@@ -54,6 +54,18 @@ def _pwl(init, changes, vdd, ramp):
     return "PWL(" + " ".join(pts) + ")"
 
 
+def _pulse_pwl(init, t, w, vdd, ramp):
+    """PWL text of one pulse from level init whose 50 % crossings are at t (a float) and t + w (w a
+    parameter name): a trapezoid, or, when w is under the ramp, the triangle where the two ramps meet,
+    short of the other rail (as the characterizer draws it)."""
+    h = ramp / 2
+    m = f"min(1,({w}+{ramp:.6e})/{2 * ramp:.6e})"
+    v0, dv = init * vdd, (1 - 2 * init) * vdd
+    level = f"{{{v0:g}+{dv:g}*{m}}}"
+    return (f"PWL(0 {v0:g} {t - h:.6e} {v0:g} {{{t - h:.6e}+{ramp:.6e}*{m}}} {level} "
+            f"{{{t + h:.6e}+{w}-{ramp:.6e}*{m}+1e-14}} {level} {{{t + h:.6e}+{w}}} {v0:g})")
+
+
 def instance(tag, pins, sig, vdd, ramp, load, supply="vdd"):
     """Sources, instance and load; sig: pin -> (init, [(t, level)]); ramp: s, or {pin or '*': s}."""
     nets = {p: f"{p.lower()}_{tag}" for p in ("CLK", "D", "SET_B", "RESET_B", "Q")}
@@ -61,7 +73,10 @@ def instance(tag, pins, sig, vdd, ramp, load, supply="vdd"):
     for p in ("CLK", "D", "SET_B", "RESET_B"):
         init, changes = sig[p]
         r = ramp.get(p, ramp.get("*")) if isinstance(ramp, dict) else ramp
-        src = _pwl(init, changes, vdd, r) if changes else f"{init * vdd:g}"
+        if isinstance(changes, Pulse):
+            src = _pulse_pwl(init, changes.t, changes.w, vdd, r)
+        else:
+            src = _pwl(init, changes, vdd, r) if changes else f"{init * vdd:g}"
         lines.append(f"V{p.lower()}_{tag} {nets[p]} 0 {src}")
     lines.append(spicerun.instance(tag, pins, nets, supply))
     lines.append(f"Cl_{tag} {nets['Q']} 0 {load:g}")
@@ -228,8 +243,10 @@ INIT = 0.3e-9    # set/reset pulse that fixes the starting state ends here
 QUIET = 1.5e-9   # after it, nothing moves for this long: the latches take the starting D in
                  # (at ss a hold probe with 0.6 ns here measured the start-up, not the hold)
 SETTLE = 2.0e-9  # time left after the measured edge for Q to switch (and stay): ss CLK->Q ~1.3 ns
-BRACKET = {"setup": (-0.3e-9, 1.5e-9), "hold": (-1.0e-9, 1.0e-9), "recovery": (-1.0e-9, 1.5e-9),
-           "removal": (-1.0e-9, 1.0e-9), "min_pulse_width": (None, 1.5e-9)}
+# offset brackets (s): a pulsed latch has setups below -0.5 ns and holds and removals past 1 ns at
+# ss_n40C_1v60 (a latch open for a pulse after the edge); a pulse width may be under its ramp
+BRACKET = {"setup": (-1.5e-9, 1.5e-9), "hold": (-1.0e-9, 2.0e-9), "recovery": (-2.0e-9, 1.5e-9),
+           "removal": (-1.0e-9, 2.0e-9), "min_pulse_width": (1e-12, 1.5e-9)}
 
 
 def _init(q0):
@@ -286,18 +303,27 @@ def probes_for(entry, ramps):
     return [probe_for(entry, ramps)]
 
 
+class Pulse:
+    """One pulse of a source: first edge centred at t, the second w later (w a parameter name)."""
+
+    def __init__(self, t, w):
+        self.t, self.w = t, w
+
+
 def _mpw_probe(key, pin, table, ramps, d=1):
-    """Pulse-width probe: pulse of width off (>= its full ramp); Q must switch in time and stay.
-    CLK: D at d from the start, Q starting at the other value."""
-    lo, hi = ramps[pin] + 1e-12, BRACKET["min_pulse_width"][1]
+    """Pulse-width probe: pulse of width off at 50 % (a triangle under the ramp); Q must switch in
+    time and stay. CLK: D at d from the start, Q starting at the other value."""
+    lo, hi = BRACKET["min_pulse_width"]
     te = _edge_time(ramps, 0.0)
     if pin == "CLK":
         c0 = 0 if table == "rise_constraint" else 1
-        sig = dict(_init(1 - d), CLK=(c0, [(te, 1 - c0), (f"{te:.6e}+off", c0)]), D=(d, []))
+        sig = dict(_init(1 - d), CLK=(c0, Pulse(te, "off")), D=(d, []))
         return Probe(key, sig, te, "rise" if d else "fall", lo, hi, te + hi + SETTLE, hold10=True)
     q0 = 0 if pin == "SET_B" else 1
     sig = dict(_init(q0), CLK=(0, []), D=(q0, []))
-    sig[pin] = (1, sig[pin][1] + [(te, 0), (f"{te:.6e}+off", 1)])
+    if sig[pin][1]:
+        raise ValueError(f"pulse probe of {pin}: the pin already changes before the pulse")
+    sig[pin] = (1, Pulse(te, "off"))
     return Probe(key, sig, te, "rise" if pin == "SET_B" else "fall", lo, hi, te + hi + SETTLE, hold10=True)
 
 
@@ -334,8 +360,11 @@ def _reference(k, p, vdd):
 
 def _substitute(sig, k):
     """Replace the generic offset name by the probe's own parameter."""
-    return {p: (i, [(t.replace("off", f"off{k}") if isinstance(t, str) else t, v) for t, v in ch])
-            for p, (i, ch) in sig.items()}
+    def one(ch):
+        if isinstance(ch, Pulse):
+            return Pulse(ch.t, ch.w.replace("off", f"off{k}"))
+        return [(t.replace("off", f"off{k}") if isinstance(t, str) else t, v) for t, v in ch]
+    return {p: (i, one(ch)) for p, (i, ch) in sig.items()}
 
 
 def bisect_deck(head, pins, vdd, probes, ramps, load):

@@ -400,6 +400,7 @@ proc cell_draw {variant} {
   if {$variant ni {good fault}} { error "unknown variant '$variant'" }
   cell::place
   ardef::flatten_devices
+  cell::sd_contact 1 p fb [cell::w p fb] y [cell::w p y]
   cell::rails
   cell::supplies
   cell::gates_bottom

@@ -19,6 +19,7 @@ namespace eval ardef {
     dev_hx        {0.365  "gencell nf=1 diffusion half length"} \
     licon         {0.17   licon.1} \
     gencell_li_ext {0.02  "gencell S/D li past the diffusion edge"} \
+    sd_cont_inset {0.06   "gencell S/D contact inset from the diffusion's long edges"} \
     pc_diff       {0.19   licon.14} \
     pc_pdiff      {0.235  "licon.9 + psdm.5a"} \
     pc_enc        {0.05   licon.8} \
