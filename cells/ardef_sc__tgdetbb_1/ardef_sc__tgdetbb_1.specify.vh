@@ -2,19 +2,19 @@
 // source: lib/ardef_sc__tt_027C_1v80.lib (cell ardef_sc__tgdetbb_1)
 // table point: input/related/constrained transition 0.1 ns, output load 0.005 pF (multilinear interpolation); values in ns
 // regenerate: make verilog-specify; check: make verilog-check
-    ( posedge CLK => ( Q +: D ) ) = ( 0.3711 , 0.4103 ) ;  // rising_edge: cell_rise, cell_fall
-    ( negedge CLK => ( Q +: D ) ) = ( 0.3591 , 0.4442 ) ;  // falling_edge: cell_rise, cell_fall
-    ( negedge SET_B => ( Q -: SET_B ) ) = ( 0.3090 ) ;  // preset: cell_rise
-    ( negedge RESET_B => ( Q +: RESET_B ) ) = ( 0.5347 ) ;  // clear: cell_fall
-    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1612 , -0.0683 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
-    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1664 , -0.0580 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
-    $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1899 , -0.1685 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
-    $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1677 , -0.1399 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
+    ( posedge CLK => ( Q +: D ) ) = ( 0.3707 , 0.4101 ) ;  // rising_edge: cell_rise, cell_fall
+    ( negedge CLK => ( Q +: D ) ) = ( 0.3588 , 0.4439 ) ;  // falling_edge: cell_rise, cell_fall
+    ( negedge SET_B => ( Q -: SET_B ) ) = ( 0.3087 ) ;  // preset: cell_rise
+    ( negedge RESET_B => ( Q +: RESET_B ) ) = ( 0.5344 ) ;  // clear: cell_fall
+    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1608 , -0.0682 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
+    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1667 , -0.0583 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
+    $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , 0.1895 , -0.1684 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
+    $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , 0.1683 , -0.1401 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
     $recrem ( posedge SET_B , posedge CLK &&& cond_r , -0.0520 , 0.1789 , notifier ) ;  // recovery_rising, removal_rising
-    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.0803 , 0.1665 , notifier ) ;  // recovery_falling, removal_falling
-    $recrem ( posedge RESET_B , posedge CLK &&& cond_s , 0.1342 , -0.0621 , notifier ) ;  // recovery_rising, removal_rising
-    $recrem ( posedge RESET_B , negedge CLK &&& cond_s , 0.1551 , -0.1164 , notifier ) ;  // recovery_falling, removal_falling
-    $width ( posedge CLK &&& cond_sr , 0.2169 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
-    $width ( negedge CLK &&& cond_sr , 0.4240 , 0 , notifier ) ;  // min_pulse_width CLK: fall_constraint
-    $width ( negedge SET_B &&& awake , 0.1868 , 0 , notifier ) ;  // min_pulse_width SET_B: fall_constraint
-    $width ( negedge RESET_B &&& awake , 0.2006 , 0 , notifier ) ;  // min_pulse_width RESET_B: fall_constraint
+    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.0802 , 0.1665 , notifier ) ;  // recovery_falling, removal_falling
+    $recrem ( posedge RESET_B , posedge CLK &&& cond_s , 0.1338 , -0.0617 , notifier ) ;  // recovery_rising, removal_rising
+    $recrem ( posedge RESET_B , negedge CLK &&& cond_s , 0.1545 , -0.1160 , notifier ) ;  // recovery_falling, removal_falling
+    $width ( posedge CLK &&& cond_sr , 0.2168 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
+    $width ( negedge CLK &&& cond_sr , 0.4239 , 0 , notifier ) ;  // min_pulse_width CLK: fall_constraint
+    $width ( negedge SET_B &&& awake , 0.1867 , 0 , notifier ) ;  // min_pulse_width SET_B: fall_constraint
+    $width ( negedge RESET_B &&& awake , 0.2004 , 0 , notifier ) ;  // min_pulse_width RESET_B: fall_constraint
