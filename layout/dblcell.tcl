@@ -84,16 +84,28 @@ proc cell::hints {} {
 # the wider device's contact column only, a rectangle inside both diffusions
 proc cell::sd_contact {h t c1 w1 c2 w2} {
   set layer [expr {$t eq "n" ? "ndiffc" : "pdiffc"}]
-  set off [ardef::r sd_off]; set k [expr {[ardef::r licon]/2.0}]; set e [ardef::r sd_cont_inset]
-  set w [expr {max($w1, $w2)}]
-  set xc [expr {$w2 >= $w1 ? [x $c2]-$off : [x $c1]+$off}]
+  set diff [expr {$t eq "n" ? "ndiffusion" : "pdiffusion"}]
+  set off [ardef::r sd_off]
+  set old [list [sd_contact_rect $t [expr {[x $c1]+$off}] $w1] [sd_contact_rect $t [expr {[x $c2]-$off}] $w2]]
+  # erasing a contact erases its diffusion and its li too: both come back where the contacts were
+  foreach rc $old { ardef::setbox {*}[mirror $h $rc]; erase $layer }
+  foreach rc $old { r $h $diff {*}$rc; r $h locali {*}$rc }
+  r $h $layer {*}[lindex $old [expr {$w2 >= $w1 ? 1 : 0}]]
+}
+
+# a gencell S/D contact rectangle {x1 v1 x2 v2} (bottom-row levels) at x for a device of type t, width w
+proc cell::sd_contact_rect {t xc w} {
+  set k [expr {[ardef::r licon]/2.0}]; set e [ardef::r sd_cont_inset]
   if {$t eq "n"} {
     set v0 [ardef::r ndiff_y0]; set v1 [expr {$v0 + $w}]
   } else {
     set v1 [ardef::r pdiff_y1]; set v0 [expr {$v1 - $w}]
   }
-  set xa [expr {[x $c1]+$off-$k}]; set xb [expr {[x $c2]-$off+$k}]
-  ardef::setbox $xa [y $h $v0] $xb [y $h $v1]
-  erase $layer
-  r $h $layer [expr {$xc-$k}] [expr {$v0+$e}] [expr {$xc+$k}] [expr {$v1-$e}]
+  return [list [expr {$xc-$k}] [expr {$v0+$e}] [expr {$xc+$k}] [expr {$v1-$e}]]
+}
+
+# a rectangle {x1 v1 x2 v2} of bottom-row levels as layout coordinates {x1 y1 x2 y2} of row h
+proc cell::mirror {h rc} {
+  lassign $rc x1 v1 x2 v2
+  return [list $x1 [y $h $v1] $x2 [y $h $v2]]
 }

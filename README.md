@@ -116,6 +116,8 @@ build/             everything generated (not committed)
 | `make selfcheck selfcheck-fault` | the self-checking counter (Ribas et al.) passes; on the planted-fault copy it fails |
 | `make block block-check` | OpenROAD block generated from the cell list (every cell at least four times, one dual-edge counter), each instance under a met4 stripe of the grid; rails, stripes and via stacks, STA at both CI corners, DRC and LVS of the merged GDS |
 | `make damage-lvs damage-drc damage-lef block-damage-lvs` | damaged copies, each caught by its gate (the last: met2 straps across each cell's rail under the grid's stacks, block LVS) |
+| `make pulse` | every pulsed cell (its `pulse` column in `cells/cells.tsv`) at the CI corners: the pulse its generator makes at the latch's clock node against the narrowest ideal pulse, applied there, with which the latch still captures both values: margin at least 1.5 (`benches/pulse/settings.tsv`); the committed Liberty's CLK min_pulse_width (high, low) between the shortest capturing CLK pulse and 1.5 x it |
+| `make pulse-sweep pulse-report-check` | the same at every corner of `tech/corners.tsv` into `reports/pulse.md` (a corner below the gate becomes a row of `reports/unmet.tsv`); the committed report against the CI corners' results |
 | `make figures sweep` | `reports/figures.md`, `reports/sweep.md` |
 | `make unmet` | print the list of unmet figures |
 | `make scope-check unmet-scope` | every item of `docs/scope.tsv` built or in `reports/unmet.tsv`; rewrite its `scope ...` rows |
