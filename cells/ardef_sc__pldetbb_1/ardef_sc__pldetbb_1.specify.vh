@@ -3,18 +3,18 @@
 // table point: input/related/constrained transition 0.1 ns, output load 0.005 pF (multilinear interpolation); values in ns
 // regenerate: make verilog-specify; check: make verilog-check
     ( posedge CLK => ( Q +: D ) ) = ( 0.5838 , 0.5167 ) ;  // rising_edge: cell_rise, cell_fall
-    ( negedge CLK => ( Q +: D ) ) = ( 0.6780 , 0.6115 ) ;  // falling_edge: cell_rise, cell_fall
+    ( negedge CLK => ( Q +: D ) ) = ( 0.6781 , 0.6115 ) ;  // falling_edge: cell_rise, cell_fall
     ( negedge SET_B => ( Q -: SET_B ) ) = ( 0.2437 ) ;  // preset: cell_rise
-    ( negedge RESET_B => ( Q +: RESET_B ) ) = ( 0.3103 ) ;  // clear: cell_fall
-    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , -0.2027 , 0.3494 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
-    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , -0.1873 , 0.3403 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
-    $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , -0.2987 , 0.4362 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
+    ( negedge RESET_B => ( Q +: RESET_B ) ) = ( 0.3104 ) ;  // clear: cell_fall
+    $setuphold ( posedge CLK &&& cond_sr , posedge D &&& cond_sr , -0.2026 , 0.3495 , notifier ) ;  // setup_rising, hold_rising: rise_constraint
+    $setuphold ( posedge CLK &&& cond_sr , negedge D &&& cond_sr , -0.1873 , 0.3407 , notifier ) ;  // setup_rising, hold_rising: fall_constraint
+    $setuphold ( negedge CLK &&& cond_sr , posedge D &&& cond_sr , -0.2983 , 0.4365 , notifier ) ;  // setup_falling, hold_falling: rise_constraint
     $setuphold ( negedge CLK &&& cond_sr , negedge D &&& cond_sr , -0.2889 , 0.4235 , notifier ) ;  // setup_falling, hold_falling: fall_constraint
     $recrem ( posedge SET_B , posedge CLK &&& cond_r , -0.3561 , 0.5052 , notifier ) ;  // recovery_rising, removal_rising
-    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.4604 , 0.5766 , notifier ) ;  // recovery_falling, removal_falling
-    $recrem ( posedge RESET_B , posedge CLK &&& cond_s , -0.2478 , 0.3382 , notifier ) ;  // recovery_rising, removal_rising
-    $recrem ( posedge RESET_B , negedge CLK &&& cond_s , -0.3463 , 0.4122 , notifier ) ;  // recovery_falling, removal_falling
-    $width ( posedge CLK &&& cond_sr , 0.1352 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
+    $recrem ( posedge SET_B , negedge CLK &&& cond_r , -0.4604 , 0.5763 , notifier ) ;  // recovery_falling, removal_falling
+    $recrem ( posedge RESET_B , posedge CLK &&& cond_s , -0.2477 , 0.3381 , notifier ) ;  // recovery_rising, removal_rising
+    $recrem ( posedge RESET_B , negedge CLK &&& cond_s , -0.3462 , 0.4118 , notifier ) ;  // recovery_falling, removal_falling
+    $width ( posedge CLK &&& cond_sr , 0.1353 , 0 , notifier ) ;  // min_pulse_width CLK: rise_constraint
     $width ( negedge CLK &&& cond_sr , 0.1905 , 0 , notifier ) ;  // min_pulse_width CLK: fall_constraint
     $width ( negedge SET_B &&& awake , 0.1699 , 0 , notifier ) ;  // min_pulse_width SET_B: fall_constraint
     $width ( negedge RESET_B &&& awake , 0.1887 , 0 , notifier ) ;  // min_pulse_width RESET_B: fall_constraint

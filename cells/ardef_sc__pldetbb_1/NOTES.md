@@ -64,6 +64,12 @@ met1: P (HI pad to LO pad), B from the OAI's n (0.55) and p (2.19) stripes to th
 Y from its jog to the output inverter's pad (1.80), the OAI's XO stripes (0.55). Top-row met2: A
 from its li block to the OAI's A pad (2.20 from the top rail). Internal met1 and met2 are
 obstructions in the LEF.
+Contacts: where the feedback's 0.42 um pmos (fb) and the Y inverter's 0.64 um pmos (y) share their
+VPWR stripe at 0.515 um, the two gencell contacts merge into an L-shaped region, for which Magic
+writes no licon cut into the GDS (its `squares-grid` output); the .mag extraction still joined the
+stripe to VPWR, the GDS (and the block's LVS) did not. The stripe keeps one rectangular contact, the
+wider device's column (`cell::sd_contact`, layout/dblcell.tcl), and every extraction now reads the
+GDS. The cell's other merged contacts are L-shaped too but get their cuts (one or two each).
 Width: 16 sites. Each row carries four diffusion groups of 10 columns, and the bottom row's left
 pair must leave room for PB's poly and pad under the top row's gap, where the input gate's pad,
 the storage node and the feedback fix the crossing's x; with li jogs on both outputs of that pair,
