@@ -160,7 +160,8 @@ BLOCK_DMG_WINDOW = awk -v cell=$(1) '/^dbu_per_um / { u = $$2 } \
   END { if (!n) exit 1; print lo, hi }' $(BLOCK_RUN)/stripes/stripes.rpt
 
 # the failing case of one cell of the block (block-damage-lvs-<cell>): its copy with met2 straps
-# across its middle rail where the stacks land matches its schematic alone; swapped into the merged
+# across its middle rail where the stacks land matches its schematic alone (the cell gate's own
+# extraction, layout/extract.tcl, which keeps a cell's internal labels out of its ports); swapped into the merged
 # GDS (every other cell as it is), block LVS must fail
 block-damage-lvs-%: block-stripes
 	$(if $(filter $*,$(BLOCK_CELLS)),,$(error block-damage-lvs: '$*' is not a cell of the block (cells: $(BLOCK_CELLS))))
@@ -170,8 +171,8 @@ block-damage-lvs-%: block-stripes
 	  $(PYTHON_EXE) $(TOP)/checks/damage_straps.py --gds $(call block_view,$*,gds) --cell $* \
 	    --out $(BLOCK_DMG)/$*/$*.gds --within $$win > $(BLOCK_DMG)/$*/straps.txt || exit 1
 	@tail -1 $(BLOCK_DMG)/$*/straps.txt
-	ARDEF_GDS=$(BLOCK_DMG)/$*/$*.gds ARDEF_TOP_CELL=$* ARDEF_OUT=$(BLOCK_DMG)/$*/cell \
-	  $(BLOCK_ENV) $(MAGIC) $(TOP)/block/magic_extract.tcl </dev/null > $(BLOCK_DMG)/$*/cell/magic_extract.log 2>&1
+	ARDEF_CELL=$* ARDEF_IN=$(BLOCK_DMG)/$*/$*.gds ARDEF_OUT=$(BLOCK_DMG)/$*/cell $(BLOCK_ENV) \
+	  $(TOP)/layout/run_magic.sh $(TOP)/layout/extract.tcl $(BLOCK_DMG)/$*/cell/extract.log ARDEF-EXTRACT-OK
 	$(TOP)/checks/lvs.sh $(BLOCK_DMG)/$*/cell/$*_lvs.spice $(call block_view,$*,spice) $* $(BLOCK_DMG)/$*/cell/lvs
 	$(PYTHON_EXE) $(TOP)/block/swap_cell_gds.py --gds $(BLOCK_GDS) --cell $* \
 	  --cell-gds $(BLOCK_DMG)/$*/$*.gds --out $(BLOCK_DMG)/$*/$(BLOCK_DESIGN).gds
