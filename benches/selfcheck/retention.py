@@ -21,8 +21,11 @@ from selfcheck import SPICEINIT  # noqa: E402
 
 CASES = (("H1", 1, 1), ("H0", 1, 0), ("L1", 0, 1), ("L0", 0, 0))  # name, CLK held, stored Q
 T_CAPTURE, T_FLIP = 2e-9, 4e-9      # CLK edge, then D flips against the stored value
+WINDOW_STEPS = 2000  # largest time step over the window = window / this: the loss time is read to
+                     # about 5 us of a 10 ms window (window / 200 gave 50 us steps: 39.2 us for two
+                     # different cells' losses alike)
 T_FINE = 10e-12      # largest time step from the CLK edge to 1 ns after the D flip: the window's own
-                     # largest step (window / 200) let ngspice step 0.3 ns over a pulsed cell's
+                     # largest step (then window / 200) let ngspice step 0.3 ns over a pulsed cell's
                      # internal pulse at ss_n40C_1v60, so that its capture came 2 ns late
 
 
@@ -62,7 +65,7 @@ def write_deck(path, netlist, cell, corner, window):
     out.append(fine_steps())
     out += [".control", "set noaskquit",
             "save " + " ".join(f"v(q{n})" for n, _, _ in CASES),
-            f"tran 10p {ns(window)} 0 {ns(window / 200)}"]
+            f"tran 10p {ns(window)} 0 {ns(window / WINDOW_STEPS)}"]
     for name, _, _ in CASES:
         out.append(f"meas tran lose_{name} when v(q{name})={vdd / 2:g} cross=1 td={ns(T_FLIP)}")
         out.append(f"meas tran qstart_{name} find v(q{name}) at={ns(T_FLIP)}")
