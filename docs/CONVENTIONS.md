@@ -27,12 +27,13 @@
   (`mk/config.mk`; `CELLS=<names>` narrows a run). Adding a cell = its folder `cells/<cell>/` + its row, nothing
   else: every gate, test and report runs over the list. Pins in kit order `CLK D RESET_B SET_B VGND VNB VPB VPWR Q`.
   Dual-edge: Q takes D at both CLK edges; SET_B and RESET_B active low, asynchronous; SET_B wins when both are low.
-  What each cell is, and its planted fault, is in its `cells/<cell>/NOTES.md`. The first cell, `ardef_sc__tgdetbb_1`,
-  is 42 transistors: two latches, each an input transmission gate, an OAI21 storage gate forced by SET_B/RESET_B,
-  a clocked-inverter (C2MOS) feedback and a clocked-inverter mux leg; the mux legs share node Y, Q = !Y.
-  Latch L (transparent CLK=0, drives Q while CLK=1) is the slave latch of the fault check: the fault
-  copy cuts its feedback node AL (the n side of its feedback clocked inverter is disconnected from AL),
-  so AL only holds dynamically while CLK=1 with D=1 stored (AL=0): a retention fault.
+  What each cell is, and its planted fault, is in its `cells/<cell>/NOTES.md`. A cell's source
+  (`cells/<cell>/<cell>.tcl`) builds on the double-height frame `layout/dblcell.tcl` (row mirroring, device table,
+  wires, pads, hints, one rectangular shared S/D contact) and the drawing library `layout/ardef.tcl`.
+  A pulsed cell names its latch's clock node in the list's `pulse` column and puts a (non-port) label of that
+  name on it, so both extractions name the node (`make pulse` drives and measures it there).
+- Extraction reads the cell's GDS (what is made): a contact Magic holds but writes no cut for (an L-shaped
+  contact region of two devices of different widths sharing a stripe) is an open there and fails LVS.
 - Layout targets: `make build extract lvs fault` (or `make layout`, a few seconds a cell); per cell
   `build-<cell> extract-<cell> lvs-<cell> fault-<cell>`.
 - Per-cell gates: every gate `<gate>` of `PER_CELL_GATES` (`mk/main.mk`, THE list; `make -s print-gates` prints the
@@ -49,7 +50,8 @@
 - Layout outputs (target `make build extract`): `build/cells/<cell>/<cell>.gds`, `.mag`, `<cell>.lef`;
   `build/cells/<cell>/extract/<cell>_lvs.spice` and `<cell>_rc.spice` (R+C, same pin order as the schematic).
   Planted-fault copy: `build/fault/<cell>/extract/<cell>_rc.spice`.
-- Extraction of any cell: `layout/extract.tcl` with env ARDEF_CELL, ARDEF_IN (a .mag folder or a .gds), ARDEF_OUT.
+- Extraction of any cell: `layout/extract.tcl` with env ARDEF_CELL, ARDEF_IN (a .mag folder or a .gds), ARDEF_OUT;
+  the make rules pass the cell's GDS.
   The kit reference dfbbp_1 extracts from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag` (ports in kit order).
 - Corners: `tech/corners.tsv` (name, model section, temp, vdd, RC rule, CI flag). Python: `tools/ardef_common.py`.
 - Kit check: an unknown PDK stops with an error containing `nokit` and the kit's name; unknown cell/corner names it.

@@ -75,3 +75,26 @@ pair must leave room for PB's poly and pad under the top row's gap, where the in
 the storage node and the feedback fix the crossing's x; with li jogs on both outputs of that pair,
 0.515 um pitches between devices of different widths and the AOI's four pads (li long in x in its
 short channel), neither row fits in 15 sites (6.90 um) with contacted gencell devices.
+
+## Pulse margin (benches/pulse, `make pulse`)
+The cell's risk is its pulse. `make pulse` measures, on the R+C extraction at the CI corners, the width
+of P after each CLK edge (at the labelled node and at every gate terminal of its net) and the narrowest
+ideal pulse, applied at P, with which the latch still captures both values; their ratio must be at
+least 1.5. It also checks that the Liberty's CLK min_pulse_width (high and low) lies between the
+shortest CLK pulse with which the cell still captures and 1.5 times it: a CLK pulse shorter than the
+internal one cuts that one short (P then lasts about as long as CLK's pulse). `make pulse-sweep` does
+the same at every corner of tech/corners.tsv into reports/pulse.md.
+
+## Figures next to the targets (R+C extraction, same bench as dfbbp_1)
+reports/figures.md holds the figures, char/targets.tsv the targets (its `*` rows hold for every cell);
+the rows `target ardef_sc__pldetbb_1 ...` of reports/unmet.tsv are the targets this cell misses, with
+their measured values. Known causes:
+- CLK->Q carries the pulse generator: the latch opens only once P has risen (CB, the AOI22 and the P
+  inverter after the CLK edge), then DN -> A -> B -> Y -> Q. At the falling edge P starts one inverter
+  (CB) later than at the rising edge, hence the two edges' imbalance.
+- Hold is positive at both edges: the latch stays transparent while P lasts after the edge, so D must
+  stay until P has closed; setup is negative for the same reason.
+- Clock energy: every CLK edge switches the chain (CB, C2, C3, C4 once each) and PX, P and PB twice
+  (the pulse rises and falls), where the transmission-gate cell switches two clock inverters once. An
+  explicit-pulse cell (the next release) shares one generator among several latches.
+- Area: 16 sites, see the layout section.
