@@ -6,7 +6,7 @@ The modified up-counter of Ribas et al., *Self-Checking Test Circuits for Latche
 edges `both`): `make selfcheck selfcheck-fault` runs it on every cell and on its planted-fault copy
 (per cell: `selfcheck-<cell>`, `selfcheck-fault-<cell>`). It drives the kit pins `CLK D RESET_B SET_B Q`
 of ONE flip-flop per instance: a multi-bit cell needs a deck of its own. `--cell` is required; a cell
-whose `edges` is not `both` is refused by name. The figures under "Measured" are of `ardef_sc__tgdetbb_1`.
+whose `edges` is not `both` is refused by name. The figures under "Measured" are of both cells of the list.
 
 | file | what it does |
 |---|---|
@@ -77,23 +77,23 @@ larger than the paper's Table IV, which marks S = R = 1 "not applied" (line 55):
 A row counts only when it is measured at a step whose state was checked correct.
 Coverage of (a) or (b) below 100 % becomes a row of `reports/unmet.tsv`, not a failure.
 
-## Measured (RC extraction from the layout as of 2026-12-16)
+## Measured (RC extraction from each cell's GDS, 2026-12-17; both cells of cells/cells.tsv)
 
-- Good cell, `make selfcheck`: PASS, all 56 steps, at tt_125C_1v80, tt_027C_1v80 and
-  ss_n40C_1v60; coverage (a) 20/20, (b) 20/20, (c) 17/60 at each corner.
-- Planted fault (n side of latch L's feedback clocked inverter cut from AL), `make selfcheck-fault`
-  at tt_125C_1v80: the deck stops at **step 3, the CLK-high retention step** (expected count 1,
-  F1 measured 0.000 V instead of 1); coverage reached (a) 7/20, (b) 1/20.
-  With a 10 us retention step instead, the same fault is caught at step 25 (release of the
-  CLK-high jump: F2 and F4, set while CLK was high, fall back to 0) at 125 C and at 27 C.
-- Loss time of the cut node (`retention.py`, CLK held high, Q = 1 stored, D flipped to 0):
-  76.0 us at tt_125C_1v80 (layout fault), 839 us at tt_027C_1v80, 607 us at ss_n40C_1v60;
-  41.8 us for the schematic with the same cut at tt_125C_1v80. The other three cases
-  (CLK high with Q = 0, CLK low with Q = 0 or 1) held for the whole 10 ms window, and the good
-  cell held all four for 10 ms at all three corners.
-- Hence the deck's corner for the fault is **tt_125C_1v80** (hot: the loss is 11x faster than at
-  27 C) and the retention step is **1 ms = 13x the measured loss** (`SC_HOLD`; `selfcheck-fault`
-  fails if it falls below `SC_MARGIN` = 3x).
-- Run times on this machine, 2 cores (`taskset -c 0,1 make -j2 selfcheck selfcheck-fault`): 69 s
-  wall for all 8 jobs; one deck 15-18 s alone (39 s at ss_n40C under load), the fault deck 6 s
-  alone; `pytest tests/test_03_selfcheck.py` 111 s on 2 cores.
+- Good cells, `make selfcheck`: ardef_sc__tgdetbb_1 and ardef_sc__pldetbb_1 PASS, all 56 steps, at
+  tt_125C_1v80, tt_027C_1v80 and ss_n40C_1v60; coverage (a) 20/20, (b) 20/20, (c) 17/60 at each corner;
+  10-13 s a deck. The good cells held all four retention cases for the 10 ms window at all three corners.
+- Planted faults, `make selfcheck-fault` at tt_125C_1v80: both decks stop at **step 3, the CLK-high
+  retention step** (expected count 1, F1 measured 0.000 V); coverage reached (a) 7/20, (b) 1/20.
+  - tgdetbb_1 (n side of latch L's feedback cut from AL): the cut node loses a stored 1 (CLK held high)
+    after 37.2 us; the other three cases hold for 10 ms.
+  - pldetbb_1 (n side of the feedback cut from A): the one latch is cut at both CLK levels: a stored 1
+    is lost after 48.4 us with CLK high and 44.0 us with CLK low; a stored 0 holds.
+  The retention step, 1 ms, is 26.9x and 20.6x the slowest loss (`selfcheck-fault` fails below
+  `SC_MARGIN` = 3x). Loss times are read with a largest time step of 5 us (window / 2000).
+- Earlier (one cell, layout of 2026-12-16, .mag extraction, 50 us steps): tgdetbb_1's loss time was
+  76.0 us at tt_125C_1v80, 839 us at tt_027C_1v80, 607 us at ss_n40C_1v60 (41.8 us for the schematic
+  with the same cut): the hot corner loses 11x faster, hence the deck's fault corner tt_125C_1v80; with a
+  10 us retention step the fault was caught at step 25 instead (release of the CLK-high jump).
+- Run times on this machine, 2 cores (`taskset -c 0,1 make -j2 selfcheck selfcheck-fault`, one cell):
+  69 s wall for all 8 jobs; one deck 15-18 s alone (39 s at ss_n40C under load), the fault deck 6 s
+  alone.
