@@ -133,5 +133,18 @@ def main():
     return 1 if total else 0
 
 
+
+def engines(folder, top):
+    """(Magic count, Magic rule lines, KLayout count, KLayout count per rule) of a make DRC run of `top`
+    in `folder` (drc_magic.tcl's <top>.magic.txt and this deck's <top>.lyrdb); ArdefError without a count."""
+    report = os.path.join(folder, f"{top}.magic.txt")
+    with open(report) as f:
+        lines = f.read().splitlines()
+    n = [int(ln.split()[2]) for ln in lines if ln.startswith(f"magic_drc {top} ")]
+    if len(n) != 1:
+        raise ArdefError(f"{report}: no count of {top}")
+    k, per, _ = count_items(os.path.join(folder, f"{top}.lyrdb"))
+    return n[0], [ln for ln in lines if ln.startswith("rule ")], k, per
+
 if __name__ == "__main__":
     raise SystemExit(so.main_guard(main))

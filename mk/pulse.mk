@@ -41,8 +41,8 @@ $(foreach c,$(PULSE_CELLS),$(eval $(call PULSE_GATE,$(c))))
 pulse: $(foreach c,$(PULSE_CELLS),pulse-$(c))
 
 pulse-sweep: $(foreach c,$(PULSE_CELLS),$(foreach k,$(ALL_CORNERS),$(PULSE_RUN)/$(c)/$(k)/pulse.json))
-	@$(PYTHON_EXE) $(TOP)/benches/pulse/report.py --results $(PULSE_RUN) --cells $(call pulse_list,$(PULSE_CELLS)) \
+	@$(PYTHON_EXE) $(TOP)/benches/pulse/pulse_report.py --results $(PULSE_RUN) --cells $(call pulse_list,$(PULSE_CELLS)) \
 	  --corners $(call pulse_list,$(ALL_CORNERS)) --out $(TOP)/reports/pulse.md --unmet $(TOP)/reports/unmet.tsv
 
 pulse-report-check: pulse
-	@$(PYTHON_EXE) $(TOP)/benches/pulse/report.py --check $(TOP)/reports/pulse.md --results $(PULSE_RUN)
+	@$(PYTHON_EXE) $(TOP)/benches/pulse/pulse_report.py --check $(TOP)/reports/pulse.md --results $(PULSE_RUN)

@@ -116,20 +116,6 @@ def test_bad_input_is_named(kit):
     assert p.returncode == 2 and "trunc.gds" in p.stderr and not os.path.exists(os.path.join(kit["run"], "x.gds"))
 
 
-def magic_count(report, top):
-    """The count of a drc_magic.tcl report ('magic_drc <top> <n>') and its rule lines."""
-    with open(report) as f:
-        lines = f.read().splitlines()
-    n = [int(ln.split()[2]) for ln in lines if ln.startswith(f"magic_drc {top} ")]
-    assert len(n) == 1, f"{report}: no count of {top}"
-    return n[0], [ln for ln in lines if ln.startswith("rule ")]
-
-
-def engines_clean(folder, top):
-    """(Magic count, rules, KLayout count, per rule) of make's DRC run of `top` in `folder`."""
-    n, rules = magic_count(os.path.join(folder, f"{top}.magic.txt"), top)
-    k, per, _ = drc_klayout.count_items(os.path.join(folder, f"{top}.lyrdb"))
-    return n, rules, k, per
 
 
 @pytest.mark.parametrize("cell", so.cells())
@@ -137,6 +123,6 @@ def test_our_cell_between_taps_is_clean(cell):
     """make drc-taps-<cell>: both engines count 0 (the array half of `make drc` is level 4)."""
     rc, out = so.make(f"drc-taps-{cell}")
     assert rc == 0, out
-    n, rules, k, per = engines_clean(so.build_dir("checks", "drc", cell), f"{cell}__taps")
+    n, rules, k, per = drc_klayout.engines(so.build_dir("checks", "drc", cell), f"{cell}__taps")
     assert (n, rules) == (0, []), rules
     assert (k, per) == (0, {}), f"KLayout: {k} violations {per}"

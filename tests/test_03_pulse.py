@@ -21,7 +21,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "pulse"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import ardef_common as ac  # noqa: E402
 import pulse  # noqa: E402
-import report  # noqa: E402
+import pulse_report as report  # noqa: E402
 
 PY = os.environ.get("PYTHON_EXE", sys.executable)
 PULSED = [r["cell"] for r in ac.cell_list() if r["pulse"] != "-"]

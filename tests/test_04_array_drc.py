@@ -102,20 +102,6 @@ def test_array_smaller_than_2x2_refused(standin):
     assert p.returncode == 2 and "at least 2 x 2" in p.stderr
 
 
-def magic_count(report, top):
-    """The count of a drc_magic.tcl report ('magic_drc <top> <n>') and its rule lines."""
-    with open(report) as f:
-        lines = f.read().splitlines()
-    n = [int(ln.split()[2]) for ln in lines if ln.startswith(f"magic_drc {top} ")]
-    assert len(n) == 1, f"{report}: no count of {top}"
-    return n[0], [ln for ln in lines if ln.startswith("rule ")]
-
-
-def engines(folder, top):
-    """(Magic count, rules, KLayout count, per rule) of make's DRC run of `top` in `folder`."""
-    n, rules = magic_count(os.path.join(folder, f"{top}.magic.txt"), top)
-    k, per, _ = drc_klayout.count_items(os.path.join(folder, f"{top}.lyrdb"))
-    return n, rules, k, per
 
 
 @pytest.mark.parametrize("cell", so.cells())
@@ -124,7 +110,7 @@ def test_our_cell_array_is_clean(cell):
     rc, out = so.make(f"drc-{cell}")
     assert rc == 0, out
     for w in ("array", "taps"):
-        n, rules, k, per = engines(so.build_dir("checks", "drc", cell), f"{cell}__{w}")
+        n, rules, k, per = drc_klayout.engines(so.build_dir("checks", "drc", cell), f"{cell}__{w}")
         assert (n, rules) == (0, []), (w, rules)
         assert (k, per) == (0, {}), f"KLayout {w}: {k} violations {per}"
 
@@ -221,7 +207,7 @@ def test_mixed_array_of_our_cells_is_clean():
     rc, out = so.make("drc-mixed")
     assert rc == 0, out
     folder = so.build_dir("checks", "drc-mixed")
-    n, rules, k, per = engines(folder, MIXED)
+    n, rules, k, per = drc_klayout.engines(folder, MIXED)
     assert (n, rules) == (0, []), rules
     assert (k, per) == (0, {}), f"KLayout: {k} violations {per}"
     nodes = 4 * len(cells)
