@@ -52,8 +52,8 @@ def result(cell, corner):
 
 @pytest.fixture(scope="module")
 def gate():
-    """`make pulse` once for the module."""
-    return make("pulse")
+    """`make pulse` once for the module, its corners side by side (one ngspice each)."""
+    return make(f"-j{len(os.sched_getaffinity(0))}", "pulse")
 
 
 def test_every_cell_of_the_list_is_pulsed_or_not():
