@@ -102,6 +102,55 @@ def cell(name):
     return name
 
 
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+CONTROL_PINS = ("CLK", "RESET_B", "SET_B")
+_DATA_PIN = r"^([DQ])(\d*)$"
+
+
+def subckt_pins(path, cell):
+    """Pins of `cell` from the .subckt line (with + continuations) of a SPICE file, in order."""
+    import re
+    if not os.path.isfile(path):
+        raise ArdefError(f"netlist of cell '{cell}' not found: {path}")
+    text = re.sub(r"\n\+", " ", open(path).read())
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == cell.lower():
+            return [p for p in w[2:] if "=" not in p]
+    raise ArdefError(f"{path}: no '.subckt {cell}' line")
+
+
+def pin_roles(cell, pins, where="its schematic"):
+    """Roles of a cell's pins: dict(pins, control=[CLK, RESET_B, SET_B present], bits=[(D, Q), ...]).
+    Data pins pair by suffix (D/Q, or D0/Q0, D1/Q1 ...), bits in suffix order; an unknown pin,
+    a missing CLK or an unpaired data pin is an ArdefError naming it."""
+    import re
+    dpins, qpins, control = {}, {}, []
+    for p in pins:
+        m = re.match(_DATA_PIN, p)
+        if p in CONTROL_PINS:
+            control.append(p)
+        elif m:
+            (dpins if m.group(1) == "D" else qpins)[m.group(2)] = p
+        elif p not in SUPPLY_PINS:
+            raise ArdefError(f"cell '{cell}' ({where}): pin '{p}' has no known role "
+                             f"(known: {', '.join(CONTROL_PINS + SUPPLY_PINS)}, D<n>/Q<n>)")
+    if "CLK" not in control:
+        raise ArdefError(f"cell '{cell}' ({where}): no CLK pin")
+    if not dpins or sorted(dpins) != sorted(qpins):
+        raise ArdefError(f"cell '{cell}' ({where}): data pins do not pair: D {sorted(dpins.values())}, "
+                         f"Q {sorted(qpins.values())}")
+    order = sorted(dpins, key=lambda s: (s != "", int(s) if s else 0))
+    return dict(pins=list(pins), control=control, bits=[(dpins[s], qpins[s]) for s in order])
+
+
+def cell_pins(name):
+    """pin_roles of a listed cell, read from its hand schematic cells/<cell>/<cell>.spice."""
+    cell(name)
+    path = os.path.join(ROOT, "cells", name, name + ".spice")
+    return pin_roles(name, subckt_pins(path, name), os.path.relpath(path, ROOT))
+
+
 def atomic_write(path, text):
     """Write text to path through a temporary file, so nothing is left half-written."""
     d = os.path.dirname(os.path.abspath(path))
