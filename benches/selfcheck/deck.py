@@ -11,7 +11,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tools"))
-from ardef_common import ArdefError, cell_info  # noqa: E402
+from ardef_common import ArdefError, cell_info, cell_pins  # noqa: E402
 
 PINS = ("CLK", "D", "RESET_B", "SET_B", "VGND", "VNB", "VPB", "VPWR", "Q")
 T_STEP = 5e-9        # length of an ordinary step (s)
@@ -46,14 +46,39 @@ def subckt_ports(netlist, cell):
     raise ArdefError(f"netlist '{netlist}' has no .subckt {cell}")
 
 
-def instance_line(i, ports, netlist, cell):
-    """X line of instance i, ports mapped by name; unknown extra ports get their own open net."""
-    missing = [p for p in PINS if p not in ports]
+def cell_layout(cell, n=None):
+    """The counter's Layout for a listed cell: its bits (D, Q pairs) from its schematic's pins."""
+    import sc_model
+    return sc_model.Layout(cell_pins(cell)["bits"], n or sc_model.N_BITS)
+
+
+def instance_line(i, ports, netlist, cell, data=None, pins=PINS):
+    """X line of instance i, ports mapped by name; data maps each D/Q pin to its net (default d<i>,
+    q<i>); unknown extra ports get their own open net."""
+    missing = [p for p in pins if p not in ports]
     if missing:
         raise ArdefError(f"netlist '{netlist}': .subckt lacks pins {' '.join(missing)}")
     net = dict(CLK="clk", D=f"d{i}", RESET_B=f"rb{i}", SET_B=f"sb{i}", VGND="vgnd",
                VNB="vgnd", VPB="vpwr", VPWR="vpwr", Q=f"q{i}")
+    net.update(data or {})
     return f"X{i} " + " ".join(net.get(p, f"nc{i}_{p.lower()}") for p in ports) + f" {cell}"
+
+
+def layout_pins(layout):
+    """Pins the netlist must have for a layout: the control and supply pins and every D/Q pin."""
+    return [p for p in PINS if p not in ("D", "Q")] + [p for b in layout.bits for p in b]
+
+
+def instance_lines(layout, ports, netlist, cell):
+    """Sources SET_B/RESET_B and the X line of every instance; counter bit k's D/Q pins on d<k>/q<k>."""
+    out, pins = [], layout_pins(layout)
+    for j in range(layout.m):
+        data = {}
+        for i in layout.members(j):
+            dpin, qpin = layout.bits[layout.pos(i)]
+            data.update({dpin: f"d{i + 1}", qpin: f"q{i + 1}"})
+        out.append(instance_line(j + 1, ports, netlist, cell, data, pins))
+    return out
 
 
 def ns(t):
@@ -113,12 +138,23 @@ def checker_lines(steps, starts, n, vdd):
     return out
 
 
-def control_lines(steps, starts, n, vdd, tstop, tmax):
+def trace_vectors(layout):
+    """(measure name, node) of every traced value: CLK, then SET_B, RESET_B, D, Q of each counter bit
+    (SET_B/RESET_B: the lines of the bit's instance)."""
+    n = layout.n
+    sr = [(f"{p}{i}", f"{p}{layout.inst(i - 1) + 1}") for p in ("sb", "rb") for i in range(1, n + 1)]
+    return [("clk", "clk")] + sr + [(f"{p}{i}", f"{p}{i}") for p in ("d", "q") for i in range(1, n + 1)]
+
+
+def control_lines(steps, starts, layout, vdd, tstop, tmax):
     """Run until the checker flags a wrong Q (stop) or the end; then trace and judge each step."""
+    n = layout.n
     tchk = check_times(steps, starts)
-    vecs = ["clk"] + [f"{p}{i}" for p in ("sb", "rb", "d", "q") for i in range(1, n + 1)]
+    tv = trace_vectors(layout)
+    vecs = [v for v, _ in tv]
+    saved = list(dict.fromkeys(node for _, node in tv))
     out = [".control", "set noaskquit",
-           "save " + " ".join(f"v({v})" for v in vecs + ["err"]),
+           "save " + " ".join(f"v({v})" for v in saved + ["err"]),
            "stop when v(err) > 0.5",
            f"tran 10p {ns(tstop)} 0 {ns(tmax)}",
            "let tend = time[length(time) - 1]",
@@ -130,7 +166,7 @@ def control_lines(steps, starts, n, vdd, tstop, tmax):
             f"let nst = {len(steps)}",
             "foreach tc " + " ".join(f"{t:.13e}" for t in tchk),
             "  let tcv = $tc", "  if tcv > tend", "    break", "  end", "  let ek = ecnt[k]"]
-    out += [f"  meas tran {v}v find v({v}) at=$tc" for v in vecs]
+    out += [f"  meas tran {v}v find v({node}) at=$tc" for v, node in tv]
     out.append("  echo trace $&k $tc " + " ".join(f"$&{v}v" for v in vecs) + " >> trace.txt")
     out.append("  let bad = 0")
     for i in range(1, n + 1):
@@ -158,14 +194,15 @@ def control_lines(steps, starts, n, vdd, tstop, tmax):
 
 
 def write_deck(path, sched, netlist, cell, corner, pdk_root, pdk):
-    """Write the deck for a schedule, a cell netlist and a corner dict (ardef_common.corner)."""
-    steps, n, vdd = sched.steps, sched.n, corner["vdd"]
+    """Write the deck for a schedule (its layout places the counter bits in the cell's instances),
+    a cell netlist and a corner dict (ardef_common.corner)."""
+    steps, n, vdd, layout = sched.steps, sched.n, corner["vdd"], sched.layout
     ports = subckt_ports(netlist, cell)
     starts, tstop = step_times(steps)
     hold = max([st["dur"] or 0 for st in steps] + [T_STEP])
     lib = os.path.join(pdk_root, pdk, "libs.tech", "combined", "sky130.lib.spice")
     out = [f"* generated by benches/selfcheck/deck.py, do not edit",
-           f"* self-checking dual-edge up-counter: {n} x {cell}, corner {corner['name']}",
+           f"* self-checking dual-edge up-counter: {layout.m} x {cell}, corner {corner['name']}",
            f"* netlist {os.path.abspath(netlist)}"]
     out += [f"* step {k:3d} {st['name']:<32s} expect Q{n}..Q1 = "
             + "".join(str(b) for b in reversed(st["q"])) for k, st in enumerate(steps)]
@@ -173,13 +210,14 @@ def write_deck(path, sched, netlist, cell, corner, pdk_root, pdk):
             f".temp {corner['temp']:g}", ".options klu",
             f"VPWR vpwr 0 {vdd:g}", "VGND vgnd 0 0",
             "VCLK clk 0 " + pwl([st["clk"] for st in steps], starts, vdd)]
-    for i in range(1, n + 1):
-        out.append(f"VSB{i} sb{i} 0 " + pwl([1 - st["s"][i - 1] for st in steps], starts, vdd))
-        out.append(f"VRB{i} rb{i} 0 " + pwl([1 - st["r"][i - 1] for st in steps], starts, vdd))
-        out.append(instance_line(i, ports, netlist, cell))
+    xlines = instance_lines(layout, ports, netlist, cell)
+    for j in range(layout.m):
+        out.append(f"VSB{j + 1} sb{j + 1} 0 " + pwl([1 - st["sl"][j] for st in steps], starts, vdd))
+        out.append(f"VRB{j + 1} rb{j + 1} 0 " + pwl([1 - st["rl"][j] for st in steps], starts, vdd))
+        out.append(xlines[j])
     out += logic_lines(n, vdd)
     out += checker_lines(steps, starts, n, vdd)
-    out += control_lines(steps, starts, n, vdd, tstop, max(hold / 100, T_STEP))
+    out += control_lines(steps, starts, layout, vdd, tstop, max(hold / 100, T_STEP))
     out.append(".end")
     with open(path, "w") as f:
         f.write("\n".join(out) + "\n")

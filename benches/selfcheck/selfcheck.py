@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "..", "tools"))
 sys.path.insert(0, HERE)
 from ardef_common import ArdefError, atomic_write, check_kit, corner as get_corner, main_guard  # noqa: E402,E501
 import deck  # noqa: E402
-from deck import dual_edge_cell  # noqa: E402
+from deck import cell_layout, dual_edge_cell  # noqa: E402
 import report  # noqa: E402
 import sc_model  # noqa: E402
 
@@ -62,8 +62,12 @@ def verdict(run_dir, rc, sched, vdd):
         msg = (f"wrong state at step {k} ({st['name']}): expected count {sc_model.count_of(st['q'])}"
                f" Q{sched.n}..Q1={''.join(map(str, reversed(st['q'])))}, measured Q{sched.n}..Q1 = "
                + " ".join(f"{v:.3f}" for v in reversed(got)) + " V")
-        return dict(status="fail", step=k, step_name=st["name"], step_kind=st["kind"],
-                    message=msg), trace[:-1]
+        wrong = [i for i in range(sched.n) if trace[-1]["q"][i] != st["q"][i]]
+        res = dict(status="fail", step=k, step_name=st["name"], step_kind=st["kind"], message=msg)
+        if len(sched.layout.bits) > 1:      # a multi-bit cell: name the instance and pin of each wrong bit
+            res["wrong_bits"] = [f"counter bit {i + 1} = F{sched.layout.label(i)}" for i in wrong]
+            res["message"] += " (" + ", ".join(res["wrong_bits"]) + ")"
+        return res, trace[:-1]
     ok = 0
     while ok < len(trace) and trace[ok]["q"] == sched.steps[trace[ok]["k"]]["q"]:
         ok += 1
@@ -92,13 +96,15 @@ def main(argv=None):
     corner = get_corner(a.corner)
     if a.hold <= 0:
         raise ArdefError(f"--hold must be positive, got {a.hold}")
-    sched = sc_model.build_schedule(hold=a.hold)
+    sched = sc_model.build_schedule(hold=a.hold, layout=cell_layout(a.cell))
     prepare(a.run_dir, sched, a.netlist, a.cell, corner)
     rc, secs = run_ngspice(a.run_dir)
     res, trace = verdict(a.run_dir, rc, sched, corner["vdd"])
     res.update(cell=a.cell, corner=a.corner, netlist=os.path.abspath(a.netlist), label=a.label,
                hold_s=a.hold, seconds=round(secs, 1), total_steps=len(sched.steps))
-    res["coverage"] = report.write_coverage(a.run_dir, trace, res)
+    res["coverage"] = report.write_coverage(a.run_dir, trace, res, sched.layout)
+    if len(sched.layout.bits) > 1:
+        res["coverage_bits"] = report.bit_coverage(trace, sched.layout)
     atomic_write(os.path.join(a.run_dir, "result.json"), json.dumps(res, indent=1) + "\n")
     if a.unmet:
         report.update_unmet(a.unmet, a.cell, a.corner, res["coverage"])
