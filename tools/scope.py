@@ -108,9 +108,10 @@ class Tree:
         return any(re.search(r"\bfault\b", ln) for ln in code)
 
     def selfcheck(self, cell):
-        """Cell built and its schematic has every pin the self-checking deck drives."""
+        """Cell built and its schematic has every pin the self-checking deck drives (one D/Q pair a
+        bit, the bits fitting the counter: deck.drives_pins)."""
         import deck
-        return self.cell(cell) and set(deck.PINS) <= set(self.pins(cell))
+        return self.cell(cell) and deck.drives_pins(cell, self.pins(cell))
 
     def corner(self, corner):
         """tech/corners.tsv has the corner."""

@@ -64,6 +64,18 @@ def instance_line(i, ports, netlist, cell, data=None, pins=PINS):
     return f"X{i} " + " ".join(net.get(p, f"nc{i}_{p.lower()}") for p in ports) + f" {cell}"
 
 
+def drives_pins(cell, pins):
+    """True when the deck can drive a cell with these pins: CLK, SET_B, RESET_B, the supplies, and
+    D/Q bits that pair and fit the counter (sc_model.Layout)."""
+    import sc_model
+    from ardef_common import pin_roles
+    try:
+        layout = sc_model.Layout(pin_roles(cell, pins)["bits"])
+    except ArdefError:
+        return False
+    return set(layout_pins(layout)) <= set(pins)
+
+
 def layout_pins(layout):
     """Pins the netlist must have for a layout: the control and supply pins and every D/Q pin."""
     return [p for p in PINS if p not in ("D", "Q")] + [p for b in layout.bits for p in b]
