@@ -63,7 +63,7 @@ def _bit_lines(trace, layout):
     if not layout or len(layout.bits) == 1:
         return []
     md = ["", "## Each cell bit on its own (information: the totals above are the targets)", "",
-          "Counter bits: " + ", ".join(f"Q{i + 1} = F{layout.label(i)}" for i in range(layout.n))
+          "Counter bits: " + ", ".join(f"bit {i + 1} = F{layout.label(i)}" for i in range(layout.n))
           + "; SET_B and RESET_B are shared by the bits of one instance.", ""]
     rows = [[q] + [f"{c[t][0]}/{c[t][1]}" for t in "abc"] for q, c in bit_coverage(trace, layout).items()]
     return md + _md_table(["cell bit", "(a)", "(b)", "(c)"], rows)
