@@ -82,7 +82,7 @@ def layout_pins(layout):
 
 
 def instance_lines(layout, ports, netlist, cell):
-    """Sources SET_B/RESET_B and the X line of every instance; counter bit k's D/Q pins on d<k>/q<k>."""
+    """X line of every instance (SET_B/RESET_B on sb<j>/rb<j>); counter bit k's D/Q pins on d<k>/q<k>."""
     out, pins = [], layout_pins(layout)
     for j in range(layout.m):
         data = {}

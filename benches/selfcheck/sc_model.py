@@ -54,7 +54,8 @@ class Layout:
 
     def hold_count(self, p, start):
         """First count from start (counting up, wrapping) where the lowest counter bit c of cell bit p
-        holds 1 against D = 0 and bit c+1 (same cell bit) holds 0 against D = 1: bits 1..c+1 = 1..10."""
+        holds 1 against D = 0 and the next one (same cell bit, m >= 2) holds 0 against D = 1: counter
+        bits 1..c all 1, bit c+1 = 0."""
         c = p * self.m
         mask, want = (1 << (c + 2)) - 1, (1 << (c + 1)) - 1
         for k in range(2 ** self.n):
