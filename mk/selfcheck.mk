@@ -1,7 +1,8 @@
 # Self-checking counter (benches/selfcheck, Ribas et al. section III): the functional proof of each
 # cell on its RC-extracted netlist, and of the planted-fault copy, which must be caught.
 #   make selfcheck        good cell: the 4-bit dual-edge counter deck passes every step at each
-#                         corner of SC_CORNERS, the retention bench holds; coverage tables written,
+#                         corner of SC_CORNERS (a multi-bit cell holds several counter bits an instance,
+#                         placed from its pins), the retention bench holds; coverage tables written,
 #                         coverage below 100 % becomes rows of reports/unmet.tsv
 #   make selfcheck-fault  planted fault: succeeds only if the deck reports a wrong state, and the
 #                         retention step is >= SC_MARGIN x the cut node's measured loss time
