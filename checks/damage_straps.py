@@ -21,6 +21,7 @@ import argparse
 import os
 
 import signoff as so
+import ardef_common as ac  # noqa: E402 (on the path set by signoff)
 from signoff import ArdefError, kdb
 
 VIA1 = (68, 44)          # via1 cut layer (met1-met2)
@@ -160,17 +161,6 @@ def plan(ly, cell, path, pitch_um, window=None):
     return old, out
 
 
-def subckt_pins(cell_name):
-    """Pins of the cell's hand schematic (cells/<cell>/<cell>.spice); ArdefError when it has none."""
-    path = os.path.join(so.ROOT, "cells", cell_name, f"{cell_name}.spice")
-    if os.path.isfile(path):
-        for line in open(path).read().replace("\n+", " ").splitlines():
-            w = line.split()
-            if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == cell_name:
-                return set(w[2:])
-    raise ArdefError(f"no .subckt {cell_name} in {path}")
-
-
 def drop_internal_labels(ly, cell, pins):
     """Remove the texts of nets that are not pins (a cell's internal net labels): once KLayout has
     written the file, Magic's GDS reader takes every label for a port, and the copy's own LVS would
@@ -192,7 +182,7 @@ def damage(gds, cell_name, out, pitch_um=0.6, within=None):
         if cut is not None:
             cell.shapes(lv1).insert(cut)
         cell.shapes(lm2).insert(m2box)
-    drop_internal_labels(ly, cell, subckt_pins(cell_name))
+    drop_internal_labels(ly, cell, set(ac.subckt_pins(os.path.join(so.ROOT, "cells", cell_name, f"{cell_name}.spice"), cell_name)))
     so.write_layout(ly, out, tops=[cell])
     return [b.to_dtype(ly.dbu) for b in old], [tuple(None if b is None else b.to_dtype(ly.dbu) for b in s)
                                                for s in straps]
