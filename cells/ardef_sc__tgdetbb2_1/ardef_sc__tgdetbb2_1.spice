@@ -5,16 +5,18 @@
 * Each bit is the circuit of ardef_sc__tgdetbb_1 (two latches L and H with an output mux, see
 * cells/ardef_sc__tgdetbb_1/ardef_sc__tgdetbb_1.spice): its own D inverter, latches L<n> and H<n>,
 * mux node Y<n> and output driver Q<n>. Shared by both bits: the clock buffers CKN=!CLK and
-* CKP=!CKN (upsized for twice the load) and the reset inverter R=!RESET_B; SET_B and RESET_B act
+* CKP=!CKN (wider than tgdetbb_1's for twice the load, see below) and the reset inverter R=!RESET_B; SET_B and RESET_B act
 * on both bits, SET_B wins when both are low (Q0=Q1=1).
 * Planted-fault node: AL1, the storage node of bit 1's slave latch L1 (holds Q1 while CLK=1).
 * Nets of bit n carry the suffix n: DN<n> AL<n> BL<n> AH<n> BH<n> Y<n> and the stack nodes.
 .subckt ardef_sc__tgdetbb2_1 CLK D0 D1 RESET_B SET_B VGND VNB VPB VPWR Q0 Q1
-* shared clock buffers and reset inverter
+* shared clock buffers and reset inverter. The pmos of CKN and CKP are as wide as the layout allows
+* (one finger each, its poly pad between the n and p diffusions; the bottom row's nwell edge):
+* CKN p 0.94 (n 0.52, pad low), CKP p 0.86 (n 0.6); first drafted at p 1.0 each.
 XCKN_N CKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XCKN_P CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XCKN_P CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.94 l=0.15
 XCKP_N CKP CKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
-XCKP_P CKP CKN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XCKP_P CKP CKN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.86 l=0.15
 XR_N R RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XR_P R RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 * ---- bit 0: D inverter, latch L0 (transparent while CLK=0), latch H0 (while CLK=1), output ----
