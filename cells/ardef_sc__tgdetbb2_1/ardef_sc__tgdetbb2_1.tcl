@@ -64,10 +64,15 @@ namespace eval cell {
   variable M2A 2.20
   variable M2B 0.60
   # SET_B's met2 in the top row: under the A vias (SB1) past the OAI, over the Q pads (SB2) through
-  # the middle, rising at SBX (bit coordinates)
+  # the middle, rising at SBX (bit coordinates); its met1 pin in the middle of the top row above
+  # the T2 track: via at SBV (cell x, level SBL), met1 pin from SBP to the via (clear of the
+  # router's mcons on the Q1 wall)
   variable SB1 0.915
-  variable SB2 1.90
+  variable SB2 1.70
   variable SBX 5.87
+  variable SBV 8.22
+  variable SBL 2.11
+  variable SBP 7.50
   # where a bit's Y met2 ends (bit coordinates); the middle carries it on to its Q pad
   variable YEND 6.00
   # middle pads: name column row x level (the two pads of a shared diffusion 0.48 apart, poly.2;
@@ -81,8 +86,9 @@ namespace eval cell {
     ckp m2 1 7.86 1.23 1.30
     ckx m2 0 7.86 1.24 -
   }
-  # R's via on its output wall, between the bottom row's clock tracks
-  variable RV 1.24
+  # R's via on its output wall, above the bottom row's clock tracks (RESET_B's pad beside it stays
+  # free of met1 for the router)
+  variable RV 2.11
 }
 
 # width of the device of type t in column c, row h (0 if none), in either table
@@ -277,7 +283,9 @@ proc cell::bit_joins {variant} {
   }
   li_cross [expr {[x c1]-0.22}]
   li_cross [expr {[x c5]+0.22}]
-  r 1 locali [expr {[x c6]-0.085}] [expr {$PAD-0.085}] [expr {[x c6]+0.265}] [expr {$PAD+0.085}]
+  r 1 locali [expr {[x c6]-0.085}] [expr {$PAD-0.085}] [expr {[sb_x]+0.045}] [expr {$PAD+0.085}]
+  variable PADM
+  r 1 locali [expr {[x c8]-0.085}] [expr {$PADM-0.085}] [expr {[x8top]+0.085}] [expr {$PADM+0.085}]
 }
 
 # ---------------------------------------------------------------- metal of a bit
@@ -324,8 +332,8 @@ proc cell::storage {h xa} {
 }
 
 # a bit's shared nets toward the middle: R (bottom, met2 from its c7 pad to the cell's middle),
-# Y (top, met2 from its li crossing to YEND), SET_B (top, met2 from its pad under the A via,
-# up at SBX and over to the cell's middle)
+# Y (top, met2 from its li crossing to YEND), SET_B (top, met2 from the far end of its pad's li,
+# under the A via, up at SBX and over to the cell's middle)
 proc cell::bit_signals {} {
   variable T0; variable M2B; variable PADM; variable PAD; variable W
   variable SB1; variable SB2; variable SBX; variable YEND
@@ -337,15 +345,29 @@ proc cell::bit_signals {} {
   m1 1 [list $y0 $T0 $yv $T0 $yv $M2B]
   m2 1 [list $yv $M2B $YEND $M2B]
   set xs [sb_x]
-  mc 1 $xs $PAD; via 1 $xs $PAD
+  mc 1 [expr {$xs-0.04}] $PAD v; via_v 1 $xs $PAD
   m2 1 [list $xs $PAD $xs $SB1 $SBX $SB1 $SBX $SB2 $xe $SB2]
   # the via's pad as wide down to the wire (no met2 notch beside it)
   set c [expr {[ardef::r via1]/2.0 + [ardef::r via1_enc]}]; set k [expr {[ardef::r m2_w]/2.0}]
   r 1 metal2 [expr {$xs-$c}] [expr {$SB1-$k}] [expr {$xs+$c}] $PAD
 }
 
-# x of SET_B's mcon and via on its pad's li (clear of the B landing left of it)
-proc cell::sb_x {} { return [expr {[x c6]+0.12}] }
+# x of SET_B's via (its mcon 0.04 left of it on the pad's li): right of c7's gate, so the li pin
+# left of it keeps room for the router's mcon and via; its met1 (long in y) stays m1.2 from the
+# top row's A via, which sits right of c8 (x8top)
+proc cell::sb_x {} { return [expr {[x c7]+0.13}] }
+
+# x of the top row's A via and mcon: right of c8, on li reaching right from the pad
+proc cell::x8top {} { return [expr {[x c8]+0.10}] }
+
+# via1 at (x, level v) of row h with its met1 and met2 pads both long in y
+proc cell::via_v {h xx v} {
+  set c [expr {[ardef::r via1]/2.0 + [ardef::r via1_enc]}]
+  set d [expr {[ardef::r via1]/2.0 + [ardef::r via1_enc1]}]
+  r $h via1 [expr {$xx-$c}] [expr {$v-$c}] [expr {$xx+$c}] [expr {$v+$c}]
+  r $h metal1 [expr {$xx-$c}] [expr {$v-$d}] [expr {$xx+$c}] [expr {$v+$d}]
+  r $h metal2 [expr {$xx-$c}] [expr {$v-$d}] [expr {$xx+$c}] [expr {$v+$d}]
+}
 
 # draw one bit into cell `name` (bit coordinates); variant good or fault
 proc cell::draw_bit {name variant} {
@@ -360,7 +382,7 @@ proc cell::draw_bit {name variant} {
   bit_joins $variant
   foreach h {0 1} { clock_twist $h; clock_tracks $h }
   storage 0 [x8pad]
-  storage 1 [x c8]
+  storage 1 [x8top]
   bit_signals
 }
 
@@ -423,6 +445,14 @@ proc cell::mid_joins {} {
   r 0 locali [out_x [lindex [mpad clk] 0] 1] [expr {$vc-$k}] $xc [expr {$vc+$k}]
 }
 
+# SET_B's via up from its met2 in the middle of the top row, and the met1 of its pin
+proc cell::setb_middle {} {
+  variable SB2; variable SBV; variable SBL; variable SBP
+  via 1 $SBV $SBL
+  m2 1 [list $SBV $SBL $SBV $SB2]
+  r 1 metal1 $SBP [expr {$SBL-0.13}] $SBV [expr {$SBL+0.13}]
+}
+
 # the middle's metal: CKN and CKP outputs onto their T1O tracks, CLK and the top row's CKN pad
 # onto their T2 tracks, R onto its met2, Y0 and Y1 on to their Q pads
 proc cell::mid_metal {} {
@@ -471,13 +501,15 @@ proc cell::clk_metal_pin {} {
   ardef::pin CLK metal1 [expr {$xx-$w}] [expr {$vm+0.115}] [expr {$xx+$w}] [expr {$T2+$w}] 1 input clock
 }
 
-# SET_B (bit 0, top row): the li reaching right from its pad, and the met1 of its mcon and via
+# SET_B: bit 0's li reaching right from its pad (tgdetbb_1's pin) and the met1 in the middle of the
+# top row (its pure met1, left of the via), where the router reaches it
 proc cell::setb_pin {i} {
-  variable PAD
+  variable PAD; variable SBL; variable SBP; variable SBV
   set c [expr {[ardef::r licon]/2.0}]; set k [expr {[ardef::r li_w]/2.0}]
-  set ys [y 1 $PAD]; set xs [sb_x]
+  set ys [y 1 $PAD]
   ardef::pin SET_B locali [expr {[x c6]-$c}] [expr {$ys-$k}] [expr {[x c6]+0.265}] [expr {$ys+$k}] $i input signal
-  ardef::pin SET_B metal1 [expr {$xs-0.16}] [expr {$ys-0.13}] [expr {$xs+0.16}] [expr {$ys+0.13}] $i input signal
+  set e [expr {[ardef::r via1]/2.0 + [ardef::r via1_enc1]}]
+  ardef::pin SET_B metal1 $SBP [y 1 [expr {$SBL-0.13}]] [expr {$SBV-$e}] [y 1 [expr {$SBL+0.13}]] $i input signal
 }
 
 # the power pins: rails (met1 and li), the wells
@@ -532,6 +564,7 @@ proc cell_draw {variant} {
   cell::mid_gates
   cell::mid_joins
   cell::mid_metal
+  cell::setb_middle
   cell::rails
   cell::pins
   ardef::props $cell::W ardef_sc_dbl [cell::hints]
