@@ -18,11 +18,11 @@ MACRO ardef_sc__tgdetbb2_1
     END
     PORT
       LAYER met1 ;
-        RECT 6.775 1.085 7.065 1.315 ;
+        RECT 6.775 1.095 7.065 1.325 ;
     END
     PORT
       LAYER met1 ;
-        RECT 6.850 1.315 6.990 1.740 ;
+        RECT 6.850 1.325 6.990 1.740 ;
     END
   END CLK
   PIN D0

@@ -80,7 +80,7 @@ namespace eval cell {
   # on the pad ('-': none)
   variable PADS {
     rb  k0 0 6.38 1.20 -
-    clk k1 0 6.92 1.15 1.20
+    clk k1 0 6.92 1.15 1.21
     q0  m0 1 6.39 1.24 1.30
     q1  m1 1 6.87 1.24 1.30
     ckp m2 1 7.86 1.23 1.30
