@@ -75,7 +75,7 @@ namespace eval cell {
   variable SBP 7.50
   # where a bit's Y met2 ends (bit coordinates); the middle carries it on to its Q pad
   variable YEND 6.00
-  # middle pads: name column row x level (the two pads of a shared diffusion 0.48 apart, poly.2;
+  # middle pads: name column row x level (pads of neighbouring gates at least 0.48 apart, poly.2;
   # CKN's pad low under its wider pmos, CKP's as high as its nmos allows) and the level of the mcon
   # on the pad ('-': none)
   variable PADS {
