@@ -28,7 +28,7 @@ stops every entry point with an error that says `nokit` and names it.
 |---|---|---|---|---|---|
 | `ardef_sc__tgdetbb_1` | transmission-gate dual-edge D flip-flop, active-low set and reset | 7.36 x 5.44 (double height) | 40.04 | 42 | built |
 | `ardef_sc__pldetbb_1` | pulsed-latch dual-edge D flip-flop, active-low set and reset | 7.36 x 5.44 (double height) | 40.04 | 40 | built |
-| `ardef_sc__tgdetbb2_1` | two-bit multi-bit dual-edge DFF sharing one clock, double height, SET_B and RESET_B (name provisional) | - | - | - | not built (release 1) |
+| `ardef_sc__tgdetbb2_1` | two-bit shared-clock transmission-gate dual-edge D flip-flop, active-low set and reset | 14.26 x 5.44 (double height) | 77.57 | 78 | built |
 | `ardef_sc__epdetbb_1` | explicit-pulse dual-edge DFF (pulsed latch driven by a separate pulse generator), double height, SET_B and RESET_B (name provisional) | - | - | - | not built (the next release) |
 | `ardef_sc__cgdetbb_1` | clock-gated dual-edge DFF (clock enable inside the cell), double height, SET_B and RESET_B (name provisional) | - | - | - | not built (the next release) |
 | `ardef_sc__tgdetbb_2` | drive 2 of ardef_sc__tgdetbb_1 (name provisional) | - | - | - | not built (the next release) |
