@@ -352,9 +352,8 @@ proc cell::bit_signals {} {
   r 1 metal2 [expr {$xs-$c}] [expr {$SB1-$k}] [expr {$xs+$c}] $PAD
 }
 
-# x of SET_B's via (its mcon 0.04 left of it on the pad's li): right of c7's gate, so the li pin
-# left of it keeps room for the router's mcon and via; its met1 (long in y) stays m1.2 from the
-# top row's A via, which sits right of c8 (x8top)
+# x of SET_B's via (its mcon 0.04 left of it on the pad's li), right of c7's gate: its met1 (long
+# in y) stays m1.2 from the top row's A via, which sits right of c8 (x8top) to make room for it
 proc cell::sb_x {} { return [expr {[x c7]+0.13}] }
 
 # x of the top row's A via and mcon: right of c8, on li reaching right from the pad
