@@ -23,10 +23,11 @@ proc cell::dev_y {h t w} {
   return [y $h [expr {[ardef::r pdiff_y1] - $w/2.0}]]
 }
 
-# place every transistor of the table
-proc cell::place {} {
+# place every transistor of a device table (by default the cell's devs)
+proc cell::place {{table ""}} {
   variable devs
-  foreach {name t w c h} $devs {
+  if {$table eq ""} { set table $devs }
+  foreach {name t w c h} $table {
     set model [expr {$t eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_hvt"}]
     ardef::mos $name $model $w [x $c] [dev_y $h $t $w]
   }
@@ -108,4 +109,60 @@ proc cell::sd_contact_rect {t xc w} {
 proc cell::mirror {h rc} {
   lassign $rc x1 v1 x2 v2
   return [list $x1 [y $h $v1] $x2 [y $h $v2]]
+}
+
+# the three rails (the middle one's li cut around the li crossings gaps {{x1 x2} ...}) and the nwell
+proc cell::rails {{gaps {}}} {
+  variable W
+  set H [ardef::r cell_h]; set rh [ardef::r row_h]
+  ardef::hrail $W 0
+  ardef::hrail $W $rh 1 $gaps
+  ardef::hrail $W $H
+  set ox [ardef::r nwell_ox]; set y0 [ardef::r nwell_y0]
+  ardef::rect nwell -$ox $y0 [expr {$W+$ox}] [expr {$H-$y0}]
+}
+
+# x ranges of the middle rail's li between the crossings gaps (sorted; li.3 around each)
+proc cell::rail_segments {gaps} {
+  variable W
+  set s [ardef::r li_s]; set x0 0; set out {}
+  foreach g $gaps {
+    lappend out [list $x0 [expr {[lindex $g 0]-$s}]]
+    set x0 [expr {[lindex $g 1]+$s}]
+  }
+  lappend out [list $x0 $W]
+  return $out
+}
+
+# an input pin on the whole li pad of a poly contact at (x, level v) of row h (router access)
+proc cell::in_pin {name h xx v i use} {
+  set c [expr {[ardef::r licon]/2.0}]; set e [expr {$c + [ardef::r li_enc1]}]
+  ardef::pin $name locali [expr {$xx-$c}] [y $h [expr {$v-$e}]] [expr {$xx+$c}] [y $h [expr {$v+$e}]] $i input $use
+}
+
+# an output pin on the top row's output wall (n-to-p li) centred at x
+proc cell::out_pin {name xo i} {
+  set k [expr {[ardef::r li_w]/2.0}]
+  ardef::pin $name locali [expr {$xo-$k}] [y 1 [expr {[ardef::r pdiff_y1]+0.02}]] [expr {$xo+$k}] \
+    [y 1 [expr {[ardef::r ndiff_y0]-0.02}]] $i output signal
+}
+
+# the power pins after port index i: VGND on both outer rails (met1 and li), VNB, VPB, VPWR on the
+# middle rail (its li between the crossings gaps); returns the last index
+proc cell::power_pins {i {gaps {}}} {
+  variable W
+  set H [ardef::r cell_h]; set rh [ardef::r row_h]
+  set m [ardef::r m1_rail_hw]; set l [ardef::r li_rail_hw]
+  foreach yc [list 0 $H] {
+    ardef::pin VGND metal1 0 [expr {$yc-$m}] $W [expr {$yc+$m}] [expr {$yc ? $i : [incr i]}] inout ground
+    ardef::pin VGND locali 0 [expr {$yc-$l}] $W [expr {$yc+$l}] $i inout ground
+  }
+  ardef::pin VNB pwell 0.145 -0.085 0.315 0.085 [incr i] inout ground
+  set o [ardef::r nwell_ox]; set n0 [ardef::r nwell_y0]
+  ardef::pin VPB nwell -$o $n0 [expr {$W+$o}] [expr {$H-$n0}] [incr i] inout power
+  ardef::pin VPWR metal1 0 [expr {$rh-$m}] $W [expr {$rh+$m}] [incr i] inout power
+  foreach seg [rail_segments $gaps] {
+    ardef::pin VPWR locali [lindex $seg 0] [expr {$rh-$l}] [lindex $seg 1] [expr {$rh+$l}] $i inout power
+  }
+  return $i
 }

@@ -6,7 +6,7 @@
 .PHONY: build extract lvs fault lef-install layout
 
 RUN_MAGIC  := $(TOP)/layout/run_magic.sh
-LAYOUT_SRC := $(TOP)/layout/ardef.tcl $(TOP)/layout/dblcell.tcl $(TOP)/layout/build.tcl $(TOP)/tech/$(PDK)/rules.tcl
+LAYOUT_SRC := $(TOP)/layout/ardef.tcl $(TOP)/layout/dblcell.tcl $(TOP)/layout/tgbit.tcl $(TOP)/layout/build.tcl $(TOP)/tech/$(PDK)/rules.tcl
 
 # rules of one cell ($1) in one variant ($2: good/fault) under folder $3
 define cell_layout

@@ -103,17 +103,6 @@ proc cell::row {c} {
   error "unknown column '$c'"
 }
 
-# the three rails (whole: no net crosses the middle one in li) and the nwell
-proc cell::rails {} {
-  variable W
-  set H [ardef::r cell_h]; set rh [ardef::r row_h]
-  ardef::hrail $W 0
-  ardef::hrail $W $rh
-  ardef::hrail $W $H
-  set ox [ardef::r nwell_ox]; set y0 [ardef::r nwell_y0]
-  ardef::rect nwell -$ox $y0 [expr {$W+$ox}] [expr {$H-$y0}]
-}
-
 # a length snapped to the manufacturing grid
 proc cell::g {v} {
   set q [ardef::r grid]
@@ -348,30 +337,6 @@ proc cell::m2_top {} {
   stack 1 [px a] $OPAD
 }
 
-# an input pin on the whole li pad of its poly contact at (x, v) of row h
-proc cell::in_pin {name h xx v i use} {
-  set c [expr {[ardef::r licon]/2.0}]; set e [expr {$c + [ardef::r li_enc1]}]
-  ardef::pin $name locali [expr {$xx-$c}] [y $h [expr {$v-$e}]] [expr {$xx+$c}] [y $h [expr {$v+$e}]] \
-    $i input $use
-}
-
-# the power pins: VGND on both outer rails (met1 and li), VNB, VPB, VPWR on the middle rail
-proc cell::power_pins {i} {
-  variable W
-  set H [ardef::r cell_h]; set rh [ardef::r row_h]
-  set m [ardef::r m1_rail_hw]; set l [ardef::r li_rail_hw]
-  foreach yc [list 0 $H] {
-    ardef::pin VGND metal1 0 [expr {$yc-$m}] $W [expr {$yc+$m}] [expr {$yc ? $i : [incr i]}] inout ground
-    ardef::pin VGND locali 0 [expr {$yc-$l}] $W [expr {$yc+$l}] $i inout ground
-  }
-  ardef::pin VNB pwell 0.145 -0.085 0.315 0.085 [incr i] inout ground
-  set o [ardef::r nwell_ox]; set n0 [ardef::r nwell_y0]
-  ardef::pin VPB nwell -$o $n0 [expr {$W+$o}] [expr {$H-$n0}] [incr i] inout power
-  ardef::pin VPWR metal1 0 [expr {$rh-$m}] $W [expr {$rh+$m}] [incr i] inout power
-  ardef::pin VPWR locali 0 [expr {$rh-$l}] $W [expr {$rh+$l}] $i inout power
-  return $i
-}
-
 # pins in the kit's order; CLK also on its met1 (the pad's mcon landing and the wire up to below
 # its via1: the mcon clips the li pin); label P (not a port) on the latch's clock node at the input
 # gate's LO pad
@@ -387,9 +352,7 @@ proc cell::pins {} {
   in_pin RESET_B 1 [px rb] $OPAD 3 signal
   in_pin SET_B 1 [px s] $OPAD 4 signal
   set i [power_pins 4]
-  set k [expr {[ardef::r li_w]/2.0}]; set q [jx q]
-  ardef::pin Q locali [expr {$q-$k}] [y 1 [expr {[ardef::r pdiff_y1]+0.02}]] [expr {$q+$k}] \
-    [y 1 [expr {[ardef::r ndiff_y0]-0.02}]] [incr i] output signal
+  out_pin Q [jx q] [incr i]
   set e [expr {[ardef::r licon]/2.0}]
   ardef::setbox [expr {[px tg]-$e}] [y 1 [expr {$LO-$e}]] [expr {[px tg]+$e}] [y 1 [expr {$LO+$e}]]
   label P c locali
