@@ -88,7 +88,8 @@ cells/<cell>/      one folder a cell: layout source (.tcl), hand schematic (.spi
 lib/               library Liberty per corner, kit-named (ardef_sc__tt_027C_1v80.lib, ...), generated
 tech/              corners (corners.tsv), site LEF, sky130A/rules.tcl: the rules dict (rule id beside each number)
 layout/            Magic Tcl drawing library (ardef.tcl), the double-height cell frame every cell
-                   source builds on (dblcell.tcl), build and extraction scripts
+                   source builds on (dblcell.tcl), the transmission-gate bit the tg cells source
+                   (tgbit.tcl), build and extraction scripts
 char/              Liberty characterization: Python driving ngspice decks
 benches/           SPICE benches: independent check (indep), self-checking counter (selfcheck),
                    Verilog-vs-ngspice (vcompare), specify generation (verilog)

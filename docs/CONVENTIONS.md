@@ -7,7 +7,8 @@
 - `lib/`            library-level Liberty, kit-named: `ardef_sc__tt_027C_1v80.lib`, `ardef_sc__ss_n40C_1v60.lib` (generated, committed).
 - `tech/`           technology numbers and corners (`corners.tsv`), site LEF, drawing rules dict. No drawing code.
 - `layout/`         Magic Tcl drawing library (ardef.tcl), the double-height cell frame (dblcell.tcl: the procs
-                    every two-row cell source shares) and build/extract scripts.
+                    every two-row cell source shares), the transmission-gate bit (tgbit.tcl: sourced by the cells
+                    that draw it) and build/extract scripts.
 - `char/`           Liberty characterization (Python driving ngspice decks).
 - `benches/`        SPICE benches: independent check, self-checking deck, Verilog-vs-ngspice compare.
 - `checks/`         sign-off checkers (DRC runners, LVS, LEF, Liberty compare, XOR, damaged copies).
@@ -29,7 +30,9 @@
   Dual-edge: Q takes D at both CLK edges; SET_B and RESET_B active low, asynchronous; SET_B wins when both are low.
   What each cell is, and its planted fault, is in its `cells/<cell>/NOTES.md`. A cell's source
   (`cells/<cell>/<cell>.tcl`) builds on the double-height frame `layout/dblcell.tcl` (row mirroring, device table,
-  wires, pads, hints, one rectangular shared S/D contact) and the drawing library `layout/ardef.tcl`.
+  wires, pads, hints, one rectangular shared S/D contact, rails and power/input/output pins) and the drawing
+  library `layout/ardef.tcl`; a transmission-gate cell also sources `layout/tgbit.tcl` (one bit: latches,
+  OAI21s, D's inverter in columns c0..c8), so two cells drawing that bit share one copy of it.
   A pulsed cell names its latch's clock node in the list's `pulse` column and puts a (non-port) label of that
   name on it, so both extractions name the node (`make pulse` drives and measures it there).
 - Extraction reads the cell's GDS (what is made): a contact Magic holds but writes no cut for (an L-shaped

@@ -44,7 +44,8 @@ so the feedback's pull-down no longer reaches AL1. The fault copy extracts and f
 ## Layout (cells/ardef_sc__tgdetbb2_1/ardef_sc__tgdetbb2_1.tcl)
 Each bit is drawn as tgdetbb_1's columns c0 .. c8 (D inverter split over both rows, latch H and
 OAI21 H in the bottom row, latch L and OAI21 L in the top row, the same li joins, clock twists,
-storage-node met2 and B tracks) into a cell of its own in bit coordinates. Bit 0 is placed as drawn
+storage-node met2 and B tracks: the shared procs of layout/tgbit.tcl) into a cell of its own in bit
+coordinates. Bit 0 is placed as drawn
 at the left edge, bit 1 mirrored in x at the right edge (Magic `getcell ... h`), and both are
 flattened; the middle (x 5.72 .. 8.54 between the bits' diffusions) holds what they share, drawn in
 cell coordinates:

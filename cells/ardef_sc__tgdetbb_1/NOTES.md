@@ -34,7 +34,8 @@ stored 0 (D = 1 captured at the rising edge) only dynamically while CLK is high:
 fault that the self-checking deck's slow step exposes.
 
 ## Layout (cells/ardef_sc__tgdetbb_1/ardef_sc__tgdetbb_1.tcl)
-One latch a row, so no latch net crosses the middle rail on metal:
+Columns c0 .. c8 (one bit) are drawn by the shared procs of layout/tgbit.tcl, which ardef_sc__tgdetbb2_1
+uses for each of its bits. One latch a row, so no latch net crosses the middle rail on metal:
 - Bottom row: D inverter's nmos (column c0), latch H (input gate c1, gap, feedback c2 c3, mux leg
   c4 c5), OAI21 H (c6 SET_B, c7 R, c8 AH), CKN and R inverters (c9, c10).
 - Top row (mirrored): D inverter's pmos (c0), latch L (c1 .. c5), OAI21 L, CKP and output
