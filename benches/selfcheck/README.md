@@ -112,7 +112,7 @@ VDD/2 crossing later than 1 ns after the flip; a transparent latch's node follow
 otherwise `retention.json` says the node is not a net of the netlist and the loss is read at Q.
 `--expect fault` then also needs a loss on that node.
 
-## Measured (RC extraction from each cell's GDS, 2026-12-17; both cells of cells/cells.tsv)
+## Measured: the single-bit cells (RC extraction from each cell's GDS, 2026-12-17)
 
 - Good cells, `make selfcheck`: ardef_sc__tgdetbb_1 and ardef_sc__pldetbb_1 PASS, all 56 steps, at
   tt_125C_1v80, tt_027C_1v80 and ss_n40C_1v60; coverage (a) 20/20, (b) 20/20, (c) 17/60 at each corner;
@@ -136,21 +136,24 @@ otherwise `retention.json` says the node is not a net of the netlist and the los
   69 s wall for all 8 jobs; one deck 15-18 s alone (39 s at ss_n40C under load), the fault deck 6 s
   alone.
 
-## Measured: the two-bit cell ardef_sc__tgdetbb2_1 (not yet on the cell list, 2026-12-17)
+## Measured: the two-bit cell ardef_sc__tgdetbb2_1 (2026-12-17)
 
-Run with the scripts of the make targets (`selfcheck.py`, `retention.py`, same arguments) while the
-cell's row is not on the list; 66 steps, instances F1 (Q1, Q3) and F2 (Q2, Q4).
+66 steps; instances F1 (counter bits 1 and 3 on its Q0, Q1) and F2 (bits 2 and 4).
 
-- Schematic (pre-layout; fault: a copy with `XFL_NC1`'s AL1 terminal on a net of its own, the n
-  side of latch L1's feedback): good PASS at tt_125C_1v80, tt_027C_1v80, ss_n40C_1v60, coverage
-  (a) 20/20, (b) 20/20, (c) 23/60; retention holds every case on both bits for 10 ms at each corner.
-  Fault: the deck stops at **step 10, the CLK-high retention step of cell bit Q1** (count 7 expected,
+- RC extraction of the cell's layout (`make selfcheck selfcheck-fault`, as run by
+  `tests/test_03_selfcheck.py`): good PASS at tt_125C_1v80, tt_027C_1v80 and ss_n40C_1v60, coverage
+  (a) 20/20, (b) 20/20, (c) 23/60 at each corner (each cell bit alone: Q0 20/20, 16/20, 16/60;
+  Q1 18/20, 15/20, 19/60); retention holds all eight cases (4 cases x 2 bits) for 10 ms at each corner.
+  Planted fault (the layout's `fault` variant, AL1 cut from the n side of L1's feedback), tt_125C_1v80:
+  the deck stops at **step 10, the CLK-high retention step of cell bit Q1** (count 7 expected,
   measured Q4..Q1 = 0 0 1 1: counter bit 3 = F1.Q1 lost its 1); coverage reached (a) 9/20, (b) 3/20.
-  Retention: H1 Q1 lost after 29.0 us, node AL1 crosses VDD/2 after 27.7 us; all other cases and
-  bit Q0 hold; 1 ms = 34.4x the loss.
-- First layout of the cell (RC extraction of its GDS, LVS clean against its schematic, good and
-  `fault` variants; its layout has no AL1 label, so the loss is read at Q): good PASS at the three
-  corners with the same coverage; retention holds every case; fault stops at step 10 as above
-  (counter bit 3 = F1.Q1); H1 Q1 lost after 39.0 us, 1 ms = 25.6x.
-- Run times (2 processes on 2 cores): the deck 12-16 s a corner, the fault deck 7 s, the
-  whole set (3 good decks, 3 good retention runs, fault deck and its retention) 71 s wall.
+  Retention: H1 Q1 lost after 37.8 us, every other case and bit Q0 hold; 1 ms = 26.5x the loss.
+  The layout has no label on AL1, so the extraction has no net of that name: the loss is read at Q1.
+- Schematic (pre-layout, the first schematic of the cell; fault: a copy with `XFL_NC1`'s AL1
+  terminal on a net of its own): the same verdicts, coverage and stop step; H1 Q1 lost after
+  29.0 us, the node AL1 itself crosses VDD/2 after 27.7 us (1 ms = 34.4x).
+- Run times: on a lightly loaded machine (2 processes on 2 cores) a good deck took 12-17 s a corner
+  and the fault deck 7 s (the first layout's extraction; its 8 runs 71 s wall). Inside
+  `tests/test_03_selfcheck.py` with all three cells on a loaded machine: 59-71 s a good deck,
+  39 s the fault deck; the whole test file 14 min 42 s (5 min 3 s with the two single-bit cells on
+  a lighter load earlier the same day).
