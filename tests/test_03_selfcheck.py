@@ -25,7 +25,7 @@ import report  # noqa: E402
 import sc_model  # noqa: E402
 import selfcheck  # noqa: E402
 import retention  # noqa: E402
-from ardef_common import ArdefError, cells, corner, corners, pin_roles  # noqa: E402
+from ardef_common import ArdefError, cell_pins, cells, corner, corners, pin_roles  # noqa: E402
 
 CELLS = cells()
 CELL = CELLS[0]                           # for the checks that are the same for every cell
@@ -242,12 +242,10 @@ def _sched_rows(sched):
                       b(st["q"]), b(st["d"]), repr(st["dur"])]) for st in sched.steps]
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", [c for c in CELLS if len(cell_pins(c)["bits"]) == 1])
 def test_single_bit_cells_keep_their_schedule(cell):
     """A single-bit cell's counter is the one of before multi-bit cells: four instances, same steps."""
     layout = deck.cell_layout(cell)
-    if len(layout.bits) > 1:
-        pytest.skip(f"{cell} is a multi-bit cell")
     want = [ln for ln in open(SCHED_1BIT).read().splitlines() if ln and not ln.startswith("#")]
     assert layout.m == 4 and _sched_rows(sc_model.build_schedule(layout=layout)) == want
     assert [layout.label(i) for i in range(4)] == ["1", "2", "3", "4"]
