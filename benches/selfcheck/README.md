@@ -152,8 +152,7 @@ otherwise `retention.json` says the node is not a net of the netlist and the los
 - Schematic (pre-layout, the first schematic of the cell; fault: a copy with `XFL_NC1`'s AL1
   terminal on a net of its own): the same verdicts, coverage and stop step; H1 Q1 lost after
   29.0 us, the node AL1 itself crosses VDD/2 after 27.7 us (1 ms = 34.4x).
-- Run times: on a lightly loaded machine (2 processes on 2 cores) a good deck took 12-17 s a corner
-  and the fault deck 7 s (the first layout's extraction; its 8 runs 71 s wall). Inside
-  `tests/test_03_selfcheck.py` with all three cells on a loaded machine: 59-71 s a good deck,
-  39 s the fault deck; the whole test file 14 min 42 s (5 min 3 s with the two single-bit cells on
-  a lighter load earlier the same day).
+- Run times (2 processes on 2 cores, `make -j2` inside `tests/test_03_selfcheck.py` with all three
+  cells, light load): the good deck 12.7 s at tt_125C_1v80, 14.8 s at tt_027C_1v80, 13.7 s at
+  ss_n40C_1v60, the fault deck 6.3 s; the whole test file 4 min (the same run on a loaded machine
+  earlier: 59-71 s a good deck, 14 min 42 s the file).
