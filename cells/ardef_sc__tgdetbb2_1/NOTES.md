@@ -74,5 +74,21 @@ inverters and CKP (two diffusion groups, 2.19 um, plus the gaps to both bits), 2
 2.82 um left. The 22-site target would need about 5 um a bit including the shared part, i.e. a
 different latch floorplan (tgdetbb_1 itself takes 16 sites for one bit).
 
+## Why the transmission-gate bit (not the pulsed latch)
+Chosen from the figures of the two one-bit cells (reports/figures.md, R+C extraction, tt 27 C /
+ss -40 C, issue 6's closing note):
+- CLK->Q: tgdetbb_1 0.371-0.444 ns at tt (0.621-0.867 ns at ss) is at or under dfbbp_1's 0.575 ns
+  (1.095 ns); pldetbb_1 is slower than dfbbp_1 at both corners (0.678 ns worst at tt, 1.233 ns at
+  ss). Sharing a pulse generator over two bits loads P and PB twice and makes that worse.
+- Clock energy: tgdetbb_1 24.6 fJ a captured bit against pldetbb_1's 81.4 fJ at tt. The pulsed
+  cell's energy is its pulse generator (4 chain nodes once and PX/P/PB twice each edge); even halved
+  by sharing it stays above 40 fJ a bit, far from the issue's 0.35 x dfbbp_1 (12.8 fJ at tt), while
+  the transmission-gate bit shares its two clock inverters and keeps its latch load.
+- Hold: tgdetbb_1's hold is negative at both edges; pldetbb_1's is +0.35 .. +0.44 ns at tt
+  (+0.81 ns at ss), which a block pays in hold buffers on every bit.
+- Area is the pulsed latch's one advantage (a shared generator and one latch a bit: about 60
+  transistors for two bits against 78), but neither form reaches 27.65 um2 a bit in this row style,
+  and area is the one figure the study weighs least against delay and energy.
+
 ## Figures
 Figures come from reports/figures.md (filled in by the lead).
