@@ -1,7 +1,12 @@
 """ARDEF characterization: stimuli, waveform measurements and constraint searches.
 
-Every measurement is a function of (sim, cfg, ...) returning numbers; cfg holds the corner
-and char/settings.tsv. Times in ns, loads in pF, energies in pJ, leakage in nW.
+Every measurement is a function of (sim, cfg, ...) returning numbers; cfg holds the corner,
+char/settings.tsv and the cell's bits (cfg['bits'], sim.Layout: each bit's D source and Q column;
+one bit D/Q when absent). Times in ns, loads in pF, energies in pJ, leakage in nW.
+A run drives every bit and measures every Q: an arc of Q gives one result a bit (a list); a
+constraint of a shared pin (CLK, SET_B, RESET_B) is the worst over the bits (every bit must pass);
+setup and hold of each D are searched for every bit at once, each bit with its own D timing in the
+same runs (the searches advance in lockstep, one transient a step).
 """
 import math
 
@@ -54,14 +59,33 @@ def _meet(p0, p1, q0, q1):
     return (t, p0[1] + sp * (t - p0[0]))
 
 
-def init_waves(cfg, q0, d_toggles=(), clk0=0, clk_toggles=(), rb=(), sb=()):
-    """Waves of one run: Q set to q0 by a set/reset pulse ending at init_ns, then the given toggles."""
+SINGLE = (dict(d="D", q="Q", src="vd", qcol="q", icol="id"),)
+
+
+def bits(cfg):
+    """The bits of the cell under test (sim.Layout.bits); one bit D/Q when cfg names none."""
+    return cfg.get("bits") or SINGLE
+
+
+def init_waves(cfg, q0, d_toggles=(), clk0=0, clk_toggles=(), rb=(), sb=(), d_bits=None):
+    """Waves of one run: Q set to q0 by a set/reset pulse ending at init_ns, then the given toggles;
+    every D toggles as d_toggles, or bit i as d_bits[i] when given."""
     s0 = cfg["async_slew"]
     rel = [(cfg["init_ns"], s0)]
     rb_t = (rel if q0 == 0 else []) + list(rb)
     sb_t = (rel if q0 == 1 else []) + list(sb)
-    return dict(vclk=wave(cfg, clk0, clk_toggles), vd=wave(cfg, q0, d_toggles),
-                vrb=wave(cfg, 0 if q0 == 0 else 1, rb_t), vsb=wave(cfg, 1 if q0 == 0 else 0, sb_t))
+    waves = dict(vclk=wave(cfg, clk0, clk_toggles), vrb=wave(cfg, 0 if q0 == 0 else 1, rb_t),
+                 vsb=wave(cfg, 1 if q0 == 0 else 0, sb_t))
+    for i, b in enumerate(bits(cfg)):
+        waves[b["src"]] = wave(cfg, q0, d_toggles if d_bits is None else d_bits[i])
+    return waves
+
+
+def set_d(cfg, waves, level):
+    """Every D at a constant level from the start."""
+    for b in bits(cfg):
+        waves[b["src"]] = wave(cfg, level, [])
+    return waves
 
 
 def crossings(t, v, level):
@@ -83,9 +107,9 @@ def first_cross(t, v, level, direction, after):
     return None
 
 
-def out_event(cfg, w, direction, after):
-    """Delay point (50 %) and transition (20-80 %) of Q's first transition after `after`."""
-    vdd, t, q = cfg["vdd"], w["time"], w["q"]
+def out_event(cfg, w, direction, after, qcol="q"):
+    """Delay point (50 %) and transition (20-80 %) of Q's (column qcol) first transition after `after`."""
+    vdd, t, q = cfg["vdd"], w["time"], w[qcol]
     t50 = first_cross(t, q, vdd * cfg["delay_pct"] / 100, direction, after)
     if t50 is None:
         return None, None
@@ -106,46 +130,54 @@ def run(sim, cfg, waves, load, stop, tmax=None):
     return sim.run(waves, load, stop, tmax or cfg["tmax_ns"])
 
 
+def bit_events(cfg, w, direction, after, t_ref, what):
+    """[(delay from t_ref, transition)] of every bit's Q (its first transition after `after`)."""
+    out = []
+    for b in bits(cfg):
+        t50, tr = out_event(cfg, w, direction, after, b["qcol"])
+        if t50 is None:
+            raise ValueError(f"no {b['q']} {what}")
+        out.append((t50 - t_ref, tr))
+    return out
+
+
 def clk_q(sim, cfg, edge, qdir, slew, load):
-    """CLK->Q arc: (delay, transition) for CLK edge 'rise'/'fall' and Q direction 'rise'/'fall'."""
+    """CLK->Q arc of every bit: [(delay, transition)] for CLK edge 'rise'/'fall', Q direction 'rise'/'fall'."""
     te, q0 = cfg["edge_ns"], 0 if qdir == "rise" else 1
     w = run(sim, cfg, init_waves(cfg, q0, [(te - cfg["d_early_ns"], cfg["async_slew"])],
                                  clk0=0 if edge == "rise" else 1, clk_toggles=[(te, slew)]),
             load, tstop(cfg))
-    t50, tr = out_event(cfg, w, 1 if qdir == "rise" else -1, te - full_ramp(cfg, slew))
-    if t50 is None:
-        raise ValueError(f"no Q {qdir} after CLK {edge} (slew {slew}, load {load})")
-    return t50 - te, tr
+    return bit_events(cfg, w, 1 if qdir == "rise" else -1, te - full_ramp(cfg, slew), te,
+                      f"{qdir} after CLK {edge} (slew {slew}, load {load})")
 
 
 def async_q(sim, cfg, pin, slew, load):
-    """SET_B->Q (Q rises) or RESET_B->Q (Q falls) arc with CLK low and D = old Q: (delay, transition)."""
+    """SET_B->Q (Q rises) or RESET_B->Q (Q falls) arc of every bit with CLK low and D = old Q:
+    [(delay, transition)]."""
     te = cfg["edge_ns"]
     q0 = 0 if pin == "SET_B" else 1
     kw = {"sb" if pin == "SET_B" else "rb": [(te, slew)]}
     w = run(sim, cfg, init_waves(cfg, q0, **kw), load, tstop(cfg))
-    t50, tr = out_event(cfg, w, 1 if q0 == 0 else -1, te - full_ramp(cfg, slew))
-    if t50 is None:
-        raise ValueError(f"no Q change after {pin} falls (slew {slew}, load {load})")
-    return t50 - te, tr
+    return bit_events(cfg, w, 1 if q0 == 0 else -1, te - full_ramp(cfg, slew), te,
+                      f"change after {pin} falls (slew {slew}, load {load})")
 
 
-def held_glitch(cfg, w, level, after):
-    """Largest excursion (fraction of VDD) of Q from a held logic level after time `after`."""
+def held_glitch(cfg, w, level, after, qcol="q"):
+    """Largest excursion (fraction of VDD) of Q (column qcol) from a held logic level after time `after`."""
     m = w["time"] >= after
-    return float(np.max(np.abs(w["q"][m] - level * cfg["vdd"]))) / cfg["vdd"]
+    return float(np.max(np.abs(w[qcol][m] - level * cfg["vdd"]))) / cfg["vdd"]
 
 
-def pushout_metric(cfg, w, q_to, t_ref_edge, ref_delay, after):
-    """Search metric of one run: <= 0 passes, inf fails. Q must reach q_to within the push-out,
-    come within glitch_pct of the rail and then stay within 2 x glitch_pct of it."""
+def pushout_metric(cfg, w, q_to, t_ref_edge, ref_delay, after, qcol="q"):
+    """Search metric of one run: <= 0 passes, inf fails. Q (column qcol) must reach q_to within the
+    push-out, come within glitch_pct of the rail and then stay within 2 x glitch_pct of it."""
     direction = 1 if q_to == 1 else -1
-    t50, _ = out_event(cfg, w, direction, after)
+    t50, _ = out_event(cfg, w, direction, after, qcol)
     if t50 is None:
         return INF, None
     g = cfg["glitch_pct"] / 100
-    settle = first_cross(w["time"], w["q"], cfg["vdd"] * (1 - g if q_to else g), direction, t50)
-    if settle is None or held_glitch(cfg, w, q_to, settle) > 2 * g:
+    settle = first_cross(w["time"], w[qcol], cfg["vdd"] * (1 - g if q_to else g), direction, t50)
+    if settle is None or held_glitch(cfg, w, q_to, settle, qcol) > 2 * g:
         return INF, t50 - t_ref_edge      # never settled, or moved back after settling
     d = t50 - t_ref_edge
     if ref_delay is None:
@@ -153,48 +185,46 @@ def pushout_metric(cfg, w, q_to, t_ref_edge, ref_delay, after):
     return d / ref_delay - (1 + cfg["pushout_pct"] / 100), d
 
 
-def bracket(cfg, g, guess, what):
-    """(x_fail, x_pass) around the threshold: stepping out from a guess, doubling the step."""
+def _try(cfg, memo, x, what):
+    """A search's metric at x (asked of the driver by yielding x, once: memoized), count-limited."""
+    if x not in memo:
+        if len(memo) >= cfg["search_runs"]:
+            raise ValueError(f"{what}: no bracket within {cfg['search_runs']:g} runs")
+        memo[x] = yield x
+    return memo[x]
+
+
+def bracket(cfg, memo, guess, what):
+    """(x_fail, x_pass) around the threshold: stepping out from a guess, doubling the step (a generator
+    of the x to try, see search_steps)."""
     lo, hi, step = cfg["search_lo"], cfg["search_hi"], cfg["search_step"]
     x = min(max(guess, lo), hi)
-    if g(x) <= 0:
+    if (yield from _try(cfg, memo, x, what)) <= 0:
         while True:
             f = x - step
             if f <= lo:
-                if g(lo) <= 0:
+                if (yield from _try(cfg, memo, lo, what)) <= 0:
                     raise ValueError(f"{what}: passes already at {lo} ns: widen search_lo")
                 return lo, x
-            if g(f) > 0:
+            if (yield from _try(cfg, memo, f, what)) > 0:
                 return f, x
             x, step = f, 2 * step
     while True:
         p = x + step
         if p >= hi:
-            if g(hi) > 0:
+            if (yield from _try(cfg, memo, hi, what)) > 0:
                 raise ValueError(f"{what}: fails even at {hi} ns")
             return x, hi
-        if g(p) <= 0:
+        if (yield from _try(cfg, memo, p, what)) <= 0:
             return x, p
         x, step = p, 2 * step
 
 
-def search(cfg, metric, what, guess, interp=True):
-    """Smallest x that passes (metric(x) <= 0), larger x being safer: count-limited search.
-
-    metric(x) returns a number (inf for a functional failure). After bracketing from the guess,
-    steps are Illinois false position while both ends are finite and the bracket at least
-    halves, else bisection (always bisection if not interp: a pass/fail metric).
-    The result is interpolated between the last failing and passing points (interp only).
-    """
+def search_steps(cfg, what, guess, interp=True):
+    """The search of search() as a generator: yields each x to try, is sent its metric, returns the
+    result (so that several searches can share runs, see drive_many)."""
     memo = {}
-
-    def g(x):
-        if x not in memo:
-            if len(memo) >= cfg["search_runs"]:
-                raise ValueError(f"{what}: no bracket within {cfg['search_runs']:g} runs")
-            memo[x] = metric(x)
-        return memo[x]
-    lo, hi = bracket(cfg, g, guess, what)
+    lo, hi = yield from bracket(cfg, memo, guess, what)
     g_lo, g_hi = memo[lo], memo[hi]
     side, bisect = 0, not (interp and math.isfinite(g_lo))
     while len(memo) < cfg["search_runs"] and hi - lo >= cfg["search_res"]:
@@ -204,7 +234,7 @@ def search(cfg, metric, what, guess, interp=True):
             x = min(max(x, lo + 0.01 * width), hi - 0.01 * width)
         else:
             x = 0.5 * (lo + hi)
-        gx = g(x)
+        gx = yield from _try(cfg, memo, x, what)
         if abs(gx) <= cfg["search_tol"]:
             return x
         if gx > 0:
@@ -223,6 +253,37 @@ def search(cfg, metric, what, guess, interp=True):
     return hi
 
 
+def search(cfg, metric, what, guess, interp=True):
+    """Smallest x that passes (metric(x) <= 0), larger x being safer: count-limited search.
+
+    metric(x) returns a number (inf for a functional failure). After bracketing from the guess,
+    steps are Illinois false position while both ends are finite and the bracket at least
+    halves, else bisection (always bisection if not interp: a pass/fail metric).
+    The result is interpolated between the last failing and passing points (interp only).
+    """
+    return drive_many([search_steps(cfg, what, guess, interp)], lambda xs: {0: metric(xs[0])})[0]
+
+
+def drive_many(gens, evaluate):
+    """Run search generators in lockstep: at each step evaluate({i: x}) of the searches still running
+    (one transient for all of them) returns {i: metric}; the results in order."""
+    out, todo = {}, {}
+    for i, g in enumerate(gens):
+        try:
+            todo[i] = next(g)
+        except StopIteration as e:
+            out[i] = e.value
+    while todo:
+        got, nxt = evaluate(dict(todo)), {}
+        for i in todo:
+            try:
+                nxt[i] = gens[i].send(got[i])
+            except StopIteration as e:
+                out[i] = e.value
+        todo = nxt
+    return [out[i] for i in range(len(gens))]
+
+
 def predict(done, slews):
     """Next value of a row from the ones before it: linear in slew from the last two, else the last."""
     if len(done) >= 2:
@@ -233,96 +294,135 @@ def predict(done, slews):
 
 def chain(cfg, metrics, what, slews, guesses=None, interp=True):
     """Searches of one table row in order; each starts from a guess (given, or predicted)."""
+    return [r[0] for r in chain_many(cfg, [lambda xs, m=m: {0: m(xs[0])} for m in metrics], what, slews,
+                                     None if guesses is None else [[g] for g in guesses], interp, 1)]
+
+
+def chain_many(cfg, evals, what, slews, guesses=None, interp=True, n=None):
+    """Searches of one table row in order, for n bits at once (default: the cell's bits): search k of
+    every bit runs in lockstep through evals[k]({bit: x}) -> {bit: metric}; each starts from a guess
+    (guesses[k][bit], or predicted from the bit's results before). [search][bit] results."""
+    n = n or len(bits(cfg))
     out = []
-    for i, (m, w) in enumerate(zip(metrics, what)):
-        if guesses is not None:
-            guess, c = guesses[i], dict(cfg, search_step=cfg["search_step_chain"])
-        elif out:
-            guess, c = predict(out, slews), dict(cfg, search_step=cfg["search_step_chain"])
-        else:
-            guess, c = cfg["search_guess"], cfg
-        out.append(search(c, m, w, guess, interp))
+    for k, (ev, w) in enumerate(zip(evals, what)):
+        gens = []
+        for i in range(n):
+            done = [r[i] for r in out]
+            if guesses is not None:
+                guess, c = guesses[k][i], dict(cfg, search_step=cfg["search_step_chain"])
+            elif done:
+                guess, c = predict(done, slews), dict(cfg, search_step=cfg["search_step_chain"])
+            else:
+                guess, c = cfg["search_guess"], cfg
+            gens.append(search_steps(c, w if n == 1 else f"{w} [bit {i}]", guess, interp))
+        out.append(drive_many(gens, ev))
     return out
 
 
-def pushout_fn(sim, cfg, waves_of, load, q0, edge_of, slew, state):
-    """metric(x) of a push-out criterion; the reference delay (x = search_hi) is kept in state."""
-    def delay_metric(x, ref):
-        w = run(sim, cfg, waves_of(x), load, tstop(cfg, abs(x)))
-        te = edge_of(x)
-        return pushout_metric(cfg, w, 1 - q0, te, ref, te - full_ramp(cfg, slew))
+def shared(evaluate, n):
+    """metric(x) of a shared pin's criterion: every bit at the same x, the worst bit's metric."""
+    return lambda x: max(evaluate({i: x for i in range(n)}).values())
 
-    def metric(x):
+
+def pushout_eval(sim, cfg, waves_of, load, q0, edge_of, slew, state):
+    """evaluate({bit: x}) of a push-out criterion: one run of waves_of({bit: x}); each bit's metric
+    against its reference delay, taken (once, kept in state) with every bit at x = search_hi."""
+    def delays(xs, refs):
+        w = run(sim, cfg, waves_of(xs), load, tstop(cfg, max(abs(x) for x in xs.values())))
+        out = {}
+        for i, x in xs.items():
+            te = edge_of(x)
+            out[i] = pushout_metric(cfg, w, 1 - q0, te, refs and refs[i], te - full_ramp(cfg, slew),
+                                    bits(cfg)[i]["qcol"])
+        return out
+
+    def evaluate(xs):
         if "ref" not in state:
-            g, d = delay_metric(cfg["search_hi"], None)
-            if d is None or g > 0:
+            got = delays({i: cfg["search_hi"] for i in range(len(bits(cfg)))}, None)
+            if any(d is None or g > 0 for g, d in got.values()):
                 raise ValueError(f"no reference Q transition at {cfg['search_hi']} ns")
-            state["ref"] = d
-        return delay_metric(x, state["ref"])[0]
-    return metric
+            state["ref"] = {i: d for i, (g, d) in got.items()}
+        return {i: g for i, (g, _) in delays(xs, state["ref"]).items()}
+    return evaluate
 
 
-def seq_metric(sim, cfg, kind, edge, ddir, clk_slew, d_slew, state):
-    """metric(x) for setup or hold of D at a CLK edge; x is the setup or hold time (ns)."""
+def pushout_fn(sim, cfg, waves_of, load, q0, edge_of, slew, state):
+    """metric(x) of a push-out criterion of a shared pin: every bit must pass (the worst bit's metric)."""
+    return shared(pushout_eval(sim, cfg, lambda xs: waves_of(next(iter(xs.values()))), load, q0, edge_of,
+                               slew, state), len(bits(cfg)))
+
+
+def seq_eval(sim, cfg, kind, edge, ddir, clk_slew, d_slew, state):
+    """evaluate({bit: x}) for setup or hold of each bit's D at a CLK edge; x is that bit's setup or hold
+    time (ns); a bit not in the step keeps its D at the old value."""
     te, early = cfg["edge_ns"], cfg["d_early_ns"]
     clk0 = 0 if edge == "rise" else 1
     q0 = (0 if ddir == "rise" else 1) if kind == "setup" else (1 if ddir == "rise" else 0)
 
-    def waves_of(x):
-        tog = [(te - x, d_slew)] if kind == "setup" else [(te - early, d_slew), (te + x, d_slew)]
-        return init_waves(cfg, q0, tog, clk0=clk0, clk_toggles=[(te, clk_slew)])
-    return pushout_fn(sim, cfg, waves_of, cfg["constraint_load"], q0, lambda x: te, clk_slew, state)
+    def toggles(x):
+        return [(te - x, d_slew)] if kind == "setup" else [(te - early, d_slew), (te + x, d_slew)]
+
+    def waves_of(xs):
+        d_bits = [toggles(xs[i]) if i in xs else [] for i in range(len(bits(cfg)))]
+        return init_waves(cfg, q0, clk0=clk0, clk_toggles=[(te, clk_slew)], d_bits=d_bits)
+    return pushout_eval(sim, cfg, waves_of, cfg["constraint_load"], q0, lambda x: te, clk_slew, state)
 
 
 def constraint_table(sim, cfg, kind, edge, ddir):
-    """Setup or hold table [clk slew][d slew] (ns) of D (constrained direction ddir) at a CLK edge."""
+    """Setup or hold tables of every bit's D (constrained direction ddir) at a CLK edge:
+    [bit][clk slew][d slew] (ns)."""
     cs = cfg["constraint_slews"]
-    rows = []
+    tabs = [[] for _ in bits(cfg)]
     for a in cs:
         state = {}
-        metrics = [seq_metric(sim, cfg, kind, edge, ddir, a, b, state) for b in cs]
+        evals = [seq_eval(sim, cfg, kind, edge, ddir, a, b, state) for b in cs]
         what = [f"{kind} D {ddir} at CLK {edge} (slews {a}/{b})" for b in cs]
-        if rows:
+        if tabs[0]:
             # a row after the first: the row above shifted by the change of the first column
-            first = chain(cfg, metrics[:1], what[:1], cs, [rows[-1][0]])
-            guesses = [first[0]] + [v + first[0] - rows[-1][0] for v in rows[-1][1:]]
-            rows.append(first + chain(cfg, metrics[1:], what[1:], cs, guesses[1:]))
+            first = chain_many(cfg, evals[:1], what[:1], cs, [[t[-1][0] for t in tabs]])[0]
+            guesses = [[t[-1][j] + f - t[-1][0] for t, f in zip(tabs, first)] for j in range(1, len(cs))]
+            rest = chain_many(cfg, evals[1:], what[1:], cs, guesses)
+            for i, t in enumerate(tabs):
+                t.append([first[i]] + [r[i] for r in rest])
         else:
-            rows.append(chain(cfg, metrics, what, cs))
-    return rows
+            rows = chain_many(cfg, evals, what, cs)
+            for i, t in enumerate(tabs):
+                t.append([r[i] for r in rows])
+    return tabs
 
 
 def recovery_metric(sim, cfg, pin, edge, clk_slew):
-    """metric(x): SET_B/RESET_B released x ns before a CLK edge; Q must follow D within push-out."""
+    """metric(x): SET_B/RESET_B released x ns before a CLK edge; every Q must follow D within push-out."""
     te, s = cfg["edge_ns"], cfg["async_slew"]
     q0 = 0 if pin == "RESET_B" else 1
     key = "vrb" if pin == "RESET_B" else "vsb"
 
     def waves_of(x):
         waves = init_waves(cfg, q0, clk0=0 if edge == "rise" else 1, clk_toggles=[(te, clk_slew)])
-        waves["vd"] = wave(cfg, 1 - q0, [])         # D at the new value from the start
+        set_d(cfg, waves, 1 - q0)                   # D at the new value from the start
         waves[key] = wave(cfg, 0, [(te - x, s)])    # asserted from the start, released at te - x
         return waves
     return pushout_fn(sim, cfg, waves_of, cfg["constraint_load"], q0, lambda x: te, clk_slew, {})
 
 
 def removal_metric(sim, cfg, pin, edge, clk_slew):
-    """metric(x): SET_B/RESET_B released x ns after a CLK edge; Q must keep its forced value."""
+    """metric(x): SET_B/RESET_B released x ns after a CLK edge; every Q must keep its forced value."""
     te, s = cfg["edge_ns"], cfg["async_slew"]
     q0 = 0 if pin == "RESET_B" else 1
     key = "vrb" if pin == "RESET_B" else "vsb"
 
     def metric(x):
         waves = init_waves(cfg, q0, clk0=0 if edge == "rise" else 1, clk_toggles=[(te, clk_slew)])
-        waves["vd"] = wave(cfg, 1 - q0, [])         # D at the other value from the start
+        set_d(cfg, waves, 1 - q0)                   # D at the other value from the start
         waves[key] = wave(cfg, 0, [(te + x, s)])    # asserted from the start, released at te + x
         w = run(sim, cfg, waves, cfg["constraint_load"], tstop(cfg, max(x, 0)))
-        return held_glitch(cfg, w, q0, cfg["init_ns"] + 0.5) - cfg["glitch_pct"] / 100
+        return max(held_glitch(cfg, w, q0, cfg["init_ns"] + 0.5, b["qcol"]) for b in bits(cfg)) \
+            - cfg["glitch_pct"] / 100
     return metric
 
 
 def async_table(sim, cfg, kind, pin, edge):
-    """Recovery or removal (ns) of SET_B/RESET_B at a CLK edge, one value a CLK slew."""
+    """Recovery or removal (ns) of SET_B/RESET_B at a CLK edge, one value a CLK slew (worst bit)."""
     fn = recovery_metric if kind == "recovery" else removal_metric
     cs = cfg["constraint_slews"]
     return chain(cfg, [fn(sim, cfg, pin, edge, a) for a in cs],
@@ -330,7 +430,7 @@ def async_table(sim, cfg, kind, pin, edge):
 
 
 def pulse_metric(sim, cfg, pin, level, slew, edges, q0=0):
-    """metric(x): a pulse of `pin` at `level` (1 high, 0 low) x ns wide; Q must change once and stay.
+    """metric(x): a pulse of `pin` at `level` (1 high, 0 low) x ns wide; every Q must change once and stay.
 
     CLK: D is at 1 - q0 from d_early_ns before the pulse and stays there; Q starts at q0 and must take
     D at the first edge of the pulse that loads Q (the opening edge of a cell that uses it, else the
@@ -376,15 +476,17 @@ def charge(w, col, t0, t1):
 
 
 def pin_cap(sim, cfg, pin, clk_level):
-    """(rise, fall) input capacitance (pF) of a pin from the charge it draws over each ramp."""
+    """(rise, fall) input capacitance (pF) of a pin from the charge it draws over each ramp (a D pin:
+    that D alone toggles, the other bits' D stay low)."""
     te, s, vdd = cfg["edge_ns"], cfg["cap_slew"], cfg["vdd"]
-    col = dict(CLK="iclk", D="id", SET_B="isb", RESET_B="irb")[pin]
+    dpins = [b["d"] for b in bits(cfg)]
+    col = dict(CLK="iclk", SET_B="isb", RESET_B="irb", **{b["d"]: b["icol"] for b in bits(cfg)})[pin]
     t2 = te + 2.5
     if pin == "CLK":
         waves = init_waves(cfg, 0, clk0=clk_level, clk_toggles=[(te, s), (t2, s)])
         first_rise = clk_level == 0
-    elif pin == "D":
-        waves = init_waves(cfg, 0, [(te, s), (t2, s)], clk0=clk_level)
+    elif pin in dpins:
+        waves = init_waves(cfg, 0, clk0=clk_level, d_bits=[[(te, s), (t2, s)] if d == pin else [] for d in dpins])
         first_rise = True
     else:
         q0 = 1 if pin == "SET_B" else 0      # Q already at the value the pin forces
@@ -411,7 +513,7 @@ def supply_energy(cfg, w, t0, t1):
 
 
 def clk_energy(sim, cfg, slew, q0):
-    """(rise, fall) internal energy (pJ) a CLK edge with D = Q = q0 (Q does not change)."""
+    """(rise, fall) internal energy (pJ) a CLK edge with every D = Q = q0 (no Q changes): the cell's."""
     te, t2 = cfg["edge_ns"], cfg["edge_ns"] + 2.5
     w = run(sim, cfg, init_waves(cfg, q0, clk0=0, clk_toggles=[(te, slew), (t2, slew)]),
             cfg["constraint_load"], t2 + 2.5)
@@ -420,7 +522,8 @@ def clk_energy(sim, cfg, slew, q0):
 
 
 def leakage(sim, cfg, state):
-    """Leakage power (nW) in a state dict(CLK, D, Q, SET_B, RESET_B) of 0/1 after a long quiet time."""
+    """Leakage power (nW) in a state dict(CLK, D, Q, SET_B, RESET_B) of 0/1 (D and Q: of every bit) after
+    a long quiet time."""
     s = cfg["async_slew"]
     q0 = state["Q"]
     toggles = [(cfg["edge_ns"], s)] if state["D"] != q0 else []

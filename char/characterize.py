@@ -87,16 +87,30 @@ def area_problems(lib_path, cell, lef_area_um2):
     return bad
 
 
+def cell_bits(cell, netlist):
+    """The bits [(D, Q), ...] of a cell: a listed cell's from its schematic (ardef_common.cell_pins),
+    a reference cell's from its netlist's .subckt line (its unloaded complement outputs aside)."""
+    if cell in ac.cells():
+        return ac.cell_pins(cell)["bits"]
+    try:
+        pins = sim.subckt_pins(netlist, cell)
+    except sim.SimError as e:
+        raise ac.ArdefError(str(e))
+    return ac.pin_roles(cell, [p for p in pins if p not in sim.UNLOADED], netlist)["bits"]
+
+
 def states(prof):
-    """Leakage states: (CLK, D, Q) with SET_B = RESET_B = 1, then set and reset held."""
+    """Leakage states: (CLK, D, Q) with SET_B = RESET_B = 1, then set and reset held; D and Q the same
+    in every bit (leakage adds up over the bits: the mean over these states is the mean over all)."""
     out = [dict(CLK=c, D=d, Q=q, SET_B=1, RESET_B=1) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
     out += [dict(CLK=0, D=0, Q=1, SET_B=0, RESET_B=1), dict(CLK=0, D=0, Q=0, SET_B=1, RESET_B=0)]
     return out
 
 
-def when(st):
-    """Liberty 'when' of a leakage state."""
-    return "&".join(("" if st[k] else "!") + k for k in ("CLK", "D", "Q", "RESET_B", "SET_B"))
+def when(st, bits):
+    """Liberty 'when' of a leakage state over the cell's pins: CLK, every D, every Q, RESET_B, SET_B."""
+    pins = [("CLK", "CLK")] + [(d, "D") for d, _ in bits] + [(q, "Q") for _, q in bits]
+    return "&".join(("" if st[k] else "!") + p for p, k in pins + [("RESET_B", "RESET_B"), ("SET_B", "SET_B")])
 
 
 def tasks(cfg, prof):
@@ -122,7 +136,7 @@ def tasks(cfg, prof):
         for s in cfg["slews"]:
             for c in cfg["loads"]:
                 t[("async", pin, qd, s, c)] = (bench.async_q, (pin, s, c))
-    for pin in ("CLK", "D", "SET_B", "RESET_B"):
+    for pin in ["CLK"] + [d for d, _ in prof["bits"]] + ["SET_B", "RESET_B"]:
         for lvl in (0, 1):
             t[("cap", pin, lvl)] = (bench.pin_cap, (pin, lvl))
     for s in cfg["slews"]:
@@ -176,17 +190,27 @@ def cell_group(lib, cell, prof, cfg, r, area, area_note):
     g.attr("cell_leakage_power", lb.num(sum(v for _, v in leaks) / len(leaks)))
     for st, v in leaks:
         lg = g.group(lb.Group("leakage_power"))
-        lg.attr("value", lb.num(v)).attr("when", f'"{when(st)}"')
-    lb.ff_group(g, ("IQ", "IQ_N"), "CLK")
-    if "fall" in prof["edges"]:
-        lb.ff_group(g, ("IQ2", "IQ2_N"), "!CLK")
+        lg.attr("value", lb.num(v)).attr("when", f'"{when(st, prof["bits"])}"')
+    for d, q in prof["bits"]:
+        lb.ff_group(g, state_names(d, 1), "CLK", d)
+        if "fall" in prof["edges"]:
+            lb.ff_group(g, state_names(d, 2), "!CLK", d)
     lb.pg_pins(g)
     clk_pin(g, cfg, r)
-    d_pin(g, cfg, r, prof["edges"])
+    for i, (d, _) in enumerate(prof["bits"]):
+        d_pin(g, cfg, r, prof["edges"], i, d)
     for pin in ("RESET_B", "SET_B"):
         async_pin(g, pin, cfg, r, prof["edges"])
-    q_pin(g, cfg, r, prof["edges"], f"{cell} {lib.args[0]}")
+    for i, (d, q) in enumerate(prof["bits"]):
+        q_pin(g, cfg, r, prof["edges"], f"{cell} {lib.args[0]}", i, q, d)
     return g
+
+
+def state_names(d, k):
+    """Names of the (state, inverted state) of a bit's ff group k (1: CLK, 2: !CLK); the bit is named by
+    its D pin's suffix: IQ, IQ_N, IQ2, IQ2_N for D; IQ_0, IQ_N_0, IQ2_0, IQ2_N_0 for D0."""
+    base, s = ("IQ" if k == 1 else "IQ2"), d[1:]
+    return (base + (f"_{s}" if s else ""), base + "_N" + (f"_{s}" if s else ""))
 
 
 def vio(cfg):
@@ -207,15 +231,15 @@ def clk_pin(g, cfg, r):
         lb.table("fall_constraint", tvio1, cs, r[("mpw", "CLK", 0)])), extra=vio(cfg))
 
 
-def d_pin(g, cfg, r, edges):
-    """D: capacitance, setup and hold at each CLK edge the cell uses."""
+def d_pin(g, cfg, r, edges, bit, name):
+    """A data pin (bit `bit`, pin `name`): capacitance, setup and hold at each CLK edge the cell uses."""
     cs = cfg["constraint_slews"]
     tvio2 = templates(cfg)[1][1]
-    p = input_pin(g, "D", r, cfg)
+    p = input_pin(g, name, r, cfg)
     for e in edges:
         for kind in ("setup", "hold"):
             lb.timing(p, "CLK", f"{kind}_{EDGE[e]}", tables=[
-                lb.table(f"{dd}_constraint", tvio2, cs, r[("cons", kind, e, dd)], cs)
+                lb.table(f"{dd}_constraint", tvio2, cs, r[("cons", kind, e, dd)][bit], cs)
                 for dd in ("rise", "fall")], extra=vio(cfg))
 
 
@@ -233,14 +257,14 @@ def async_pin(g, pin, cfg, r, edges):
     lb.timing(p, pin, "min_pulse_width", tables=(mp,), extra=vio(cfg))
 
 
-def arc_tables(cfg, r, key, qdirs):
-    """cell_<dir> and <dir>_transition tables of Q from results r[key + (dir, slew, load)]."""
+def arc_tables(cfg, r, key, qdirs, bit):
+    """cell_<dir> and <dir>_transition tables of a bit's Q from results r[key + (dir, slew, load)][bit]."""
     s, c = cfg["slews"], cfg["loads"]
     tdel = templates(cfg)[0][1]
     tabs = []
     for qd in qdirs:
         for name, k in ((f"cell_{qd}", 0), (f"{qd}_transition", 1)):
-            tabs.append(lb.table(name, tdel, s, [[r[key + (qd, a, b)][k] for b in c] for a in s], c))
+            tabs.append(lb.table(name, tdel, s, [[r[key + (qd, a, b)][bit][k] for b in c] for a in s], c))
     return tabs
 
 
@@ -251,12 +275,12 @@ def q_arcs(edges):
          ("RESET_B", "clear", "positive_unate", ("async", "RESET_B"), ("fall",))]
 
 
-def q_max_capacitance(cfg, r, edges, where):
-    """Largest load at which every Q transition, at every characterized input slew, stays within
-    max_transition: interpolated in the tables as written (7 digits), rounded down, never past
+def q_max_capacitance(cfg, r, edges, where, bit=0):
+    """Largest load at which every transition of a bit's Q, at every characterized input slew, stays
+    within max_transition: interpolated in the tables as written (7 digits), rounded down, never past
     the largest characterized load. ArdefError if Q is too slow even at the smallest load."""
     s, c = cfg["slews"], cfg["loads"]
-    tabs = [(c, [[float(lb.num(r[key + (qd, a, b)][1])) for b in c] for a in s])
+    tabs = [(c, [[float(lb.num(r[key + (qd, a, b)][bit][1])) for b in c] for a in s])
             for _, _, _, key, qdirs in q_arcs(edges) for qd in qdirs]
     cap = limits.max_load(tabs, cfg["max_transition"])
     if cap is None:
@@ -265,19 +289,21 @@ def q_max_capacitance(cfg, r, edges, where):
     return limits.floor_sig(cap)
 
 
-def q_pin(g, cfg, r, edges, where):
-    """Q: function over the ff groups, limits, CLK->Q of each edge, preset and clear arcs."""
-    q = g.group(lb.Group("pin", "Q"))
+def q_pin(g, cfg, r, edges, where, bit, name, d):
+    """A bit's Q (pin `name`, data pin d): function over the bit's ff groups, limits, CLK->Q of each
+    edge, preset and clear arcs."""
+    iq, iq2 = state_names(d, 1)[0], state_names(d, 2)[0]
+    q = g.group(lb.Group("pin", name))
     q.attr("direction", '"output"')
-    q.attr("function", '"(CLK&IQ)|(!CLK&IQ2)"' if "fall" in edges else '"IQ"')
-    q.attr("max_capacitance", lb.num(q_max_capacitance(cfg, r, edges, where)))
+    q.attr("function", f'"(CLK&{iq})|(!CLK&{iq2})"' if "fall" in edges else f'"{iq}"')
+    q.attr("max_capacitance", lb.num(q_max_capacitance(cfg, r, edges, f"{where} {name}", bit)))
     q.attr("max_transition", lb.num(cfg["max_transition"]))
     q.attr("related_ground_pin", '"VGND"').attr("related_power_pin", '"VPWR"')
     for related, ttype, sense, key, qdirs in q_arcs(edges):
-        lb.timing(q, related, ttype, sense, arc_tables(cfg, r, key, qdirs))
+        lb.timing(q, related, ttype, sense, arc_tables(cfg, r, key, qdirs, bit))
     if "fall" not in edges:
-        qn = g.group(lb.Group("pin", "Q_N"))
-        qn.attr("direction", '"output"').attr("function", '"IQ_N"')
+        qn = g.group(lb.Group("pin", name + "_N"))
+        qn.attr("direction", '"output"').attr("function", f'"{state_names(d, 1)[1]}"')
         qn.attr("max_transition", lb.num(cfg["max_transition"]))
         qn.attr("related_ground_pin", '"VGND"').attr("related_power_pin", '"VPWR"')
 
@@ -342,24 +368,25 @@ def settings(path, vdd):
     return cfg
 
 
-def snapshot_deck(netlist, cell, corner, run_dir, pdk_root, pdk):
-    """Copy the netlist into the run folder (as simulated), write the deck; (deck, sha256 prefix)."""
+def snapshot_deck(netlist, cell, corner, run_dir, pdk_root, pdk, bits):
+    """Copy the netlist into the run folder (as simulated), write the deck; (deck, its sim.Layout,
+    sha256 prefix)."""
     os.makedirs(run_dir, exist_ok=True)
     deck, snap = os.path.join(run_dir, "bench.sp"), os.path.join(run_dir, "dut.spice")
     shutil.copyfile(netlist, snap)
     with open(snap, "rb") as f:
         digest = hashlib.sha256(f.read()).hexdigest()[:16]
     try:
-        sim.write_deck(deck, snap, cell, corner, pdk_root, pdk)
+        layout = sim.write_deck(deck, snap, cell, corner, pdk_root, pdk, bits)
     except sim.SimError as e:
         raise ac.ArdefError(str(e))
-    return deck, digest
+    return deck, layout, digest
 
 
-def simulate(cfg, prof, deck, run_dir, jobs, verbose):
+def simulate(cfg, prof, deck, layout, run_dir, jobs, verbose):
     """Run every measurement; (results, transient count). Failures become ArdefError."""
     todo = tasks(cfg, prof)
-    pool = sim.Pool(run_dir, deck, jobs, seed=int(cfg["rndseed"]))
+    pool = sim.Pool(run_dir, deck, jobs, seed=int(cfg["rndseed"]), layout=layout)
     try:
         res = run_all(cfg, todo, pool, jobs, verbose)
     except (ValueError, sim.SimError) as e:
@@ -382,11 +409,13 @@ def main():
     out = a.out or os.path.join(ROOT, "build", "char", "cells", a.cell, f"{lib_name}.lib")
     run_dir = os.path.abspath(a.run_dir or os.path.join(ROOT, "build", "char", "run", a.cell, corner["name"]))
     cfg = settings(a.settings, corner["vdd"])
+    prof = dict(prof, bits=cell_bits(a.cell, netlist))
     area, _ = lef_area(a.cell, lef_candidates(a.cell, prof["lef"], pdk_root, pdk))
     note = None if area else f"{PLACEHOLDER}: no LEF with SIZE for {a.cell}; area unknown"
-    deck, digest = snapshot_deck(netlist, a.cell, corner, run_dir, pdk_root, pdk)
+    deck, layout, digest = snapshot_deck(netlist, a.cell, corner, run_dir, pdk_root, pdk, prof["bits"])
+    cfg["bits"] = layout.bits
     t0, jobs = time.time(), max(1, a.jobs)
-    res, runs = simulate(cfg, prof, deck, run_dir, jobs, a.verbose)
+    res, runs = simulate(cfg, prof, deck, layout, run_dir, jobs, a.verbose)
     ac.atomic_write(out, liberty_text(lib_name, a.cell, prof, corner, cfg, res, area or 0.0, note, netlist, digest))
     print(f"{a.cell} {corner['name']}: {len(tasks(cfg, prof))} measurements, {runs} transients, "
           f"{time.time() - t0:.1f} s on {jobs} jobs -> {out}" + ("" if area else f"  (WARNING: {note})"))

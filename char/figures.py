@@ -30,11 +30,20 @@ KIT_CORNER = {"tt_027C_1v80": ("tt_025C_1v80", True), "ss_n40C_1v60": ("ss_n40C_
               "ff_n40C_1v95": ("ff_n40C_1v95", False)}
 
 
-def figures(cell, s, c, d):
-    """{name: value} of a cell group at CLK slew s, load c (pF), D slew d; None where not defined."""
-    q, dpin, clk = cell.one("pin", "Q"), cell.one("pin", "D"), cell.one("pin", "CLK")
-    f = {"area": float(cell.attrs["area"]), "clk_cap": 1000 * float(clk.attrs["capacitance"]),
-         "leak": float(cell.attrs["cell_leakage_power"])}
+def cell_bits(cell):
+    """The bits [(D, Q), ...] of a Liberty cell group: input pins D<s> paired with output pins Q<s> by
+    suffix s, in suffix order (a reference cell's Q_N is no bit)."""
+    pins = {p.args[0]: p.attrs.get("direction") for p in cell.find("pin")}
+    sfx = [m.group(1) for p, d in pins.items() for m in [re.fullmatch(r"D(\d*)", p)] if m and d == "input"]
+    out = [(f"D{x}", f"Q{x}") for x in sorted(sfx, key=lambda x: (x != "", int(x or 0))) if pins.get(f"Q{x}") == "output"]
+    if not out:
+        raise lp.LibertyError(f"cell {cell.args[0]}: no D/Q pin pair")
+    return out
+
+
+def bit_figures(cell, dname, qname, s, c, d):
+    """{name: value} of one bit's CLK->Q, setup and hold at each CLK edge the cell uses."""
+    q, dpin, f = cell.one("pin", qname), cell.one("pin", dname), {}
     for e in ("rising", "falling"):
         try:
             t = lp.timing(q, "CLK", f"{e}_edge")
@@ -46,10 +55,27 @@ def figures(cell, s, c, d):
             t = lp.timing(dpin, "CLK", f"{k}_{e}")
             f[f"{k}_{e}_r"] = lp.lookup(t.one("rise_constraint"), s, d)
             f[f"{k}_{e}_f"] = lp.lookup(t.one("fall_constraint"), s, d)
+    return f
+
+
+def figures(cell, s, c, d):
+    """{name: value} of a cell group at CLK slew s, load c (pF), D slew d; None where not defined.
+    CLK->Q, setup and hold: the worst (largest) over the cell's bits, and of a cell of several bits
+    each bit's too (key '<figure>@<Q pin>'). Per bit: area / bits; clock energy a captured bit = the
+    cell's clock energy a cycle / (edges used x bits)."""
+    clk, bits = cell.one("pin", "CLK"), cell_bits(cell)
+    f = {"area": float(cell.attrs["area"]), "clk_cap": 1000 * float(clk.attrs["capacitance"]),
+         "leak": float(cell.attrs["cell_leakage_power"]), "bits": float(len(bits))}
+    f["area_bit"] = f["area"] / len(bits)
+    per = {q: bit_figures(cell, dn, q, s, c, d) for dn, q in bits}
+    for k in per[bits[0][1]]:
+        f[k] = max(p[k] for p in per.values())
+        if len(bits) > 1:
+            f.update({f"{k}@{q}": p[k] for q, p in per.items()})
     ip = clk.one("internal_power")
     f["e_cycle"] = 1000 * (lp.lookup(ip.one("rise_power"), s) + lp.lookup(ip.one("fall_power"), s))
     edges = sum(1 for e in ("rising", "falling") if f"cq_{e}_r" in f)
-    f["e_bit"] = f["e_cycle"] / edges
+    f["e_bit"] = f["e_cycle"] / (edges * len(bits))
     return f
 
 
@@ -76,6 +102,8 @@ def pair(a, b, fmt):
 
 
 ROWS = [("area", "um2", lambda f: f"{f['area']:.2f}"),
+        ("bits", "", lambda f: f"{f['bits']:.0f}"),
+        ("area a bit", "um2", lambda f: f"{f['area_bit']:.2f}"),
         ("CLK rise -> Q rise / fall", "ns", lambda f: pair(f.get("cq_rising_r"), f.get("cq_rising_f"), ".3f")),
         ("CLK fall -> Q rise / fall", "ns", lambda f: pair(f.get("cq_falling_r"), f.get("cq_falling_f"), ".3f")),
         ("setup, rising edge, D rise / fall", "ns",
@@ -87,7 +115,7 @@ ROWS = [("area", "um2", lambda f: f"{f['area']:.2f}"),
         ("hold, falling edge, D rise / fall", "ns",
          lambda f: pair(f.get("hold_falling_r"), f.get("hold_falling_f"), ".3f")),
         ("clock energy a cycle (rise + fall edge)", "fJ", lambda f: f"{f['e_cycle']:.1f}"),
-        ("clock energy a captured bit (a cycle / edges used)", "fJ", lambda f: f"{f['e_bit']:.1f}"),
+        ("clock energy a captured bit (a cycle / (edges used x bits))", "fJ", lambda f: f"{f['e_bit']:.1f}"),
         ("CLK capacitance", "fF", lambda f: f"{f['clk_cap']:.2f}"),
         ("leakage (mean of states)", "nW", lambda f: f"{f['leak']:.4f}")]
 
@@ -107,6 +135,51 @@ def table(corners, ours, ref):
     for name, unit, fn in ROWS:
         out.append(f"| {name} | {unit} | " + " | ".join(fn(f) for _, _, f in cols) + " |")
     return out
+
+
+BIT_ROWS = [(name, unit, key) for name, unit, key in (
+    ("CLK rise -> {q} rise / fall", "ns", "cq_rising"), ("CLK fall -> {q} rise / fall", "ns", "cq_falling"),
+    ("setup, rising edge, {d} rise / fall", "ns", "setup_rising"),
+    ("setup, falling edge, {d} rise / fall", "ns", "setup_falling"),
+    ("hold, rising edge, {d} rise / fall", "ns", "hold_rising"), ("hold, falling edge, {d} rise / fall", "ns", "hold_falling"))]
+
+
+def bit_table(corners, ours, bits):
+    """Markdown table of each bit of the cells of several bits (bits: {cell: [(D, Q)]}): their CLK->Q,
+    setup and hold at each corner; [] when every cell has one bit."""
+    multi = [x for x in ours if len(bits[x]) > 1]
+    if not multi:
+        return []
+    cols = [(c, x) for c in corners for x in multi]
+    out = ["", "Each bit of the cells of several bits (the table above: the worst over the bits):", "",
+           "| bit figure | unit | " + " | ".join(f"{short(x)} {c}" for c, x in cols) + " |",
+           "|" + "---|" * (2 + len(cols))]
+    for i in range(max(len(bits[x]) for x in multi)):
+        for name, unit, key in BIT_ROWS:
+            cells = []
+            for c, x in cols:
+                if i >= len(bits[x]):
+                    cells.append("-")
+                    continue
+                q, f = bits[x][i][1], ours[x][c]
+                cells.append(pair(f.get(f"{key}_r@{q}"), f.get(f"{key}_f@{q}"), ".3f"))
+            out.append(f"| {name.format(q=f'Q{i}', d=f'D{i}')} | {unit} | " + " | ".join(cells) + " |")
+    return out
+
+
+def netlists(path):
+    """{cell: netlist} named in the comment of a merged library file (char/merge_lib.py)."""
+    head = open(path).read().split("*/", 1)[0]
+    return dict(re.findall(r"cell (\S+), netlist (\S+) \(sha256", head))
+
+
+def extraction_note(nets):
+    """Text on the netlists: each cell's R+C extraction of its own layout, or the cells that were not."""
+    other = {x: n for x, n in nets.items() if not n.endswith(f"{x}_rc.spice")}
+    if not other:
+        return ""
+    return " EXCEPT " + "; ".join(f"`{x}`: PRE-LAYOUT, characterized on `{n}` (not an extraction of its layout)"
+                                 for x, n in other.items())
 
 
 def tsv_text(corners, ours, ref):
@@ -137,7 +210,7 @@ def kit_table(kits, ref, s, c, d):
     out = [head, "|" + "---|" * (2 + 2 * len(corners))]
     kf = {k: figures(kits[k][2], s, c, d) for k in corners}
     for name, unit, fn in ROWS:
-        if "falling edge" in name or "CLK fall" in name or "captured bit" in name:
+        if "falling edge" in name or "CLK fall" in name or "captured bit" in name or name in ("bits", "area a bit"):
             continue
         out.append(f"| {name} | {unit} | " + " | ".join(f"{fn(ref[k])} | {fn(kf[k])}" for k in corners) + " |")
     return out
@@ -177,12 +250,15 @@ def main():
     cells = [x for x in ac.cells() if x in cells]           # the order of the list
     cfg = bench.load_settings(a.settings)
     s, c, d = cfg["figures_slew"], cfg["figures_load"], cfg["figures_slew"]
-    ours, ref = {x: {} for x in cells}, {}
+    ours, ref, bits, nets = {x: {} for x in cells}, {}, {}, {}
     for k in corners:
         try:
-            lib = lp.read(os.path.join(a.ours, f"ardef_sc__{k}.lib"))
+            path = os.path.join(a.ours, f"ardef_sc__{k}.lib")
+            lib = lp.read(path)
+            nets.update({x: n for x, n in netlists(path).items() if x in cells})
             for x in cells:
                 ours[x][k] = figures(lp.cell(lib, x), s, c, d)
+                bits[x] = cell_bits(lp.cell(lib, x))
             ref[k] = figures(lp.cell(lp.read(os.path.join(a.ref, f"ardef_ref__{k}.lib")), REF), s, c, d)
         except lp.LibertyError as e:
             raise ac.ArdefError(str(e))
@@ -190,10 +266,12 @@ def main():
                       for x in cells)
     text = [f"<!-- generated by char/figures.py, do not edit -->", f"# {a.title}", "",
             f"{kinds} next to `{REF}` (rising edge only), each extracted R+C from its own",
-            "layout and characterized by the same bench (char/characterize.py, 10 % CLK->Q push-out",
+            f"layout{extraction_note(nets)} and characterized by the same bench (char/characterize.py, 10 % CLK->Q push-out",
             f"constraints). Point: CLK and D slew {s:g} ns (20-80 %), load {c * 1000:g} fF; "
-            "energy from VPWR+VPB with D = Q (no output change).", ""]
-    text += table(corners, ours, ref)
+            "energy from VPWR+VPB with D = Q (no output change). A cell of several bits: CLK->Q, setup and",
+            "hold are the worst (largest) over its bits (each bit: the second table); area a bit = area / bits;",
+            "clock energy a captured bit = the cell's clock energy a cycle / (CLK edges used x bits).", ""]
+    text += table(corners, ours, ref) + bit_table(corners, ours, bits)
     bad = []
     if a.kit_check is not None:
         kits = kit_cells(corners, pdk_root, pdk)

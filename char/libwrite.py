@@ -114,11 +114,11 @@ def pg_pins(cell):
         g.attr(extra[0], f'"{extra[1]}"')
 
 
-def ff_group(cell, names, clocked_on):
+def ff_group(cell, names, clocked_on, next_state="D"):
     """An ff group with active-low preset/clear, SET_B winning (clear_preset_var1/2 = H/L)."""
     g = cell.group(Group("ff", *names))
     g.attr("clear", '"!RESET_B"').attr("clear_preset_var1", '"H"').attr("clear_preset_var2", '"L"')
-    g.attr("clocked_on", f'"{clocked_on}"').attr("next_state", '"D"').attr("preset", '"!SET_B"')
+    g.attr("clocked_on", f'"{clocked_on}"').attr("next_state", f'"{next_state}"').attr("preset", '"!SET_B"')
     return g
 
 

@@ -5,9 +5,10 @@
   targets.py update [--targets F] [--figures F] [--unmet F]  rewrite the 'target ' rows of the unmet list
   targets.py check  [--targets F] [--figures F] [--unmet F] [--cell C]  exit 1 unless the unmet list holds
                      exactly the rows of the targets not met (of cell C only, with --cell)
-A target row's cell is a cell of the list (cells/cells.tsv) or `*`: every cell of the list, each
-judged on its own figures. A cell's target id may be given once (a `*` row and a row of the cell
-with the same id is an error).
+A target row's cell is a cell of the list (cells/cells.tsv), `*`: every cell of the list, or
+`bits>N`: every cell of the list with more than N bits (its figure `bits`), each judged on its own
+figures. A cell's target id may be given once (a `*` row and a row of the cell with the same id is
+an error).
 Exit: 0 fine, 1 a check failed, 2 bad input (unknown figure, corner or cell; broken file).
 """
 import argparse
@@ -55,10 +56,11 @@ def derived(f):
     """The figures a target can name, from one cell's figures at one corner (None: not defined)."""
     cq = {e: [f[k] for k in (f"cq_{e}_r", f"cq_{e}_f") if k in f] for e in ("rising", "falling")}
     worst = [max(v) for v in cq.values() if v]
-    d = dict(area=f.get("area"), e_bit=f.get("e_bit"), clkq_worst=max(worst) if worst else None)
+    d = dict(area=f.get("area"), area_bit=f.get("area_bit"), e_bit=f.get("e_bit"),
+             clkq_worst=max(worst) if worst else None)
     d["edge_balance_pct"] = 100.0 * (max(worst) / min(worst) - 1) if len(worst) == 2 else None
     for kind in ("setup", "hold"):
-        v = [f[k] for k in f if k.startswith(kind + "_")]
+        v = [f[k] for k in f if k.startswith(kind + "_") and "@" not in k]
         d[f"{kind}_worst"] = max(v) if v else None
     return d
 
@@ -77,14 +79,31 @@ def corners_of(spec):
     return out
 
 
-def expand(rows, cells):
-    """Target rows per cell: a `*` row once for every cell; ArdefError naming an unknown cell or a
-    target id given twice for one cell."""
+def selected(cell, cells, nbits):
+    """The cells a target row's cell field names: `*` all, `bits>N` those of more than N bits
+    (nbits: {cell: bits}), else the one cell; ArdefError naming an unknown cell or selector."""
+    if cell == "*":
+        return list(cells)
+    if cell.startswith("bits>"):
+        try:
+            n = int(cell[5:])
+        except ValueError:
+            raise ac.ArdefError(f"unknown cell selector '{cell}' in the targets (bits>N with a whole N)")
+        missing = [c for c in cells if c not in nbits]
+        if missing:
+            raise ac.ArdefError(f"no figure 'bits' of {', '.join(missing)} for the targets' '{cell}' (run make figures)")
+        return [c for c in cells if nbits[c] > n]
+    if cell not in cells:
+        raise ac.ArdefError(f"unknown cell '{cell}' in the targets (known: *, bits>N, {', '.join(cells)})")
+    return [cell]
+
+
+def expand(rows, cells, nbits=None):
+    """Target rows per cell: a `*` row once for every cell, a `bits>N` row for each cell of more bits
+    (nbits: {cell: bits}); ArdefError naming an unknown cell or a target id given twice for one cell."""
     out, seen = [], set()
     for cell, *rest in rows:
-        if cell != "*" and cell not in cells:
-            raise ac.ArdefError(f"unknown cell '{cell}' in the targets (known: *, {', '.join(cells)})")
-        for c in cells if cell == "*" else [cell]:
+        for c in selected(cell, cells, nbits or {}):
             if (c, rest[0]) in seen:
                 raise ac.ArdefError(f"target '{rest[0]}' of cell {c} given twice (a `*` row and the cell's own?)")
             seen.add((c, rest[0]))
@@ -97,7 +116,8 @@ def judge(targets_path, figures_path, cells=None):
     every cell of `cells` (default: the cell list)."""
     figs = read_figures(figures_path)
     out = []
-    rows = expand(read_tsv(targets_path, 7, "targets table"), cells if cells is not None else ac.cells())
+    nbits = {cell: f["bits"] for (cell, _), f in figs.items() if "bits" in f}
+    rows = expand(read_tsv(targets_path, 7, "targets table"), cells if cells is not None else ac.cells(), nbits)
     for cell, tid, fig, spec, limit, unit, why in rows:
         for c in corners_of(spec):
             if (cell, c) not in figs:

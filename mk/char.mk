@@ -8,7 +8,9 @@
 #                         every cell of the list; then regenerates every cell's specify
 #   make liberty-check    per cell (liberty-check-<cell>): regenerate, compare the cell with lib/ (every
 #                         figure within 1 % or 0.5 ps), OpenSTA reads the merged file without warnings
-#                         and shows every arc of the cell and its register edges (char/sta_check.py),
+#                         and shows every arc of every bit of the cell, its register edges with their
+#                         data and output pins, and each bit's ff groups (char/sta_check.py), yosys
+#                         maps no ordinary flop onto it (char/yosys_check.py),
 #                         every output within max_transition at max_capacitance (char/limits.py),
 #                         area = the cell's LEF SIZE (char/area_check.py); then, for the whole list,
 #                         lib/ holds exactly the cells of the list and equals the merged files
@@ -74,6 +76,7 @@ liberty-check-$(1): $(call char_libs,$(CORNERS))
 	@rc=0; for k in $(CORNERS); do new=$(CHAR_LIB)/ardef_sc__$$$$k.lib; \
 	  $(CHAR_TOOL)/compare_lib.py $(TOP)/lib/ardef_sc__$$$$k.lib $$$$new --cell $(1) || rc=1; \
 	  $(CHAR_TOOL)/sta_check.py $$$$new --cell $(1) --run-dir $(CHAR_OUT)/sta/$(1)/$$$$k || rc=1; \
+	  $(CHAR_TOOL)/yosys_check.py $$$$new --cell $(1) --run-dir $(CHAR_OUT)/yosys/$(1)/$$$$k || rc=1; \
 	  $(CHAR_TOOL)/limits.py --cell $(1) $$$$new || rc=1; \
 	  $(CHAR_TOOL)/area_check.py --cell $(1) $$$$new || rc=1; done; exit $$$$rc
 	$(call gate_ok,liberty-check,$(1))

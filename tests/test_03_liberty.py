@@ -90,7 +90,14 @@ def test_sta_reads_lib_without_warnings_and_shows_all_arcs(corner):
     assert sta_check.problems(report, cells) == []
     for cell in CELLS:
         have = sta_check.arcs(report, cell)
-        assert have[("CLK", "Q", "Reg Clk to Q")] == {"^ -> ^", "^ -> v", "v -> ^", "v -> v"}, cell
+        for _, q in ac.cell_pins(cell)["bits"]:
+            assert have[("CLK", q, "Reg Clk to Q")] == {"^ -> ^", "^ -> v", "v -> ^", "v -> v"}, (cell, q)
+        for edge in ("rise", "fall"):          # every D a data pin, every Q an output of both edges' registers
+            n = cells.index(cell)
+            assert sta_check.register_pins(report, "DATA", edge, n) == sorted(
+                [d for d, _ in ac.cell_pins(cell)["bits"]] + ["RESET_B", "SET_B"])
+            assert sta_check.register_pins(report, "OUT", edge, n) == sorted(q for _, q in ac.cell_pins(cell)["bits"])
+        assert sta_check.model_problems(lp.cell(lp.read(lib_path(corner)), cell), *sta_check.roles(cell)) == []
 
 
 def test_sta_reads_both_corners_in_one_session_without_warnings():
@@ -116,6 +123,10 @@ def test_sta_check_fails_on_a_rising_edge_only_cell(cell):
     path = edited_lib("tt_027C_1v80", "one_edge", 'clocked_on : "!CLK";', 'clocked_on : "CLK";', cell)
     bad = sta_check.problems(sta_check.run_sta(path, CELLS, run_folder("one_edge_sta")), CELLS)
     assert bad == [f"{cell}: not a register of the fall edge of CLK (all_registers -fall_clock)"]
+    bad = sta_check.model_problems(lp.cell(lp.read(path), cell), *sta_check.roles(cell))
+    assert len(bad) == len(ac.cell_pins(cell)["bits"]) and all("clocked on ['CLK', 'CLK']" in b for b in bad), bad
+    p = cli("sta_check.py", path, "--cell", cell, "--run-dir", run_folder("one_edge_cli"))
+    assert p.returncode == 1 and "clocked on ['CLK', 'CLK']" in p.stdout, p.stdout + p.stderr
 
 
 def test_sta_check_fails_a_fall_register_the_list_calls_rising_edge_only(monkeypatch):
@@ -137,9 +148,9 @@ def test_sta_check_cli_names_a_cell_not_in_the_file():
 
 
 # ---------------------------------------------------------------- content of the committed files
-TIMINGS = {"Q": [("CLK", "rising_edge"), ("CLK", "falling_edge"), ("SET_B", "preset"), ("RESET_B", "clear")],
-           "D": [("CLK", t) for t in ("setup_rising", "hold_rising", "setup_falling", "hold_falling")],
-           "SET_B": [("CLK", t) for t in ("recovery_rising", "removal_rising", "recovery_falling",
+BIT_TIMINGS = {"Q": [("CLK", "rising_edge"), ("CLK", "falling_edge"), ("SET_B", "preset"), ("RESET_B", "clear")],
+               "D": [("CLK", t) for t in ("setup_rising", "hold_rising", "setup_falling", "hold_falling")]}
+TIMINGS = {"SET_B": [("CLK", t) for t in ("recovery_rising", "removal_rising", "recovery_falling",
                                           "removal_falling")] + [("SET_B", "min_pulse_width")],
            "RESET_B": [("CLK", t) for t in ("recovery_rising", "removal_rising", "recovery_falling",
                                             "removal_falling")] + [("RESET_B", "min_pulse_width")],
@@ -231,6 +242,39 @@ def test_merge_refuses_parts_that_do_not_make_a_library():
         assert p.returncode == 2 and f"no part for cell(s) {CELLS[0]}" in p.stderr and not os.path.exists(out), p.stderr
 
 
+def check_cell_content(cell, bits):
+    """Asserts on a Liberty cell group of these bits [(D, Q)]: both edges' ff groups of every bit, every
+    arc of every bit and of the shared pins, tables, pin caps of every pin, power, leakage states over
+    existing pins only."""
+    clocks = sorted(g.attrs["clocked_on"] for g in cell.find("ff"))
+    assert clocks == sorted(["!CLK", "CLK"] * len(bits))
+    for g in cell.find("ff"):
+        assert (g.attrs["preset"], g.attrs["clear"]) == ("!SET_B", "!RESET_B")
+        assert (g.attrs["clear_preset_var1"], g.attrs["clear_preset_var2"]) == ("H", "L")   # SET_B wins
+    assert sorted(g.attrs["next_state"] for g in cell.find("ff")) == sorted(d for d, _ in bits for _ in (0, 1))
+    timings = dict(TIMINGS, **{p: BIT_TIMINGS[k] for b in bits for k, p in zip("DQ", b)})
+    for pin, arcs in timings.items():
+        p = cell.one("pin", pin)
+        for related, ttype in arcs:
+            lp.timing(p, related, ttype)
+    for _, qn in bits:
+        q = cell.one("pin", qn)
+        assert float(q.attrs["max_capacitance"]) > 0
+        for ttype in ("rising_edge", "falling_edge"):
+            t = lp.timing(q, "CLK", ttype)
+            for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                i1, i2, v = lp.table(t.one(tab))
+                assert len(i1) >= 3 and len(i2) >= 3 and len(v) == len(i1) and len(v[0]) == len(i2)
+    for pin in ["CLK", "SET_B", "RESET_B"] + [d for d, _ in bits]:
+        assert float(cell.one("pin", pin).attrs["capacitance"]) > 0
+    ip = cell.one("pin", "CLK").one("internal_power")          # one clock power for the whole cell
+    assert ip.find("rise_power") and ip.find("fall_power") and len(cell.one("pin", "CLK").find("internal_power")) == 1
+    assert len(cell.find("leakage_power")) >= 8 and float(cell.attrs["cell_leakage_power"]) > 0
+    pins = {p.args[0] for p in cell.find("pin")}
+    for g in cell.find("leakage_power"):
+        assert {lit.lstrip("!") for lit in g.attrs["when"].split("&")} <= pins, g.attrs["when"]
+
+
 @pytest.mark.parametrize("corner", CI)
 @pytest.mark.parametrize("cell", CELLS)
 def test_lib_content_complete(corner, cell):
@@ -242,46 +286,27 @@ def test_lib_content_complete(corner, cell):
     assert float(oc.attrs["voltage"]) == c["vdd"] and float(oc.attrs["temperature"]) == c["temp"]
     assert lib.attrs["slew_lower_threshold_pct_rise"] == "20" and lib.attrs["slew_upper_threshold_pct_fall"] == "80"
     assert lib.attrs["input_threshold_pct_rise"] == "50" and float(lib.attrs["slew_derate_from_library"]) == 1.0
-    cell = lp.cell(lib, cell)
-    clocks = sorted(g.attrs["clocked_on"] for g in cell.find("ff"))
-    assert clocks == ["!CLK", "CLK"]
-    for g in cell.find("ff"):
-        assert (g.attrs["preset"], g.attrs["clear"]) == ("!SET_B", "!RESET_B")
-        assert (g.attrs["clear_preset_var1"], g.attrs["clear_preset_var2"]) == ("H", "L")   # SET_B wins
-    for pin, arcs in TIMINGS.items():
-        p = cell.one("pin", pin)
-        for related, ttype in arcs:
-            lp.timing(p, related, ttype)
-    q = cell.one("pin", "Q")
-    assert float(q.attrs["max_capacitance"]) > 0
-    for ttype in ("rising_edge", "falling_edge"):
-        t = lp.timing(q, "CLK", ttype)
-        for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            i1, i2, v = lp.table(t.one(tab))
-            assert len(i1) >= 3 and len(i2) >= 3 and len(v) == len(i1) and len(v[0]) == len(i2)
-    for pin in ("CLK", "D", "SET_B", "RESET_B"):
-        assert float(cell.one("pin", pin).attrs["capacitance"]) > 0
-    ip = cell.one("pin", "CLK").one("internal_power")
-    assert ip.find("rise_power") and ip.find("fall_power")
-    assert len(cell.find("leakage_power")) >= 8 and float(cell.attrs["cell_leakage_power"]) > 0
+    check_cell_content(lp.cell(lib, cell), ac.cell_pins(cell)["bits"])
 
 
 @pytest.mark.parametrize("corner", CI)
 @pytest.mark.parametrize("cell", CELLS)
 def test_lib_figures_plausible(corner, cell):
+    bits = ac.cell_pins(cell)["bits"]
     cell = lp.cell(lp.read(lib_path(corner)), cell)
-    q, d = cell.one("pin", "Q"), cell.one("pin", "D")
-    for ttype in ("rising_edge", "falling_edge"):
-        for tab in ("cell_rise", "cell_fall"):
-            _, _, v = lp.table(lp.timing(q, "CLK", ttype).one(tab))
-            for row in v:        # delay grows with load at every input slew
-                assert all(0 < a < b for a, b in zip(row, row[1:])), (ttype, tab, row)
-    for e in ("rising", "falling"):
-        for dd in ("rise", "fall"):
-            _, _, s = lp.table(lp.timing(d, "CLK", f"setup_{e}").one(f"{dd}_constraint"))
-            _, _, h = lp.table(lp.timing(d, "CLK", f"hold_{e}").one(f"{dd}_constraint"))
-            for rs, rh in zip(s, h):     # the window in which D must not move has a positive width
-                assert all(a + b > 0 for a, b in zip(rs, rh)), (e, dd, s, h)
+    for dn, qn in bits:
+        q, d = cell.one("pin", qn), cell.one("pin", dn)
+        for ttype in ("rising_edge", "falling_edge"):
+            for tab in ("cell_rise", "cell_fall"):
+                _, _, v = lp.table(lp.timing(q, "CLK", ttype).one(tab))
+                for row in v:        # delay grows with load at every input slew
+                    assert all(0 < a < b for a, b in zip(row, row[1:])), (qn, ttype, tab, row)
+        for e in ("rising", "falling"):
+            for dd in ("rise", "fall"):
+                _, _, s = lp.table(lp.timing(d, "CLK", f"setup_{e}").one(f"{dd}_constraint"))
+                _, _, h = lp.table(lp.timing(d, "CLK", f"hold_{e}").one(f"{dd}_constraint"))
+                for rs, rh in zip(s, h):     # the window in which D must not move has a positive width
+                    assert all(a + b > 0 for a, b in zip(rs, rh)), (dn, e, dd, s, h)
     for pw in ("rise_power", "fall_power"):
         _, _, v = lp.table(cell.one("pin", "CLK").one("internal_power").one(pw))
         assert all(x > 0 for x in v)
@@ -557,7 +582,7 @@ def clk_q_ratio(netlist, run):
     sim.write_deck(deck, netlist, KIT_DFF, ac.corner("tt_027C_1v80"), os.path.dirname(kit), os.path.basename(kit))
     ng = sim.Ngspice(os.path.join(run, "w0"), deck)
     try:
-        got = [bench.clk_q(ng, c, "rise", qd, 0.1, 0.005)[0] for qd in ("rise", "fall")]
+        got = [bench.clk_q(ng, c, "rise", qd, 0.1, 0.005)[0][0] for qd in ("rise", "fall")]
     finally:
         ng.close()
     lib = os.path.join(kit, "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")

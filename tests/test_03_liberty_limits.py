@@ -74,18 +74,21 @@ def test_committed_max_capacitance_is_the_largest(path):
             assert any("above max_transition" in b for b in limits.pin_problems(where, pin))
 
 
-def results_of(path, cell, edges):
-    """Characterizer results {key: (delay, transition)} read back from the Q tables of a Liberty."""
-    q = lp.cell(lp.read(path), cell).one("pin", "Q")
+def results_of(path, cell, edges, bits):
+    """Characterizer results {key: [(delay, transition) of each bit]} read back from the Q tables of a
+    Liberty (bits: the cell's [(D, Q)])."""
+    c = lp.cell(lp.read(path), cell)
     r = {}
-    for _, ttype, _, key, qdirs in characterize.q_arcs(edges):
-        t = [x for x in q.find("timing") if x.attrs["timing_type"] == ttype][0]
-        for qd in qdirs:
-            i1, i2, d = lp.table(t.one(f"cell_{qd}"))
-            _, _, s = lp.table(t.one(f"{qd}_transition"))
-            for a, slew in enumerate(i1):
-                for b, load in enumerate(i2):
-                    r[key + (qd, slew, load)] = (d[a][b], s[a][b])
+    for n, (_, qn) in enumerate(bits):
+        q = c.one("pin", qn)
+        for _, ttype, _, key, qdirs in characterize.q_arcs(edges):
+            t = [x for x in q.find("timing") if x.attrs["timing_type"] == ttype][0]
+            for qd in qdirs:
+                i1, i2, d = lp.table(t.one(f"cell_{qd}"))
+                _, _, s = lp.table(t.one(f"{qd}_transition"))
+                for a, slew in enumerate(i1):
+                    for b, load in enumerate(i2):
+                        r.setdefault(key + (qd, slew, load), [None] * len(bits))[n] = (d[a][b], s[a][b])
     return r, i1, i2
 
 
@@ -94,12 +97,14 @@ def results_of(path, cell, edges):
 def test_writer_derives_the_committed_max_capacitance(path, name):
     cell = lp.cell(lp.read(path), name)
     edges = characterize.profile(cell.args[0])["edges"]
-    r, slews, loads = results_of(path, cell.args[0], edges)
+    bits = ac.cell_pins(name)["bits"]
+    r, slews, loads = results_of(path, cell.args[0], edges, bits)
     cfg = dict(bench.load_settings(SETTINGS), slews=slews, loads=loads)
-    got = characterize.q_max_capacitance(cfg, r, edges, path)
-    assert f"{got:.7g}" == cell.one("pin", "Q").attrs["max_capacitance"]
-    with pytest.raises(ac.ArdefError, match="already at the smallest characterized load"):
-        characterize.q_max_capacitance(dict(cfg, max_transition=0.01), r, edges, path)
+    for n, (_, qn) in enumerate(bits):            # each bit's Q from its own tables
+        got = characterize.q_max_capacitance(cfg, r, edges, path, n)
+        assert f"{got:.7g}" == cell.one("pin", qn).attrs["max_capacitance"], qn
+        with pytest.raises(ac.ArdefError, match="already at the smallest characterized load"):
+            characterize.q_max_capacitance(dict(cfg, max_transition=0.01), r, edges, path, n)
 
 
 CASE_RESULTS = [("limits_base.lib", 0, "every output within"),

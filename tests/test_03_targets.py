@@ -153,3 +153,46 @@ def test_make_targets_check_records_the_gate(cell):
         os.remove(rec)
     p = subprocess.run(["make", "-C", ROOT, f"targets-check-{cell}"], capture_output=True, text=True)
     assert p.returncode == 0 and f"targets: {cell}: " in p.stdout and os.path.exists(rec), p.stdout + p.stderr
+
+
+MB = ("ardef_sc__aa_1", "ardef_sc__mb_2")     # the cells of the multi-bit cases: one bit, two bits
+MB_FILES = [os.path.join(CASES, "multibit_targets.tsv"), os.path.join(CASES, "multibit_figures.tsv")]
+
+
+def test_multibit_targets_just_inside_pass_just_past_fail():
+    """Issue 7: a `bits>1` row judges only cells of several bits; area a bit, energy a captured bit and
+    the worst bit's CLK->Q each just met at tt and just missed at ss; the `*` area row takes the area a bit."""
+    res = targets.judge(*MB_FILES, list(MB))
+    verdict = {(cell, tid, c): met for cell, tid, c, _, _, _, _, met in res}
+    assert not [k for k in verdict if k[0] == MB[0] and k[1].startswith("mb_")]     # one bit: not selected
+    for tid in ("clkq", "mb_area", "mb_ebit"):
+        assert verdict[(MB[1], tid, "tt_027C_1v80")] and not verdict[(MB[1], tid, "ss_n40C_1v60")], tid
+    assert all(verdict[(MB[1], "area", c)] for c in CI)      # area a bit 27.6 <= 1.2 x 32.5; the cell's 55.3 is not
+    assert all(verdict[(MB[0], tid, c)] for tid in ("area", "clkq") for c in CI)
+    assert sorted(r.split(":")[0] for r in targets.rows(res)) == sorted(
+        f"target {MB[1]} {t} ss_n40C_1v60" for t in ("clkq", "mb_area", "mb_ebit"))
+
+
+def test_multibit_limits_are_the_issues_factors():
+    res = {(cell, tid, c): lim for cell, tid, c, _, lim, _, _, _ in targets.judge(*MB_FILES, list(MB))}
+    assert res[(MB[1], "mb_area", "tt_027C_1v80")] == pytest.approx(0.85 * 32.5)
+    assert res[(MB[1], "mb_ebit", "tt_027C_1v80")] == pytest.approx(0.35 * 36)     # dfbbp_1's energy a cycle
+    rows = [r for r in targets.read_tsv(targets.TARGETS, 7, "targets") if r[0] == "bits>1"]
+    assert {(r[2], r[4]) for r in rows} == {("area_bit", "x0.85"), ("e_bit", "x0.35")}
+
+
+@pytest.mark.parametrize("cell,named", [("bits>one", "unknown cell selector 'bits>one'"),
+                                        ("bits>1", "no figure 'bits' of ardef_sc__aa_1")])
+def test_a_bad_selector_or_missing_bits_is_named(tmp_path, cell, named):
+    t = tmp_path / "targets.tsv"
+    t.write_text(f"{cell}\tx\tarea_bit\tci\tx1\tum2\twhy\n")
+    figs = os.path.join(CASES, "figures.tsv") if cell == "bits>1" else MB_FILES[1]
+    p = run("report", "--targets", str(t), "--figures", figs, "--cells", "ardef_sc__aa_1")
+    assert p.returncode == 2 and named in p.stderr, p.stderr
+
+
+def test_area_and_energy_are_per_bit():
+    f = {"area": 55.0, "area_bit": 27.5, "e_bit": 12.0, "cq_rising_r": 0.4, "cq_rising_r@Q1": 0.4,
+         "setup_rising_r": 0.1, "setup_rising_r@Q0": 0.1}
+    d = targets.derived(f)
+    assert d["area_bit"] == 27.5 and d["e_bit"] == 12.0 and d["setup_worst"] == 0.1 and d["clkq_worst"] == 0.4

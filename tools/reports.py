@@ -16,7 +16,7 @@ ROW_CQ_FALL = "CLK fall -> Q rise / fall"
 ROW_SETUP = ("setup, rising edge, D rise / fall", "setup, falling edge, D rise / fall")
 ROW_HOLD = ("hold, rising edge, D rise / fall", "hold, falling edge, D rise / fall")
 ROW_E_CYCLE = "clock energy a cycle (rise + fall edge)"
-ROW_E_BIT = "clock energy a captured bit (a cycle / edges used)"
+ROW_E_BIT = "clock energy a captured bit (a cycle / (edges used x bits))"
 
 
 def short(cell):
