@@ -102,7 +102,7 @@ def pair(a, b, fmt):
 
 
 ROWS = [("area", "um2", lambda f: f"{f['area']:.2f}"),
-        ("bits", "", lambda f: f"{f['bits']:.0f}"),
+        ("bits", "-", lambda f: f"{f['bits']:.0f}"),
         ("area a bit", "um2", lambda f: f"{f['area_bit']:.2f}"),
         ("CLK rise -> Q rise / fall", "ns", lambda f: pair(f.get("cq_rising_r"), f.get("cq_rising_f"), ".3f")),
         ("CLK fall -> Q rise / fall", "ns", lambda f: pair(f.get("cq_falling_r"), f.get("cq_falling_f"), ".3f")),

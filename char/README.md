@@ -9,8 +9,10 @@ then the cells in the order of the list, each cell group copied as written; its 
 cell, the netlist and its sha256 prefix. `make liberty` does both; only `make liberty-install` copies
 to `lib/` (whole libraries only: every cell of the list). `make liberty-check` runs, per cell
 (`liberty-check-<cell>`, recorded as a gate), the comparison with `lib/` (`compare_lib.py --cell`),
-OpenSTA (`sta_check.py --cell`: no warning, every arc, the register edges of the cell's list row),
-the output limits (`limits.py --cell`) and the area (`area_check.py`: the cell's LEF SIZE); then, for
+OpenSTA (`sta_check.py --cell`: no warning, every arc of every bit, the register edges of the cell's
+list row with every D as data pin and every Q as output, and each bit's own ff groups), yosys
+(`yosys_check.py --cell`: `dfflibmap` maps no ordinary flop onto the cell), the output limits
+(`limits.py --cell`) and the area (`area_check.py`: the cell's LEF SIZE); then, for
 the library, that `lib/` holds exactly the cells of the list in order (`merge_lib.py --check-cells`)
 and, with every cell, that the merged files equal `lib/` (a missing or extra cell named) and read as
 corners of one OpenSTA session. `CHAR_JOBS` (ngspice processes of one characterization) is by
@@ -19,15 +21,42 @@ The same bench runs on the kit's `sky130_fd_sc_hd__dfbbp_1` (extracted from its 
 `make ref`) for `reports/figures.md` (`make figures`, `figures.py`: every cell of the list, then
 dfbbp_1, at each corner) and `reports/sweep.md` (`make sweep`).
 
-Files: `bench.sp.tmpl` (the deck: cell, four PWL sources, a load), `sim.py` (ngspice processes in
+Files: `bench.sp.tmpl` (the deck: cell, PWL sources of CLK, SET_B, RESET_B and of each bit's D, a
+load on each bit's Q), `sim.py` (ngspice processes in
 pipe mode, one a worker thread, many transients each through `alter`), `bench.py` (stimuli,
 measurements, searches), `libwrite.py` (writer), `libparse.py` (reader), `limits.py` (output
 limits: max_capacitance from the tables, and their check), `merge_lib.py` (the library file from
 the cells' files; `--check-cells`), `compare_lib.py`, `sta_check.py`, `area_check.py` (the checks of
-`make liberty-check`), `figures.py`, `targets.py` (reports and design targets: a `*` row of
-`targets.tsv` is a target of every cell of the list), `settings.tsv` (every number of the bench),
+`make liberty-check`), `yosys_check.py`, `figures.py`, `targets.py` (reports and design targets: a `*`
+row of `targets.tsv` is a target of every cell of the list, a `bits>N` row one of every cell of more
+than N bits), `settings.tsv` (every number of the bench),
 `cells.tsv` (the reference cells the characterizer knows besides the list: clock edges, LEF for the
 area; the library's own cells come from `cells/cells.tsv`).
+
+Cells of several bits (issue 7; no per-cell code): the bits are the D/Q pin pairs of the cell's
+schematic (`tools/ardef_common.cell_pins`, `D`/`Q` or `D0`/`Q0`, `D1`/`Q1`, ...; a reference cell's
+from its netlist, its `Q_N` unloaded). Every D has its own source, every Q its own load (the same
+load value), and every run drives all bits and measures every Q:
+- CLK->Q, SET_B->Q, RESET_B->Q: one run an arc gives the arc of every bit (each bit's own tables,
+  its Q's max_capacitance from them).
+- setup and hold: the searches of all bits advance in lockstep, one transient a step, each bit's D
+  at its own trial time (`bench.drive_many`); a bit whose search has ended keeps its D still. Each
+  bit's table is its own (on a behavioural two-bit flop: equal to the bit searched alone,
+  tests/test_03_liberty_bits.py). Runs: about the most of the bits', not their sum.
+- recovery, removal and pulse widths of the shared pins (SET_B, RESET_B, CLK): one value a pin; the
+  search's metric is the worst bit's (every bit must pass).
+- pin capacitance of each D: that D alone toggles; CLK internal power: ONE figure for the cell (every
+  D = Q, no output changes); leakage: the 10 states with D and Q the same in every bit (leakage adds
+  up over the bits, so their mean is the mean over all states), `when` over CLK, every D, every Q,
+  RESET_B, SET_B.
+- Liberty: per bit one ff group on CLK and one on !CLK (`IQ_<s>`/`IQ_N_<s>`, `IQ2_<s>`/`IQ2_N_<s>`
+  for suffix s; `IQ`, `IQ2` for a one-bit cell), next_state its D, Q<s> =
+  `(CLK&IQ_<s>)|(!CLK&IQ2_<s>)`. OpenSTA counts the cell as a register of both edges with every D as
+  data pin and every Q as output whatever the ff groups of one bit are (its view is per instance), so
+  `sta_check.py` also checks each bit's ff groups in the Liberty (`model_problems`).
+- Figures: CLK->Q, setup and hold of a cell of several bits are the worst over its bits in the main
+  table (each bit's in a second table and as `<figure>@<Q>` in figures.tsv); `bits`, `area_bit` =
+  area / bits; `e_bit` = clock energy a cycle / (edges used x bits).
 
 Method (numbers in `settings.tsv`):
 - thresholds: delay 50-50 %, slew 20-80 %, derate 1.0 (kit); a slew s is a linear ramp of s/0.6.

@@ -3,11 +3,15 @@
 
 `ardef_sc__tgdetbb_1` (dual-edge), `ardef_sc__pldetbb_1` (dual-edge) next to `sky130_fd_sc_hd__dfbbp_1` (rising edge only), each extracted R+C from its own
 layout and characterized by the same bench (char/characterize.py, 10 % CLK->Q push-out
-constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPWR+VPB with D = Q (no output change).
+constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPWR+VPB with D = Q (no output change). A cell of several bits: CLK->Q, setup and
+hold are the worst (largest) over its bits (each bit: the second table); area a bit = area / bits;
+clock energy a captured bit = the cell's clock energy a cycle / (CLK edges used x bits).
 
 | figure | unit | tgdetbb_1 tt_027C_1v80 | pldetbb_1 tt_027C_1v80 | dfbbp_1 tt_027C_1v80 | tgdetbb_1 ss_n40C_1v60 | pldetbb_1 ss_n40C_1v60 | dfbbp_1 ss_n40C_1v60 | tgdetbb_1 ff_n40C_1v95 | pldetbb_1 ff_n40C_1v95 | dfbbp_1 ff_n40C_1v95 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | area | um2 | 40.04 | 40.04 | 32.53 | 40.04 | 40.04 | 32.53 | 40.04 | 40.04 | 32.53 |
+| bits | - | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| area a bit | um2 | 40.04 | 40.04 | 32.53 | 40.04 | 40.04 | 32.53 | 40.04 | 40.04 | 32.53 |
 | CLK rise -> Q rise / fall | ns | 0.371 / 0.410 | 0.584 / 0.517 | 0.575 / 0.475 | 0.621 / 0.758 | 1.044 / 0.906 | 1.095 / 0.818 | 0.273 / 0.281 | 0.429 / 0.365 | 0.418 / 0.334 |
 | CLK fall -> Q rise / fall | ns | 0.359 / 0.444 | 0.678 / 0.612 | - | 0.639 / 0.867 | 1.233 / 1.095 | - | 0.277 / 0.324 | 0.510 / 0.446 | - |
 | setup, rising edge, D rise / fall | ns | 0.161 / 0.167 | -0.203 / -0.187 | 0.072 / 0.192 | 0.355 / 0.371 | -0.350 / -0.306 | 0.134 / 0.426 | 0.110 / 0.127 | -0.148 / -0.125 | 0.050 / 0.134 |
@@ -15,7 +19,7 @@ constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPW
 | hold, rising edge, D rise / fall | ns | -0.068 / -0.058 | 0.350 / 0.341 | -0.061 / -0.121 | -0.113 / -0.153 | 0.629 / 0.636 | -0.101 / -0.250 | -0.045 / -0.050 | 0.258 / 0.240 | -0.042 / -0.094 |
 | hold, falling edge, D rise / fall | ns | -0.168 / -0.140 | 0.436 / 0.424 | - | -0.235 / -0.268 | 0.809 / 0.810 | - | -0.125 / -0.104 | 0.333 / 0.314 | - |
 | clock energy a cycle (rise + fall edge) | fJ | 49.1 | 162.8 | 36.6 | 38.0 | 125.2 | 28.2 | 57.4 | 188.4 | 42.7 |
-| clock energy a captured bit (a cycle / edges used) | fJ | 24.6 | 81.4 | 36.6 | 19.0 | 62.6 | 28.2 | 28.7 | 94.2 | 42.7 |
+| clock energy a captured bit (a cycle / (edges used x bits)) | fJ | 24.6 | 81.4 | 36.6 | 19.0 | 62.6 | 28.2 | 28.7 | 94.2 | 42.7 |
 | CLK capacitance | fF | 5.89 | 5.16 | 1.94 | 5.58 | 4.91 | 1.81 | 5.97 | 5.20 | 1.97 |
 | leakage (mean of states) | nW | 0.0192 | 0.0205 | 0.0228 | 0.0037 | 0.0038 | 0.0047 | 0.0539 | 0.0593 | 0.0595 |
 
