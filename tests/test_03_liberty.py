@@ -1,7 +1,8 @@
 """The library Liberty (char/): each committed lib/ file holds exactly the cells of the list
 (cells/cells.tsv) in its order, merged by char/merge_lib.py into one library group; OpenSTA reads
-it without warnings and shows every arc of a dual-edge set/reset flip-flop for every cell (and
-counts each as a register of both CLK edges); every cell's content is complete and plausible and its
+it without warnings and shows every arc of a dual-edge set/reset flip-flop for every bit of every
+cell (and counts each as a register of both CLK edges with every D and Q, each bit with its own ff
+groups); every cell's content is complete and plausible and its
 area is its LEF's; compare_lib passes the same file and fails each case past its limit and a cell
 missing or extra; bad input names itself; the bench reproduces the kit's dfbbp_1 CLK->Q after
 extraction (and not on the kit's pre-layout netlist); a regeneration through `make liberty-check`
@@ -625,6 +626,7 @@ def test_regenerated_liberty_matches_committed(regen, cell):
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
     assert p.stdout.count(f"compare_lib: cell(s) {cell} of ") == len(CI) and "mismatch" not in p.stdout
     assert p.stdout.count(f"{cell}: read without warnings") == len(CI)
+    assert p.stdout.count(f"({cell}): no ordinary flop") == len(CI)          # yosys maps none onto it
     assert p.stdout.count("every area is its LEF SIZE") == len(CI)
     assert p.stdout.count("every output within max_transition") == len(CI)
     assert os.path.exists(rec)
