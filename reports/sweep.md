@@ -3,11 +3,15 @@
 
 `ardef_sc__tgdetbb_1` (dual-edge), `ardef_sc__pldetbb_1` (dual-edge) next to `sky130_fd_sc_hd__dfbbp_1` (rising edge only), each extracted R+C from its own
 layout and characterized by the same bench (char/characterize.py, 10 % CLK->Q push-out
-constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPWR+VPB with D = Q (no output change).
+constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPWR+VPB with D = Q (no output change). A cell of several bits: CLK->Q, setup and
+hold are the worst (largest) over its bits (each bit: the second table); area a bit = area / bits;
+clock energy a captured bit = the cell's clock energy a cycle / (CLK edges used x bits).
 
 | figure | unit | tgdetbb_1 tt_n40C_1v80 | pldetbb_1 tt_n40C_1v80 | dfbbp_1 tt_n40C_1v80 | tgdetbb_1 tt_027C_1v80 | pldetbb_1 tt_027C_1v80 | dfbbp_1 tt_027C_1v80 | tgdetbb_1 tt_125C_1v80 | pldetbb_1 tt_125C_1v80 | dfbbp_1 tt_125C_1v80 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | area | um2 | 40.04 | 40.04 | 32.53 | 40.04 | 40.04 | 32.53 | 40.04 | 40.04 | 32.53 |
+| bits | - | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| area a bit | um2 | 40.04 | 40.04 | 32.53 | 40.04 | 40.04 | 32.53 | 40.04 | 40.04 | 32.53 |
 | CLK rise -> Q rise / fall | ns | 0.372 / 0.420 | 0.599 / 0.519 | 0.599 / 0.474 | 0.371 / 0.410 | 0.584 / 0.517 | 0.575 / 0.475 | 0.370 / 0.400 | 0.571 / 0.520 | 0.552 / 0.477 |
 | CLK fall -> Q rise / fall | ns | 0.374 / 0.476 | 0.706 / 0.627 | - | 0.359 / 0.444 | 0.678 / 0.612 | - | 0.343 / 0.409 | 0.651 / 0.599 | - |
 | setup, rising edge, D rise / fall | ns | 0.171 / 0.185 | -0.205 / -0.179 | 0.071 / 0.204 | 0.161 / 0.167 | -0.203 / -0.187 | 0.072 / 0.192 | 0.151 / 0.147 | -0.202 / -0.200 | 0.073 / 0.176 |
@@ -15,6 +19,6 @@ constraints). Point: CLK and D slew 0.1 ns (20-80 %), load 5 fF; energy from VPW
 | hold, rising edge, D rise / fall | ns | -0.065 / -0.074 | 0.359 / 0.345 | -0.057 / -0.130 | -0.068 / -0.058 | 0.350 / 0.341 | -0.061 / -0.121 | -0.071 / -0.042 | 0.342 / 0.341 | -0.065 / -0.110 |
 | hold, falling edge, D rise / fall | ns | -0.163 / -0.150 | 0.460 / 0.439 | - | -0.168 / -0.140 | 0.436 / 0.424 | - | -0.175 / -0.130 | 0.414 / 0.410 | - |
 | clock energy a cycle (rise + fall edge) | fJ | 48.5 | 159.8 | 36.2 | 49.1 | 162.8 | 36.6 | 50.4 | 168.0 | 37.7 |
-| clock energy a captured bit (a cycle / edges used) | fJ | 24.3 | 79.9 | 36.2 | 24.6 | 81.4 | 36.6 | 25.2 | 84.0 | 37.7 |
+| clock energy a captured bit (a cycle / (edges used x bits)) | fJ | 24.3 | 79.9 | 36.2 | 24.6 | 81.4 | 36.6 | 25.2 | 84.0 | 37.7 |
 | CLK capacitance | fF | 5.81 | 5.08 | 1.90 | 5.89 | 5.16 | 1.94 | 6.02 | 5.30 | 1.99 |
 | leakage (mean of states) | nW | 0.0184 | 0.0194 | 0.0220 | 0.0192 | 0.0205 | 0.0228 | 0.7826 | 0.8654 | 0.6659 |
