@@ -199,7 +199,7 @@ def slowest(col):
 
 
 def per_bit_lines(cols, ctab, ref):
-    """Sentences on clock energy per captured bit, area and the slowest arc, each cell against ref."""
+    """Sentences on clock energy per captured bit, area a bit and the slowest arc, each cell against ref."""
     out = []
     for k in rp.corners_of(cols):
         if (ref, k) not in cols:
@@ -210,11 +210,11 @@ def per_bit_lines(cols, ctab, ref):
                 continue
             f = cols[(cell, k)]
             eb, reb = rp.number(f[rp.ROW_E_BIT]), rp.number(r[rp.ROW_E_BIT])
-            a, ra = rp.number(f[rp.ROW_AREA]), rp.number(r[rp.ROW_AREA])
+            a, ra = rp.number(f[rp.ROW_AREA_BIT]), rp.number(r[rp.ROW_AREA_BIT])
             sv, sl = slowest(f)
             rv, rl = slowest(r)
             out.append(f"- At {corner_label(k, ctab)} (`reports/figures.md`), {cell} spends {eb / reb:.2f} times the "
-                       f"clock energy per captured bit of {ref} ({eb:g} / {reb:g} fJ) at {a / ra:.2f} times its area "
+                       f"clock energy per captured bit of {ref} ({eb:g} / {reb:g} fJ) at {a / ra:.2f} times its area a bit "
                        f"({a:.2f} / {ra:.2f} um2); its slowest CLK->Q is {sl}, {ns(sv)} ns ({ref}: {rl}, {ns(rv)} ns).")
     return out
 

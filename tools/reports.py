@@ -11,6 +11,7 @@ REF_CELL = "sky130_fd_sc_hd__dfbbp_1"
 PREFIXES = ("ardef_sc__", "sky130_fd_sc_hd__")
 # the rows every report table carries (first column), in this order
 ROW_AREA = "area"
+ROW_AREA_BIT = "area a bit"
 ROW_CQ_RISE = "CLK rise -> Q rise / fall"
 ROW_CQ_FALL = "CLK fall -> Q rise / fall"
 ROW_SETUP = ("setup, rising edge, D rise / fall", "setup, falling edge, D rise / fall")

@@ -71,15 +71,15 @@ Each cell of the reports and `sky130_fd_sc_hd__dfbbp_1` are R+C-extracted from t
 | clock energy a cycle / a captured bit (fJ) | 49.1 / 24.6 | 162.8 / 81.4 | 82.4 / 20.6 | 36.6 / 36.6 | 38.0 / 19.0 | 125.2 / 62.6 | 63.5 / 15.9 | 28.2 / 28.2 | 57.4 / 28.7 | 188.4 / 94.2 | 96.6 / 24.1 | 42.7 / 42.7 |
 
 - At tt 1.80 V from -40 to 125 C (`reports/sweep.md`), these figures move over temperature: tgdetbb_1: CLK->Q by at most 0.067 ns (CLK fall -> Q fall: 0.476 ns at -40 C, 0.409 ns at 125 C); setup by at most 0.038 ns (setup rising edge D fall: 0.185 ns at -40 C, 0.147 ns at 125 C); hold by at most 0.032 ns (hold rising edge D fall: -0.074 ns at -40 C, -0.042 ns at 125 C). pldetbb_1: CLK->Q by at most 0.055 ns (CLK fall -> Q rise: 0.706 ns at -40 C, 0.651 ns at 125 C); setup by at most 0.038 ns (setup falling edge D rise: -0.316 ns at -40 C, -0.278 ns at 125 C); hold by at most 0.046 ns (hold falling edge D rise: 0.460 ns at -40 C, 0.414 ns at 125 C). dfbbp_1: CLK->Q by at most 0.047 ns (CLK rise -> Q rise: 0.599 ns at -40 C, 0.552 ns at 125 C); setup by at most 0.028 ns (setup rising edge D fall: 0.204 ns at -40 C, 0.176 ns at 125 C); hold by at most 0.020 ns (hold rising edge D fall: -0.130 ns at -40 C, -0.110 ns at 125 C).
-- At tt 27 C 1.80 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (24.6 / 36.6 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.444 ns (dfbbp_1: CLK rise -> Q rise, 0.575 ns).
-- At tt 27 C 1.80 V (`reports/figures.md`), pldetbb_1 spends 2.22 times the clock energy per captured bit of dfbbp_1 (81.4 / 36.6 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q rise, 0.678 ns (dfbbp_1: CLK rise -> Q rise, 0.575 ns).
-- At tt 27 C 1.80 V (`reports/figures.md`), tgdetbb2_1 spends 0.56 times the clock energy per captured bit of dfbbp_1 (20.6 / 36.6 fJ) at 2.38 times its area (77.57 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.537 ns (dfbbp_1: CLK rise -> Q rise, 0.575 ns).
-- At ss -40 C 1.60 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (19 / 28.2 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.867 ns (dfbbp_1: CLK rise -> Q rise, 1.095 ns).
-- At ss -40 C 1.60 V (`reports/figures.md`), pldetbb_1 spends 2.22 times the clock energy per captured bit of dfbbp_1 (62.6 / 28.2 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q rise, 1.233 ns (dfbbp_1: CLK rise -> Q rise, 1.095 ns).
-- At ss -40 C 1.60 V (`reports/figures.md`), tgdetbb2_1 spends 0.56 times the clock energy per captured bit of dfbbp_1 (15.9 / 28.2 fJ) at 2.38 times its area (77.57 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 1.038 ns (dfbbp_1: CLK rise -> Q rise, 1.095 ns).
-- At ff -40 C 1.95 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (28.7 / 42.7 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.324 ns (dfbbp_1: CLK rise -> Q rise, 0.418 ns).
-- At ff -40 C 1.95 V (`reports/figures.md`), pldetbb_1 spends 2.21 times the clock energy per captured bit of dfbbp_1 (94.2 / 42.7 fJ) at 1.23 times its area (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q rise, 0.510 ns (dfbbp_1: CLK rise -> Q rise, 0.418 ns).
-- At ff -40 C 1.95 V (`reports/figures.md`), tgdetbb2_1 spends 0.56 times the clock energy per captured bit of dfbbp_1 (24.1 / 42.7 fJ) at 2.38 times its area (77.57 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.403 ns (dfbbp_1: CLK rise -> Q rise, 0.418 ns).
+- At tt 27 C 1.80 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (24.6 / 36.6 fJ) at 1.23 times its area a bit (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.444 ns (dfbbp_1: CLK rise -> Q rise, 0.575 ns).
+- At tt 27 C 1.80 V (`reports/figures.md`), pldetbb_1 spends 2.22 times the clock energy per captured bit of dfbbp_1 (81.4 / 36.6 fJ) at 1.23 times its area a bit (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q rise, 0.678 ns (dfbbp_1: CLK rise -> Q rise, 0.575 ns).
+- At tt 27 C 1.80 V (`reports/figures.md`), tgdetbb2_1 spends 0.56 times the clock energy per captured bit of dfbbp_1 (20.6 / 36.6 fJ) at 1.19 times its area a bit (38.79 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.537 ns (dfbbp_1: CLK rise -> Q rise, 0.575 ns).
+- At ss -40 C 1.60 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (19 / 28.2 fJ) at 1.23 times its area a bit (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.867 ns (dfbbp_1: CLK rise -> Q rise, 1.095 ns).
+- At ss -40 C 1.60 V (`reports/figures.md`), pldetbb_1 spends 2.22 times the clock energy per captured bit of dfbbp_1 (62.6 / 28.2 fJ) at 1.23 times its area a bit (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q rise, 1.233 ns (dfbbp_1: CLK rise -> Q rise, 1.095 ns).
+- At ss -40 C 1.60 V (`reports/figures.md`), tgdetbb2_1 spends 0.56 times the clock energy per captured bit of dfbbp_1 (15.9 / 28.2 fJ) at 1.19 times its area a bit (38.79 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 1.038 ns (dfbbp_1: CLK rise -> Q rise, 1.095 ns).
+- At ff -40 C 1.95 V (`reports/figures.md`), tgdetbb_1 spends 0.67 times the clock energy per captured bit of dfbbp_1 (28.7 / 42.7 fJ) at 1.23 times its area a bit (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.324 ns (dfbbp_1: CLK rise -> Q rise, 0.418 ns).
+- At ff -40 C 1.95 V (`reports/figures.md`), pldetbb_1 spends 2.21 times the clock energy per captured bit of dfbbp_1 (94.2 / 42.7 fJ) at 1.23 times its area a bit (40.04 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q rise, 0.510 ns (dfbbp_1: CLK rise -> Q rise, 0.418 ns).
+- At ff -40 C 1.95 V (`reports/figures.md`), tgdetbb2_1 spends 0.56 times the clock energy per captured bit of dfbbp_1 (24.1 / 42.7 fJ) at 1.19 times its area a bit (38.79 / 32.53 um2); its slowest CLK->Q is CLK fall -> Q fall, 0.403 ns (dfbbp_1: CLK rise -> Q rise, 0.418 ns).
 <!-- end results -->
 
 ## Tree
