@@ -7,7 +7,8 @@ The standard list, built from the entries the check measured: every entry x2 and
 max_capacitance of the measured output limit); rise/fall
 swaps (cell_rise/cell_fall, rise/fall_transition, rise/fall_constraint, CLK rise/fall_power);
 rising/falling-edge swaps (CLK->Q arcs, setup, hold, recovery, removal); setup given for hold and
-recovery for removal. Each copy is written out, read back and compared with the measurement.
+recovery for removal; every bit's arcs and constraints of a multi-bit cell, and neighbouring bits
+swapped (Q0<->Q1, D0<->D1). Each copy is written out, read back and compared with the measurement.
 A corruption is CAUGHT when an entry it changed fails; it is INDISTINGUISHABLE when every value
 it changed stays within that entry's tolerance of the measurement (the swapped numbers are too
 close to each other for any check to tell); MISSED otherwise (a defect). Exit 1 if any is missed.
@@ -86,21 +87,35 @@ def standard(lib, entries):
         where = f"{r['pin']}<-{r['related']} {r['ttype']}" if r["group"] == "timing" else f"{r['pin']} internal_power"
         out.append((f"rise/fall swap {where} "
                     f"{r['table']}<->{SWAP_TABLES[r['table']]}", _rename(r, r["table"], SWAP_TABLES[r["table"]])))
-    pairs = [("Q", "rising_edge", "falling_edge", "edge swap")]
-    for kind in ("setup", "hold"):
-        pairs.append(("D", f"{kind}_rising", f"{kind}_falling", "edge swap"))
+    bits = lib.bits()
+    pairs = [(q, "rising_edge", "falling_edge", "edge swap") for _, q in bits]
+    for d, _ in bits:
+        for kind in ("setup", "hold"):
+            pairs.append((d, f"{kind}_rising", f"{kind}_falling", "edge swap"))
     for pin in ("SET_B", "RESET_B"):
         for kind in ("recovery", "removal"):
             pairs.append((pin, f"{kind}_rising", f"{kind}_falling", "edge swap"))
         for edge in ("rising", "falling"):
             pairs.append((pin, f"recovery_{edge}", f"removal_{edge}", "recovery-for-removal"))
-    for edge in ("rising", "falling"):
-        pairs.append(("D", f"setup_{edge}", f"hold_{edge}", "setup-for-hold"))
+    for d, _ in bits:
+        for edge in ("rising", "falling"):
+            pairs.append((d, f"setup_{edge}", f"hold_{edge}", "setup-for-hold"))
     measured_arcs = {(e.ref.get("pin"), e.ref.get("ttype")) for e in entries}
     for pin, t1, t2, what in pairs:
         if lib.has_timing(pin, "CLK", t1) and lib.has_timing(pin, "CLK", t2) and \
                 ((pin, t1) in measured_arcs or (pin, t2) in measured_arcs):
             out.append((f"{what} {pin} {t1}<->{t2}", _retype(pin, t1, t2)))
+    return out + _bit_swaps(bits, {e.ref.get("pin") for e in entries})
+
+
+def _bit_swaps(bits, measured_pins):
+    """Corruptions of a multi-bit cell: the pins of two neighbouring bits swapped (Q<n> <-> Q<n+1>,
+    D<n> <-> D<n+1>): each bit's numbers given to the other."""
+    out = []
+    for (d0, q0), (d1, q1) in zip(bits, bits[1:]):
+        for a, b in ((q0, q1), (d0, d1)):
+            if a in measured_pins and b in measured_pins:
+                out.append((f"bit swap {a}<->{b}", lambda lib, a=a, b=b: libedit.swap_pins(lib, a, b)))
     return out
 
 

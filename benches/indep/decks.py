@@ -9,6 +9,9 @@ Four kinds of deck, each one ngspice process with many instances of the cell:
            offset parameter; a control loop bisects all offsets together (alterparam + reset).
 Times in the decks are seconds; every source is a linear ramp whose 20-80 % (Liberty slew
 thresholds) time equals the table transition.
+Pin-aware: `pins` (spicerun.subckt_pins) gives the cell's bits (D, Q); every bit is driven and
+measured in the same transient (a delay instance switches each bit at edges of its own, a shared
+check is passed only when every bit passes); the deck of a one-bit cell (pins D, Q) is as before.
 """
 import math
 
@@ -66,11 +69,27 @@ def _pulse_pwl(init, t, w, vdd, ramp):
             f"{{{t + h:.6e}+{w}-{ramp:.6e}*{m}+1e-14}} {level} {{{t + h:.6e}+{w}}} {v0:g})")
 
 
+def inputs(pins):
+    """The driven pins of a cell in deck order: CLK, the data pins in bit order, SET_B, RESET_B."""
+    return ["CLK"] + pins.d + ["SET_B", "RESET_B"]
+
+
+def q_net(q, tag):
+    """Net of output pin q of instance tag."""
+    return f"{q.lower()}_{tag}"
+
+
+def data(pins, wave):
+    """The same data waveform (init, changes) on every data pin: {D pin: wave}."""
+    return {d: wave for d in pins.d}
+
+
 def instance(tag, pins, sig, vdd, ramp, load, supply="vdd"):
-    """Sources, instance and load; sig: pin -> (init, [(t, level)]); ramp: s, or {pin or '*': s}."""
-    nets = {p: f"{p.lower()}_{tag}" for p in ("CLK", "D", "SET_B", "RESET_B", "Q")}
+    """Sources, instance and a load on each output; sig: pin -> (init, [(t, level)]) for every driven
+    pin (inputs()); ramp: s, or {pin or '*': s}."""
+    nets = {p: q_net(p, tag) for p in inputs(pins) + pins.q}
     lines = []
-    for p in ("CLK", "D", "SET_B", "RESET_B"):
+    for p in inputs(pins):
         init, changes = sig[p]
         r = ramp.get(p, ramp.get("*")) if isinstance(ramp, dict) else ramp
         if isinstance(changes, Pulse):
@@ -79,49 +98,81 @@ def instance(tag, pins, sig, vdd, ramp, load, supply="vdd"):
             src = _pwl(init, changes, vdd, r) if changes else f"{init * vdd:g}"
         lines.append(f"V{p.lower()}_{tag} {nets[p]} 0 {src}")
     lines.append(spicerun.instance(tag, pins, nets, supply))
-    lines.append(f"Cl_{tag} {nets['Q']} 0 {load:g}")
+    for q in pins.q:
+        lines.append(f"Cl_{tag}{_sfx(pins, q)} {nets[q]} 0 {load:g}")
     return lines
+
+
+def _sfx(pins, q):
+    """Name suffix of output q's measurements: none in a one-bit cell, _<q> in a multi-bit one."""
+    return "" if len(pins.q) == 1 else f"_{q.lower()}"
 
 
 # ---------------------------------------------------------------- delay and energy decks
 DELAY_D = [1, 1, 0, 0, 0, 1, 1, 0]  # D at edges r f r f r f r f: Q rises at 1, falls at 3 (rising_edge), 6, 8 (falling)
+DELAY_D_ODD = [0, 1, 1, 0, 1, 1, 0, 0]  # odd bits: Q rises at 2, falls at 4 (falling_edge), rises 5, falls 7 (rising)
+# edge index (0-7) of each CLK->Q arc of a bit with DELAY_D (even bits) and DELAY_D_ODD (odd bits):
+# neighbouring bits switch at different edges, so a bench that mixes up two bits' outputs misses
+ARC_EDGE = ({("rising_edge", "cell_rise"): 0, ("rising_edge", "cell_fall"): 2,
+             ("falling_edge", "cell_rise"): 5, ("falling_edge", "cell_fall"): 7},
+            {("rising_edge", "cell_rise"): 4, ("rising_edge", "cell_fall"): 6,
+             ("falling_edge", "cell_rise"): 1, ("falling_edge", "cell_fall"): 3})
+
+
+def _delay_data(edges, period, pattern):
+    """D changes (half a period before each edge) of a bit whose D at the 8 edges is pattern."""
+    out, d = [], 0
+    for t, v in zip(edges, pattern):
+        if v != d:
+            out.append((t - period / 2, v))
+            d = v
+    return out
 
 
 def delay_instance(tag, pins, vdd, ramp, load, th, period):
-    """Instance running 8 CLK edges, a set and a reset pulse; returns (lines, meas lines, names)."""
+    """Instance running 8 CLK edges, a set and a reset pulse, every bit switching Q at both CLK
+    edges (even and odd bits at different edges); returns (lines, meas lines, names) with
+    names[(Q pin, timing type, table)] = (meas name, scale)."""
     t0 = 1.0e-9
     edges = [t0 + (k + 1) * period for k in range(8)]
-    d_changes, d = [], 0
-    for t, v in zip(edges, DELAY_D):
-        if v != d:
-            d_changes.append((t - period / 2, v))
-            d = v
     tp = edges[-1] + period
-    sig = {"CLK": (0, [(t, (k + 1) % 2) for k, t in enumerate(edges)]), "D": (0, d_changes),
+    sig = {"CLK": (0, [(t, (k + 1) % 2) for k, t in enumerate(edges)]),
            "SET_B": (1, [(tp, 0), (tp + period, 1)]),
            "RESET_B": (0, [(0.5e-9, 1), (tp + 2 * period, 0), (tp + 3 * period, 1)])}
-    vi, vo, lo, hi = th.v_in * vdd, th.v_out * vdd, th.s_lo * vdd, th.s_hi * vdd
-    q, n = f"q_{tag}", {"CLK": f"clk_{tag}", "SET_B": f"set_b_{tag}", "RESET_B": f"reset_b_{tag}"}
+    for b, d in enumerate(pins.d):
+        sig[d] = (0, _delay_data(edges, period, DELAY_D_ODD if b % 2 else DELAY_D))
+    n = {"CLK": f"clk_{tag}", "SET_B": f"set_b_{tag}", "RESET_B": f"reset_b_{tag}"}
     meas, names = [], {}
-    arcs = [("rising_edge", "cell_rise", "CLK", "RISE", "RISE", edges[0]),
-            ("rising_edge", "cell_fall", "CLK", "RISE", "FALL", edges[2]),
-            ("falling_edge", "cell_rise", "CLK", "FALL", "RISE", edges[5]),
-            ("falling_edge", "cell_fall", "CLK", "FALL", "FALL", edges[7]),
-            ("preset", "cell_rise", "SET_B", "FALL", "RISE", tp),
-            ("clear", "cell_fall", "RESET_B", "FALL", "FALL", tp + 2 * period)]
+    for b, q in enumerate(pins.q):
+        arcs = [(ttype, table, "CLK", "RISE" if ttype == "rising_edge" else "FALL",
+                 "RISE" if table == "cell_rise" else "FALL", edges[ARC_EDGE[b % 2][(ttype, table)]])
+                for ttype, table in (("rising_edge", "cell_rise"), ("rising_edge", "cell_fall"),
+                                     ("falling_edge", "cell_rise"), ("falling_edge", "cell_fall"))]
+        arcs += [("preset", "cell_rise", "SET_B", "FALL", "RISE", tp),
+                 ("clear", "cell_fall", "RESET_B", "FALL", "FALL", tp + 2 * period)]
+        m, nm = _delay_meas(tag, n, q_net(q, tag), _sfx(pins, q), arcs, vdd, th, period)
+        meas += m
+        names.update({(q,) + k: v for k, v in nm.items()})
+    return instance(tag, pins, sig, vdd, ramp, load), meas, names
+
+
+def _delay_meas(tag, n, qn, sfx, arcs, vdd, th, period):
+    """meas lines of one output's arcs (delay and transition each) and {(ttype, table): (name, scale)}."""
+    vi, vo, lo, hi = th.v_in * vdd, th.v_out * vdd, th.s_lo * vdd, th.s_hi * vdd
+    meas, names = [], {}
     for k, (ttype, table, pin, edge_in, edge_out, t) in enumerate(arcs):
         td = t - period / 2
-        m = f"dl{k}_{tag}"
+        m = f"dl{k}_{tag}{sfx}"
         meas.append(f"meas tran {m} TRIG v({n[pin]}) VAL={vi:g} TD={td:.6e} {edge_in}=1 "
-                    f"TARG v({q}) VAL={vo:g} TD={td:.6e} {edge_out}=1")
+                    f"TARG v({qn}) VAL={vo:g} TD={td:.6e} {edge_out}=1")
         names[(ttype, table)] = (m, 1.0)
         tr = "rise_transition" if edge_out == "RISE" else "fall_transition"
         a, b = (lo, hi) if edge_out == "RISE" else (hi, lo)
-        m = f"tr{k}_{tag}"
-        meas.append(f"meas tran {m} TRIG v({q}) VAL={a:g} TD={td:.6e} {edge_out}=1 "
-                    f"TARG v({q}) VAL={b:g} TD={td:.6e} {edge_out}=1")
+        m = f"tr{k}_{tag}{sfx}"
+        meas.append(f"meas tran {m} TRIG v({qn}) VAL={a:g} TD={td:.6e} {edge_out}=1 "
+                    f"TARG v({qn}) VAL={b:g} TD={td:.6e} {edge_out}=1")
         names[(ttype, tr)] = (m, th.derate)
-    return instance(tag, pins, sig, vdd, ramp, load), meas, names
+    return meas, names
 
 
 def power_instance(tag, pins, vdd, ramp, d):
@@ -129,7 +180,7 @@ def power_instance(tag, pins, vdd, ramp, d):
     supply = f"vdd_{tag}"
     t_r, t_f = 4e-9, 8e-9
     init = {"SET_B": (0, [(0.5e-9, 1)]) if d else (1, []), "RESET_B": (1, []) if d else (0, [(0.5e-9, 1)])}
-    sig = dict(init, CLK=(0, [(t_r, 1), (t_f, 0)]), D=(d, []))
+    sig = dict(init, CLK=(0, [(t_r, 1), (t_f, 0)]), **data(pins, (d, [])))
     lines = [f"Vsup_{tag} {supply} 0 {vdd:g}"] + instance(tag, pins, sig, vdd, ramp, 5e-15, supply)
     w = ramp + 1.5e-9
     meas, names = [], {}
@@ -145,9 +196,9 @@ def power_instance(tag, pins, vdd, ramp, d):
 def cap_instance(tag, pins, vdd, ramp, pin):
     """Instance whose pin is ramped down/up (Q unchanged); charge of the pin source via meas."""
     t1, t2 = 3e-9, 7e-9
-    sig = {"CLK": (0, []), "D": (0, []), "SET_B": (1, []), "RESET_B": (0, [(0.5e-9, 1)])}
+    sig = dict({"CLK": (0, []), "SET_B": (1, []), "RESET_B": (0, [(0.5e-9, 1)])}, **data(pins, (0, [])))
     if pin == "SET_B":
-        sig.update(D=(1, []), SET_B=(0, [(0.5e-9, 1)]), RESET_B=(1, []))
+        sig.update(SET_B=(0, [(0.5e-9, 1)]), RESET_B=(1, []), **data(pins, (1, [])))
     first = 0 if pin in ("SET_B", "RESET_B") else 1
     init = sig[pin]
     sig[pin] = (init[0], init[1] + [(t1, first), (t2, 1 - first)])
@@ -181,7 +232,7 @@ def energy_deck(head, pins, vdd, th, power_slew, cap_slew):
         body += ln
         meas += ms
         what[("power", d)] = nm
-    for pin in ("CLK", "D", "SET_B", "RESET_B"):
+    for pin in inputs(pins):
         tag = "cp" + pin.replace("_", "").lower()
         ln, ms, nm = cap_instance(tag, pins, vdd, th.ramp(cap_slew), pin)
         body += ln
@@ -202,19 +253,27 @@ def parse_when(when):
 
 
 def leakage_instance(tag, pins, vdd, when):
-    """Instance set to one state (set/reset pulse, then the state's levels), own supply."""
+    """Instance set to one state, own supply: every Q the same (a set or reset pulse, then the
+    state's levels), or bits of different Q (a reset, then a CLK edge to the state's CLK level takes
+    each Q from its D, then D to the state's levels)."""
     s = parse_when(when)
-    c, d, sb, rb = (s.get(k, 1) for k in ("CLK", "D", "SET_B", "RESET_B"))
-    q = s.get("Q", 1 if sb == 0 else 0 if rb == 0 else d)
-    if (sb == 0 and q == 0) or (sb == 1 and rb == 0 and q == 1):
+    c, sb, rb = (s.get(k, 1) for k in ("CLK", "SET_B", "RESET_B"))
+    d = {p: s.get(p, 1) for p in pins.d}
+    qs = {q: s.get(q, 1 if sb == 0 else 0 if rb == 0 else d[dp]) for dp, q in pins.bits}
+    if (sb == 0 and 0 in qs.values()) or (sb == 1 and rb == 0 and 1 in qs.values()):
         raise ValueError(f"leakage state '{when}' is impossible for this cell")
     t_pulse, t_state = 1e-9, 2e-9
+    supply = f"vdd_{tag}"
+    if len(set(qs.values())) > 1:
+        sig = {"CLK": (1 - c, [(1.5e-9, c)]), "SET_B": (1, []), "RESET_B": (0, [(t_pulse, 1)])}
+        sig.update({dp: (qs[q], [(2.5e-9, d[dp])] if d[dp] != qs[q] else []) for dp, q in pins.bits})
+        return [f"Vsup_{tag} {supply} 0 {vdd:g}"] + instance(tag, pins, sig, vdd, 0.1e-9, 5e-15, supply)
+    q = qs[pins.q[0]]
     set_b = (0, [(t_pulse, 1)]) if q else (1, [])
     reset_b = (1, []) if q else (0, [(t_pulse, 1)])
     set_b = (set_b[0], set_b[1] + ([(t_state, 0)] if sb == 0 else []))
     reset_b = (reset_b[0], reset_b[1] + ([(t_state, 0)] if rb == 0 else []))
-    sig = {"CLK": (c, []), "D": (d, []), "SET_B": set_b, "RESET_B": reset_b}
-    supply = f"vdd_{tag}"
+    sig = dict({"CLK": (c, []), "SET_B": set_b, "RESET_B": reset_b}, **{p: (v, []) for p, v in d.items()})
     return [f"Vsup_{tag} {supply} 0 {vdd:g}"] + instance(tag, pins, sig, vdd, 0.1e-9, 5e-15, supply)
 
 
@@ -232,11 +291,14 @@ def leakage_deck(head, pins, vdd, whens, t_to=LEAK_T):
 
 # ---------------------------------------------------------------- bisection deck
 class Probe:
-    """One bisection probe: sources as a function of the offset parameter, pass rule, bracket."""
+    """One bisection probe: sources as a function of the offset parameter, pass rule, bracket; qs:
+    the outputs checked (a data check: its bit's Q; a shared check: every Q); data: the data pin
+    the offset moves (None for a shared check), so probes of different bits can share an instance."""
 
-    def __init__(self, key, sig, te, expect, lo, hi, tend, ref=True, hold10=False):
+    def __init__(self, key, sig, te, expect, lo, hi, tend, ref=True, hold10=False, qs=("Q",), data=None):
         self.key, self.sig, self.te, self.expect = key, sig, te, expect
         self.lo, self.hi, self.tend, self.ref, self.hold10 = lo, hi, tend, ref, hold10
+        self.qs, self.data = list(qs), data
 
 
 INIT = 0.3e-9    # set/reset pulse that fixes the starting state ends here
@@ -261,46 +323,59 @@ def _edge_time(ramps, before):
     return INIT + QUIET + max(ramps.values()) + before
 
 
-def probe_for(entry, ramps):
-    """The Probe measuring a constraint or min_pulse_width entry ('off' is its offset param)."""
+def _bit_q(pins, d):
+    """The output paired with data pin d."""
+    for dp, q in pins.bits:
+        if dp == d:
+            return q
+    raise ValueError(f"pin {d} is not a data pin of {pins.cell} (data pins {pins.d})")
+
+
+def probe_for(entry, ramps, pins):
+    """The Probe measuring a constraint or min_pulse_width entry ('off' is its offset param). A data
+    check moves its own data pin and checks its own Q, the other bits' D held at the starting value;
+    a shared check drives every bit alike and checks every Q."""
     r = entry.ref
     ttype, table, pin = r["ttype"], r["table"], r["pin"]
     if ttype == "min_pulse_width":
-        return _mpw_probe(entry.key, pin, table, ramps)
+        return _mpw_probe(entry.key, pin, table, ramps, pins)
     kind, edge = ttype.split("_")
     lo, hi = BRACKET[kind]
     te = _edge_time(ramps, hi if kind in ("setup", "recovery") else -lo)
     clk0 = 0 if edge == "rising" else 1
     clk = (clk0, [(te, 1 - clk0)])
     if kind in ("setup", "hold"):
-        rise = table == "rise_constraint"
+        rise, q = table == "rise_constraint", [_bit_q(pins, pin)]
         if kind == "setup":  # D changes to the new value before the edge; Q starts opposite
             new = 1 if rise else 0
-            sig = dict(_init(1 - new), CLK=clk, D=(1 - new, [(f"{te:.6e}-off", new)]))
-            return Probe(entry.key, sig, te, "rise" if new else "fall", lo, hi, te + SETTLE)
+            sig = dict(_init(1 - new), CLK=clk, **data(pins, (1 - new, [])))
+            sig[pin] = (1 - new, [(f"{te:.6e}-off", new)])
+            return Probe(entry.key, sig, te, "rise" if new else "fall", lo, hi, te + SETTLE, qs=q, data=pin)
         old = 0 if rise else 1  # hold: D leaves the captured value after the edge
-        sig = dict(_init(1 - old), CLK=clk, D=(old, [(f"{te:.6e}+off", 1 - old)]))
-        return Probe(entry.key, sig, te, "rise" if old else "fall", lo, hi, te + max(SETTLE, hi + 1.0e-9))
+        sig = dict(_init(1 - old), CLK=clk, **data(pins, (old, [])))
+        sig[pin] = (old, [(f"{te:.6e}+off", 1 - old)])
+        return Probe(entry.key, sig, te, "rise" if old else "fall", lo, hi, te + max(SETTLE, hi + 1.0e-9),
+                     qs=q, data=pin)
     forced = 0 if pin == "RESET_B" else 1
     d = 1 - forced
     other = "SET_B" if pin == "RESET_B" else "RESET_B"
     if kind == "recovery":  # release before the edge: the edge must take D
-        sig = {"CLK": clk, "D": (d, []), other: (1, []), pin: (0, [(f"{te:.6e}-off", 1)])}
-        return Probe(entry.key, sig, te, "rise" if d else "fall", lo, hi, te + SETTLE)
+        sig = dict({"CLK": clk, other: (1, []), pin: (0, [(f"{te:.6e}-off", 1)])}, **data(pins, (d, [])))
+        return Probe(entry.key, sig, te, "rise" if d else "fall", lo, hi, te + SETTLE, qs=pins.q)
     if kind == "removal":  # release after the edge: the edge must be ignored
-        sig = {"CLK": clk, "D": (d, []), other: (1, []), pin: (0, [(f"{te:.6e}+off", 1)])}
+        sig = dict({"CLK": clk, other: (1, []), pin: (0, [(f"{te:.6e}+off", 1)])}, **data(pins, (d, [])))
         return Probe(entry.key, sig, te, "stay_high" if forced else "stay_low", lo, hi,
-                     te + hi + SETTLE, ref=False)
+                     te + hi + SETTLE, ref=False, qs=pins.q)
     raise ValueError(f"no probe for {ttype}")
 
 
-def probes_for(entry, ramps):
+def probes_for(entry, ramps, pins):
     """The Probes of an entry: one, or for a CLK pulse width two (D = 1 and D = 0, keys '<key> [D=1]'
     and '<key> [D=0]'): the entry's value is the larger width, the pulse must let either value in."""
     r = entry.ref
     if r["ttype"] == "min_pulse_width" and r["pin"] == "CLK":
-        return [_mpw_probe(f"{entry.key} [D={d}]", "CLK", r["table"], ramps, d) for d in (1, 0)]
-    return [probe_for(entry, ramps)]
+        return [_mpw_probe(f"{entry.key} [D={d}]", "CLK", r["table"], ramps, pins, d) for d in (1, 0)]
+    return [probe_for(entry, ramps, pins)]
 
 
 class Pulse:
@@ -309,26 +384,35 @@ class Pulse:
     def __init__(self, t, w):
         self.t, self.w = t, w
 
+    def __repr__(self):
+        return f"Pulse({self.t!r}, {self.w!r})"
 
-def _mpw_probe(key, pin, table, ramps, d=1):
-    """Pulse-width probe: pulse of width off at 50 % (a triangle under the ramp); Q must switch in
-    time and stay. CLK: D at d from the start, Q starting at the other value."""
+
+def _mpw_probe(key, pin, table, ramps, pins, d=1):
+    """Pulse-width probe: pulse of width off at 50 % (a triangle under the ramp); every Q must switch
+    in time and stay. CLK: every D at d from the start, every Q starting at the other value."""
     lo, hi = BRACKET["min_pulse_width"]
     te = _edge_time(ramps, 0.0)
     if pin == "CLK":
         c0 = 0 if table == "rise_constraint" else 1
-        sig = dict(_init(1 - d), CLK=(c0, Pulse(te, "off")), D=(d, []))
-        return Probe(key, sig, te, "rise" if d else "fall", lo, hi, te + hi + SETTLE, hold10=True)
+        sig = dict(_init(1 - d), CLK=(c0, Pulse(te, "off")), **data(pins, (d, [])))
+        return Probe(key, sig, te, "rise" if d else "fall", lo, hi, te + hi + SETTLE, hold10=True, qs=pins.q)
     q0 = 0 if pin == "SET_B" else 1
-    sig = dict(_init(q0), CLK=(0, []), D=(q0, []))
+    sig = dict(_init(q0), CLK=(0, []), **data(pins, (q0, [])))
     if sig[pin][1]:
         raise ValueError(f"pulse probe of {pin}: the pin already changes before the pulse")
     sig[pin] = (1, Pulse(te, "off"))
-    return Probe(key, sig, te, "rise" if pin == "SET_B" else "fall", lo, hi, te + hi + SETTLE, hold10=True)
+    return Probe(key, sig, te, "rise" if pin == "SET_B" else "fall", lo, hi, te + hi + SETTLE, hold10=True,
+                 qs=pins.q)
 
 
-def _check(k, p, vdd):
-    """Control lines that set variable ok{k} to 1 when probe k passes, else 0.
+def _outputs(k, p, pins, tag):
+    """(net, name suffix) of each output probe k checks, in instance tag."""
+    return [(q_net(q, tag), _sfx(pins, q)) for q in p.qs]
+
+
+def _check(k, p, vdd, pins, tag):
+    """Control lines that set variable ok{k} to 1 when probe k passes (every output it checks), else 0.
 
     rise/fall: Q's last 50 % crossing no later than the edge + 1.1 x the reference delay (10 %
     push-out); pulse widths also: Q past 90 % (10 %) no later than edge + 1.1 x the reference
@@ -336,25 +420,30 @@ def _check(k, p, vdd):
     of VDD of its forced level from the end of the start pulse to the end (removal)."""
     rising = p.expect in ("rise", "stay_high")
     fn = "MIN" if rising else "MAX"
-    if p.expect.startswith("stay"):
-        tests = [(f"{INIT + 0.2e-9:.6e}", 0.9 if rising else 0.1)]
-    else:
-        tests = [(f"$tchk{k}", 0.5)] + ([(f"$tchk90_{k}", 0.9 if rising else 0.1)] if p.hold10 else [])
+    tests = []
+    for net, sfx in _outputs(k, p, pins, tag):
+        if p.expect.startswith("stay"):
+            tests.append((net, f"{INIT + 0.2e-9:.6e}", 0.9 if rising else 0.1))
+        else:
+            tests += [(net, f"$tchk{k}{sfx}", 0.5)] + \
+                ([(net, f"$tchk90_{k}{sfx}", 0.9 if rising else 0.1)] if p.hold10 else [])
     out = [f"set ok{k} = 1"]
-    for j, (frm, frac) in enumerate(tests):
-        out += [f"meas tran m{k}_{j} {fn} v(q_p{k}) FROM={frm} TO={p.tend:.6e}",
+    for j, (net, frm, frac) in enumerate(tests):
+        out += [f"meas tran m{k}_{j} {fn} v({net}) FROM={frm} TO={p.tend:.6e}",
                 f"if m{k}_{j} {'<' if rising else '>'} {frac * vdd:g}", f"set ok{k} = 0", "end"]
     return out
 
 
-def _reference(k, p, vdd):
+def _reference(k, p, vdd, pins, tag):
     """Control lines of the reference run (offset = upper bracket): times the checks start."""
     out = []
     marks = [("", 0.5)] + ([("90_", 0.9 if p.expect == "rise" else 0.1)] if p.hold10 else [])
-    for tag, frac in marks:
-        out += [f"meas tran tq{tag}{k} WHEN v(q_p{k})={frac * vdd:g} CROSS=LAST",
-                f"let tchk{tag}{k} = {p.te:.6e} + 1.1*(tq{tag}{k} - {p.te:.6e})",
-                f'set tchk{tag}{k} = "$&tchk{tag}{k}"', f"echo REF{tag} {k} $&tq{tag}{k}"]
+    for net, sfx in _outputs(k, p, pins, tag):
+        for mk, frac in marks:
+            v, t = f"tq{mk}{k}{sfx}", f"tchk{mk}{k}{sfx}"
+            out += [f"meas tran {v} WHEN v({net})={frac * vdd:g} CROSS=LAST",
+                    f"let {t} = {p.te:.6e} + 1.1*({v} - {p.te:.6e})",
+                    f'set {t} = "$&{t}"', f"echo REF{mk} {k}{sfx} $&{v}"]
     return out
 
 
@@ -367,30 +456,67 @@ def _substitute(sig, k):
     return {p: (i, one(ch)) for p, (i, ch) in sig.items()}
 
 
-def bisect_deck(head, pins, vdd, probes, ramps, load):
-    """Bisection deck text for a list of probes (ramps[k]: full ramp of probe k)."""
-    body = list(head)
+def share(probes, ramps):
+    """Instances of a bisection deck: [[probe index, ...]], data checks of different bits with the same
+    clock, set/reset, edge and ramps sharing one instance (each bit moved by its own offset); every
+    other probe alone."""
+    groups, open_ = [], {}
     for k, p in enumerate(probes):
-        body.append(f".param off{k}={p.hi:.6e}")
-        body += instance(f"p{k}", pins, _substitute(p.sig, k), vdd, ramps[k], load)
+        if p.data is None:
+            groups.append([k])
+            continue
+        rest = tuple(sorted((n, repr(w)) for n, w in p.sig.items() if n != p.data and n not in _data_pins(p)))
+        key = (rest, p.te, p.tend, p.expect, tuple(sorted(ramps[k].items())))
+        g = open_.get(key)
+        if g is None or any(probes[i].data == p.data for i in g):
+            g = open_[key] = []
+            groups.append(g)
+        g.append(k)
+    return groups
+
+
+def _data_pins(p):
+    """The data pins of a data probe's sources (every pin named D or D<n>)."""
+    return [n for n in p.sig if n[:1] == "D" and n[1:].isdigit() or n == "D"]
+
+
+def _group_sig(probes, g):
+    """Sources of a shared instance: the first probe's, each probe's own data pin from it (offset
+    parameter substituted by the probe's own)."""
+    sig = dict(_substitute(probes[g[0]].sig, g[0]))
+    for k in g[1:]:
+        sig[probes[k].data] = _substitute(probes[k].sig, k)[probes[k].data]
+    return sig
+
+
+def bisect_deck(head, pins, vdd, probes, ramps, load):
+    """Bisection deck text for a list of probes (ramps[k]: full ramp of probe k); probes of different
+    bits share an instance where they can (share())."""
+    body, tags = list(head), {}
+    for g in share(probes, ramps):
+        tag = f"p{g[0]}"
+        for k in g:
+            body.append(f".param off{k}={probes[k].hi:.6e}")
+            tags[k] = tag
+        body += instance(tag, pins, _group_sig(probes, g), vdd, ramps[g[0]], load)
     tstop = max(p.tend for p in probes)
     tran = f"tran {STEP:g} {tstop:.6e}"
     ctl = [".control", tran]
     for k, p in enumerate(probes):
         ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}"]
         if p.ref:
-            ctl += _reference(k, p, vdd)
-        ctl += _check(k, p, vdd) + [f"echo HI {k} $ok{k}"]
+            ctl += _reference(k, p, vdd, pins, tags[k])
+        ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
     ctl += [f"alterparam off{k} = {p.lo:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
     for k, p in enumerate(probes):
-        ctl += _check(k, p, vdd) + [f"echo LO {k} $ok{k}"]
+        ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo LO {k} $ok{k}"]
     steps = max(math.ceil(math.log2((p.hi - p.lo) / RESOLUTION)) for p in probes)
     ctl += ["destroy all", f"repeat {steps}"]
     for k in range(len(probes)):
         ctl += [f"let mid{k} = ($lo{k} + $hi{k})/2", f'set mid{k} = "$&mid{k}"', f"alterparam off{k} = $mid{k}"]
     ctl += ["reset", tran]
     for k, p in enumerate(probes):
-        ctl += _check(k, p, vdd)
+        ctl += _check(k, p, vdd, pins, tags[k])
         ctl += [f"if $ok{k} > 0", f'set hi{k} = "$mid{k}"', "else", f'set lo{k} = "$mid{k}"', "end"]
     ctl += ["destroy all", "end"] + [f"echo RESULT {k} $lo{k} $hi{k}" for k in range(len(probes))]
     return "\n".join(body + ctl + [".endc", ".end"]) + "\n"

@@ -9,6 +9,8 @@
 --cell: the cell of the Liberty to check (default: the cell measured.json names, else the file's
 only cell); its netlist defaults to the R+C extraction build/cells/<cell>/extract/<cell>_rc.spice.
 
+Every bit of a multi-bit cell (pins D0/Q0, D1/Q1 ...: Library.bits(), the same as the netlist's)
+is measured; the entry keys name the pin (Q0<-CLK ..., D1<-CLK ...), a one-bit cell's are as before.
 Entry types: cell_rise/cell_fall/rise_transition/fall_transition of the rising_edge and
 falling_edge CLK->Q arcs; setup/hold rising/falling (D rise and fall); recovery; removal;
 preset and clear delays; Q's max_transition at its max_capacitance and the largest input slew
@@ -66,7 +68,7 @@ def _pt_si(lib, entry, var, default=None):
 
 def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     """Deck texts for the static, leakage and bisection runs, and how to read them back."""
-    pins = spicerun.subckt_pins(netlist, lib.cell_name)
+    pins = netlist_pins(lib, netlist)
     head, _ = spicerun.header(c["name"], netlist, f"independent check of {os.path.basename(lib.path)}")
     vdd, th = c["vdd"], decks.Thresholds(lib)
     delay_pts, tags = {}, {}
@@ -85,7 +87,7 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
             r = {"*": th.ramp(slew), e.ref["related"]: th.ramp(_pt_si(lib, e, "related_pin_transition", slew))}
             if e.ref["pin"] != e.ref["related"]:
                 r[e.ref["pin"]] = th.ramp(_pt_si(lib, e, "constrained_pin_transition", slew))
-            for pr in decks.probes_for(e, r):
+            for pr in decks.probes_for(e, r, pins):
                 probes.append(pr)
                 ramps.append(r)
     order = sorted(range(len(probes)), key=lambda i: probes[i].tend)
@@ -99,6 +101,15 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     return jobs, dict(what=what, what_e=what_e, tags=tags, leak=leak_names, probes=probes, split=split, vdd=vdd)
 
 
+def netlist_pins(lib, netlist):
+    """The netlist's pins of the Liberty's cell (spicerun.subckt_pins); its bits must be the Liberty's."""
+    pins = spicerun.subckt_pins(netlist, lib.cell_name)
+    if pins.bits != lib.bits():
+        raise ArdefError(f"netlist {netlist}: .subckt {lib.cell_name} has data pins {pins.bits}, "
+                         f"the Liberty {lib.path} {lib.bits()}")
+    return pins
+
+
 def _period(lib, entries):
     """Event spacing of the delay deck: 2.5x the largest Liberty delay/transition planned, >= 1.5 ns."""
     vals = [planmod.lib_value(lib, e.ref, e.point) * lib.t_unit for e in entries if e.kind in ("delay", "transition")]
@@ -107,9 +118,9 @@ def _period(lib, entries):
 
 
 def _q_time_near(lib, point):
-    """Largest Liberty delay or transition into Q near a point (clipped into each table's range)."""
+    """Largest Liberty delay or transition into an output near a point (clipped into each table's range)."""
     out = 0.0
-    for t in lib.pin("Q").find("timing"):
+    for t in (t for _, q in lib.bits() for t in lib.pin(q).find("timing")):
         for g in t.groups:
             if g.name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 tb = lib.table(t, g.name)
@@ -149,12 +160,13 @@ def measure(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     for e in entries:
         f = _si(lib, e.kind)
         if e.kind in ("delay", "transition"):
-            m, scale = info["what"][info["tags"][e.key]][(e.ref["ttype"], e.ref["table"])]
+            m, scale = info["what"][info["tags"][e.key]][(e.ref["pin"], e.ref["ttype"], e.ref["table"])]
             v = st.get(m)
             out[e.key] = (None if v is None else v * scale / f, "")
         elif e.kind == "limit":
-            tr = {k: (None if st.get(m) is None else st[m] * scale / f)
-                  for k, (m, scale) in info["what"][info["tags"][e.key]].items() if k[1].endswith("_transition")}
+            tr = {k[1:]: (None if st.get(m) is None else st[m] * scale / f)
+                  for k, (m, scale) in info["what"][info["tags"][e.key]].items()
+                  if k[0] == e.ref["pin"] and k[2].endswith("_transition")}
             worst = max(tr, key=lambda k: -1.0 if tr[k] is None else tr[k])
             out[e.key] = (None if None in tr.values() else tr[worst], f"worst of {len(tr)} arcs: {' '.join(worst)}")
         elif e.kind in ("constraint", "mpw"):
@@ -279,7 +291,7 @@ def main():
             if c is None:
                 raise ArdefError(f"unknown corner '{a.corner}'")
             spicerun.check_kit()
-            spicerun.subckt_pins(a.netlist, lib.cell_name)
+            netlist_pins(lib, a.netlist)
             entries = planmod.plan(lib, a.slew, a.load, a.full)
             folder = spicerun.run_folder(a.run)
             measured = measure(lib, entries, c, a.netlist, folder, a.load, a.jobs, a.slew)

@@ -99,6 +99,12 @@ def swap_timing_types(lib, pin, related, t1, t2):
     g1.attrs["timing_type"], g2.attrs["timing_type"] = t2, t1
 
 
+def swap_pins(lib, a, b):
+    """Swap two pins of the cell (each pin group takes the other's name: Q0 <-> Q1)."""
+    pa, pb = lib.pin(a), lib.pin(b)
+    pa.args, pb.args = [b] + pa.args[1:], [a] + pb.args[1:]
+
+
 def scale_attr(group, attr, factor):
     """Multiply a simple numeric attribute (capacitance, cell_leakage_power) by factor."""
     group.attrs[attr] = f"{float(group.attrs[attr]) * factor:.10g}"

@@ -1,7 +1,8 @@
 """Which Liberty entries the independent check re-measures, where, and how close they must be.
 
-One entry of every entry type the brief names, each at a TABLE POINT (an index value of the
-table itself, never interpolated or extrapolated): the index nearest (in log) to the target
+One entry of every entry type the brief names, for every bit (its Q's arcs and limit, its D's
+constraints and capacitance; bits from the Liberty's pins, Library.bits()) and the shared ones,
+each at a TABLE POINT (an index value of the table itself, never interpolated or extrapolated): the index nearest (in log) to the target
 transition (default 0.1 ns) and load (default 5 fF). The Liberty value of an entry is read
 only through lib_value(), so a corrupted Liberty is compared against the same measurement.
 """
@@ -130,29 +131,33 @@ def _timing_entry(lib, kind, pin, related, ttype, table, slew, load):
 
 
 def _delay_entries(lib, slew, load):
-    """CLK->Q of both edges (delays and transitions) at the target load and at the index nearest
-    4x it (where rise and fall differ more: at 5 fF, ss, they are 4.6 % apart), preset and clear."""
+    """Of every output: CLK->Q of both edges (delays and transitions) at the target load and at the
+    index nearest 4x it (where rise and fall differ more: at 5 fF, ss, they are 4.6 % apart), preset
+    and clear."""
     out = []
-    for ttype in ("rising_edge", "falling_edge"):
-        for table, kind in (("cell_rise", "delay"), ("cell_fall", "delay"),
-                            ("rise_transition", "transition"), ("fall_transition", "transition")):
-            e = _timing_entry(lib, kind, "Q", "CLK", ttype, table, slew, load)
-            e2 = _timing_entry(lib, kind, "Q", "CLK", ttype, table, slew, 4 * load)
-            out.append(e)
-            if e2.point != e.point:
-                e2.key += " (load 2)"
-                out.append(e2)
-    out.append(_timing_entry(lib, "delay", "Q", "SET_B", "preset", "cell_rise", slew, load))
-    out.append(_timing_entry(lib, "delay", "Q", "RESET_B", "clear", "cell_fall", slew, load))
+    for _, q in lib.bits():
+        for ttype in ("rising_edge", "falling_edge"):
+            for table, kind in (("cell_rise", "delay"), ("cell_fall", "delay"),
+                                ("rise_transition", "transition"), ("fall_transition", "transition")):
+                e = _timing_entry(lib, kind, q, "CLK", ttype, table, slew, load)
+                e2 = _timing_entry(lib, kind, q, "CLK", ttype, table, slew, 4 * load)
+                out.append(e)
+                if e2.point != e.point:
+                    e2.key += " (load 2)"
+                    out.append(e2)
+        out.append(_timing_entry(lib, "delay", q, "SET_B", "preset", "cell_rise", slew, load))
+        out.append(_timing_entry(lib, "delay", q, "RESET_B", "clear", "cell_fall", slew, load))
     return out
 
 
 def _constraint_entries(lib, slew, load, full):
-    """Setup/hold of both edges (D rise and fall), recovery/removal, CLK min pulse widths."""
+    """Setup/hold of every data pin at both edges (D rise and fall), recovery/removal, CLK min pulse
+    widths."""
     out = []
-    for ttype in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
-        for table in ("rise_constraint", "fall_constraint"):
-            out.append(_timing_entry(lib, "constraint", "D", "CLK", ttype, table, slew, load))
+    for d, _ in lib.bits():
+        for ttype in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
+            for table in ("rise_constraint", "fall_constraint"):
+                out.append(_timing_entry(lib, "constraint", d, "CLK", ttype, table, slew, load))
     found = {"recovery": 0, "removal": 0}
     for kind in ("recovery", "removal"):
         for pin in ("RESET_B", "SET_B"):
@@ -190,7 +195,7 @@ def _static_entries(lib, slew):
     for w in (g.attrs.get("when") for g in lib.cell.find("leakage_power")):
         if w:
             out.append(Entry("leakage", f"leakage_power when {w}", dict(what="leakage_when", when=w)))
-    for pin in ("CLK", "D", "SET_B", "RESET_B"):
+    for pin in ["CLK"] + [d for d, _ in lib.bits()] + ["SET_B", "RESET_B"]:
         out.append(Entry("cap", f"{pin} capacitance", dict(what="pin_attr", pin=pin, attr="capacitance")))
     return out
 
@@ -205,15 +210,18 @@ def _limits(lib, pin):
 
 
 def _limit_entries(lib):
-    """Q's max_transition, re-measured at max_capacitance and the largest input slew of its
-    CLK->Q transition table; bound: max_capacitance below the largest characterized load."""
-    _, mc = _limits(lib, "Q")
-    t = lib.table(lib.timing("Q", "CLK", "rising_edge"), "rise_transition")
-    if t.vars != ["input_net_transition", "total_output_net_capacitance"]:
-        raise liberty.LibertyError(f"{lib.path}: Q rise_transition axes {t.vars}, not input slew x load")
-    ref = dict(what="limit", pin="Q", bound=bool(mc < float(t.index[1][-1]) * (1 - 1e-9)))
-    point = {"input_net_transition": float(t.index[0][-1]), "total_output_net_capacitance": mc}
-    return [Entry("limit", "Q max_transition at max_capacitance", ref, point)]
+    """Each output's max_transition, re-measured at its max_capacitance and the largest input slew
+    of its CLK->Q transition table; bound: max_capacitance below the largest characterized load."""
+    out = []
+    for _, q in lib.bits():
+        _, mc = _limits(lib, q)
+        t = lib.table(lib.timing(q, "CLK", "rising_edge"), "rise_transition")
+        if t.vars != ["input_net_transition", "total_output_net_capacitance"]:
+            raise liberty.LibertyError(f"{lib.path}: {q} rise_transition axes {t.vars}, not input slew x load")
+        ref = dict(what="limit", pin=q, bound=bool(mc < float(t.index[1][-1]) * (1 - 1e-9)))
+        point = {"input_net_transition": float(t.index[0][-1]), "total_output_net_capacitance": mc}
+        out.append(Entry("limit", f"{q} max_transition at max_capacitance", ref, point))
+    return out
 
 
 def plan(lib, slew=0.1e-9, load=5e-15, full=False):
@@ -223,8 +231,11 @@ def plan(lib, slew=0.1e-9, load=5e-15, full=False):
 
 
 def leakage_states(lib):
-    """Leakage states to simulate: the Liberty's `when` list, else the 8 CLK/D/Q states."""
+    """Leakage states to simulate: the Liberty's `when` list, else the 8 CLK/D/Q states (every bit's
+    D alike, every bit's Q alike)."""
     whens = [g.attrs.get("when") for g in lib.cell.find("leakage_power") if g.attrs.get("when")]
     if whens:
         return whens
-    return [f"SET_B&RESET_B&{c}CLK&{d}D&{q}Q" for c in ("!", "") for d in ("!", "") for q in ("!", "")]
+    bits = lib.bits()
+    return [f"SET_B&RESET_B&{c}CLK&" + "&".join(f"{d}{p}" for p, _ in bits) + "&" + "&".join(f"{q}{p}" for _, p in bits)
+            for c in ("!", "") for d in ("!", "") for q in ("!", "")]

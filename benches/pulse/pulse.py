@@ -34,7 +34,6 @@ from ardef_common import ArdefError, atomic_write, cell_info, check_kit, main_gu
 from ardef_common import corner as ac_corner  # noqa: E402
 
 SETTINGS = os.path.join(HERE, "settings.tsv")
-PINS = ("CLK", "D", "RESET_B", "SET_B", "Q")
 
 
 def settings(path=SETTINGS):
@@ -54,16 +53,9 @@ def netlist_text(netlist):
     return re.sub(r"\n\+", " ", open(netlist).read())
 
 
-def subckt_pins(text, cell, netlist):
-    """Pins of .subckt cell; ArdefError when it is missing or lacks a pin the bench drives."""
-    m = re.search(r"^\s*\.subckt\s+%s\s+([^\n]*)" % re.escape(cell), text, re.I | re.M)
-    if not m:
-        raise ArdefError(f"netlist {netlist} has no .subckt {cell}")
-    pins = [p for p in m.group(1).split() if "=" not in p]
-    lack = [p for p in PINS + ("VPWR", "VGND") if p not in pins]
-    if lack:
-        raise ArdefError(f"netlist {netlist}: .subckt {cell} lacks pins {lack}")
-    return pins
+def sfx(pins, pin):
+    """Name suffix of a data pin's source, load or measurement: none in a one-bit cell, _<pin> else."""
+    return "" if len(pins.q) == 1 else f"_{pin.lower()}"
 
 
 def gate_nodes(text, node, netlist):
@@ -87,15 +79,17 @@ def ramp(slew, s):
 
 
 def width_deck(cell, corner, netlist, pins, nodes, s):
-    """Deck of step 1: one instance, CLK rise and fall; meas of every node's two pulses and ramps."""
+    """Deck of step 1: one instance, CLK rise and fall, every D high; meas of every node's two pulses
+    and ramps."""
     lines, c = spicerun.header(corner, netlist, f"pulse width of {cell}")
     vdd, r = c["vdd"], ramp(s["clk_slew"], s)
     t1, t2 = s["edge1_ns"] * 1e-9, s["edge2_ns"] * 1e-9
     lines += [instance("w", pins, cell),
-              f"Vclk clk_w 0 {spicerun.pwl([(0, 0), (t1 - r / 2, 0), (t1 + r / 2, vdd), (t2 - r / 2, vdd), (t2 + r / 2, 0)])}",
-              f"Vd d_w 0 {vdd:g}", f"Vsb set_b_w 0 {vdd:g}",
-              f"Vrb reset_b_w 0 {spicerun.pwl([(0, 0), (0.5e-9, 0), (0.6e-9, vdd)])}",
-              f"Cq q_w 0 {s['load_pf'] * 1e-12:g}", ".control", f"tran {s['width_step_ps']:g}p {t2 + 3e-9:.6e}"]
+              f"Vclk clk_w 0 {spicerun.pwl([(0, 0), (t1 - r / 2, 0), (t1 + r / 2, vdd), (t2 - r / 2, vdd), (t2 + r / 2, 0)])}"]
+    lines += [f"Vd{sfx(pins, d)} {d.lower()}_w 0 {vdd:g}" for d in pins.d]
+    lines += [f"Vsb set_b_w 0 {vdd:g}", f"Vrb reset_b_w 0 {spicerun.pwl([(0, 0), (0.5e-9, 0), (0.6e-9, vdd)])}"]
+    lines += [f"Cq{sfx(pins, q)} {q.lower()}_w 0 {s['load_pf'] * 1e-12:g}" for q in pins.q]
+    lines += [".control", f"tran {s['width_step_ps']:g}p {t2 + 3e-9:.6e}"]
     h, lo, hi = vdd / 2, vdd * s["slew_low_pct"] / 100, vdd * s["slew_high_pct"] / 100
     for i, n in enumerate(nodes):
         v = f"v(xw.{n})"
@@ -150,8 +144,8 @@ def clock_stimulus(level, s, vdd):
 
 def capture_deck(cell, corner, netlist, pins, s, stimulus, grids, title):
     """Deck of a capture search: for each value q (0: Q rises, 1: Q falls) and each width of its grid
-    grids[q], one instance driven by stimulus(tag, w), D long settled at the value not stored; meas of
-    Q before the pulse and at the end."""
+    grids[q], one instance driven by stimulus(tag, w), every D long settled at the value not stored;
+    meas of every Q before the pulse and at the end."""
     lines, c = spicerun.header(corner, netlist, f"{title} of {cell}")
     vdd = c["vdd"]
     sources, tail = stimulus
@@ -161,29 +155,34 @@ def capture_deck(cell, corner, netlist, pins, s, stimulus, grids, title):
     for q in (0, 1):
         for i, w in enumerate(grids[q]):
             tag = f"{q}_{i}"
-            lines += [instance(tag, pins, cell)] + sources(tag, w) + [
-                f"Vd_{tag} d_{tag} 0 {spicerun.pwl([(0, q * vdd), (1e-9, q * vdd), (1.1e-9, (1 - q) * vdd)])}",
-                f"Vsb_{tag} set_b_{tag} 0 {spicerun.pwl([(0, (1 - q) * vdd), (0.5e-9, (1 - q) * vdd), (0.6e-9, vdd)])}",
-                f"Vrb_{tag} reset_b_{tag} 0 {spicerun.pwl([(0, q * vdd), (0.5e-9, q * vdd), (0.6e-9, vdd)])}",
-                f"Cq_{tag} q_{tag} 0 {s['load_pf'] * 1e-12:g}"]
-            meas.append(f"meas tran q{tag} FIND v(q_{tag}) AT={end:.6e}")
-            meas.append(f"meas tran s{tag} FIND v(q_{tag}) AT={2e-9:.6e}")
+            lines += [instance(tag, pins, cell)] + sources(tag, w)
+            lines += [f"Vd_{tag}{sfx(pins, d)} {d.lower()}_{tag} 0 "
+                      f"{spicerun.pwl([(0, q * vdd), (1e-9, q * vdd), (1.1e-9, (1 - q) * vdd)])}" for d in pins.d]
+            lines += [f"Vsb_{tag} set_b_{tag} 0 {spicerun.pwl([(0, (1 - q) * vdd), (0.5e-9, (1 - q) * vdd), (0.6e-9, vdd)])}",
+                      f"Vrb_{tag} reset_b_{tag} 0 {spicerun.pwl([(0, q * vdd), (0.5e-9, q * vdd), (0.6e-9, vdd)])}"]
+            lines += [f"Cq_{tag}{sfx(pins, o)} {o.lower()}_{tag} 0 {s['load_pf'] * 1e-12:g}" for o in pins.q]
+            for o in pins.q:
+                meas.append(f"meas tran q{tag}{sfx(pins, o)} FIND v({o.lower()}_{tag}) AT={end:.6e}")
+                meas.append(f"meas tran s{tag}{sfx(pins, o)} FIND v({o.lower()}_{tag}) AT={2e-9:.6e}")
     lines += [".control", f"tran {s['capture_step_ps']:g}p {end + 1e-12:.6e}"] + meas + ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n", vdd
 
 
-def captured(log, grids, vdd, s):
-    """{q: [True/False a width of grids[q]]} from a capture deck's log; ArdefError if an instance did
-    not start from its stored value."""
+def captured(log, grids, vdd, s, pins):
+    """{q: [True/False a width of grids[q]]} from a capture deck's log (a width captures when every Q
+    does); ArdefError if an instance did not start from its stored value."""
     m, g = spicerun.meas_values(log), s["glitch_pct"] / 100
     out = {}
     for q in (0, 1):
         row = []
         for i in range(len(grids[q])):
-            start, end = m.get(f"s{q}_{i}"), m.get(f"q{q}_{i}")
-            if start is None or end is None or abs(start - q * vdd) > g * vdd:
-                raise ArdefError(f"capture deck: instance {q}_{i} did not start from Q={q} ({start})")
-            row.append(abs(end - (1 - q) * vdd) <= g * vdd)
+            ok = True
+            for o in pins.q:
+                start, end = m.get(f"s{q}_{i}{sfx(pins, o)}"), m.get(f"q{q}_{i}{sfx(pins, o)}")
+                if start is None or end is None or abs(start - q * vdd) > g * vdd:
+                    raise ArdefError(f"capture deck: instance {q}_{i} did not start from {o}={q} ({start})")
+                ok = ok and abs(end - (1 - q) * vdd) <= g * vdd
+            row.append(ok)
         out[q] = row
     return out
 
@@ -207,7 +206,7 @@ def narrowest(cell, corner, netlist, pins, s, make_stimulus, wmax, run, title):
     for k in range(int(s["rounds"])):
         grids = {q: [lo[q] + (hi[q] - lo[q]) * (i + 1) / n for i in range(n)] for q in (0, 1)}
         text, _ = capture_deck(cell, corner, netlist, pins, s, make_stimulus(vdd), grids, title)
-        res = captured(spicerun.run(run, f"{title.replace(' ', '_')}{k}.sp", text), grids, vdd, s)
+        res = captured(spicerun.run(run, f"{title.replace(' ', '_')}{k}.sp", text), grids, vdd, s, pins)
         for q in (0, 1):
             i = first_pass(grids[q], res[q])
             if i is None and not found[q]:
@@ -239,7 +238,7 @@ def measure(cell, corner, netlist, node, run, s):
     """Steps 1 and 2 at one corner; a result dict (times in ns). A node without two whole pulses
     has width 0 and fails without step 2."""
     text = netlist_text(netlist)
-    pins = subckt_pins(text, cell, netlist)
+    pins = spicerun.subckt_pins(netlist, cell)
     nodes = gate_nodes(text, node, netlist)
     run = spicerun.run_folder(run)
     deck, _ = width_deck(cell, corner, netlist, pins, nodes, s)
@@ -289,8 +288,8 @@ def clock_check(cell, corner, netlist, lib, mpw, s, run):
     """The Liberty's CLK min_pulse_width (high and low, mpw as lib_mpw gives them) against the
     shortest CLK pulse of each level, searched up to twice the Liberty's, with which the cell still
     captures both values; a result dict (times in ns)."""
-    text = netlist_text(netlist)
-    pins = subckt_pins(text, cell, netlist)
+    netlist_text(netlist)
+    pins = spicerun.subckt_pins(netlist, cell)
     run = spicerun.run_folder(run)
     out, oks = {}, []
     for level, name in ((1, "high"), (0, "low")):

@@ -4,6 +4,10 @@ CLK toggles every CLK_SLOTS slots (first edge, rising, at slot CLK_SLOTS). D, SE
 RESET_B change only at slot starts that are not clock edges, so every change is at least one
 slot away from every CLK edge. Q is sampled SAMPLE_AT of the way through every slot, i.e.
 long after the change that opened the slot and before the next one.
+
+A multi-bit cell (data pins D0, D1, ...) gets D's waveform on its even bits and its complement on
+its odd bits (bit_waveforms()): neighbouring bits hold different data wherever the clock decides, so
+bits swapped in a model or a netlist disagree; SET_B and RESET_B act on every bit alike.
 """
 
 SLOT_NS = 4.0
@@ -86,7 +90,21 @@ def waveforms():
     return out
 
 
-def levels(slot):
-    """Input levels during a slot (for the report)."""
-    w = waveforms()
-    return {s: [v for k, v in w[s] if k <= slot][-1] for s in ("CLK", "D", "SET_B", "RESET_B")}
+def bit_waveforms(dpins=("D",)):
+    """waveforms() with D replaced by one waveform a data pin (in the same place): D itself on even
+    bits, its complement on odd bits."""
+    out = {}
+    for sig, w in waveforms().items():
+        if sig != "D":
+            out[sig] = w
+            continue
+        for b, d in enumerate(dpins):
+            out[d] = [(k, 1 - v) for k, v in w] if b % 2 else w
+    return out
+
+
+def levels(slot, dpins=("D",)):
+    """Input levels during a slot (for the report); D: the data pins' levels side by side."""
+    w = bit_waveforms(dpins)
+    at = {s: [v for k, v in w[s] if k <= slot][-1] for s in w}
+    return dict({s: at[s] for s in ("CLK", "SET_B", "RESET_B")}, D="".join(str(at[d]) for d in dpins))

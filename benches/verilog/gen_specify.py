@@ -6,6 +6,12 @@
 
 --cell names the cell of a library file that holds several (default: the file's only cell).
 
+Pin-aware: the bits are the Liberty cell's data pins paired by suffix (D/Q, or D0/Q0, D1/Q1 ...;
+ardef_common.pin_roles), and must be those of the cell's schematic where it has one. Each bit gets
+its CLK->Q (both edges), preset and clear path delays and its $setuphold against both CLK edges; a
+multi-bit cell's data checks toggle the bit's own notifier<n> (a one-bit cell's: notifier); the
+shared checks ($recrem of SET_B/RESET_B, $width) toggle notifier.
+
 Every number is read from the Liberty at one stated table point: input, related-pin and
 constrained-pin transition = --slew ns, output load = --load pF, multilinear interpolation
 inside the table (a point outside a table is an error, never extrapolated). Written in ns
@@ -22,7 +28,7 @@ ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import liberty  # noqa: E402
-from ardef_common import ArdefError, atomic_write, main_guard  # noqa: E402
+from ardef_common import ArdefError, atomic_write, main_guard, pin_roles, subckt_pins  # noqa: E402
 
 DECIMALS = 4
 NUM = re.compile(r"(?<![\w'.])-?\d+\.\d+(?![\w.])")
@@ -53,35 +59,53 @@ def _ns(lib, group, table, point):
     return lib.table(group, table).at(**point.vars(lib)) * lib.t_unit / 1e-9
 
 
-def _delay_items(lib, point):
-    """Path delays: CLK->Q of both edges, preset (SET_B) and clear (RESET_B)."""
+def _tag(bits, q, text):
+    """Comment text of a bit's statement: as is for a one-bit cell, with the output pin in front for
+    a multi-bit one."""
+    return text if len(bits) == 1 else f"{q} {text}"
+
+
+def notifier(bits, d):
+    """Notifier of a data pin's checks: `notifier` in a one-bit cell, `notifier<n>` for pin D<n> of a
+    multi-bit cell (the model declares one a bit)."""
+    return "notifier" if len(bits) == 1 else f"notifier{d[1:]}"
+
+
+def _delay_items(lib, point, bits):
+    """Path delays of every bit: CLK->Q of both edges, preset (SET_B) and clear (RESET_B)."""
     out = []
-    for ttype, edge in (("rising_edge", "posedge"), ("falling_edge", "negedge")):
-        t = lib.timing("Q", "CLK", ttype)
-        out.append((f"( {edge} CLK => ( Q +: D ) ) = ( {{}} , {{}} ) ;  // {ttype}: cell_rise, cell_fall",
-                     [_ns(lib, t, "cell_rise", point), _ns(lib, t, "cell_fall", point)]))
-    for pin, ttype, main, other, sign in (("SET_B", "preset", "cell_rise", "cell_fall", "-"),
-                                          ("RESET_B", "clear", "cell_fall", "cell_rise", "+")):
-        t = lib.timing("Q", pin, ttype)
-        names = {s.name for s in t.groups}
-        if other in names:
-            vals = [_ns(lib, t, "cell_rise", point), _ns(lib, t, "cell_fall", point)]
-            out.append((f"( {pin} => ( Q {sign}: {pin} ) ) = ( {{}} , {{}} ) ;  // {ttype}: cell_rise, cell_fall", vals))
-        else:
-            out.append((f"( negedge {pin} => ( Q {sign}: {pin} ) ) = ( {{}} ) ;  // {ttype}: {main}",
-                        [_ns(lib, t, main, point)]))
+    for d, q in bits:
+        for ttype, edge in (("rising_edge", "posedge"), ("falling_edge", "negedge")):
+            t = lib.timing(q, "CLK", ttype)
+            out.append((f"( {edge} CLK => ( {q} +: {d} ) ) = ( {{}} , {{}} ) ;  // "
+                        + _tag(bits, q, f"{ttype}: cell_rise, cell_fall"),
+                        [_ns(lib, t, "cell_rise", point), _ns(lib, t, "cell_fall", point)]))
+        for pin, ttype, main, other, sign in (("SET_B", "preset", "cell_rise", "cell_fall", "-"),
+                                              ("RESET_B", "clear", "cell_fall", "cell_rise", "+")):
+            t = lib.timing(q, pin, ttype)
+            names = {s.name for s in t.groups}
+            if other in names:
+                vals = [_ns(lib, t, "cell_rise", point), _ns(lib, t, "cell_fall", point)]
+                out.append((f"( {pin} => ( {q} {sign}: {pin} ) ) = ( {{}} , {{}} ) ;  // "
+                            + _tag(bits, q, f"{ttype}: cell_rise, cell_fall"), vals))
+            else:
+                out.append((f"( negedge {pin} => ( {q} {sign}: {pin} ) ) = ( {{}} ) ;  // "
+                            + _tag(bits, q, f"{ttype}: {main}"), [_ns(lib, t, main, point)]))
     return out
 
 
-def _setuphold_items(lib, point):
-    """$setuphold of D against both CLK edges, D rising and falling."""
+def _setuphold_items(lib, point, bits):
+    """$setuphold of every data pin against both CLK edges, D rising and falling, each bit with its
+    own notifier in a multi-bit cell."""
     out = []
-    for edge, clk in EDGE.items():
-        s, h = lib.timing("D", "CLK", f"setup_{edge}"), lib.timing("D", "CLK", f"hold_{edge}")
-        for d, dedge in DIR.items():
-            vals = [_ns(lib, s, f"{d}_constraint", point), _ns(lib, h, f"{d}_constraint", point)]
-            out.append((f"$setuphold ( {clk} CLK &&& cond_sr , {dedge} D &&& cond_sr , {{}} , {{}} , notifier ) ;"
-                        f"  // setup_{edge}, hold_{edge}: {d}_constraint", vals))
+    for d, _ in bits:
+        for edge, clk in EDGE.items():
+            s, h = lib.timing(d, "CLK", f"setup_{edge}"), lib.timing(d, "CLK", f"hold_{edge}")
+            for dd, dedge in DIR.items():
+                vals = [_ns(lib, s, f"{dd}_constraint", point), _ns(lib, h, f"{dd}_constraint", point)]
+                out.append((f"$setuphold ( {clk} CLK &&& cond_sr , {dedge} {d} &&& cond_sr , {{}} , {{}} , "
+                            f"{notifier(bits, d)} ) ;  // " + _tag(bits, d, f"setup_{edge}, hold_{edge}: {dd}_constraint"),
+                            vals))
     return out
 
 
@@ -125,9 +149,28 @@ def _width_items(lib, point):
     return out
 
 
+def schematic_bits(cell):
+    """The (D, Q) pairs of a cell's hand schematic cells/<cell>/<cell>.spice, or None without one."""
+    path = os.path.join(ROOT, "cells", cell, f"{cell}.spice")
+    if not os.path.isfile(path):
+        return None
+    return pin_roles(cell, subckt_pins(path, cell), os.path.relpath(path, ROOT))["bits"]
+
+
+def bits_of(lib):
+    """The Liberty cell's (D, Q) pairs; where the cell has a schematic, they must be its bits."""
+    bits, want = lib.bits(), schematic_bits(lib.cell_name)
+    if want is not None and bits != want:
+        raise ArdefError(f"{lib.path}: cell {lib.cell_name} has data pins {bits}, its schematic {want}")
+    return bits
+
+
 def items(lib, point):
-    """All specify statements as (template with {} for numbers, values in ns)."""
-    return _delay_items(lib, point) + _setuphold_items(lib, point) + _recrem_items(lib, point) + _width_items(lib, point)
+    """All specify statements as (template with {} for numbers, values in ns): each bit's delays and
+    data checks, then the shared checks."""
+    bits = bits_of(lib)
+    return (_delay_items(lib, point, bits) + _setuphold_items(lib, point, bits) + _recrem_items(lib, point)
+            + _width_items(lib, point))
 
 
 def _rel(path):

@@ -4,9 +4,14 @@ Used by benches/verilog/gen_specify.py and benches/indep (not by char/). It pars
 library header (units, templates) and one cell only, so a 12 MB kit Liberty reads in well
 under a second. Values come back in SI units (s, F, J, W) through Library.si_*.
 """
+import os
 import re
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tools"))
+import ardef_common  # noqa: E402
 
 TOKEN = re.compile(r'\s+|/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}():;,]|[^\s{}():;,"]+', re.S)
 
@@ -176,6 +181,19 @@ class Library:
         if not p:
             raise LibertyError(f"{self.path}: cell {self.cell_name} has no pin '{name}'")
         return p[0]
+
+    def pin_names(self):
+        """Names of the cell's pin groups, in file order (pg_pins are not pins)."""
+        return [g.args[0] for g in self.cell.find("pin") if g.args]
+
+    def bits(self):
+        """The cell's (D, Q) pairs in bit order (ardef_common.pin_roles of its pins): [("D", "Q")] for
+        a one-bit cell, [("D0", "Q0"), ("D1", "Q1"), ...] for a multi-bit one; LibertyError naming a
+        pin without a role or an unpaired data pin."""
+        try:
+            return ardef_common.pin_roles(self.cell_name, self.pin_names(), f"Liberty {self.path}")["bits"]
+        except ardef_common.ArdefError as e:
+            raise LibertyError(str(e))
 
     def timing(self, pin, related, ttype):
         """The timing group of pin with related_pin and timing_type, or LibertyError naming it."""
