@@ -465,8 +465,9 @@ def share(probes, ramps):
         if p.data is None:
             groups.append([k])
             continue
-        rest = tuple(sorted((n, repr(w)) for n, w in p.sig.items() if n != p.data and n not in _data_pins(p)))
-        key = (rest, p.te, p.tend, p.expect, tuple(sorted(ramps[k].items())))
+        rest = tuple(sorted((n, repr(w)) for n, w in p.sig.items() if n not in _data_pins(p)))
+        ramp = tuple(sorted(("<data>" if n == p.data else n, v) for n, v in ramps[k].items()))
+        key = (rest, p.te, p.tend, p.expect, p.lo, p.hi, p.ref, p.hold10, ramp)
         g = open_.get(key)
         if g is None or any(probes[i].data == p.data for i in g):
             g = open_[key] = []
@@ -498,7 +499,10 @@ def bisect_deck(head, pins, vdd, probes, ramps, load):
         for k in g:
             body.append(f".param off{k}={probes[k].hi:.6e}")
             tags[k] = tag
-        body += instance(tag, pins, _group_sig(probes, g), vdd, ramps[g[0]], load)
+        ramp = dict(ramps[g[0]])
+        for k in g[1:]:
+            ramp[probes[k].data] = ramps[k][probes[k].data]
+        body += instance(tag, pins, _group_sig(probes, g), vdd, ramp, load)
     tstop = max(p.tend for p in probes)
     tran = f"tran {STEP:g} {tstop:.6e}"
     ctl = [".control", tran]

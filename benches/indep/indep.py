@@ -90,10 +90,11 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
             for pr in decks.probes_for(e, r, pins):
                 probes.append(pr)
                 ramps.append(r)
-    order = sorted(range(len(probes)), key=lambda i: probes[i].tend)
-    groups = max(1, min(nproc, len(probes)))
-    size = max(1, -(-len(probes) // groups))          # no probes (a plan without constraints): no bisection
-    split = [order[k:k + size] for k in range(0, len(order), size)]
+    units = decks.share(probes, ramps)                # instances: probes of different bits may share one
+    order = sorted(range(len(units)), key=lambda i: probes[units[i][0]].tend)
+    groups = max(1, min(nproc * len(pins.bits), len(units)))   # a multi-bit instance is larger: more decks
+    size = max(1, -(-len(units) // groups))           # no probes (a plan without constraints): no bisection
+    split = [[k for u in order[j:j + size] for k in units[u]] for j in range(0, len(order), size)]
     jobs = [(folder, "delay.sp", delay), (folder, "energy.sp", energy), (folder, "leakage.sp", leak)]
     for g, idx in enumerate(split):
         jobs.append((folder, f"bisect{g}.sp",
@@ -153,7 +154,9 @@ def _bisect_results(logs, info):
 def measure(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     """Run every deck; {entry key: (measured in library units, or list for power, or None, note)}."""
     jobs, info = build_jobs(lib, entries, c, netlist, folder, load, nproc, slew)
-    logs = spicerun.run_many(jobs, nproc)
+    # the bisection decks (sorted by their probes' end time, the last the longest) first, longest first
+    order = list(range(len(jobs) - 1, 2, -1)) + [0, 1, 2]
+    logs = spicerun.run_many(jobs, nproc, order)
     st, en, lk = (spicerun.meas_values(x) for x in logs[:3])
     bis = _bisect_results(logs, info)
     vdd, out = info["vdd"], {}

@@ -109,11 +109,16 @@ def run(folder, deck_name, deck_text):
     return text
 
 
-def run_many(jobs, workers=None):
-    """Run [(folder, deck_name, text)] in parallel (at most nproc at a time); list of logs."""
+def run_many(jobs, workers=None, order=None):
+    """Run [(folder, deck_name, text)] in parallel (at most nproc at a time), started in the given
+    order of job indexes (default: as listed); list of logs in the jobs' order."""
     workers = workers or len(os.sched_getaffinity(0))
+    order = list(range(len(jobs))) if order is None else order
+    if sorted(order) != list(range(len(jobs))):
+        raise ValueError(f"run order {order} is not an order of {len(jobs)} jobs")
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as ex:
-        return list(ex.map(lambda j: run(*j), jobs))
+        futures = {k: ex.submit(run, *jobs[k]) for k in order}
+        return [futures[k].result() for k in range(len(jobs))]
 
 
 def read_wrdata(path):
