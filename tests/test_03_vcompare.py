@@ -6,6 +6,10 @@ ss_n40C_1v60 in all 108 samples.
 Failing cases: a rising-edge-only model and a reset-wins model (tests/cases, of the cell their
 module names) disagree, in the slots where they should; an intermediate ngspice level and a Verilog X are failures; the command
 line exits 1 on a wrong model. Bad input (unknown corner, missing netlist) is a named error.
+Multi-bit cells (the cells of the list, and the two-bit cell of the hand-derived test Liberty
+tests/cases/ardef_sc__tgdetbb2_1_case.lib while it is not yet listed) run the same way with every bit
+driven (odd bits with the complement of D) and every Q compared; a model with two bits' outputs
+swapped fails exactly where the bits differ.
 The real run on each cell's RC-extracted netlist is `make vcompare`.
 """
 import os
@@ -16,15 +20,19 @@ import numpy as np
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-sys.path[:0] = [os.path.join(ROOT, "benches", "vcompare"), os.path.join(ROOT, "tools")]
+sys.path[:0] = [os.path.join(ROOT, "benches", "vcompare"), os.path.join(ROOT, "tools"),
+                os.path.join(ROOT, "benches", "indep"), os.path.join(ROOT, "benches", "verilog")]
+import libedit  # noqa: E402
+import liberty  # noqa: E402
 import stimulus as st  # noqa: E402
 import vcompare as vc  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import ardef_common as ac  # noqa: E402
 
-CELLS = ac.cells()
 CASES = os.path.join(ROOT, "tests", "cases")
+CELL2 = liberty.cell_of(os.path.join(CASES, "ardef_sc__tgdetbb2_1_case.lib"))   # the two-bit cell
+CELLS = ac.cells() + [c for c in [CELL2] if c not in ac.cells()]
 RISE_ONLY = [os.path.join(CASES, f) for f in sorted(os.listdir(CASES)) if f.endswith("_rise_only.v")][0]
 RESET_WINS = [os.path.join(CASES, f) for f in sorted(os.listdir(CASES)) if f.endswith("_reset_wins.v")][0]
 CASE_CELL = vc.module_of(RISE_ONLY)      # the cell the wrong models stand in for
@@ -57,8 +65,12 @@ def specify_dir(tmp_path_factory):
     """A folder holding, for every cell of the list, a specify file generated from the case Liberty."""
     d = tmp_path_factory.mktemp("spec")
     gen = os.path.join(ROOT, "benches", "verilog", "gen_specify.py")
-    lib = os.path.join(CASES, "ardef_sc__case_specify.lib")
+    case = os.path.join(CASES, "ardef_sc__case_specify.lib")
     for cell in CELLS:
+        lib, n = case, len(vc.schematic_pins(cell).bits)
+        if n > 1:     # the one-bit case widened to the cell's bits
+            lib = str(d / f"case_{cell}.lib")
+            open(lib, "w").write(libedit.dump(libedit.widen(liberty.Library(case, liberty.cell_of(case)), n, cell)))
         p = subprocess.run([sys.executable, gen, "--lib", lib, "--out", str(d / f"{cell}.specify.vh")],
                            capture_output=True, text=True)
         assert p.returncode == 0, p.stderr
@@ -74,20 +86,44 @@ def verilog(model, functional=True, inc=None):
 @pytest.mark.parametrize("cell", CELLS)
 def test_spice_levels_are_clean(cell):
     for c in CORNERS:
-        assert set(spice_of(cell)[c]) == {"0", "1"}, (c, spice_of(cell)[c])
+        assert set("".join(spice_of(cell)[c])) == {"0", "1"}, (c, spice_of(cell)[c])
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_model_agrees_functional(cell):
-    lines, bad = vc.compare(verilog(vc.model_of(cell)), spice_of(cell))
+    dpins = vc.schematic_pins(cell).d
+    lines, bad = vc.compare(verilog(vc.model_of(cell)), spice_of(cell), dpins)
     assert bad == 0, "\n".join(ln for ln in lines if "MISMATCH" in ln)
+    assert all(len(v) == len(dpins) for v in spice_of(cell)["tt_027C_1v80"])     # every bit sampled
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_model_agrees_with_specify_delays(specify_dir, cell):
-    lines, bad = vc.compare(verilog(vc.model_of(cell), False, specify_dir), spice_of(cell))
+    lines, bad = vc.compare(verilog(vc.model_of(cell), False, specify_dir), spice_of(cell), vc.schematic_pins(cell).d)
     assert bad == 0, "\n".join(ln for ln in lines if "MISMATCH" in ln)
 
+
+def test_neighbouring_bits_hold_different_data():
+    w = st.bit_waveforms(["D0", "D1"])
+    assert w["D0"] == st.waveforms()["D"] and [v for _, v in w["D1"]] == [1 - v for _, v in w["D0"]]
+    spice = spice_of(CELL2)["tt_027C_1v80"]
+    differ = [k for k, v in enumerate(spice) if v[0] != v[1]]
+    assert len(differ) > st.N_SLOTS // 3, spice          # Q0 and Q1 differ wherever the clock decided
+
+
+def test_model_with_bits_swapped_fails(tmp_path):
+    """A copy of the two-bit model with Q0 and Q1 exchanged fails in every slot where the bits differ."""
+    text = open(vc.model_of(CELL2)).read()
+    assert "assign Q0 = " in text and "assign Q1 = " in text
+    swapped = tmp_path / f"{CELL2}.v"
+    swapped.write_text(text.replace("assign Q0 = ", "assign QX = ").replace("assign Q1 = ", "assign Q0 = ")
+                       .replace("assign QX = ", "assign Q1 = "))
+    folder = vc.spicerun.run_folder(str(tmp_path / "run"))
+    spice = spice_of(CELL2)
+    lines, bad = vc.compare(vc.run_verilog(str(swapped), folder, True), spice, ["D0", "D1"])
+    differ = {k for k, v in enumerate(spice["tt_027C_1v80"]) if v[0] != v[1]}
+    assert bad == len(differ) > 0
+    assert {int(ln.split()[0]) for ln in lines[1:] if "MISMATCH" in ln} == differ
 
 def test_rise_only_model_fails(spice):
     v = verilog(RISE_ONLY)
@@ -157,7 +193,7 @@ def test_model_or_netlist_of_another_cell_is_named(tmp_path):
     net = tmp_path / "other.spice"
     net.write_text(open(schematic(CASE_CELL)).read().replace(f".subckt {CASE_CELL} ", ".subckt ardef_sc__other_1 "))
     p = cli("--cell", CASE_CELL, "--netlist", str(net), "--functional", "--run", str(tmp_path / "run"))
-    assert p.returncode == 2 and f"has no .subckt {CASE_CELL}" in p.stderr, p.stderr
+    assert p.returncode == 2 and f"no '.subckt {CASE_CELL}' line" in p.stderr, p.stderr
 
 
 def test_unknown_kit_is_named(tmp_path):

@@ -7,6 +7,11 @@ outside a table or a missing file are errors that write nothing. Each cell's mod
 all its modes, applies the generated delays on both edges, and behaves as the cell: both edges,
 asynchronous set/reset, SET_B wins, X without power. Each cell's committed specify agrees with its
 cell in the committed library Liberty (skipped, with the reason, when that does not exist yet).
+Multi-bit cells (the cells of the list, and the two-bit cell of the hand-derived test Liberty
+tests/cases/ardef_sc__tgdetbb2_1_case.lib while it is not yet listed): every bit gets its path delays
+and its $setuphold with its own notifier<n>; the case Liberty is widened to the cell's bits
+(benches/indep/libedit.widen); the testbench drives every bit (odd bits with the complement of D)
+and checks every Q; a Liberty whose bits are not the schematic's is an error.
 """
 import os
 import re
@@ -28,6 +33,15 @@ GEN = os.path.join(ROOT, "benches", "verilog", "gen_specify.py")
 CASE = os.path.join(ROOT, "tests", "cases", "ardef_sc__case_specify.lib")
 CELL = liberty.cell_of(CASE)         # the case Liberty's one cell
 REAL_LIB = os.path.join(ROOT, "lib", "ardef_sc__tt_027C_1v80.lib")
+CASE2 = os.path.join(ROOT, "tests", "cases", "ardef_sc__tgdetbb2_1_case.lib")
+CELL2 = liberty.cell_of(CASE2)       # the two-bit cell of the hand-derived test Liberty
+MODEL_CELLS = CELLS + [c for c in [CELL2] if c not in CELLS]
+
+
+def pins(cell):
+    """Pins and bits of a cell from its hand schematic."""
+    path = os.path.join(ROOT, "cells", cell, f"{cell}.spice")
+    return ac.pin_roles(cell, ac.subckt_pins(path, cell))
 
 
 def model(cell):
@@ -55,12 +69,24 @@ def case_vh(tmp_path_factory):
     return out
 
 
-@pytest.fixture(scope="module", params=CELLS)
+def case_lib(cell, folder):
+    """The case Liberty for a cell: as it is for a one-bit cell, widened to the cell's bits (renamed
+    to the cell) for a multi-bit one."""
+    n = len(pins(cell)["bits"])
+    if n == 1:
+        return CASE
+    path = os.path.join(str(folder), f"case_{cell}.lib")
+    with open(path, "w") as f:
+        f.write(libedit.dump(libedit.widen(liberty.Library(CASE, CELL), n, cell)))
+    return path
+
+
+@pytest.fixture(scope="module", params=MODEL_CELLS)
 def cell_vh(request, tmp_path_factory):
-    """(cell of the list, its model, an include dir holding the case Liberty's specify under the cell's name)."""
+    """(cell, its model, an include dir holding the case Liberty's specify under the cell's name)."""
     cell = request.param
     d = tmp_path_factory.mktemp(f"specify_{cell}")
-    p = gen("--lib", CASE, "--out", str(d / f"{cell}.specify.vh"))
+    p = gen("--lib", case_lib(cell, d), "--out", str(d / f"{cell}.specify.vh"))
     assert p.returncode == 0, p.stdout + p.stderr
     return cell, model(cell), d
 
@@ -162,13 +188,13 @@ def icarus(tmp_path, inc, tb, mdl, *defines):
 TB = """`timescale 1ns / 1ps
 module tb;
   reg CLK = 0, D = 0, S = 1, R = 0, P = 1;
-  wire Q;
+  wire QS;
 `ifdef USE_POWER_PINS
-  CELL u (.Q(Q), .D(D), .CLK(CLK), .SET_B(S), .RESET_B(R), .VPWR(P), .VGND(1'b0), .VPB(P), .VNB(1'b0));
+  CELL u (QD, .CLK(CLK), .SET_B(S), .RESET_B(R), .VPWR(P), .VGND(1'b0), .VPB(P), .VNB(1'b0));
 `else
-  CELL u (.Q(Q), .D(D), .CLK(CLK), .SET_B(S), .RESET_B(R));
+  CELL u (QD, .CLK(CLK), .SET_B(S), .RESET_B(R));
 `endif
-  always @(Q) $display("T %0t Q %b", $realtime, Q);
+DISPLAY
   initial begin
     #2 R = 1; #2 D = 1; #2 CLK = 1; #2 D = 0; #2 CLK = 0; #2 D = 1; #2 CLK = 1; #2 CLK = 0;
     #2 S = 0; #2 CLK = 1; #2 D = 0; #2 CLK = 0; #2 S = 1;
@@ -178,42 +204,64 @@ endmodule
 """
 
 
-def events(out):
-    """[(time ps, Q)] from the testbench's display lines, the last value at each time."""
+def events(out, q="Q"):
+    """[(time ps, level)] of output q from the testbench's display lines, the last value at each time."""
     last = {}
-    for t, q in re.findall(r"^T (\d+) Q (\w)", out, re.M):
-        last[int(t)] = q
+    for t, v in re.findall(r"^T (\d+) %s (\w)" % q, out, re.M):
+        last[int(t)] = v
     return sorted(last.items())
 
 
 def tb_file(tmp_path, cell, text=TB):
-    """The testbench file for one cell."""
+    """The testbench file for one cell: every Q displayed, even bits driven by D, odd bits by ~D."""
+    bits = pins(cell)["bits"]
+    qs = [q for _, q in bits]
+    conn = ", ".join(f".{q}({q})" for q in qs) + ", " + ", ".join(f".{d}({'~' if b % 2 else ''}D)"
+                                                                 for b, (d, _) in enumerate(bits))
+    disp = "\n".join(f'  always @({q}) $display("T %0t {q} %b", $realtime, {q});' for q in qs)
     tb = tmp_path / "tb.v"
-    tb.write_text(text.replace("CELL u (", f"{cell} u ("))
+    tb.write_text(text.replace("CELL u (", f"{cell} u (").replace("wire QS;", f"wire {', '.join(qs)};")
+                  .replace("QD,", conn + ",").replace("DISPLAY", disp))
     return tb
+
+
+# every Q of a bit driven by D, and of a bit driven by ~D (odd bits): functional events, and the
+# events the case Liberty's delays must move (cell_rise/cell_fall of the edge, preset, clear)
+FUNCTION = {0: [(0, "0"), (6000, "1"), (10000, "0"), (14000, "1"), (28000, "0"), (30000, "1"), (32000, "0"),
+                (38000, "x")],
+            1: [(0, "0"), (10000, "1"), (14000, "0"), (18000, "1"), (28000, "0"), (30000, "1"), (32000, "0"),
+                (36000, "1"), (38000, "x")]}
+DELAYED = {0: [(6260, "1"), (10251, "0"), (28231, "0"), (30231, "1")],
+           1: [(10271, "1"), (14240, "0"), (18231, "1"), (28231, "0"), (36260, "1")]}
 
 
 def test_model_function(tmp_path, cell_vh):
     cell, mdl, inc = cell_vh
-    got = events(icarus(tmp_path, inc, tb_file(tmp_path, cell), mdl, "FUNCTIONAL", "USE_POWER_PINS"))
-    # reset at 0; rise at 6 takes 1; fall at 10 takes 0; rise at 14 takes 1; fall at 16 keeps 1;
+    out = icarus(tmp_path, inc, tb_file(tmp_path, cell), mdl, "FUNCTIONAL", "USE_POWER_PINS")
+    # D bits: reset at 0; rise at 6 takes 1; fall at 10 takes 0; rise at 14 takes 1; fall at 16 keeps 1;
     # set at 18 (held over edges 20, 24 with D=0); released at 26; reset at 28; set+reset at 30: 1;
     # set released at 32 with reset low: 0; reset released 34; rise at 36 takes D=0 (already 0); power off 38: x
-    assert got == [(0, "0"), (6000, "1"), (10000, "0"), (14000, "1"), (28000, "0"), (30000, "1"),
-                   (32000, "0"), (38000, "x")], got
+    # ~D bits: fall at 10 takes 1, rise at 14 takes 0, set at 18, ..., rise at 36 takes 1
+    for b, (_, q) in enumerate(pins(cell)["bits"]):
+        got = events(out, q)
+        assert got == FUNCTION[b % 2], (q, got)
 
 
 def test_specify_delays_applied_on_both_edges(tmp_path, cell_vh):
     cell, mdl, inc = cell_vh
-    got = events(icarus(tmp_path, inc, tb_file(tmp_path, cell, TB.replace("#2 P = 0; ", "")), mdl))
-    # rising edge rise 0.2601, falling edge fall 0.2506, clear 0.2311, preset 0.2309 (ns, to 1 ps)
-    assert (6260, "1") in got and (10251, "0") in got and (28231, "0") in got and (30231, "1") in got, got
+    out = icarus(tmp_path, inc, tb_file(tmp_path, cell, TB.replace("#2 P = 0; ", "")), mdl)
+    # rising edge rise 0.2601 / fall 0.2402, falling edge rise 0.2705 / fall 0.2506, clear 0.2311,
+    # preset 0.2309 (ns, to 1 ps), on every bit
+    for b, (_, q) in enumerate(pins(cell)["bits"]):
+        got = events(out, q)
+        assert all(e in got for e in DELAYED[b % 2]), (q, got)
 
 
 def test_model_compiles_without_power_pins(tmp_path, cell_vh):
     cell, mdl, inc = cell_vh
-    got = events(icarus(tmp_path, inc, tb_file(tmp_path, cell, TB.replace("#2 P = 0; ", "")), mdl, "FUNCTIONAL"))
-    assert got[:3] == [(0, "0"), (6000, "1"), (10000, "0")], got
+    out = icarus(tmp_path, inc, tb_file(tmp_path, cell, TB.replace("#2 P = 0; ", "")), mdl, "FUNCTIONAL")
+    for b, (_, q) in enumerate(pins(cell)["bits"]):
+        assert events(out, q)[:3] == FUNCTION[b % 2][:3], q
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -231,7 +279,7 @@ def test_committed_specify_check_fails_when_changed(tmp_path, cell):
     if not (os.path.isfile(REAL_LIB) and os.path.isfile(specify(cell))):
         pytest.skip("committed Liberty or specify not there yet")
     text = open(specify(cell)).read()
-    m = re.search(r"\( posedge CLK => \( Q \+: D \) \) = \( (\d+\.\d+)", text)
+    m = re.search(r"\( posedge CLK => \( Q\d* \+: D\d* \) \) = \( (\d+\.\d+)", text)
     bad = tmp_path / "bad.vh"
     bad.write_text(text.replace(m.group(1), f"{float(m.group(1)) + 0.001:.4f}", 1))
     assert gen("--lib", REAL_LIB, "--cell", cell, "--check", str(bad)).returncode == 1
@@ -257,3 +305,75 @@ def test_make_verilog_check_records_the_gate(cell):
         os.remove(rec)
     p = subprocess.run(["make", "-C", ROOT, f"verilog-check-{cell}"], capture_output=True, text=True)
     assert p.returncode == 0 and f"cell {cell} (0 differences)" in p.stdout and os.path.exists(rec), p.stdout + p.stderr
+
+
+# ---------------------------------------------------------------- multi-bit cells
+@pytest.fixture(scope="module")
+def two_vh(tmp_path_factory):
+    """Specify of the two-bit cell generated from the hand-derived two-bit test Liberty."""
+    d = tmp_path_factory.mktemp("specify2")
+    out = d / f"{CELL2}.specify.vh"
+    p = gen("--lib", CASE2, "--out", str(out))
+    assert p.returncode == 0, p.stdout + p.stderr
+    return out
+
+
+def test_two_bit_specify_has_every_bit(two_vh):
+    text = two_vh.read_text()
+    assert gen("--lib", CASE2, "--check", str(two_vh)).returncode == 0
+    bits = pins(CELL2)["bits"]
+    assert len(bits) == 2
+    for d, q in bits:
+        for edge in ("posedge", "negedge"):
+            assert f"( {edge} CLK => ( {q} +: {d} ) ) = ( 0.3" in text, (edge, q)
+        assert f"( negedge SET_B => ( {q} -: SET_B ) )" in text and f"( negedge RESET_B => ( {q} +: RESET_B ) )" in text
+        checks = re.findall(r"\$setuphold \( (\w+) CLK &&& cond_sr , (\w+) %s &&& cond_sr , \S+ , \S+ , (\w+) \)" % d, text)
+        assert sorted(checks) == sorted((c, e, f"notifier{d[1:]}") for c in ("posedge", "negedge")
+                                        for e in ("posedge", "negedge")), (d, checks)
+    # the shared checks toggle the shared notifier; no data check does
+    assert len(re.findall(r"\$recrem .* notifier \)", text)) == 4 and len(re.findall(r"\$width .* notifier \)", text)) == 4
+    assert "D0 &&& cond_sr , 0.1608 , -0.0682 , notifier0" in text and " , notifier )" not in \
+        "".join(ln for ln in text.splitlines() if "$setuphold" in ln)
+
+
+def test_two_bit_numbers_come_from_their_own_bit(two_vh, tmp_path):
+    lib = libedit.clone(liberty.Library(CASE2, CELL2))
+    libedit.scale_table(lib.timing("Q1", "CLK", "rising_edge"), "cell_rise", 1.5)
+    libedit.scale_table(lib.timing("D1", "CLK", "setup_falling"), "rise_constraint", 2.0)
+    bad = tmp_path / "q1.lib"
+    bad.write_text(libedit.dump(lib))
+    p = gen("--lib", str(bad), "--check", str(two_vh))
+    assert p.returncode == 1, p.stdout
+    diff = [ln for ln in p.stdout.splitlines() if ln.startswith("FAIL differs")]
+    assert len(diff) == 2 and "Q1 +: D1" in diff[0] and "posedge D1" in diff[1], p.stdout
+    out = tmp_path / f"{CELL2}.specify.vh"
+    assert gen("--lib", str(bad), "--out", str(out)).returncode == 0
+    text = out.read_text()
+    assert "( posedge CLK => ( Q1 +: D1 ) ) = ( 0.5561 , 0.4101 )" in text
+    assert "( posedge CLK => ( Q0 +: D0 ) ) = ( 0.3707 , 0.4101 )" in text
+    assert "posedge D1 &&& cond_sr , 0.3789 , -0.1684 , notifier1" in text
+    assert "posedge D0 &&& cond_sr , 0.1895 , -0.1684 , notifier0" in text
+
+
+@pytest.mark.parametrize("drop,word", [(("D1", "Q1"), "its schematic"), (("Q1",), "do not pair")])
+def test_liberty_bits_other_than_the_schematic_are_an_error(tmp_path, drop, word):
+    lib = libedit.clone(liberty.Library(CASE2, CELL2))
+    lib.cell.groups = [g for g in lib.cell.groups if not (g.name == "pin" and g.args[0] in drop)]
+    bad = tmp_path / "drop.lib"
+    bad.write_text(libedit.dump(lib))
+    out = tmp_path / "never.vh"
+    p = gen("--lib", str(bad), "--out", str(out))
+    assert p.returncode == 2 and word in p.stderr and not out.exists(), p.stderr
+
+
+def test_every_notifier_of_the_specify_is_a_reg_of_the_model(cell_vh):
+    """Icarus does not run timing checks (it warns and skips them), so a notifier name the model
+    lacks would pass unseen: every notifier the generated specify toggles is a reg of the model, one
+    a bit in a multi-bit cell."""
+    cell, mdl, inc = cell_vh
+    used = set(re.findall(r", (\w+) \) ;", (inc / f"{cell}.specify.vh").read_text()))
+    regs = set(re.findall(r"^\s*reg\s+([\w\s,]+);", open(mdl).read(), re.M))
+    declared = {n.strip() for r in regs for n in r.split(",")}
+    bits = pins(cell)["bits"]
+    want = {"notifier"} | ({f"notifier{d[1:]}" for d, _ in bits} if len(bits) > 1 else set())
+    assert used == want and used <= declared, (used, declared)
