@@ -12,6 +12,8 @@ max_capacitance fails the stored measurement, and a max_capacitance twice too la
 afresh, gives a transition far past max_transition. One swap is physically
 indistinguishable on this netlist (setup_falling D rise/fall, 4 ps apart) and must be reported so.
 Bad input (missing Liberty, netlist, arc; unknown corner) is an error that names it.
+Two bits: the same on a two-bit case (see below): every bit's entries, corrupted copies of every bit,
+the bits swapped; a netlist whose bits are not the Liberty's is an error.
 """
 import json
 import os
@@ -25,6 +27,7 @@ sys.path[:0] = [os.path.join(ROOT, "benches", "indep"), os.path.join(ROOT, "benc
                 os.path.join(ROOT, "tools")]
 import ardef_common as ac  # noqa: E402
 import corruptions  # noqa: E402
+import decks  # noqa: E402
 import indep  # noqa: E402
 import libedit  # noqa: E402
 import liberty  # noqa: E402
@@ -225,3 +228,105 @@ def test_a_library_of_several_cells_needs_the_cell_named(measured, tmp_path):
     assert p.returncode == 0 and f", {CELL})" in p.stdout, p.stdout + p.stderr
     p = cli("--lib", str(two), "--cell", CELL, "--measured", measured)
     assert p.returncode == 0, p.stdout + p.stderr
+
+
+# ---------------------------------------------------------------- two bits
+# The two-bit passing case: tests/cases/ardef_sc__case_indep2.lib (one run on the frozen netlist
+# NET2, whose bit 1 has 40 kohm on D1 and 3 fF on Q1, so the bits' numbers differ) passes a fresh
+# measurement; its corrupted copies (every entry of every bit x2 and x0.5, rise/fall and edge swaps
+# of each bit, the bits swapped) are caught, or are physically indistinguishable on this netlist.
+LIB2 = os.path.join(CASES, "ardef_sc__case_indep2.lib")
+CELL2 = liberty.cell_of(LIB2)
+NET2 = os.path.join(CASES, f"{CELL2}_indep_case.spice")
+RUN2 = os.path.join(ROOT, "build", "indep", "test_03_indep2")
+# bit 0 and bit 1 of this netlist: these swaps move a value by less than its tolerance (1 % for the
+# Q1 rising edge, 5.7 / 7.5 / 11 / 3 ps for the D setups and holds at the rising edge)
+INDISTINGUISHABLE2 = {"rise/fall swap Q1<-CLK rising_edge cell_rise<->cell_fall",
+                      "rise/fall swap D0<-CLK setup_rising rise_constraint<->fall_constraint",
+                      "rise/fall swap D0<-CLK hold_rising rise_constraint<->fall_constraint",
+                      "rise/fall swap D1<-CLK setup_rising rise_constraint<->fall_constraint",
+                      "rise/fall swap D1<-CLK hold_rising rise_constraint<->fall_constraint"}
+
+
+@pytest.fixture(scope="module")
+def measured2():
+    """One measuring run of the two-bit case on its frozen netlist at tt; its measured.json."""
+    p = cli("--lib", LIB2, "--corner", "tt_027C_1v80", "--netlist", NET2, "--run", RUN2)
+    assert p.returncode == 0 and "PASS: 0 of" in p.stdout, p.stdout + p.stderr
+    return os.path.join(RUN2, "measured.json")
+
+
+@pytest.fixture(scope="module")
+def verdicts2(measured2, tmp_path_factory):
+    """{corruption name: (verdict, failing keys)} of every standard corruption of the two-bit case."""
+    res = corruptions.run(LIB2, measured2, str(tmp_path_factory.mktemp("corrupt2")))
+    return {n: (v, f) for n, v, f in res}
+
+
+def test_every_bit_is_checked(measured2):
+    entries = indep.load_measured(measured2)[0]
+    keys = {e.key for e in entries}
+    for q in ("Q0", "Q1"):
+        for k in ("rising_edge cell_rise", "rising_edge cell_fall", "falling_edge cell_rise", "falling_edge cell_fall",
+                  "rising_edge rise_transition", "falling_edge fall_transition"):
+            assert f"{q}<-CLK {k}" in keys, (q, k)
+        assert {f"{q}<-SET_B preset cell_rise", f"{q}<-RESET_B clear cell_fall",
+                f"{q} max_transition at max_capacitance"} <= keys
+    for d in ("D0", "D1"):
+        for t in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
+            assert {f"{d}<-CLK {t} rise_constraint", f"{d}<-CLK {t} fall_constraint"} <= keys, (d, t)
+        assert f"{d} capacitance" in keys
+    assert not any(k.startswith(("Q<-", "D<-")) for k in keys)
+    assert {"CLK<-CLK min_pulse_width rise_constraint", "CLK capacitance", "CLK internal_power rise_power"} <= keys
+    assert any("&!D0&D1&" in k for k in keys)          # a leakage state whose bits hold different values
+
+
+def test_bits_of_the_frozen_netlist_differ(measured2):
+    data = {d["key"]: d["measured"] for d in json.load(open(measured2))["entries"]}
+    assert data["Q1<-CLK falling_edge cell_fall"] > 1.04 * data["Q0<-CLK falling_edge cell_fall"]
+    assert data["D1<-CLK setup_falling rise_constraint"] > data["D0<-CLK setup_falling rise_constraint"] + 0.03
+
+
+NAMES2 = [n for n, _ in corruptions.standard(liberty.Library(LIB2, CELL2), plan.plan(liberty.Library(LIB2, CELL2)))]
+
+
+def test_two_bit_corruption_list_covers_every_bit():
+    for want in ("x0.5 Q1<-CLK rising_edge cell_rise", "x2 Q0<-CLK falling_edge cell_fall",
+                 "x2 D1<-CLK hold_falling rise_constraint", "edge swap Q1 rising_edge<->falling_edge",
+                 "edge swap D1 setup_rising<->setup_falling", "setup-for-hold D1 setup_falling<->hold_falling",
+                 "x0.5 Q1 max_capacitance", "bit swap Q0<->Q1", "bit swap D0<->D1"):
+        assert want in NAMES2, want
+
+
+@pytest.mark.parametrize("name", NAMES2)
+def test_two_bit_corruption_is_caught(verdicts2, name):
+    verdict, failing = verdicts2[name]
+    if name in INDISTINGUISHABLE2:
+        assert verdict == "INDISTINGUISHABLE" and not failing
+    else:
+        assert verdict == "CAUGHT", (name, verdict, failing)
+
+
+def test_bits_of_the_netlist_must_be_the_libertys(tmp_path):
+    net = tmp_path / "onebit.spice"
+    net.write_text(open(NET).read().replace(f".subckt {CELL} ", f".subckt {CELL2} "))
+    p = cli("--lib", LIB2, "--corner", "tt_027C_1v80", "--netlist", str(net), "--run", str(tmp_path / "run"))
+    assert p.returncode == 2 and "data pins" in p.stderr and str(net) in p.stderr, p.stderr
+
+
+def test_data_probes_of_the_bits_share_an_instance():
+    lib = liberty.Library(LIB2, CELL2)
+    pins = spicerun.subckt_pins(NET2, CELL2)
+    probes, ramps = [], []
+    for e in plan.plan(lib):
+        if e.kind in ("constraint", "mpw"):
+            r = {"*": 1.6e-10, "CLK": 1.6e-10, e.ref["pin"]: 1.6e-10}
+            for pr in decks.probes_for(e, r, pins):
+                probes.append(pr)
+                ramps.append(r)
+    groups = decks.share(probes, ramps)
+    data = [g for g in groups if probes[g[0]].data]
+    assert len(data) == 8 and all(sorted(probes[k].data for k in g) == ["D0", "D1"] for g in data)
+    assert all(probes[k].key.replace("D0", "D1") == probes[g[1]].key for g in data for k in g[:1])
+    shared = [g for g in groups if not probes[g[0]].data]
+    assert all(len(g) == 1 and probes[g[0]].qs == ["Q0", "Q1"] for g in shared)     # every bit checked

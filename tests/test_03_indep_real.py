@@ -1,6 +1,7 @@
 """Level 3, gate 7 on the real views: the independent bench (benches/indep, its own decks, not
 the characterizer's code) re-measures one entry of every Liberty entry type of every cell of the
-list (cells/cells.tsv) in the committed library Liberty at each CI corner on the cell's R+C netlist,
+list (cells/cells.tsv), every bit of a multi-bit cell (its schematic's D<n>/Q<n>: ardef_common.cell_pins),
+in the committed library Liberty at each CI corner on the cell's R+C netlist,
 through the cell's gate target (`make indep-<cell>`, which records its pass); every entry is within
 its tolerance, the checked arc within max(5 %, 2 ps); Q's worst transition, measured at its
 max_capacitance and the largest input slew, is its max_transition within max(5 %, 2 ps); and every
@@ -34,14 +35,18 @@ def test_committed_liberty_passes_independent_check(cell):
         run = os.path.join(ROOT, "build", "indep", cell, corner)
         report = open(os.path.join(run, "report.txt")).read()
         assert f"PASS: 0 of" in report and f"({lib}, {cell})" in report, report[-3000:]
-        assert "PASS Q<-CLK rising_edge cell_rise" in report
-        assert "PASS Q max_transition at max_capacitance" in report
+        bits = ac.cell_pins(cell)["bits"]
+        for d, q in bits:
+            assert f"PASS {q}<-CLK rising_edge cell_rise" in report and f"PASS {q}<-CLK falling_edge cell_fall" in report
+            assert f"PASS {q} max_transition at max_capacitance" in report
+            assert f"PASS {d}<-CLK setup_falling rise_constraint" in report and f"PASS {d} capacitance" in report
         assert "[D=1]" in report and "[D=0]" in report          # the CLK pulse widths: both values
         c = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "indep", "corruptions.py"), "--lib", lib,
                             "--measured", os.path.join(run, "measured.json"), "--out", os.path.join(run, "corrupt")],
                            capture_output=True, text=True, timeout=600)
         assert c.returncode == 0 and " 0 missed" in c.stdout, c.stdout[-3000:] + c.stderr
-        assert "CAUGHT            x0.5 Q<-CLK rising_edge cell_rise  " in c.stdout  # a halved delay
-        for what in ("x2 Q max_transition at max_capacitance", "x0.5 Q max_transition at max_capacitance",
-                     "x2 Q max_capacitance", "x0.5 Q max_capacitance"):
-            assert f"CAUGHT            {what}  " in c.stdout, what
+        for _, q in bits:
+            assert f"CAUGHT            x0.5 {q}<-CLK rising_edge cell_rise  " in c.stdout  # a halved delay
+            for what in (f"x2 {q} max_transition at max_capacitance", f"x0.5 {q} max_transition at max_capacitance",
+                         f"x2 {q} max_capacitance", f"x0.5 {q} max_capacitance"):
+                assert f"CAUGHT            {what}  " in c.stdout, what
