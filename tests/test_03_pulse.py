@@ -182,3 +182,26 @@ def test_bad_input_is_named(tmp_path):
     p = bench("--cell", cell, "--corner", CI[0], env=dict(os.environ, PDK="nokit"))
     assert p.returncode == 2 and "nokit" in p.stderr
     assert not os.path.exists(tmp_path / "c" / "pulse.json")
+
+
+def test_decks_drive_and_read_every_bit_of_a_multi_bit_cell():
+    """Pin-aware decks (no ngspice): on the frozen two-bit netlist of tests/cases every data pin is
+    driven and every Q loaded and read; a width captures only when every Q took the new value."""
+    sys.path.insert(0, os.path.join(ROOT, "benches", "indep"))
+    import spicerun
+    net = os.path.join(ROOT, "tests", "cases", "ardef_sc__tgdetbb2_1_indep_case.spice")
+    cell = os.path.basename(net)[:-len("_indep_case.spice")]
+    pins = spicerun.subckt_pins(net, cell)
+    assert pins.bits == [("D0", "Q0"), ("D1", "Q1")]
+    s = pulse.settings()
+    w, _ = pulse.width_deck(cell, CI[0], net, pins, ["CKP"], s)
+    assert all(x in w for x in ("Vd_d0 d0_w 0", "Vd_d1 d1_w 0", "Cq_q0 q0_w 0", "Cq_q1 q1_w 0"))
+    grids = {0: [1e-10], 1: [1e-10]}
+    c, vdd = pulse.capture_deck(cell, CI[0], net, pins, s, pulse.clock_stimulus(1, s, 1.8), grids, "clock high")
+    for q in (0, 1):
+        for o in ("q0", "q1"):
+            assert f"meas tran q{q}_0_{o} FIND v({o}_{q}_0)" in c and f"Vd_{q}_0_d{o[1]} d{o[1]}_{q}_0 0" in c
+    log = "\n".join(f"s{q}_0_{o} = {q * vdd:g}\nq{q}_0_{o} = {(1 - q) * vdd:g}" for q in (0, 1) for o in ("q0", "q1"))
+    assert pulse.captured(log, grids, vdd, s, pins) == {0: [True], 1: [True]}
+    stuck = log.replace(f"q0_0_q1 = {vdd:g}", "q0_0_q1 = 0")          # bit 1 kept its value
+    assert pulse.captured(stuck, grids, vdd, s, pins) == {0: [False], 1: [True]}
