@@ -7,6 +7,8 @@
 #   make vcompare          each cell's model vs ngspice at $(CORNERS)  -> build/vcompare/<cell>/report.txt
 #   make indep             independent check of each cell in each corner's Liberty
 #                                                                -> build/indep/<cell>/<corner>/report.txt
+# Pin-aware: a multi-bit cell (pins D0/Q0, D1/Q1 ...) is specified, compared and re-measured on every
+# bit (bits from its Liberty's and netlist's pins, ardef_common.pin_roles); nothing here names a cell.
 # Each per-cell gate is a target of its own (verilog-check-<cell>, vcompare-<cell>, indep-<cell>) that
 # records its pass (gate_ok). BENCH_JOBS: ngspice processes of one indep run; by default the cores
 # split over the make job slots (-jN) that the cells can use.
