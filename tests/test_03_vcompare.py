@@ -212,7 +212,7 @@ def gate_record(gate, cell):
     return rec
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", ac.cells())
 def test_make_vcompare_on_the_extracted_cell(cell):
     """The gate itself: the cell's model with its committed specify vs ngspice on its R+C extraction."""
     rec = gate_record("vcompare", cell)
