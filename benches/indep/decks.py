@@ -10,8 +10,9 @@ Four kinds of deck, each one ngspice process with many instances of the cell:
 Times in the decks are seconds; every source is a linear ramp whose 20-80 % (Liberty slew
 thresholds) time equals the table transition.
 Pin-aware: `pins` (spicerun.subckt_pins) gives the cell's bits (D, Q); every bit is driven and
-measured in the same transient (a delay instance switches each bit at edges of its own, a shared
-check is passed only when every bit passes); the deck of a one-bit cell (pins D, Q) is as before.
+measured in the same transient (a delay instance switches every bit alike, data checks of different
+bits share an instance, a shared check passes only when every bit does); the deck of a one-bit cell
+(pins D, Q) is as before.
 """
 import math
 
@@ -110,13 +111,12 @@ def _sfx(pins, q):
 
 # ---------------------------------------------------------------- delay and energy decks
 DELAY_D = [1, 1, 0, 0, 0, 1, 1, 0]  # D at edges r f r f r f r f: Q rises at 1, falls at 3 (rising_edge), 6, 8 (falling)
-DELAY_D_ODD = [0, 1, 1, 0, 1, 1, 0, 0]  # odd bits: Q rises at 2, falls at 4 (falling_edge), rises 5, falls 7 (rising)
-# edge index (0-7) of each CLK->Q arc of a bit with DELAY_D (even bits) and DELAY_D_ODD (odd bits):
-# neighbouring bits switch at different edges, so a bench that mixes up two bits' outputs misses
-ARC_EDGE = ({("rising_edge", "cell_rise"): 0, ("rising_edge", "cell_fall"): 2,
-             ("falling_edge", "cell_rise"): 5, ("falling_edge", "cell_fall"): 7},
-            {("rising_edge", "cell_rise"): 4, ("rising_edge", "cell_fall"): 6,
-             ("falling_edge", "cell_rise"): 1, ("falling_edge", "cell_fall"): 3})
+# edge index (0-7) of each CLK->Q arc. Every bit of a multi-bit cell gets the same D and switches at
+# the same edges, as in use (one clock) and as the Liberty is characterized: on the R+C extraction of
+# ardef_sc__tgdetbb2_1 each bit switching alone (the other quiet) gave output transitions 5-6 % faster
+# than with both switching (delays within 1 %), the bits sharing the cell's supply rails.
+ARC_EDGE = {("rising_edge", "cell_rise"): 0, ("rising_edge", "cell_fall"): 2,
+            ("falling_edge", "cell_rise"): 5, ("falling_edge", "cell_fall"): 7}
 
 
 def _delay_data(edges, period, pattern):
@@ -131,21 +131,20 @@ def _delay_data(edges, period, pattern):
 
 def delay_instance(tag, pins, vdd, ramp, load, th, period):
     """Instance running 8 CLK edges, a set and a reset pulse, every bit switching Q at both CLK
-    edges (even and odd bits at different edges); returns (lines, meas lines, names) with
-    names[(Q pin, timing type, table)] = (meas name, scale)."""
+    edges (all bits alike); returns (lines, meas lines, names) with names[(Q pin, timing type,
+    table)] = (meas name, scale)."""
     t0 = 1.0e-9
     edges = [t0 + (k + 1) * period for k in range(8)]
     tp = edges[-1] + period
     sig = {"CLK": (0, [(t, (k + 1) % 2) for k, t in enumerate(edges)]),
            "SET_B": (1, [(tp, 0), (tp + period, 1)]),
            "RESET_B": (0, [(0.5e-9, 1), (tp + 2 * period, 0), (tp + 3 * period, 1)])}
-    for b, d in enumerate(pins.d):
-        sig[d] = (0, _delay_data(edges, period, DELAY_D_ODD if b % 2 else DELAY_D))
+    sig.update(data(pins, (0, _delay_data(edges, period, DELAY_D))))
     n = {"CLK": f"clk_{tag}", "SET_B": f"set_b_{tag}", "RESET_B": f"reset_b_{tag}"}
     meas, names = [], {}
-    for b, q in enumerate(pins.q):
+    for q in pins.q:
         arcs = [(ttype, table, "CLK", "RISE" if ttype == "rising_edge" else "FALL",
-                 "RISE" if table == "cell_rise" else "FALL", edges[ARC_EDGE[b % 2][(ttype, table)]])
+                 "RISE" if table == "cell_rise" else "FALL", edges[ARC_EDGE[(ttype, table)]])
                 for ttype, table in (("rising_edge", "cell_rise"), ("rising_edge", "cell_fall"),
                                      ("falling_edge", "cell_rise"), ("falling_edge", "cell_fall"))]
         arcs += [("preset", "cell_rise", "SET_B", "FALL", "RISE", tp),
