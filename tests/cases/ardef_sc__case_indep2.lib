@@ -132,11 +132,11 @@ library ("ardef_sc__case_indep") {
                 timing_type : "min_pulse_width" ;
                 rise_constraint ("mpw_1") {
                     index_1 (0.1) ;
-                    values (0.1486) ;
+                    values (0.1489) ;
                 }
                 fall_constraint ("mpw_1") {
                     index_1 (0.1) ;
-                    values (0.2983) ;
+                    values (0.2986) ;
                 }
             }
         }
@@ -263,7 +263,7 @@ library ("ardef_sc__case_indep") {
         pin ("Q0") {
             direction : "output" ;
             max_capacitance : 0.004 ;
-            max_transition : 0.05987 ;
+            max_transition : 0.0601 ;
             timing () {
                 related_pin : "CLK" ;
                 timing_type : "rising_edge" ;
@@ -271,22 +271,22 @@ library ("ardef_sc__case_indep") {
                 cell_rise ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.2256) ;
+                    values (0.223) ;
                 }
                 cell_fall ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.2387) ;
+                    values (0.2411) ;
                 }
                 rise_transition ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.07135) ;
+                    values (0.07153) ;
                 }
                 fall_transition ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.04767) ;
+                    values (0.04795) ;
                 }
             }
             timing () {
@@ -296,22 +296,22 @@ library ("ardef_sc__case_indep") {
                 cell_rise ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.2371) ;
+                    values (0.2449) ;
                 }
                 cell_fall ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.2751) ;
+                    values (0.274) ;
                 }
                 rise_transition ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.0719) ;
+                    values (0.07202) ;
                 }
                 fall_transition ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.04777) ;
+                    values (0.0479) ;
                 }
             }
             timing () {
@@ -338,7 +338,7 @@ library ("ardef_sc__case_indep") {
         pin ("Q1") {
             direction : "output" ;
             max_capacitance : 0.004 ;
-            max_transition : 0.09614 ;
+            max_transition : 0.09625 ;
             timing () {
                 related_pin : "CLK" ;
                 timing_type : "rising_edge" ;
@@ -346,22 +346,22 @@ library ("ardef_sc__case_indep") {
                 cell_rise ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.2523) ;
+                    values (0.2498) ;
                 }
                 cell_fall ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.2551) ;
+                    values (0.2574) ;
                 }
                 rise_transition ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.1079) ;
+                    values (0.108) ;
                 }
                 fall_transition ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.06151) ;
+                    values (0.06171) ;
                 }
             }
             timing () {
@@ -371,22 +371,22 @@ library ("ardef_sc__case_indep") {
                 cell_rise ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.2641) ;
+                    values (0.2719) ;
                 }
                 cell_fall ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.2914) ;
+                    values (0.2904) ;
                 }
                 rise_transition ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.1083) ;
+                    values (0.1085) ;
                 }
                 fall_transition ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.06149) ;
+                    values (0.06167) ;
                 }
             }
             timing () {
@@ -396,7 +396,7 @@ library ("ardef_sc__case_indep") {
                 cell_rise ("del_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.005) ;
-                    values (0.2281) ;
+                    values (0.228) ;
                 }
             }
             timing () {
@@ -419,7 +419,7 @@ library ("ardef_sc__case_indep") {
                 rise_constraint ("vio_1x1") {
                     index_1 (0.1) ;
                     index_2 (0.1) ;
-                    values (0.1078) ;
+                    values (0.1076) ;
                 }
             }
             timing () {
