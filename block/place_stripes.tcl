@@ -4,8 +4,11 @@
 # Each master's instances, in name order, take the supply nets' stripes in turn (VDD, VSS, VDD,
 # ...), so every master has a stack on its VPWR rail and on its VGND rails. A slot is a row of the
 # master's site, the cell centred on the stripe (snapped to the site grid), the whole stripe width
-# inside the cell, clear of every placed instance (taps); the nearest to the core centre wins.
-# The instances become FIRM: the placers leave them there.
+# inside the cell, clear of every placed instance; the nearest to the core centre wins.
+# Well taps (CLASS CORE WELLTAP) may move out of the way: a tap under the slot goes to the side of
+# the cell nearer to it, in its own row, onto free sites (the platform's checkerboard leaves
+# 13.34 um between the taps of a double-height row, less than a 31-site cell; Magic's latch-up
+# rules in block-drc check the moved taps). The instances become FIRM: the placers leave them there.
 set ::ardef_tool place_stripes
 source [file join [file dirname [info script]] odb_common.tcl]
 
@@ -31,8 +34,41 @@ proc slot_on {row stripe w h} {
   return [list $x $ry [expr {$x + $w}] [expr {$ry + $h}]]
 }
 
-# free slots of an instance's master under the stripes of one net, nearest the core centre first
-proc free_slots {block inst stripes net taken} {
+# true when a box overlaps any box of a list
+proc overlaps_any {b boxes} {
+  foreach t $boxes { if { [boxes_overlap $b $t] } { return 1 } }
+  return 0
+}
+
+# moves {{tap x} ...} that clear slot b of the taps (list of {inst box}), or "no" when one cannot move
+proc tap_moves {b taken taps core} {
+  lassign $b bx0 by0 bx1 by1
+  set moved {}; set moves {}
+  foreach t $taps {
+    lassign $t inst tb
+    if { ![boxes_overlap $b $tb] } { continue }
+    lassign $tb tx0 ty0 tx1 ty1
+    set tw [expr {$tx1 - $tx0}]
+    set others [concat $taken [list $b] $moved]
+    foreach u $taps { if { [lindex $u 0] ne $inst } { lappend others [lindex $u 1] } }
+    set ok 0
+    foreach nx [lsort -command [list nearer $tx0] [list [expr {$bx0 - $tw}] $bx1]] {
+      set nb [list $nx $ty0 [expr {$nx + $tw}] $ty1]
+      if { $nx < [$core xMin] || $nx + $tw > [$core xMax] || [overlaps_any $nb $others] } { continue }
+      lappend moves [list $inst $nx]; lappend moved $nb; set ok 1; break
+    }
+    if { !$ok } { return no }
+  }
+  return $moves
+}
+
+# lsort -command: order x positions by distance to x0
+proc nearer {x0 a b} {
+  return [expr {abs($a - $x0) < abs($b - $x0) ? -1 : (abs($a - $x0) > abs($b - $x0) ? 1 : 0)}]
+}
+
+# free slots {box tap-moves} of an instance's master under the stripes of one net, nearest the core centre first
+proc free_slots {block inst stripes net taken taps} {
   set m [$inst getMaster]
   set w [$m getWidth]; set h [$m getHeight]
   set core [$block getCoreArea]
@@ -43,16 +79,35 @@ proc free_slots {block inst stripes net taken} {
     foreach s $stripes {
       if { [lindex $s 0] ne $net } { continue }
       set b [slot_on $row $s $w $h]
-      if { $b eq {} } { continue }
-      set free 1
-      foreach t $taken { if { [boxes_overlap $b $t] } { set free 0; break } }
-      if { !$free } { continue }
+      if { $b eq {} || [overlaps_any $b $taken] } { continue }
+      set moves [tap_moves $b $taken $taps $core]
+      if { $moves eq "no" } { continue }
       lassign $b x0 y0 x1 y1
       set d [expr {hypot(($x0 + $x1) / 2.0 - $cx, ($y0 + $y1) / 2.0 - $cy)}]
-      lappend out [list $d $y0 $x0 $b]
+      lappend out [list $d $y0 $x0 [list $b $moves]]
     }
   }
   return [lmap s [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $out]]] {lindex $s 3}]
+}
+
+# move taps ({inst x} ...) along their rows (their placement status, LOCKED, kept); returns the taps list {inst box} updated
+proc apply_tap_moves {moves taps} {
+  foreach mv $moves {
+    lassign $mv inst nx
+    lassign [$inst getLocation] ox oy
+    set status [$inst getPlacementStatus]
+    $inst setPlacementStatus PLACED
+    $inst setLocation $nx $oy
+    $inst setPlacementStatus $status
+    set u [[ord::get_db_block] getDbUnitsPerMicron]
+    puts "$::ardef_tool: tap [$inst getName] moved from x [expr {double($ox) / $u}] to [expr {double($nx) / $u}] um"
+    set out {}
+    foreach t $taps {
+      if { [lindex $t 0] eq $inst } { lappend out [list $inst [inst_box $inst]] } else { lappend out $t }
+    }
+    set taps $out
+  }
+  return $taps
 }
 
 # place and fix every instance of ours under a stripe; errors name what could not be placed
@@ -64,9 +119,14 @@ proc ardef_place_under_stripes {} {
   set ours [our_insts $block $pattern]
   if { [llength $ours] == 0 } { error "$::ardef_tool: no instance of a master matching '$pattern'" }
   if { [llength $nets] == 0 } { error "$::ardef_tool: no stripe on $::env(ARDEF_STRIPE_LAYER)" }
-  set taken {}
+  set taken {}; set taps {}
   foreach inst [$block getInsts] {
-    if { [$inst isPlaced] && [lsearch -exact $ours $inst] < 0 } { lappend taken [inst_box $inst] }
+    if { ![$inst isPlaced] || [lsearch -exact $ours $inst] >= 0 } { continue }
+    if { [[$inst getMaster] getType] eq "CORE_WELLTAP" } {
+      lappend taps [list $inst [inst_box $inst]]
+    } else {
+      lappend taken [inst_box $inst]
+    }
   }
   set k 0; set last ""
   foreach inst $ours {
@@ -74,11 +134,13 @@ proc ardef_place_under_stripes {} {
     if { $m ne $last } { set k 0; set last $m }
     set net [lindex $nets [expr {$k % [llength $nets]}]]
     incr k
-    set slots [free_slots $block $inst $stripes $net $taken]
+    set slots [free_slots $block $inst $stripes $net $taken $taps]
     if { [llength $slots] == 0 } {
       error "$::ardef_tool: no free slot under a $net stripe for [$inst getName] ($m)"
     }
-    lassign [lindex $slots 0] x y
+    lassign [lindex $slots 0] slot moves
+    set taps [apply_tap_moves $moves $taps]
+    lassign $slot x y
     $inst setOrient R0
     $inst setLocation $x $y
     $inst setPlacementStatus FIRM

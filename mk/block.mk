@@ -48,9 +48,11 @@ BLOCK_VIEWS    = $(ARDEF_CELL_LEFS) $(ARDEF_CELL_GDS) $(ARDEF_CELL_SPICE) $(BLOC
 BLOCK_SRC      = $(addprefix $(TOP)/block/,config.mk constraint.sdc pdn_rows.tcl \
                    pdn_rows_remove.tcl pdn_post.tcl pdn.tcl \
                    place_stripes.tcl odb_common.tcl) $(TOP)/tech/ardef_sc__sites.lef
+# the flow's Makefile runs its steps one at a time (-j1: under the caller's -jN its side-effect
+# targets race, 'No rule to make target 2_1_floorplan.sdc'); NUM_CORES sets the tools' threads
 # run-folder environment of every tool: temp files stay in the run, abc needs TERM
 BLOCK_ENV      = TMPDIR=$(BLOCK_RUN)/tmp XDG_RUNTIME_DIR=$(BLOCK_RUN)/tmp TERM=$${TERM:-xterm}
-BLOCK_ORFS     = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(TOP)/block/config.mk \
+BLOCK_ORFS     = $(MAKE) -j1 --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(TOP)/block/config.mk \
                    WORK_HOME=$(BLOCK_RUN) FLOW_VARIANT=base NUM_CORES=$(NUM_CORES) ARDEF_TOP=$(TOP) \
                    ARDEF_BLOCK_SRC=$(BLOCK_SRCDIR) ARDEF_CELL_LEFS='$(ARDEF_CELL_LEFS)' \
                    ARDEF_CELL_GDS='$(ARDEF_CELL_GDS)' ARDEF_LIB_CELLS='$(KNOWN_CELLS)' \
