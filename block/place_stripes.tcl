@@ -3,13 +3,19 @@
 # stacks land on its rails inside it. Sourced by the POST_PDN hook (block/pdn_post.tcl).
 # Each master's instances, in name order, take the supply nets' stripes in turn (VDD, VSS, VDD,
 # ...), so every master has a stack on its VPWR rail and on its VGND rails. A slot is a row of the
-# master's site, the cell centred on the stripe (snapped to the site grid), the whole stripe width
-# inside the cell, clear of every placed instance; the nearest to the core centre wins.
+# master's site, the whole stripe width inside the cell, the stripe kept clear of the master's pins
+# near the stack's rails where the cell allows (else the cell centred on it, snapped to the site
+# grid: a 14.26 um cell centred crowded its CLK, Q1, SET_B pins and left 19 route violations),
+# clear of every placed instance; the nearest to the core centre wins.
 # Well taps (CLASS CORE WELLTAP) may move out of the way: a tap under the slot goes to the side of
 # the cell nearer to it, in its own row, onto free sites (the platform's checkerboard leaves
 # 13.34 um between the taps of a double-height row, less than a 31-site cell; Magic's latch-up
 # rules in block-drc check the moved taps). The instances become FIRM: the placers leave them there.
 set ::ardef_tool place_stripes
+# pins within this distance (um) of the rails a stack lands on count; a stripe this far (um) from
+# all of them is clear enough (the stack's met2 pad is 1.54 um wide on a 1.6 um stripe)
+set ::ardef_pin_band_um 1.0
+set ::ardef_pin_gap_um 0.5
 source [file join [file dirname [info script]] odb_common.tcl]
 
 # rows of a site: list of {x0 y0 x1 site_width}
@@ -24,13 +30,58 @@ proc site_rows {block site} {
   return $out
 }
 
-# the box {x0 y0 x1 y1} of a w x h cell on a row centred on a stripe, or {} if the stripe does not fit
-proc slot_on {row stripe w h} {
+# x ranges {x0 x1} (master frame) of the master's signal pin shapes on routing layers within
+# band (dbu) of its rails of a supply type (POWER or GROUND): what a stack on those rails crowds
+proc pins_near_rails {m type band} {
+  set rails {}; set pins {}
+  foreach mt [$m getMTerms] {
+    set t [$mt getSigType]
+    foreach mp [$mt getMPins] {
+      foreach g [$mp getGeometry] {
+        set l [$g getTechLayer]
+        if { $l eq "NULL" || [$l getType] ne "ROUTING" } { continue }
+        set box [list [$g xMin] [$g yMin] [$g xMax] [$g yMax]]
+        if { $t eq $type && [$g xMax] - [$g xMin] >= [$m getWidth] } { lappend rails $box }
+        if { $t ni {POWER GROUND} } { lappend pins $box }
+      }
+    }
+  }
+  set out {}
+  foreach p $pins {
+    foreach r $rails {
+      if { [lindex $p 3] > [lindex $r 1] - $band && [lindex $p 1] < [lindex $r 3] + $band } {
+        lappend out [list [lindex $p 0] [lindex $p 2]]; break
+      }
+    }
+  }
+  return $out
+}
+
+# x gap (dbu) from [s0, s1] to the nearest range of xs, at most cap
+proc pin_gap {s0 s1 xs cap} {
+  set g $cap
+  foreach r $xs { set g [expr {min($g, max([lindex $r 0] - $s1, $s0 - [lindex $r 1], 0))}] }
+  return $g
+}
+
+# the box {x0 y0 x1 y1} of a w x h cell on a row with the whole stripe inside it, or {} if none:
+# of the site positions, the one whose stripe keeps the largest gap (up to cap) to the pins of xs
+# (pins_near_rails), then the one nearest to centred on the stripe
+proc slot_on {row stripe w h xs cap} {
   lassign $row rx0 ry rx1 sw
   lassign $stripe net sx0 sy0 sx1 sy1
   if { $sy0 > $ry || $sy1 < $ry + $h } { return {} }
-  set x [expr {$rx0 + round(($sx0 + $sx1 - $w - 2 * $rx0) / (2.0 * $sw)) * $sw}]
-  if { $x < $rx0 || $x + $w > $rx1 || $sx0 < $x || $sx1 > $x + $w } { return {} }
+  set xc [expr {$rx0 + round(($sx0 + $sx1 - $w - 2 * $rx0) / (2.0 * $sw)) * $sw}]
+  set best {}
+  for {set k [expr {int(ceil(double($sx1 - $w - $rx0) / $sw))}]} {$rx0 + $k * $sw <= $sx0} {incr k} {
+    set x [expr {$rx0 + $k * $sw}]
+    if { $x < $rx0 || $x + $w > $rx1 } { continue }
+    set key [list [expr {-[pin_gap [expr {$sx0 - $x}] [expr {$sx1 - $x}] $xs $cap]}] [expr {abs($x - $xc)}] $x]
+    if { $best eq {} || [lindex $key 0] < [lindex $best 0] ||
+         ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] < [lindex $best 1]) } { set best $key }
+  }
+  if { $best eq {} } { return {} }
+  set x [lindex $best 2]
   return [list $x $ry [expr {$x + $w}] [expr {$ry + $h}]]
 }
 
@@ -74,11 +125,15 @@ proc free_slots {block inst stripes net taken taps} {
   set core [$block getCoreArea]
   set cx [expr {([$core xMin] + [$core xMax]) / 2.0}]
   set cy [expr {([$core yMin] + [$core yMax]) / 2.0}]
+  set u [$block getDbUnitsPerMicron]
+  set type [[$block findNet $net] getSigType]
+  set xs [pins_near_rails $m $type [expr {round($::ardef_pin_band_um * $u)}]]
+  set cap [expr {round($::ardef_pin_gap_um * $u)}]
   set out {}
   foreach row [site_rows $block [[$m getSite] getName]] {
     foreach s $stripes {
       if { [lindex $s 0] ne $net } { continue }
-      set b [slot_on $row $s $w $h]
+      set b [slot_on $row $s $w $h $xs $cap]
       if { $b eq {} || [overlaps_any $b $taken] } { continue }
       set moves [tap_moves $b $taken $taps $core]
       if { $moves eq "no" } { continue }
