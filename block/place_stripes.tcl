@@ -7,8 +7,8 @@
 # near the stack's rails where the cell allows (else the cell centred on it, snapped to the site
 # grid: a 14.26 um cell centred crowded its CLK, Q1, SET_B pins and left 19 route violations),
 # clear of every placed instance; the nearest to the core centre wins.
-# Well taps (CLASS CORE WELLTAP) may move out of the way: a tap under the slot goes to the side of
-# the cell nearer to it, in its own row, onto free sites (the platform's checkerboard leaves
+# Well taps (CLASS CORE WELLTAP) may move out of the way: a tap under the slot goes beside the
+# cell, in its own row, onto free sites, on the side that keeps its wells' taps closest (tap_moves) (the platform's checkerboard leaves
 # 13.34 um between the taps of a double-height row, less than a 31-site cell; Magic's latch-up
 # rules in block-drc check the moved taps). The instances become FIRM: the placers leave them there.
 set ::ardef_tool place_stripes
@@ -91,31 +91,55 @@ proc overlaps_any {b boxes} {
   return 0
 }
 
-# moves {{tap x} ...} that clear slot b of the taps (list of {inst box}), or "no" when one cannot move
+# the farthest x distance (dbu) from a point of the core's width to a tap among boxes (taps of one
+# row and the rows above and below it, which share its wells): what Magic's LU.2/LU.3 measure
+proc tap_reach {boxes core} {
+  set xs [lsort -integer -index 0 [lmap t $boxes {list [lindex $t 0] [lindex $t 2]}]]
+  if { [llength $xs] == 0 } { return [expr {[$core xMax] - [$core xMin]}] }
+  set far [expr {[lindex $xs 0 0] - [$core xMin]}]
+  set end [lindex $xs 0 1]
+  foreach r [lrange $xs 1 end] {
+    set far [expr {max($far, ([lindex $r 0] - $end) / 2)}]
+    set end [expr {max($end, [lindex $r 1])}]
+  }
+  return [expr {max($far, [$core xMax] - $end)}]
+}
+
+# moves {{tap x} ...} that clear slot b of the taps (list of {inst box}), or "no" when one cannot
+# move: each tap goes beside the cell, to the side that leaves its wells' taps the shorter reach
+# (tap_reach over its row and the rows above and below), then the nearer side
 proc tap_moves {b taken taps core} {
   lassign $b bx0 by0 bx1 by1
-  set moved {}; set moves {}
+  set moves {}
+  set cur {}
+  foreach t $taps { dict set cur [lindex $t 0] [lindex $t 1] }
   foreach t $taps {
     lassign $t inst tb
     if { ![boxes_overlap $b $tb] } { continue }
     lassign $tb tx0 ty0 tx1 ty1
-    set tw [expr {$tx1 - $tx0}]
-    set others [concat $taken [list $b] $moved]
-    foreach u $taps { if { [lindex $u 0] ne $inst } { lappend others [lindex $u 1] } }
-    set ok 0
-    foreach nx [lsort -command [list nearer $tx0] [list [expr {$bx0 - $tw}] $bx1]] {
+    set tw [expr {$tx1 - $tx0}]; set th [expr {$ty1 - $ty0}]
+    set best {}
+    foreach nx [list [expr {$bx0 - $tw}] $bx1] {
       set nb [list $nx $ty0 [expr {$nx + $tw}] $ty1]
-      if { $nx < [$core xMin] || $nx + $tw > [$core xMax] || [overlaps_any $nb $others] } { continue }
-      lappend moves [list $inst $nx]; lappend moved $nb; set ok 1; break
+      if { $nx < [$core xMin] || $nx + $tw > [$core xMax] } { continue }
+      set others [concat $taken [list $b]]
+      set wells [list $nb]
+      dict for {i ib} $cur {
+        if { $i eq $inst } { continue }
+        lappend others $ib
+        if { abs([lindex $ib 1] - $ty0) <= $th } { lappend wells $ib }
+      }
+      if { [overlaps_any $nb $others] } { continue }
+      set key [list [tap_reach $wells $core] [expr {abs($nx - $tx0)}] $nx]
+      if { $best eq {} || [lindex $key 0] < [lindex $best 0] ||
+           ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] < [lindex $best 1]) } { set best $key }
     }
-    if { !$ok } { return no }
+    if { $best eq {} } { return no }
+    set nx [lindex $best 2]
+    lappend moves [list $inst $nx]
+    dict set cur $inst [list $nx $ty0 [expr {$nx + $tw}] $ty1]
   }
   return $moves
-}
-
-# lsort -command: order x positions by distance to x0
-proc nearer {x0 a b} {
-  return [expr {abs($a - $x0) < abs($b - $x0) ? -1 : (abs($a - $x0) > abs($b - $x0) ? 1 : 0)}]
 }
 
 # free slots {box tap-moves} of an instance's master under the stripes of one net, nearest the core centre first
