@@ -64,7 +64,15 @@ the shapes merge), so the block proves each of our cells under a stack: VDD stri
 middle VPWR rail) and VSS stripes (stacks on both VGND rails) in turn for each master. At the
 platform's met4 offset (13.57 um) the tap cells sit under the stripes in this floorplan and no
 double-height cell can hold a whole stack; the offset moves by half the VDD-VSS stripe distance
-(to 20.355 um), the rest of the grid is the platform's. `block-damage-lvs` swaps in, for each
+(to 20.355 um), the rest of the grid is the platform's.
+Where a cell of ours goes under a stripe (`block/place_stripes.tcl`): on a row of its site with the
+whole stripe inside it, the stripe kept up to 0.5 um clear of the cell's signal pins within 1 um of
+the rails the stack lands on (else centred; centred on the VDD stripe, ardef_sc__tgdetbb2_1's CLK,
+Q1 and SET_B pins next to the stack left 19 route violations). The platform's tap checkerboard leaves
+13.34 um between the taps of a double-height row, less than a 31-site cell (14.26 um): a tap under
+the slot moves beside the cell in its own row, to the side that keeps the taps of its wells closest
+(to the other side, 42 LU.2/LU.3 in Magic); block-drc checks the result. The core is 90 sites wide
+so that the widest cell fits on the VDD stripe (block/gen_block.tsv). `block-damage-lvs` swaps in, for each
 cell of the block in turn, a copy of it with met2 straps across its middle rail where the stacks
 land (`checks/damage_straps.py`, which finds the interior rail and internal met1 of any cell): the
 copy alone matches its schematic, block LVS on it must fail.
