@@ -138,7 +138,8 @@ proc fault_onenet {block} {
   if { $n == 0 } { error "rails_fault: no cell of ours under a $first stripe" }
 }
 
-# one instance of our first master less: swapped to our second master, or deleted
+# one instance of our first master less: swapped to the first other master of ours that it can
+# take (same pins: a two-bit cell cannot stand in for a one-bit one), or deleted when none can
 proc fault_fewer {block} {
   set insts [our_insts $block [env_or_die ARDEF_MASTERS]]
   set masters [lsort -unique [lmap i $insts {[$i getMaster] getName}]]
@@ -147,14 +148,16 @@ proc fault_fewer {block} {
   set mine {}
   foreach i $insts { if { [[$i getMaster] getName] eq $first } { lappend mine $i } }
   set inst [lindex $mine end]
-  if { [llength $masters] > 1 } {
-    set other [[ord::get_db] findMaster [lindex $masters 1]]
-    if { ![$inst swapMaster $other] } { error "rails_fault: [$inst getName] cannot take master [$other getName]" }
-    puts "rails_fault: [$inst getName] is now an instance of [$other getName] (was $first)"
-  } else {
-    puts "rails_fault: deleted [$inst getName] ($first)"
-    odb::dbInst_destroy $inst
+  foreach name [lrange $masters 1 end] {
+    set other [[ord::get_db] findMaster $name]
+    if { [$inst swapMaster $other] } {
+      puts "rails_fault: [$inst getName] is now an instance of $name (was $first)"
+      return
+    }
+    puts "rails_fault: [$inst getName] cannot take master $name"
   }
+  puts "rails_fault: deleted [$inst getName] ($first)"
+  odb::dbInst_destroy $inst
 }
 
 read_db $::env(ARDEF_ODB)

@@ -148,13 +148,14 @@ def test_simulation_catches_crossed_data_pins(tmp_path):
 
 
 def test_floorplan_of_the_committed_cell_is_todays(tmp_path):
-    # one cell of 7.36 x 5.44 four times: the die of the block before it was generated (7 double-height rows)
+    # one cell of 7.36 x 5.44 four times: 7 double-height rows (the least), the core 90 sites wide
+    # (the width that holds a 31-site cell on the VDD stripe; it was 84 sites, die 49.68 um)
     s = gb.read_settings(os.path.join(TOP, "block", "gen_block.tsv"))
     site = gb.lef_size(os.path.join(TOP, "tech", "ardef_sc__sites.lef"), "ardef_sc_dbl")
     cells = [("c", {"bits": [("D", "Q")]}, 7.36 * 5.44)]
     die, core, rows = gb.floorplan(cells, 4, 4, s, site)
-    assert rows == 7 and [gb.num(x) for x in die] == ["0", "0", "49.68", "48.96"]
-    assert [gb.num(x) for x in core] == ["5.52", "5.44", "44.16", "43.52"]
+    assert rows == 7 and [gb.num(x) for x in die] == ["0", "0", "52.44", "48.96"]
+    assert [gb.num(x) for x in core] == ["5.52", "5.44", "46.92", "43.52"]
 
 
 @pytest.mark.parametrize("ncells,mincells", [(1, 4), (2, 4), (3, 4), (2, 8), (6, 4)])

@@ -13,10 +13,12 @@ whatever the width (a binary counter's carry grows with it: at 16 bits it missed
 DONT_USE for synthesis (every cell of the library). ORFS platform sky130hd.
 
 Floorplan (generated too, `<run>/src/ardef_blk.mk`, settings `gen_block.tsv`): the core keeps its
-width (38.64 um: one met4 stripe of each supply net over it) and grows in double-height rows of
+width (41.4 um: one met4 stripe of each supply net over it, room for a 31-site cell on each) and grows in double-height rows of
 `ardef_sc_dbl` (at least 7) until every instance has a slot under a stripe of its net and our
-cells plus 45 um2 of kit cells a bit fill at most 35 % of it. One cell (4 bits): die 49.68 x 48.96
-um, 7 rows (as before the generator); two cells: 49.68 x 65.28 um, 10 rows.
+cells plus 45 um2 of kit cells a bit fill at most 35 % of it. One cell (4 bits): die 52.44 x 48.96
+um, 7 rows; two single-bit cells: 52.44 x 59.84 um, 9 rows; today's three cells (16 bits): 52.44 x
+108.8 um, 18 rows. (With a 38.64 um core the die was 49.68 um wide: too narrow for the two-bit cell
+on the VDD stripe.)
 
 Margins of the flow's repair (it reads the tt Liberty only; sign-off checks ss too):
 `CAP_MARGIN` (generated) brings each max_capacitance of our cells' pins at tt under the lowest at
