@@ -154,7 +154,7 @@ block-lvs: $(BLOCK_RUN)/block.done
 	$(call block_ok,block-lvs)
 
 # straps where the stacks land in one cell ($1): the stripes' x range in cell coordinates (R0), all
-# its covered instances together (each is centred on its stripe)
+# its covered instances together (each has the whole stripe inside it, not always centred: block/place_stripes.tcl)
 BLOCK_DMG_WINDOW = awk -v cell=$(1) '/^dbu_per_um / { u = $$2 } \
   /^COVERED/ && $$3 == cell { s = $$0; sub(/.*stripe \{/, "", s); split(s, a, /[ }]/); \
   b = $$0; sub(/.*box \{/, "", b); split(b, c, /[ }]/); x0 = (a[1] - c[1]) / u; x1 = (a[3] - c[1]) / u; \
