@@ -1,8 +1,19 @@
 #!/bin/bash
-# netgen LVS of an extracted netlist against a hand-written schematic with the kit's set-up.
-# Passes only if netgen says "Circuits match uniquely" and no pin fails to match.
+# netgen LVS of an extracted netlist against the cell's reference schematic with the kit's set-up.
+# Passes only if netgen says "Circuits match uniquely", no pin fails to match, and the two .subckt
+# lines list the same ports in the same order: netgen pairs pins by name, but every bench, the R+C
+# extraction and every positional instance bind to the order.
 # usage: checks/lvs.sh LAYOUT.spice SCHEMATIC.spice CELL RUNDIR
 set -u
+
+# the ports of CELL's .subckt line in FILE, in order (continuation lines joined), one line
+ports_of() {
+  awk -v cell="$2" 'BEGIN { IGNORECASE = 1 }
+    on && /^\+/ { sub(/^\+/, ""); printf " %s", $0; next }
+    on { exit }
+    tolower($1) == ".subckt" && $2 == cell { on = 1; for (i = 3; i <= NF; i++) printf " %s", $i }' "$1" | xargs
+}
+
 lay=$1; sch=$2; cell=$3; run=$4
 : "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
 [ "$PDK" = "sky130A" ] || { echo "error: nokit: kit '$PDK' is not known to ARDEF (known: sky130A)" >&2; exit 2; }
@@ -12,6 +23,11 @@ mkdir -p "$run"; rm -f "$run/report.txt"
 (cd "$run" && netgen -batch lvs "$lay $cell" "$sch $cell" \
    "$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl" report.txt >netgen.log 2>&1)
 rep=$run/report.txt
+pl=$(ports_of "$lay" "$cell"); ps=$(ports_of "$sch" "$cell")
+if [ -z "$pl" ] || [ "$pl" != "$ps" ]; then
+  echo "LVS $cell: FAIL: port order of the .subckt lines differs: layout '$pl', schematic '$ps'" >&2
+  exit 1
+fi
 if [ -f "$rep" ] && grep -q "Circuits match uniquely" "$rep" && ! grep -qi "failed pin matching\|pin lists are not equivalent\|mismatch\|property errors" "$rep"; then
   echo "LVS $cell: circuits match uniquely"
   exit 0

@@ -1,7 +1,8 @@
 """Level 3: every cell of the list is rebuilt from its Tcl source, matches its hand-written schematic
 in netgen LVS, and every damaged copy for the LVS gate (each kind of its damage table: a removed
 only contact, an inner node cut, two inputs swapped), its planted-fault copy and a schematic with one
-transistor width changed fail LVS. The make targets run here record the gates build, extract, lvs,
+transistor's W or L just past the kit's netgen tolerance, or two of its ports swapped in the .subckt
+line, fail LVS (just within the tolerance passes). The make targets run here record the gates build, extract, lvs,
 fault and damage-lvs of each cell."""
 import hashlib
 import glob
@@ -69,33 +70,87 @@ def test_lvs_checker_rejects_the_planted_fault_copy(cell, tmp_path):
     assert r.returncode == 1, r.stdout + r.stderr
 
 
-def widened(sch):
-    """The schematic text with the first transistor's width grown by 0.1 um, and that device's name."""
-    m = re.search(r"^(X\S+) (.*sky130_fd_pr__\S+ .*\bw=)([\d.]+)", sch, re.M)
-    assert m, "no transistor with w= in the schematic"
-    w = float(m.group(3))
-    return sch[:m.start(3)] + f"{w + 0.1:g}" + sch[m.end(3):], m.group(1)
+def kit_tolerance(device, prop):
+    """Relative tolerance of a device property in the kit's netgen set-up (its `tolerance {w x} {l y}`
+    line in the block of `lappend devices` that names the device)."""
+    text = open(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                             "libs.tech", "netgen", f"{os.environ.get('PDK', 'sky130A')}_setup.tcl")).read()
+    for block in text.split("set devices {}")[1:]:
+        if re.search(rf"^lappend devices {re.escape(device)}$", block, re.M):
+            return float(re.search(rf"tolerance .*\{{{prop} ([\d.]+)\}}", block).group(1))
+    raise AssertionError(f"{device} not in the kit's netgen set-up")
+
+
+def first_device(sch, model):
+    """(match of w=, match of l=) of the first transistor of a model in a schematic text."""
+    line = re.search(rf"^X\S+ .*\b{model} .*$", sch, re.M)
+    assert line, f"no {model} in the schematic"
+    return [re.compile(rf"\b{k}=([\d.]+)").search(sch, line.start(), line.end()) for k in ("w", "l")]
+
+
+def scaled(sch, m, factor):
+    """The schematic text with one property value (a match of first_device) times factor."""
+    return sch[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + sch[m.end(1):]
+
+
+def lvs_rc(cell, lay, text, run):
+    """Exit code of the LVS gate's script on a schematic text written into run."""
+    os.makedirs(run, exist_ok=True)
+    p = os.path.join(run, f"{cell}.spice")
+    open(p, "w").write(text)
+    return subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), lay, p, cell, os.path.join(run, "lvs")],
+                          capture_output=True, text=True).returncode
+
+
+MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_lvs_checker_rejects_a_width_error(cell, tmp_path):
-    """A schematic with one transistor width changed must not pass (property error)."""
-    sch = open(os.path.join(ROOT, "cells", cell, f"{cell}.spice")).read()
-    bad, dev = widened(sch)
-    assert bad != sch
-    p = tmp_path / "bad.spice"
-    p.write_text(bad)
+def test_lvs_checker_judges_w_and_l_at_the_kit_tolerance(cell, tmp_path):
+    """W or L of the first nfet and the first pfet 1.5 x the kit's netgen tolerance off fails LVS (a
+    property error); 0.5 x it off passes, as does the schematic as it is."""
     rc, out = make(f"extract-{cell}")
     assert rc == 0, out
     lay = os.path.join(built(cell), "extract", f"{cell}_lvs.spice")
-    r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), lay, str(p), cell, str(tmp_path / "lvs")],
-                       capture_output=True, text=True)
-    assert r.returncode == 1, f"{dev} widened: " + r.stdout + r.stderr
-    good = tmp_path / "good.spice"
-    good.write_text(sch)
-    r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), lay, str(good), cell, str(tmp_path / "lvs_good")],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
+    sch = open(os.path.join(ROOT, "cells", cell, f"{cell}.spice")).read()
+    assert lvs_rc(cell, lay, sch, tmp_path / "as_is") == 0
+    for model in MODELS:
+        for prop, m in zip(("w", "l"), first_device(sch, model)):
+            tol = kit_tolerance(model, prop)
+            for side, k, want in (("past", 1.5, 1), ("in", 0.5, 0)):
+                for sign in (1, -1):
+                    run = tmp_path / f"{model[14:]}_{prop}_{side}_{sign}"
+                    got = lvs_rc(cell, lay, scaled(sch, m, 1 + sign * k * tol), run)
+                    assert got == want, f"{cell} {model} {prop} x{1 + sign * k * tol:g}: LVS exit {got}, want {want}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_checker_rejects_swapped_ports(cell, tmp_path):
+    """Each two neighbouring ports of the schematic's .subckt line swapped (nothing else changed) fail
+    LVS: netgen pairs pins by name, the gate also compares the order."""
+    rc, out = make(f"extract-{cell}")
+    assert rc == 0, out
+    lay = os.path.join(built(cell), "extract", f"{cell}_lvs.spice")
+    sch = open(os.path.join(ROOT, "cells", cell, f"{cell}.spice")).read()
+    m = re.search(rf"^(\.subckt\s+{cell}\s+)(.*)$", sch, re.M | re.I)
+    ports = m.group(2).split()
+    assert len(ports) == len(ac.cell_pins(cell)["pins"])
+    for i in range(len(ports) - 1):
+        p = list(ports)
+        p[i], p[i + 1] = p[i + 1], p[i]
+        text = sch[:m.start(2)] + " ".join(p) + sch[m.end(2):]
+        assert lvs_rc(cell, lay, text, tmp_path / f"swap{i}") == 1, f"{cell}: ports {p[i + 1]} and {p[i]} swapped pass LVS"
+
+
+def test_lvs_ports_case_of_the_fixtures():
+    """The shared case c-lvs-ports (tests/fixtures/c-lvs-ports/run.sh, copied unchanged): on every cell,
+    the swapped ports and a width 1.5 % off fail, 0.5 % off and the schematic as it is pass."""
+    rc, out = make("extract")
+    assert rc == 0, out
+    p = subprocess.run(["bash", os.path.join(ROOT, "tests", "fixtures", "c-lvs-ports", "run.sh"), ROOT],
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0 and p.stdout.rstrip().endswith("c-lvs-ports: 0 wrong"), p.stdout + p.stderr
+    assert p.stdout.count(": ok") == 4 * len(CELLS), p.stdout
 
 
 @pytest.mark.parametrize("cell", CELLS)
