@@ -298,6 +298,11 @@ class Probe:
         self.key, self.sig, self.te, self.expect = key, sig, te, expect
         self.lo, self.hi, self.tend, self.ref, self.hold10 = lo, hi, tend, ref, hold10
         self.qs, self.data = list(qs), data
+        self.far, self.res = hi, RESOLUTION      # the reference offset; the bracket width to stop at
+
+    def narrow(self, lo, hi, res):
+        """Bisect only in [lo, hi] down to res; the reference delay stays at the far offset."""
+        self.lo, self.hi, self.res = lo, hi, res
 
 
 INIT = 0.3e-9    # set/reset pulse that fixes the starting state ends here
@@ -491,12 +496,14 @@ def _group_sig(probes, g):
 
 def bisect_deck(head, pins, vdd, probes, ramps, load):
     """Bisection deck text for a list of probes (ramps[k]: full ramp of probe k); probes of different
-    bits share an instance where they can (share())."""
+    bits share an instance where they can (share()). A probe whose bracket was narrowed (Probe.narrow)
+    takes its reference delay in a first run at its far offset, then runs its upper bracket."""
     body, tags = list(head), {}
+    narrowed = any(p.hi != p.far for p in probes)
     for g in share(probes, ramps):
         tag = f"p{g[0]}"
         for k in g:
-            body.append(f".param off{k}={probes[k].hi:.6e}")
+            body.append(f".param off{k}={(probes[k].far if narrowed else probes[k].hi):.6e}")
             tags[k] = tag
         ramp = dict(ramps[g[0]])
         for k in g[1:]:
@@ -506,20 +513,30 @@ def bisect_deck(head, pins, vdd, probes, ramps, load):
     tran = f"tran {STEP:g} {tstop:.6e}"
     ctl = [".control", tran]
     for k, p in enumerate(probes):
-        ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}"]
-        if p.ref:
-            ctl += _reference(k, p, vdd, pins, tags[k])
-        ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
+        ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}"] + (_reference(k, p, vdd, pins, tags[k]) if p.ref else [])
+        if not narrowed:
+            ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
+    if narrowed:
+        ctl += ["destroy all"] + [f"alterparam off{k} = {p.hi:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
+        for k, p in enumerate(probes):
+            ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
     ctl += [f"alterparam off{k} = {p.lo:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
     for k, p in enumerate(probes):
         ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo LO {k} $ok{k}"]
-    steps = max(math.ceil(math.log2((p.hi - p.lo) / RESOLUTION)) for p in probes)
-    ctl += ["destroy all", f"repeat {steps}"]
+    steps = max(math.ceil(math.log2((p.hi - p.lo) / p.res)) for p in probes)
+    ctl += ["destroy all"] + (_bisect_loop(probes, pins, vdd, tags, tran, steps) if steps > 0 else [])
+    ctl += [f"echo RESULT {k} $lo{k} $hi{k}" for k in range(len(probes))]
+    return "\n".join(body + ctl + [".endc", ".end"]) + "\n"
+
+
+def _bisect_loop(probes, pins, vdd, tags, tran, steps):
+    """Control lines that halve every probe's bracket `steps` times (a probe already narrower than its
+    resolution keeps halving: harmless)."""
+    ctl = [f"repeat {steps}"]
     for k in range(len(probes)):
         ctl += [f"let mid{k} = ($lo{k} + $hi{k})/2", f'set mid{k} = "$&mid{k}"', f"alterparam off{k} = $mid{k}"]
     ctl += ["reset", tran]
     for k, p in enumerate(probes):
         ctl += _check(k, p, vdd, pins, tags[k])
         ctl += [f"if $ok{k} > 0", f'set hi{k} = "$mid{k}"', "else", f'set lo{k} = "$mid{k}"', "end"]
-    ctl += ["destroy all", "end"] + [f"echo RESULT {k} $lo{k} $hi{k}" for k in range(len(probes))]
-    return "\n".join(body + ctl + [".endc", ".end"]) + "\n"
+    return ctl + ["destroy all", "end"]

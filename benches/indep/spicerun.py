@@ -22,6 +22,9 @@ set skywaterpdk
 set rndseed=12345
 """
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+# complement outputs of the kit's reference cell (dfbbp_1's Q_N): on a net of their own, unloaded,
+# not measured (as the characterizer leaves them)
+UNLOADED = ("Q_N",)
 
 
 def run_folder(path):
@@ -50,7 +53,7 @@ def subckt_pins(netlist, cell):
     """Pins of .subckt cell in a netlist (ardef_common.subckt_pins) with their bits
     (ardef_common.pin_roles), or ArdefError naming the netlist and what is missing."""
     pins = ac.subckt_pins(netlist, cell)
-    roles = ac.pin_roles(cell, pins, f"netlist {netlist}")
+    roles = ac.pin_roles(cell, [p for p in pins if p not in UNLOADED], f"netlist {netlist}")
     lack = [p for p in NEED if p not in pins]
     if lack:
         raise ArdefError(f"netlist {netlist}: .subckt {cell} lacks pins {lack}")
@@ -60,7 +63,7 @@ def subckt_pins(netlist, cell):
 def instance(name, pins, nets, vdd_net="vdd"):
     """X line of one instance of the cell of `pins` (subckt_pins): nets maps pin -> net, supplies
     default to vdd_net/0."""
-    sup = dict(SUPPLY, VPWR=vdd_net, VPB=vdd_net)
+    sup = dict(SUPPLY, VPWR=vdd_net, VPB=vdd_net, **{p: f"{p.lower()}_{name}" for p in UNLOADED})
     return f"X{name} " + " ".join(nets.get(p, sup.get(p)) or _unknown(p) for p in pins) + f" {pins.cell}"
 
 

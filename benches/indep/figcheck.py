@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+"""Independent check of the reported figures: every figure of every column (cell, corner) of the
+figure reports (reports/figures.md and reports/sweep.md, their main and per-bit tables) and of
+reports/figures.tsv, re-measured on the cell's R+C extraction by this bench's own decks (benches/indep;
+nothing from char/, which made the reports).
+
+  figcheck.py --report R [--report R ...] [--tsv T] --run DIR [--cell C ...] [--jobs N]
+      measure every (cell, corner) column of the reports (or of the cells named)
+      -> DIR/<cell>/<corner>/measured.json, then judge every figure -> DIR/report.txt
+  figcheck.py --report R ... [--tsv T] --measured DIR [--cell C ...]
+      judge only, against the measurements stored under DIR
+
+Measured at the reports' point (their 'Point: CLK and D slew S ns (20-80 %), load L fF' line; delays
+50-50 %, the kit's thresholds):
+  captures     one transient: a reset, then 8 CLK edges with D = 1 1 0 0 0 1 1 0 at them
+               (decks.DELAY_D); at each edge, whether each Q switches (to D) and its CLK->Q. The CLK edges
+               used and the bits are what switched: a CLK->Q, setup or hold figure of an edge the cell
+               does not use must be '-', one of an edge it uses must be given.
+  energy       CLK rise + fall energy from the cell's own supply with D = Q = 0 and with D = Q = 1
+               (decks.energy_deck); CLK's pin capacitance from the same deck
+  e_bit        the energy a cycle / (CLK edges used x bits), each of the three measured
+  setup/hold   each bit, each edge used, D rise and fall: the 10 % CLK->Q push-out boundary
+               (decks.probe_for), bisected within 1.5 x its tolerance of the reported value (the
+               reference delay at the far offset); a boundary outside that bracket fails
+  leakage      the mean over 10 states: CLK, D, Q each 0 / 1 with SET_B = RESET_B = 1, set held, reset held
+  area         the LEF's SIZE (ours: cells/<cell>/<cell>.lef; the reference: the kit's LEF); area a bit
+               = area / measured bits
+Of a cell of several bits, CLK->Q, setup and hold are the worst (largest) over the bits; each bit's
+own figure is checked too. Tolerances (plan.TOL): CLK->Q 5 % or 2 ps; setup and hold 10 % or 10 ps;
+energy within the D = 0 / D = 1 span widened by 6 %; capacitance 20 %; leakage 10 %; area 0.006 um2
+(printed with two decimals). A factor of 2, a rise/fall or rising/falling swap and the best bit for
+the worst are caught wherever the two numbers differ by more than that.
+Exit 1 when a figure fails, 2 on bad input (unknown cell or corner, a report without a point line,
+a row the check does not know, a missing netlist).
+"""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
+sys.path[:0] = [HERE, os.path.join(ROOT, "tools")]
+import decks  # noqa: E402
+import plan as planmod  # noqa: E402
+import reports as rp  # noqa: E402
+import spicerun  # noqa: E402
+import ardef_common as ac  # noqa: E402
+from ardef_common import ArdefError, atomic_write, main_guard  # noqa: E402
+
+REF = rp.REF_CELL
+REF_LEF = ("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+AREA_TOL = 0.006                       # um2: the reports print two decimals
+TH = dict(v_in=0.5, v_out=0.5, s_lo=0.2, s_hi=0.8, derate=1.0)   # the kit's Liberty thresholds
+EDGES = ("rising", "falling")
+# report rows (main table) -> figure keys; a pair row gives (rise, fall)
+ROWS = {"area": ("area",), "bits": ("bits",), "area a bit": ("area_bit",),
+        "clock energy a cycle (rise + fall edge)": ("e_cycle",),
+        "clock energy a captured bit (a cycle / (edges used x bits))": ("e_bit",),
+        "CLK capacitance": ("clk_cap",), "leakage (mean of states)": ("leak",)}
+PAIR_ROW = re.compile(r"^(?:CLK (rise|fall) -> (Q\d*)|(setup|hold), (rising|falling) edge, (D\d*)) rise / fall$")
+
+
+class Thresholds(decks.Thresholds):
+    """decks.Thresholds from numbers (no Liberty: the kit's thresholds)."""
+
+    def __init__(self, v_in, v_out, s_lo, s_hi, derate):
+        self.v_in, self.v_out, self.s_lo, self.s_hi, self.derate = v_in, v_out, s_lo, s_hi, derate
+
+
+# ------------------------------------------------------------------ reports
+def full_name(short):
+    """A report column's cell (short name) as the library names it: a listed cell or the reference."""
+    for name in ac.cells() + [REF]:
+        if rp.short(name) == short or name == short:
+            return name
+    raise ArdefError(f"report cell '{short}' is neither a cell of cells/cells.tsv nor {REF}")
+
+
+def row_keys(row, bits):
+    """Figure keys of a report row (per-bit rows: '<key>@<Q>'); bits: [(D, Q)] of the cell."""
+    if row in ROWS:
+        return ROWS[row]
+    m = PAIR_ROW.match(row)
+    if not m:
+        raise ArdefError(f"report row '{row}': the figure check does not know this figure")
+    if m.group(1):
+        key, pin = f"cq_{'rising' if m.group(1) == 'rise' else 'falling'}", m.group(2)
+    else:
+        key, pin = f"{m.group(3)}_{m.group(4)}", m.group(5)
+    q = dict(bits).get(pin, pin)
+    sfx = "" if pin in ("D", "Q") or len(bits) == 1 else f"@{q}"
+    return f"{key}_r{sfx}", f"{key}_f{sfx}"
+
+
+def md_figures(path):
+    """{(cell, corner): {key: value or None}} of a markdown report's main and per-bit tables."""
+    out, seen = {}, set()
+    for head, rows in rp.tables(path):
+        # the first table of each kind (a later 'figure | unit' table is the bench check against the
+        # kit's own Liberty: the kit's numbers, not ours)
+        if head[:2] not in (["figure", "unit"], ["bit figure", "unit"]) or head[0] in seen:
+            continue
+        seen.add(head[0])
+        for i, h in enumerate(head[2:], 2):
+            w = h.split()
+            if len(w) != 2:
+                raise ArdefError(f"report '{path}': column '{h}' is not '<cell> <corner>'")
+            cell, corner = full_name(w[0]), ac.corner(w[1])["name"]
+            col = out.setdefault((cell, corner), {})
+            bits = cell_bits(cell)
+            for r in rows:
+                keys = row_keys(r[0], bits)
+                vals = rp.pair(r[i]) if len(keys) == 2 else (rp.number(r[i]),)
+                col.update(zip(keys, vals))
+    if not out:
+        raise ArdefError(f"report '{path}' has no table headed 'figure | unit | ...'")
+    return out
+
+
+def tsv_figures(path):
+    """{(cell, corner): {key: value}} of reports/figures.tsv (role, cell, corner, figure, value)."""
+    if not os.path.isfile(path):
+        raise ArdefError(f"figures '{path}' not found")
+    out = {}
+    for line in open(path):
+        if line.startswith("#") or not line.strip():
+            continue
+        w = line.rstrip("\n").split("\t")
+        if len(w) != 5:
+            raise ArdefError(f"{path}: line '{line.strip()}' is not role, cell, corner, figure, value")
+        out.setdefault((full_name(w[1]), ac.corner(w[2])["name"]), {})[w[3]] = float(w[4])
+    return out
+
+
+def point(path):
+    """(slew s, load F) of a report's 'Point: CLK and D slew S ns (20-80 %), load L fF' line."""
+    text = " ".join(open(path).read().split())
+    m = re.search(r"Point: CLK and D slew ([\d.]+) ns \(20-80 %\), load ([\d.]+) fF", text)
+    if not m:
+        raise ArdefError(f"report '{path}' states no 'Point: CLK and D slew S ns (20-80 %), load L fF'")
+    return float(m.group(1)) * 1e-9, float(m.group(2)) * 1e-15
+
+
+# ------------------------------------------------------------------ the cell
+def netlist(cell):
+    """The R+C extraction of a listed cell (make extract) or of the kit's reference (make ref)."""
+    if cell == REF:
+        path = os.path.join(ROOT, "build", "ref", REF, f"{REF}_rc.spice")
+        hint = "make ref"
+    else:
+        path = os.path.join(ROOT, "build", "cells", cell, "extract", f"{cell}_rc.spice")
+        hint = f"make extract-{cell}"
+    if not os.path.isfile(path):
+        raise ArdefError(f"netlist of {cell} not found: {path} ({hint})")
+    return path
+
+
+def cell_bits(cell):
+    """(D, Q) pairs of a cell: a listed cell's schematic; the reference's one bit."""
+    return [("D", "Q")] if cell == REF else ac.cell_pins(cell)["bits"]
+
+
+def lef_area(cell):
+    """Area (um2) from the SIZE of the cell's LEF macro."""
+    pdk_root, pdk = ac.check_kit()
+    path = os.path.join(pdk_root, pdk, *REF_LEF) if cell == REF else os.path.join(ROOT, "cells", cell, f"{cell}.lef")
+    text = open(path).read() if os.path.isfile(path) else ""
+    m = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE ([\d.]+) BY ([\d.]+)", text, re.M | re.S)
+    if not m:
+        raise ArdefError(f"no MACRO {cell} with a SIZE in {path}")
+    return float(m.group(1)) * float(m.group(2))
+
+
+# ------------------------------------------------------------------ decks
+def capture_deck(head, pins, vdd, th, slew, load, period):
+    """Deck of the 8-edge capture run: at each edge k and Q, the 50 % crossing time in the period
+    after it (tq_<q>_<k>) and Q's level near the period's end (lv_<q>_<k>); edge times."""
+    edges = [1.0e-9 + (k + 1) * period for k in range(8)]
+    sig = {"CLK": (0, [(t, (k + 1) % 2) for k, t in enumerate(edges)]), "SET_B": (1, []),
+           "RESET_B": (0, [(0.5e-9, 1)])}
+    sig.update(decks.data(pins, (0, decks._delay_data(edges, period, decks.DELAY_D))))
+    body = list(head) + decks.instance("cq", pins, sig, vdd, th.ramp(slew), load)
+    meas, ramp = [], th.ramp(slew)
+    for q in pins.q:
+        net = decks.q_net(q, "cq")
+        for k, t in enumerate(edges):
+            meas += [f"meas tran tq_{q.lower()}_{k} WHEN v({net})={th.v_out * vdd:g} CROSS=1 "
+                     f"FROM={t - ramp / 2:.6e} TO={t + 0.9 * period:.6e}",
+                     f"meas tran lv_{q.lower()}_{k} FIND v({net}) AT={t + 0.9 * period:.6e}"]
+    body += [".control", f"tran {decks.STEP:g} {edges[-1] + period:.6e}"] + meas + [".endc", ".end"]
+    return "\n".join(body) + "\n", edges
+
+
+def captures(log, pins, vdd, edges):
+    """{Q: {k: (CLK->Q s, 'r'/'f')}} of the edges at which each Q switched, from the capture run;
+    ArdefError when a Q takes a value other than D's or switches without a crossing."""
+    vals, out = spicerun.meas_values(log), {}
+    for q in pins.q:
+        prev, out[q] = 0, {}
+        for k, t in enumerate(edges):
+            lv = vals.get(f"lv_{q.lower()}_{k}")
+            if lv is None:
+                raise ArdefError(f"capture run: no level of {q} after edge {k}")
+            now = int(lv > vdd / 2)
+            if now != prev:
+                tq = vals.get(f"tq_{q.lower()}_{k}")
+                if now != decks.DELAY_D[k] or tq is None:
+                    raise ArdefError(f"capture run: {q} went to {now} at edge {k} (D was {decks.DELAY_D[k]})")
+                out[q][k] = (tq - t, "r" if now else "f")
+            prev = now
+    return out
+
+
+def capture_figures(cap, pins):
+    """CLK->Q figures (per bit and worst), the CLK edges used and the bits, from captures()."""
+    f, used = {}, set()
+    for d, q in pins.bits:
+        for k, (dt, sense) in sorted(cap[q].items()):
+            edge = EDGES[k % 2]
+            used.add(edge)
+            f.setdefault(f"cq_{edge}_{sense}@{q}", dt * 1e9)
+    for edge in used:
+        for s in "rf":
+            vals = [f.get(f"cq_{edge}_{s}@{q}") for _, q in pins.bits]
+            f[f"cq_{edge}_{s}"] = None if None in vals else max(vals)
+    switching = [q for _, q in pins.bits if cap[q]]
+    return f, sorted(used), len(switching)
+
+
+def leak_whens(pins):
+    """The 10 leakage states as Liberty 'when' strings (every bit's D alike, every Q alike)."""
+    def one(c, d, q, s, r):
+        lits = [("CLK", c), ("SET_B", s), ("RESET_B", r)] + [(p, d) for p in pins.d] + [(p, q) for p in pins.q]
+        return "&".join(("" if v else "!") + p for p, v in lits)
+    out = [one(c, d, q, 1, 1) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+    return out + [one(0, 0, 1, 0, 1), one(0, 0, 0, 1, 0)]
+
+
+def probe_keys(cell, edges, pins):
+    """(figure key, D pin, Q pin, timing type, table) of every setup/hold figure of the edges given."""
+    out = []
+    for e in edges:
+        for kind in ("setup", "hold"):
+            for s, table in (("r", "rise_constraint"), ("f", "fall_constraint")):
+                out += [(f"{kind}_{e}_{s}@{q}", d, q, f"{kind}_{e}", table) for d, q in pins.bits]
+    return out
+
+
+def center(figs, key, q):
+    """The reported value (ns) a bit's constraint probe is bracketed around: the bit's own figure, else
+    the cell's; None where no report gives one."""
+    for src in figs:
+        for k in (key, key.split("@")[0]):
+            if src.get(k) is not None:
+                return src[k]
+    return None
+
+
+def constraint_probes(figs, pins, th, slew, edges):
+    """decks.Probe of every reported setup/hold figure of the edges given, narrowed around its value."""
+    probes, ramps = [], []
+    for key, d, q, ttype, table in probe_keys(None, edges, pins):
+        v = center(figs, key, q)
+        if v is None:
+            continue
+        r = {"*": th.ramp(slew), "CLK": th.ramp(slew), d: th.ramp(slew)}
+        ent = planmod.Entry("constraint", key, dict(ttype=ttype, table=table, pin=d, related="CLK"))
+        p = decks.probe_for(ent, r, pins)
+        rel, ab = planmod.TOL["constraint"]
+        tol = max(rel * abs(v) * 1e-9, ab)
+        lo, hi = max(p.lo, v * 1e-9 - 1.5 * tol), min(p.far, v * 1e-9 + 1.5 * tol)
+        if hi <= lo:
+            lo, hi = p.lo, p.far
+        p.narrow(lo, hi, max(tol / 10, 1e-12))
+        probes.append(p)
+        ramps.append(r)
+    return probes, ramps
+
+
+def bisect_results(log, probes):
+    """{probe key: (boundary ns or None, note)} of one bisection deck's log."""
+    flags = {(m.group(1), int(m.group(2))): m.group(3) for m in re.finditer(r"^(HI|LO) (\d+) (\S+)", log, re.M)}
+    res = {int(m.group(1)): float(m.group(3)) for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+)", log, re.M)}
+    out = {}
+    for k, p in enumerate(probes):
+        span = f"[{p.lo * 1e9:.4f}, {p.hi * 1e9:.4f}] ns"
+        if flags.get(("HI", k)) != "1":
+            out[p.key] = (None, f"fails at {p.hi * 1e9:.4f} ns: the boundary lies above {span}")
+        elif flags.get(("LO", k)) == "1":
+            out[p.key] = (None, f"passes at {p.lo * 1e9:.4f} ns: the boundary lies below {span}")
+        elif k not in res:
+            out[p.key] = (None, "no result in the log")
+        else:
+            out[p.key] = (res[k] * 1e9, f"bisected in {span}")
+    return out
+
+
+# ------------------------------------------------------------------ measuring
+class Column:
+    """One (cell, corner) column to measure: its decks and how to read them back."""
+
+    def __init__(self, cell, corner, figs, run, slew, load):
+        self.cell, self.corner, self.slew, self.load = cell, corner, slew, load
+        self.net = netlist(cell)
+        self.pins = spicerun.subckt_pins(self.net, cell)
+        self.folder = spicerun.run_folder(os.path.join(run, cell, corner))
+        head, c = spicerun.header(corner, self.net, f"figure check of {cell} at {corner}")
+        self.vdd, th = c["vdd"], Thresholds(**TH)
+        cqs = [v for src in figs for k, v in src.items() if k.startswith("cq_") and v]
+        cap, self.edges = capture_deck(head, self.pins, self.vdd, th, slew, load, max(4e-9, 2.5e-9 * max(cqs + [0])))
+        energy, self.what_e = decks.energy_deck(head, self.pins, self.vdd, th, slew, slew)
+        self.whens = leak_whens(self.pins)
+        leak, self.leak_names = decks.leakage_deck(head, self.pins, self.vdd, self.whens)
+        self.probes, ramps = constraint_probes(figs, self.pins, th, slew, EDGES)
+        self.jobs = [(self.folder, "captures.sp", cap), (self.folder, "energy.sp", energy), (self.folder, "leakage.sp", leak)]
+        if self.probes:
+            self.jobs.append((self.folder, "constraints.sp",
+                              decks.bisect_deck(head, self.pins, self.vdd, self.probes, ramps, load)))
+
+    def energy(self, log):
+        """Clock energy a cycle (fJ) with D = Q = 0 and 1, and CLK's capacitance (fF)."""
+        en, cyc = spicerun.meas_values(log), []
+        for d in (0, 1):
+            cyc.append(sum(-self.vdd * (en[m] - en[b]) for m, b in self.what_e[("power", d)].values()) * 1e15)
+        cp = self.what_e[("cap", "CLK")]
+        return cyc, (abs(en[cp["rise"]]) + abs(en[cp["fall"]])) / 2 / self.vdd * 1e15
+
+    def read(self, logs):
+        """{figure key: value} measured (energies: [D = Q = 0, D = Q = 1]; a figure the cell has not: None)."""
+        f, used, nbits = capture_figures(captures(logs[0], self.pins, self.vdd, self.edges), self.pins)
+        cyc, f["clk_cap"] = self.energy(logs[1])
+        f["e_cycle"] = cyc
+        f["e_bit"] = [x / (len(used) * nbits) for x in cyc] if used and nbits else None
+        lk = spicerun.meas_values(logs[2])
+        f["leak"] = sum(-self.vdd * lk[self.leak_names[w]] for w in self.whens) / len(self.whens) * 1e9
+        f["area"], f["bits"] = lef_area(self.cell), nbits
+        f["area_bit"] = f["area"] / nbits if nbits else None
+        notes = {}
+        if self.probes:
+            for key, (v, note) in bisect_results(logs[3], self.probes).items():
+                f[key], notes[key] = v, note
+        for kind in ("setup", "hold"):
+            for e in used:
+                for s in "rf":
+                    vals = [f.get(f"{kind}_{e}_{s}@{q}") for _, q in self.pins.bits]
+                    f[f"{kind}_{e}_{s}"] = None if None in vals else max(vals)
+        return dict(cell=self.cell, corner=self.corner, netlist=os.path.relpath(self.net, ROOT),
+                    point=[self.slew, self.load], edges_used=used, bits=[list(b) for b in self.pins.bits],
+                    figures=f, notes=notes)
+
+
+def measure(cols, run, jobs):
+    """Run every column's decks in one pool; write and return {(cell, corner): measured dict}."""
+    flat = [j for c in cols for j in c.jobs]
+    logs, out, i = spicerun.run_many(flat, jobs, sorted(range(len(flat)), key=lambda k: -len(flat[k][2]))), {}, 0
+    for c in cols:
+        m = c.read(logs[i:i + len(c.jobs)])
+        i += len(c.jobs)
+        m["generated_by"] = "benches/indep/figcheck.py, do not edit"
+        atomic_write(os.path.join(c.folder, "measured.json"), json.dumps(m, indent=1) + "\n")
+        out[(c.cell, c.corner)] = m
+    return out
+
+
+def load_measured(run, keys):
+    """The stored measurement of each (cell, corner) column, or ArdefError naming the missing one."""
+    out = {}
+    for cell, corner in keys:
+        path = os.path.join(run, cell, corner, "measured.json")
+        if not os.path.isfile(path):
+            raise ArdefError(f"no measurement of {cell} at {corner}: {path} (run the measuring check first)")
+        out[(cell, corner)] = json.load(open(path))
+    return out
+
+
+# ------------------------------------------------------------------ judging
+def kind_of(key):
+    """Tolerance kind of a figure key (plan.TOL), or 'area' / 'bits'."""
+    base = key.split("@")[0]
+    if base.startswith("cq_"):
+        return "delay"
+    if base.startswith(("setup_", "hold_")):
+        return "constraint"
+    return {"e_cycle": "power", "e_bit": "power", "clk_cap": "cap", "leak": "leakage",
+            "area": "area", "area_bit": "area", "bits": "bits"}[base]
+
+
+def judge(key, rep, meas):
+    """(ok, text) of one reported figure (figures' units: ns, fJ, fF, nW, um2) against its measurement."""
+    kind = kind_of(key)
+    if rep is None or meas is None:
+        ok = rep is None and meas is None
+        return ok, "neither reported nor measured" if ok else ("not reported, but measured" if rep is None
+                                                                  else "reported, but the cell has no such figure")
+    if kind == "bits":
+        return rep == meas, "exact"
+    if kind == "power":
+        lo, hi = min(meas) * (1 - planmod.TOL["power"][0]), max(meas) * (1 + planmod.TOL["power"][0])
+        return lo <= rep <= hi, f"span {min(meas):.4g}..{max(meas):.4g} +-{planmod.TOL['power'][0]:.0%}"
+    rel, ab = (0.0, AREA_TOL) if kind == "area" else (planmod.TOL[kind][0], planmod.TOL[kind][1] * 1e9)
+    lim = max(rel * abs(meas), ab)
+    return abs(rep - meas) <= lim, f"delta {rep - meas:+.4g}, limit {lim:.4g}"
+
+
+def figure_keys(reported, measured):
+    """Keys to judge in one column: every reported one and every measured figure (per bit: of cells of
+    several bits only)."""
+    keys = set(reported) | {k for k, v in measured["figures"].items() if v is not None}
+    if len(measured["bits"]) == 1:
+        keys = {k for k in keys if "@" not in k}
+    return sorted(keys)
+
+
+def compare(sources, measured):
+    """Report lines and the number of failing figures; sources: {name: {(cell, corner): figures}}."""
+    lines, bad = [], 0
+    for name, cols in sources.items():
+        for col, rep in sorted(cols.items()):
+            m = measured[col]
+            for key in figure_keys(rep, m):
+                got = m["figures"].get(key)
+                ok, text = judge(key, rep.get(key), got)
+                bad += not ok
+                note = m.get("notes", {}).get(key, "")
+                lines.append(f"{'PASS' if ok else 'FAIL'} {name} {col[0]} {col[1]} {key}: reported {rep.get(key)}, "
+                             f"measured {got if not isinstance(got, float) else f'{got:.6g}'}: {text}"
+                             + (f" ({note})" if note else ""))
+    return lines, bad
+
+
+def sources_of(reports, tsv, cells):
+    """{source name: {(cell, corner): figures}} of the reports (and the TSV), narrowed to cells."""
+    out = {os.path.relpath(p, ROOT): md_figures(p) for p in reports}
+    if tsv:
+        out[os.path.relpath(tsv, ROOT)] = tsv_figures(tsv)
+    if cells:
+        out = {n: {k: v for k, v in cols.items() if k[0] in cells} for n, cols in out.items()}
+    return out
+
+
+def main():
+    """Command line: measure and judge, or judge stored measurements."""
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--report", action="append", required=True, help="a figure report (markdown)")
+    ap.add_argument("--tsv", help="the figures as TSV (reports/figures.tsv)")
+    ap.add_argument("--cell", action="append", help="only these cells' columns (a listed cell or the reference)")
+    ap.add_argument("--run", default=os.path.join(ROOT, "build", "figcheck"))
+    ap.add_argument("--measured", help="judge only, against the measurements under this folder")
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    a = ap.parse_args()
+    cells = [full_name(c) for c in a.cell] if a.cell else None
+    sources = sources_of(a.report, a.tsv, cells)
+    keys = sorted({k for cols in sources.values() for k in cols})
+    if not keys:
+        raise ArdefError(f"no column of {', '.join(cells or [])} in the reports")
+    if a.measured:
+        measured, report = load_measured(a.measured, keys), None
+    else:
+        spicerun.check_kit()
+        pts = {point(p) for p in a.report}
+        if len(pts) != 1:
+            raise ArdefError(f"the reports state different points: {sorted(pts)}")
+        slew, load = pts.pop()
+        cols = [Column(cell, corner, [s[(cell, corner)] for s in sources.values() if (cell, corner) in s],
+                       a.run, slew, load) for cell, corner in keys]
+        measured, report = measure(cols, a.run, a.jobs), os.path.join(a.run, "report.txt")
+    lines, bad = compare(sources, measured)
+    total = sum(1 for x in lines)
+    verdict = f"{'FAIL' if bad else 'PASS'}: {bad} of {total} reported figures outside tolerance ({len(keys)} columns)"
+    if report:
+        atomic_write(report, "\n".join(["# generated by benches/indep/figcheck.py, do not edit"] + lines + [verdict]) + "\n")
+    print("\n".join(lines + [verdict]))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main_guard(main))
