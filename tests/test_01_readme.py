@@ -4,6 +4,10 @@ folders, docs/scope.tsv and the reports, so every figure README quotes is the re
 Passing case: the committed README. Failing cases: copies with one figure changed (results table,
 drift sentence, cell table), a missing marker. The drift and per-bit sentences are checked on a
 small report of known figures (a drift just over and just under the other arcs').
+
+README names every listed cell's pins as the .subckt line of its schematic gives them (in its
+table row), and no pin list of README is other than a listed cell's. Failing cases: a row whose pin
+list is reordered or short, and a fixed pin list in the prose that is no cell's.
 """
 import os
 import re
@@ -149,3 +153,51 @@ def test_report_without_its_bench_point_is_named(tmp_path):
     p.write_text(p.read_text().replace("Point:", "Pt:"))
     with pytest.raises(ac.ArdefError, match="figures.md"):
         readme.point_line(str(p))
+
+
+# ---- pins ----
+
+PIN_RUN = re.compile(r"`([A-Z0-9_ ]+)`")
+
+
+def pin_lists(text):
+    """Every backticked run of text that holds both CLK and VPWR (a pin list), as a list of pins."""
+    return [m.group(1).split() for m in PIN_RUN.finditer(text) if {"CLK", "VPWR"} <= set(m.group(1).split())]
+
+
+def pin_faults(text):
+    """(listed cells whose table row lacks their schematic's pins, pin lists that are no listed cell's)."""
+    pins = {c: ac.cell_pins(c)["pins"] for c in ac.cells()}
+    rows = {c: [ln for ln in text.splitlines() if ln.startswith(f"| `{c}` |")] for c in pins}
+    missing = [c for c, p in pins.items() if len(rows[c]) != 1 or f"| `{' '.join(p)}` |" not in rows[c][0]]
+    return missing, [p for p in pin_lists(text) if p not in pins.values()]
+
+
+def test_readme_names_every_cells_pins():
+    text = open(README).read()
+    assert pin_faults(text) == ([], [])
+    assert len(pin_lists(text)) >= len(ac.cells())
+
+
+def pin_changes():
+    """Each listed cell's pin list, reordered and one pin short (a pin list that differs)."""
+    out = []
+    for c in ac.cells():
+        p = ac.cell_pins(c)["pins"]
+        out += [(c, p, list(reversed(p))), (c, p, p[:-1])]
+    return out
+
+
+@pytest.mark.parametrize("cell,pins,wrong", pin_changes())
+def test_a_wrong_pin_list_is_caught(tmp_path, cell, pins, wrong):
+    row = generated_line(f"| `{cell}` |", "| built |")
+    path = changed_copy(tmp_path, row, row.replace(f"`{' '.join(pins)}`", f"`{' '.join(wrong)}`"))
+    assert pin_faults(open(path).read()) == ([cell], [wrong])
+    rc, out = cli("--check", "--readme", path)
+    assert rc == 1 and "make readme" in out, out
+
+
+def test_a_fixed_pin_list_in_the_prose_is_caught(tmp_path):
+    kit = "CLK D RESET_B SET_B VGND VNB VPB VPWR Q Q_N"          # dfbbp_1's, no listed cell's
+    path = changed_copy(tmp_path, "Each cell's pins are in the table", f"Pins: `{kit}`. Each cell's pins are in the table")
+    assert pin_faults(open(path).read()) == ([], [kit.split()])

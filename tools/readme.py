@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """README blocks generated from the committed reports, so every figure README quotes is the
-report's own: the cell table (cells/, cells/cells.tsv, docs/scope.tsv) and the results
+report's own: the cell table (cells/, cells/cells.tsv, docs/scope.tsv; each built cell's pins from
+the .subckt line of its schematic) and the results
 (reports/figures.md and reports/sweep.md: the table, the drift over temperature, energy and area).
 
   readme.py [--readme F]           rewrite the generated blocks of README.md in place (make readme)
@@ -65,8 +66,14 @@ def lef_size(path):
 
 
 def transistors(path):
-    """Number of kit transistors (sky130_fd_pr__[np]fet*) in a hand schematic."""
+    """Number of kit transistors (sky130_fd_pr__[np]fet*) in a cell's reference schematic."""
     return sum(1 for ln in open(path) if re.search(r"\bsky130_fd_pr__[np]fet", ln) and ln[:1] in "XxMm")
+
+
+def pins_of(root, cell):
+    """A cell's pins as the .subckt line of its schematic gives them, checked by ac.pin_roles."""
+    path = os.path.join(root, "cells", cell, f"{cell}.spice")
+    return ac.pin_roles(cell, ac.subckt_pins(path, cell), os.path.relpath(path, root))["pins"]
 
 
 def function_of(notes):
@@ -88,14 +95,15 @@ def cell_rows(root, tree, items):
             d = os.path.join(root, "cells", c)
             w, h = lef_size(os.path.join(d, f"{c}.lef"))
             dbl = abs(h - 2 * ROW_HEIGHT) < 1e-6
-            out.append(f"| `{c}` | {function_of(os.path.join(d, 'NOTES.md'))} | {w:.2f} x {h:.2f}"
+            out.append(f"| `{c}` | {function_of(os.path.join(d, 'NOTES.md'))} | `{' '.join(pins_of(root, c))}`"
+                       f" | {w:.2f} x {h:.2f}"
                        f"{' (double height)' if dbl else ''}"
                        f" | {w * h:.2f} | {transistors(os.path.join(d, f'{c}.spice'))} | built |")
         else:
             it = desc.get(c)
             what = it["description"] if it else "folder only (not in cells/cells.tsv or incomplete)"
             when = f"not built ({scope.RELEASE[it['release']]})" if it else "not built"
-            out.append(f"| `{c}` | {what} | - | - | - | {when} |")
+            out.append(f"| `{c}` | {what} | - | - | - | - | {when} |")
     return out
 
 
@@ -103,8 +111,8 @@ def cells_block(root):
     """Lines of the cell table."""
     tree = scope.Tree(root)
     items = scope.read_scope(os.path.join(root, "docs", "scope.tsv"))
-    return ["| cell | function | size (um) | area (um2) | transistors | status |",
-            "|---|---|---|---|---|---|"] + cell_rows(root, tree, items)
+    return ["| cell | function | pins (the schematic's order) | size (um) | area (um2) | transistors | status |",
+            "|---|---|---|---|---|---|---|"] + cell_rows(root, tree, items)
 
 
 # ---- the results ----
