@@ -88,7 +88,7 @@ the same at every corner of tech/corners.tsv into reports/pulse.md.
 ## Figures next to the targets (R+C extraction, same bench as dfbbp_1)
 reports/figures.md holds the figures, char/targets.tsv the targets (its `*` rows hold for every cell);
 the rows `target ardef_sc__pldetbb_1 ...` of reports/unmet.tsv are the targets this cell misses, with
-their measured values. Known causes:
+their measured values (`make figures` writes both). Known causes:
 - CLK->Q carries the pulse generator: the latch opens only once P has risen (CB, the AOI22 and the P
   inverter after the CLK edge), then DN -> A -> B -> Y -> Q. At the falling edge P starts one inverter
   (CB) later than at the rising edge, hence the two edges' imbalance.

@@ -91,4 +91,7 @@ ss -40 C, issue 6's closing note):
   and area is the one figure the study weighs least against delay and energy.
 
 ## Figures
-Figures come from reports/figures.md (filled in by the lead).
+The figures are in reports/figures.md and reports/figures.tsv, which `make figures` writes
+(char/figures.py, from the characterized Liberty of each cell and of dfbbp_1, both R+C-extracted);
+the same run writes the targets this cell misses as `target ardef_sc__tgdetbb2_1 ...` rows of
+reports/unmet.tsv.
