@@ -1,5 +1,5 @@
 #!/bin/bash
-# netgen LVS of an extracted netlist against a hand-written schematic with the kit's set-up.
+# netgen LVS of an extracted netlist against a reference schematic (written directly, not extracted) with the kit's set-up.
 # Passes only if netgen says "Circuits match uniquely" and no pin fails to match.
 # usage: checks/lvs.sh LAYOUT.spice SCHEMATIC.spice CELL RUNDIR
 set -u

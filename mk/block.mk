@@ -139,7 +139,7 @@ block-drc: $(BLOCK_RUN)/block.done
 	  --out $(BLOCK_RUN)/drc --threads $(NUM_CORES)
 	$(call block_ok,block-drc)
 
-# LVS against the powered Verilog, every cell of the block by its hand schematic
+# LVS against the powered Verilog, every cell of the block by its reference schematic
 block-lvs: $(BLOCK_RUN)/block.done
 	rm -rf $(BLOCK_RUN)/lvs && mkdir -p $(BLOCK_RUN)/lvs
 	ARDEF_ODB=$(BLOCK_ODB) ARDEF_OUT_V=$(BLOCK_RUN)/lvs/$(BLOCK_DESIGN)_pwr.v \

@@ -1,6 +1,6 @@
 # Power-grid zones (checks/pdn_zones.py): no cell shape on met2/met3 where the platform's
 # via stacks land on the cell's rails. The zones are derived from the platform's own grid
-# (OpenROAD: tech LEF, site, pdn.tcl; under a second) on every run, never typed in.
+# (OpenROAD: tech LEF, site, pdn.tcl; under a second) on every run, never stored as constants.
 #   make pdn-zones          every cell of CELLS passes (per cell: pdn-zones-<cell>)
 #   make damage-pdn-zones   a copy with a met2 strap across the middle rail fails (damage-pdn-zones-<cell>)
 # Each per-cell target records its gate (pdn-zones, damage-pdn-zones) when it passed.

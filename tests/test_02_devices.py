@@ -27,7 +27,7 @@ def test_gencell_wrapper_places_and_refuses(tmp_path):
 
 @pytest.mark.parametrize("cell", ac.cells())
 def test_cell_devices_are_gencells_with_requested_sizes(cell):
-    """Every transistor of the built cell has the width/length of the hand schematic."""
+    """Every transistor of the built cell has the width/length of its reference schematic."""
     subprocess.run(["make", "-s", f"extract-{cell}"], cwd=ROOT, check=True, timeout=600)
     lay = open(os.path.join(ROOT, "build", "cells", cell, "extract", f"{cell}_lvs.spice")).read()
     sch = open(os.path.join(ROOT, "cells", cell, f"{cell}.spice")).read()

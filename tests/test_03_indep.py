@@ -1,6 +1,6 @@
 """Independent check of a Liberty (benches/indep): our own decks re-measure one entry of every type.
 
-Passing case: the hand-written case Liberty tests/cases/ardef_sc__case_indep.lib (numbers from
+Passing case: the case Liberty tests/cases/ardef_sc__case_indep.lib (numbers from
 one earlier run on the frozen netlist tests/cases/ardef_sc__tgdetbb_1_indep_case.spice, tt)
 passes a fresh measurement of that netlist: the measurement repeats and the plumbing is right.
 Failing cases, each a corrupted copy of that Liberty compared with the same measurement

@@ -1,4 +1,4 @@
-"""Level 3: every cell of the list is rebuilt from its Tcl source, matches its hand-written schematic
+"""Level 3: every cell of the list is rebuilt from its Tcl source, matches its reference schematic
 in netgen LVS, and every damaged copy for the LVS gate (each kind of its damage table: a removed
 only contact, an inner node cut, two inputs swapped), its planted-fault copy and a schematic with one
 transistor width changed fail LVS. The make targets run here record the gates build, extract, lvs,

@@ -4,7 +4,7 @@ transition tables at max_capacitance (worst characterized input slew) stay <= ma
 interpolated inside the tables, never extrapolated. The committed max_capacitance is the largest
 such load (one step more fails) and is what the writer derives from the committed tables.
 
-Failing cases (tests/cases/liberty/limits_*.lib, hand-made small copies): max_capacitance one step
+Failing cases (tests/cases/liberty/limits_*.lib, small copies written directly): max_capacitance one step
 (1 in its 7th digit) too large, at the largest characterized load (the old writer), past it
 (extrapolated); no max_transition; a middle input slew worse than the largest. Passing: exactly at
 the crossing and one step inside. Bad input: a broken Liberty, a max_transition past the

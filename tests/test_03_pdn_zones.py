@@ -2,7 +2,7 @@
 its via stacks on the cell's rails.
 
 Derivation: OpenROAD runs the platform's pdn.tcl on a tiny floorplan; the met2 pad it reads back
-matches the pad measured by hand (KIT_NOTES: 1.54 x 0.37 um, centred on the rail) and every rail
+matches the pad measured in the platform's PDN run (KIT_NOTES: 1.54 x 0.37 um, centred on the rail) and every rail
 under a stripe carries a stack; a pdn.tcl without the rail-to-stripe connection stops with an error.
 Limits: stand-in cell (tests/cases/pdn_zones_cell.lef), one shape from tests/cases/pdn_zones.tsv each:
 met2 and met3 boxes, pin boxes and labels above and below each rail, exactly at spacing from the
@@ -27,7 +27,7 @@ CASE_CELL = "pdn_case"
 KIT_DFF = "sky130_fd_sc_hd__dfbbp_1"
 WIDTH_RULE = {"met2": "m2_w", "met3": "m3_w"}  # case boxes: the layer's minimum width
 CASE_H = 500                                   # case boxes: height (nm)
-HAND_PAD_M2 = (1540, 370)                      # met2 pad measured by hand (KIT_NOTES), w x h nm
+PDN_PAD_M2 = (1540, 370)                       # met2 pad measured in the platform's PDN run (KIT_NOTES), w x h nm
 
 
 def cli(*args):
@@ -82,10 +82,10 @@ def case_layout(row, z, path):
     return shape, rail_y
 
 
-def test_derived_pad_matches_hand_measurement(zones):
+def test_derived_pad_matches_the_kit_notes_pad(zones):
     z = zones["z"]
     m2 = z["layers"]["met2"]
-    assert (m2["width"], m2["below"] + m2["above"]) == HAND_PAD_M2
+    assert (m2["width"], m2["below"] + m2["above"]) == PDN_PAD_M2
     assert m2["below"] == m2["above"], "pad not centred on the rail"
     for layer, key in pdn_zones.ZONE_RULES.items():
         v = z["layers"][layer]

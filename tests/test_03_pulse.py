@@ -28,7 +28,7 @@ PULSED = [r["cell"] for r in ac.cell_list() if r["pulse"] != "-"]
 PLAIN = [r["cell"] for r in ac.cell_list() if r["pulse"] == "-"]
 CI = [n for n, c in ac.corners().items() if c["ci"]]
 RUN = os.path.join(ROOT, "build", "pulse")
-# a load on the pulse node that weakens the pulse below the gate (measured on the hand schematic of the
+# a load on the pulse node that weakens the pulse below the gate (measured on the reference schematic of the
 # pulsed latch at tt: 3 fF left a 1.54 margin, 5 fF a pulse that no longer swings 20-80 %)
 DAMAGE_CAP = "10f"
 

@@ -59,7 +59,7 @@ def test_figures_of_each_cell_are_the_committed_liberty(name, corner):
             assert have[k] == pytest.approx(v, rel=1e-5, abs=1e-9), (corner, k)
 
 
-CASE_CELLS = ["ardef_sc__aa_1"]      # the cell of the hand-written cases
+CASE_CELLS = ["ardef_sc__aa_1"]      # the cell of the cases written for the test
 
 
 def test_cases_just_inside_pass_just_past_fail():

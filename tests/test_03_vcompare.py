@@ -1,12 +1,12 @@
 """Verilog model vs ngspice (benches/vcompare): one stimulus, Q sampled in every slot.
 
 Passing case, for every cell of the list: the cell's model (functional, and with a specify block
-generated from the case Liberty) agrees with ngspice on its hand schematic at tt_027C_1v80 and
+generated from the case Liberty) agrees with ngspice on its reference schematic at tt_027C_1v80 and
 ss_n40C_1v60 in all 108 samples.
 Failing cases: a rising-edge-only model and a reset-wins model (tests/cases, of the cell their
 module names) disagree, in the slots where they should; an intermediate ngspice level and a Verilog X are failures; the command
 line exits 1 on a wrong model. Bad input (unknown corner, missing netlist) is a named error.
-Multi-bit cells (the cells of the list, and the two-bit cell of the hand-derived test Liberty
+Multi-bit cells (the cells of the list, and the two-bit cell of the derived test Liberty
 tests/cases/ardef_sc__tgdetbb2_1_case.lib while it is not yet listed) run the same way with every bit
 driven (odd bits with the complement of D) and every Q compared; a model with two bits' outputs
 swapped fails exactly where the bits differ.
@@ -42,7 +42,7 @@ _SPICE = {}
 
 
 def schematic(cell):
-    """A cell's hand schematic (the LVS reference)."""
+    """A cell's reference schematic (the LVS reference)."""
     return os.path.join(ROOT, "cells", cell, f"{cell}.spice")
 
 

@@ -1,13 +1,13 @@
 """Verilog model of every cell of the list and its generated specify block (benches/verilog).
 
-Generator and checker on the hand-written case Liberty tests/cases/ardef_sc__case_specify.lib
+Generator and checker on the case Liberty tests/cases/ardef_sc__case_specify.lib
 (every number distinct): the generated file passes the check; one delay changed, a statement
 removed, rise/fall swapped or a different table point fail it; a Liberty without an arc, a point
 outside a table or a missing file are errors that write nothing. Each cell's model compiles in
 all its modes, applies the generated delays on both edges, and behaves as the cell: both edges,
 asynchronous set/reset, SET_B wins, X without power. Each cell's committed specify agrees with its
 cell in the committed library Liberty (skipped, with the reason, when that does not exist yet).
-Multi-bit cells (the cells of the list, and the two-bit cell of the hand-derived test Liberty
+Multi-bit cells (the cells of the list, and the two-bit cell of the derived test Liberty
 tests/cases/ardef_sc__tgdetbb2_1_case.lib while it is not yet listed): every bit gets its path delays
 and its $setuphold with its own notifier<n>; the case Liberty is widened to the cell's bits
 (benches/indep/libedit.widen); the testbench drives every bit (odd bits with the complement of D)
@@ -34,18 +34,18 @@ CASE = os.path.join(ROOT, "tests", "cases", "ardef_sc__case_specify.lib")
 CELL = liberty.cell_of(CASE)         # the case Liberty's one cell
 REAL_LIB = os.path.join(ROOT, "lib", "ardef_sc__tt_027C_1v80.lib")
 CASE2 = os.path.join(ROOT, "tests", "cases", "ardef_sc__tgdetbb2_1_case.lib")
-CELL2 = liberty.cell_of(CASE2)       # the two-bit cell of the hand-derived test Liberty
+CELL2 = liberty.cell_of(CASE2)       # the two-bit cell of the derived test Liberty
 MODEL_CELLS = CELLS + [c for c in [CELL2] if c not in CELLS]
 
 
 def pins(cell):
-    """Pins and bits of a cell from its hand schematic."""
+    """Pins and bits of a cell from its reference schematic."""
     path = os.path.join(ROOT, "cells", cell, f"{cell}.spice")
     return ac.pin_roles(cell, ac.subckt_pins(path, cell))
 
 
 def model(cell):
-    """A cell's hand-written Verilog model."""
+    """A cell's Verilog model (written directly, not generated)."""
     return os.path.join(ROOT, "cells", cell, f"{cell}.v")
 
 
@@ -310,7 +310,7 @@ def test_make_verilog_check_records_the_gate(cell):
 # ---------------------------------------------------------------- multi-bit cells
 @pytest.fixture(scope="module")
 def two_vh(tmp_path_factory):
-    """Specify of the two-bit cell generated from the hand-derived two-bit test Liberty."""
+    """Specify of the two-bit cell generated from the derived two-bit test Liberty."""
     d = tmp_path_factory.mktemp("specify2")
     out = d / f"{CELL2}.specify.vh"
     p = gen("--lib", CASE2, "--out", str(out))

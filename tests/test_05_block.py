@@ -657,7 +657,7 @@ def test_lvs_target_matches_uniquely(blk, lvs_done):
     assert recorded(blk, "block-lvs")
     rpt = open(os.path.join(blk["BLOCK_RUN"], "lvs", "lvs.rpt"), errors="replace").read()
     assert lv.verdict(rpt) == (True, "Circuits match uniquely.")
-    # every cell of the block was compared as a subcircuit (its hand schematic), not flattened away
+    # every cell of the block was compared as a subcircuit (its reference schematic), not flattened away
     for cell in blk["CELLS"]:
         assert re.search(rf"Circuit 1: +{cell}\s*\|Circuit 2: +{cell}", rpt), f"{cell} not compared"
 

@@ -1,6 +1,6 @@
 """The block generator (block/gen_block.py): the block's design from the one cell list.
 
-Passing cases: the committed list (every cell at least four times) and a hand-written list with a
+Passing cases: the committed list (every cell at least four times) and a list written for the test with a
 two-bit cell (pins D0 D1 Q0 Q1, shuffled in its .subckt line; tests/cases/block_gen): each design is
 simulated with Icarus Verilog on the cells' behavioural models; the twisted-ring counter must step on
 both clock edges through a whole period, hold, load a pattern and shift it through every bit, set

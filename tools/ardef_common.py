@@ -145,7 +145,7 @@ def pin_roles(cell, pins, where="its schematic"):
 
 
 def cell_pins(name):
-    """pin_roles of a listed cell, read from its hand schematic cells/<cell>/<cell>.spice."""
+    """pin_roles of a listed cell, read from its reference schematic cells/<cell>/<cell>.spice."""
     cell(name)
     path = os.path.join(ROOT, "cells", name, name + ".spice")
     return pin_roles(name, subckt_pins(path, name), os.path.relpath(path, ROOT))

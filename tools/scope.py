@@ -74,7 +74,7 @@ class Tree:
         return [r["cell"] for r in ac.cell_list(self.path("cells", "cells.tsv"))]
 
     def pins(self, cell):
-        """Pins of the .subckt of the cell's hand schematic."""
+        """Pins of the .subckt of the cell's reference schematic."""
         text = open(self.path("cells", cell, f"{cell}.spice")).read().replace("\n+", " ")
         for line in text.splitlines():
             w = line.split()

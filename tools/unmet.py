@@ -1,7 +1,7 @@
 """reports/unmet.tsv, THE one list of what the brief asks and the project does not meet yet
 (columns: what, target, measured). Every writer owns the rows whose `what` starts with its own
 prefix ('selfcheck <cell> <corner> ', 'scope ', ...) and replaces only those, under a lock and
-through a temporary file; rows of other writers and rows written by hand are kept as they are."""
+through a temporary file; rows of other writers and rows no program writes are kept as they are."""
 import fcntl
 import os
 

@@ -39,7 +39,7 @@ def signals(pins):
 
 
 def schematic_pins(cell):
-    """Pins and bits of a cell from its hand schematic cells/<cell>/<cell>.spice."""
+    """Pins and bits of a cell from its reference schematic cells/<cell>/<cell>.spice."""
     return spicerun.subckt_pins(os.path.join(ROOT, "cells", cell, f"{cell}.spice"), cell)
 
 
@@ -49,7 +49,7 @@ def sample_times_ns():
 
 
 def model_of(cell):
-    """The hand-written Verilog model of a cell (cells/<cell>/<cell>.v)."""
+    """The Verilog model of a cell, written directly (cells/<cell>/<cell>.v)."""
     return os.path.join(ROOT, "cells", cell, f"{cell}.v")
 
 

@@ -150,7 +150,7 @@ def _width_items(lib, point):
 
 
 def schematic_bits(cell):
-    """The (D, Q) pairs of a cell's hand schematic cells/<cell>/<cell>.spice, or None without one."""
+    """The (D, Q) pairs of a cell's reference schematic cells/<cell>/<cell>.spice, or None without one."""
     path = os.path.join(ROOT, "cells", cell, f"{cell}.spice")
     if not os.path.isfile(path):
         return None

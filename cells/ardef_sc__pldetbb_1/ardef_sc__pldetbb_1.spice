@@ -1,5 +1,5 @@
 * ardef_sc__pldetbb_1 -- pulsed-latch dual-edge D flip-flop, active-low set and reset.
-* Hand-written schematic: the LVS reference. Not extracted from layout. 40 transistors.
+* Reference schematic, written directly: the LVS reference. Not extracted from layout. 40 transistors.
 *
 * One level-sensitive latch, opened by a short pulse P made inside the cell at EVERY CLK edge.
 * Pulse generator: CB = !CLK, a chain of three inverters C2 = !CB, C3 = !C2, C4 = !C3, and

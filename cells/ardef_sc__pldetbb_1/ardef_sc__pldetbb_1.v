@@ -1,6 +1,6 @@
 /*
  * ardef_sc__pldetbb_1: pulsed-latch dual-edge D flip-flop, active-low asynchronous set and reset.
- * Hand-written functional model (not generated). Q takes D at BOTH edges of CLK;
+ * Functional model, written directly (not generated). Q takes D at BOTH edges of CLK;
  * SET_B low forces Q=1, RESET_B low forces Q=0, SET_B wins when both are low.
  *
  * The model mirrors the schematic: one latch, opened by a pulse the cell makes at every CLK edge.

@@ -1,6 +1,6 @@
 * ardef_sc__tgdetbb2_1 -- two-bit shared-clock transmission-gate dual-edge D flip-flop, active-low
 * set and reset shared by both bits.
-* Hand-written schematic: the LVS reference. Not extracted from layout. 78 transistors.
+* Reference schematic, written directly: the LVS reference. Not extracted from layout. 78 transistors.
 *
 * Each bit is the circuit of ardef_sc__tgdetbb_1 (two latches L and H with an output mux, see
 * cells/ardef_sc__tgdetbb_1/ardef_sc__tgdetbb_1.spice): its own D inverter, latches L<n> and H<n>,

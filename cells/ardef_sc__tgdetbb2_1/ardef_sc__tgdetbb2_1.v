@@ -1,6 +1,6 @@
 /*
  * ardef_sc__tgdetbb2_1: two-bit dual-edge D flip-flop with shared CLK, active-low asynchronous
- * set and reset shared by both bits. Hand-written functional model (not generated). Each Qn takes
+ * set and reset shared by both bits. Functional model, written directly (not generated). Each Qn takes
  * Dn at BOTH edges of CLK; SET_B low forces Q0=Q1=1, RESET_B low forces Q0=Q1=0, SET_B wins when
  * both are low.
  *

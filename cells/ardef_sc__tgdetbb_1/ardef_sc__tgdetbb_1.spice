@@ -1,5 +1,5 @@
 * ardef_sc__tgdetbb_1 -- transmission-gate dual-edge D flip-flop, active-low set and reset.
-* Hand-written schematic: the LVS reference. Not extracted from layout. 42 transistors.
+* Reference schematic, written directly: the LVS reference. Not extracted from layout. 42 transistors.
 *
 * Two latches, each: input transmission gate, OAI21 storage gate forced by SET_B/RESET_B,
 * clocked-inverter (C2MOS) feedback, clocked-inverter output-mux leg. The two mux legs

@@ -1,5 +1,5 @@
-/* Hand-written test case for benches/indep (tests/test_03_indep.py). NOT a characterization.
-   Each number was typed from ONE run of benches/indep/indep.py on the frozen netlist
+/* Test case written directly for benches/indep (tests/test_03_indep.py). NOT a characterization.
+   Each number is the result of ONE run of benches/indep/indep.py on the frozen netlist
    tests/cases/ardef_sc__tgdetbb_1_indep_case.spice at tt_027C_1v80 (rounded to 4 digits), so the
    pass case is self-consistent by construction: it shows the measurement is repeatable and the
    plumbing (table points, units, tolerances) right. The failing cases (corrupted copies made by

@@ -1,4 +1,4 @@
-/* Hand-derived test case for benches/indep (tests/test_03_indep.py), two bits. NOT a characterization.
+/* Derived test case for benches/indep (tests/test_03_indep.py), two bits. NOT a characterization.
    Made by benches/indep/libedit.py: 'widen --bits 2 --mixed' of tests/cases/ardef_sc__case_indep.lib
    (its one-bit entries copied to bits 0 and 1, shared entries doubled, leakage states with both bits
    alike and mixed), then 'fill' with ONE run of benches/indep/indep.py on the frozen netlist

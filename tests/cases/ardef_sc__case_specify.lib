@@ -1,5 +1,5 @@
-/* Hand-written test case for benches/verilog/gen_specify.py (tests/test_03_verilog.py).
-   NOT a characterization: the numbers are typed by hand, every one distinct, so that a
+/* Test case written directly for benches/verilog/gen_specify.py (tests/test_03_verilog.py).
+   NOT a characterization: the numbers are set in this file, not measured, every one distinct, so that a
    generator that picks the wrong arc, table, edge or table point gives a wrong number.
    Kit-style layout (sky130_fd_sc_hd): ns, pF, nW; 3x3 delay tables, 2x2 constraint tables. */
 library ("ardef_sc__case_specify") {

@@ -1,4 +1,4 @@
-/* Hand-derived test case (tests/test_03_verilog.py, development of the benches). NOT a characterization of
+/* Derived test case (tests/test_03_verilog.py, development of the benches). NOT a characterization of
    ardef_sc__tgdetbb2_1: the entries of ardef_sc__tgdetbb_1 in lib/ardef_sc__tt_027C_1v80.lib (commit bdaf484)
    duplicated into a two-bit cell by benches/indep/libedit.py ('widen --bits 2'): pins D0/Q0 and D1/Q1
    each with the one-bit cell's D/Q entries, per-bit ff groups (CLK and !CLK, next_state D<n>), the shared

@@ -1,4 +1,4 @@
-* FROZEN COPY for tests/test_03_indep.py (test input, not the cell's reference): the hand
+* FROZEN COPY for tests/test_03_indep.py (test input, not the cell's reference): the reference
 * schematic cells/ardef_sc__tgdetbb2_1/ardef_sc__tgdetbb2_1.spice as of commit 59a2e71, with two
 * additions that make the bits differ (marked "TEST ASYMMETRY" below): 40 kohm in series with D1
 * (bit 1's setup later, its hold earlier) and 3 fF on Q1 (bit 1's CLK->Q, preset and clear slower).
@@ -6,7 +6,7 @@
 * tests/cases/ardef_sc__case_indep2.lib holds numbers measured on THIS netlist; keep the two together.
 * ardef_sc__tgdetbb2_1 -- two-bit shared-clock transmission-gate dual-edge D flip-flop, active-low
 * set and reset shared by both bits.
-* Hand-written schematic: the LVS reference. Not extracted from layout. 78 transistors.
+* Reference schematic, written directly: the LVS reference. Not extracted from layout. 78 transistors.
 *
 * Each bit is the circuit of ardef_sc__tgdetbb_1 (two latches L and H with an output mux, see
 * cells/ardef_sc__tgdetbb_1/ardef_sc__tgdetbb_1.spice): its own D inverter, latches L<n> and H<n>,

@@ -1,8 +1,8 @@
-* FROZEN COPY for tests/test_03_indep.py (test input, not the cell's reference): the hand
+* FROZEN COPY for tests/test_03_indep.py (test input, not the cell's reference): the reference
 * schematic cells/ardef_sc__tgdetbb_1/ardef_sc__tgdetbb_1.spice as of commit 90ccee8.
 * tests/cases/ardef_sc__case_indep.lib holds numbers measured on THIS netlist; keep the two together.
 * ardef_sc__tgdetbb_1 -- transmission-gate dual-edge D flip-flop, active-low set and reset.
-* Hand-written schematic: the LVS reference. Not extracted from layout. 42 transistors.
+* Reference schematic, written directly: the LVS reference. Not extracted from layout. 42 transistors.
 *
 * Two latches, each: input transmission gate, OAI21 storage gate forced by SET_B/RESET_B,
 * clocked-inverter (C2MOS) feedback, clocked-inverter output-mux leg. The two mux legs

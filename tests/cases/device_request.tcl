@@ -1,4 +1,4 @@
-# Test case (hand-written): the gencell wrapper must place a legal device and refuse one the
+# Test case (written directly, not generated): the gencell wrapper must place a legal device and refuse one the
 # generator would clamp. Prints DEVICE-OK / DEVICE-REFUSED lines for tests/test_02_devices.py.
 source $::env(ARDEF_ROOT)/tech/sky130A/rules.tcl
 source $::env(ARDEF_ROOT)/layout/ardef.tcl

@@ -1,4 +1,4 @@
-/* ARDEF block generator case (tests/cases/block_gen/README.md): written by hand, only the pins
+/* ARDEF block generator case (tests/cases/block_gen/README.md): written directly, only the pins
    and their max_capacitance. */
 library ("case_block_gen_ss_noqcap") {
     capacitive_load_unit (1.0, "pf");

@@ -1,4 +1,4 @@
-/* ARDEF test case for char/compare_lib.py: a small library written by hand (not a characterization
+/* ARDEF test case for char/compare_lib.py: a small library written directly (not a characterization
    result). The other files in this folder differ from it in one figure each (see README.md). */
 library ("case_tt_027C_1v80") {
     technology ("cmos");

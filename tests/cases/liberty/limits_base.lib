@@ -1,4 +1,4 @@
-/* ARDEF test case for char/limits.py: a small library written by hand (not a characterization
+/* ARDEF test case for char/limits.py: a small library written directly (not a characterization
    result). Q's rise_transition at the largest slew (0.5 ns) crosses max_transition 0.5 ns at
    0.05 + 0.04 * 0.18 / 0.40 = 0.068 pF; max_capacitance is exactly there: passes. The other
    limits_*.lib files differ from it in one place each (see README.md). */

@@ -89,7 +89,8 @@ Each cell of the reports and `sky130_fd_sc_hd__dfbbp_1` are R+C-extracted from t
 ## Tree
 
 ```
-cells/<cell>/      one folder a cell: layout source (.tcl), hand schematic (.spice, the LVS reference),
+cells/<cell>/      one folder a cell: layout source (.tcl), reference schematic (.spice, written directly,
+                   not extracted from the layout: the LVS reference),
                    Verilog model (.v) + generated specify (.specify.vh), committed LEF, NOTES.md,
                    damaged copies for the LVS gate (.damage.tsv)
 lib/               library Liberty per corner, kit-named (ardef_sc__tt_027C_1v80.lib, ...), generated
@@ -116,7 +117,7 @@ build/             everything generated (not committed)
 
 | target | what |
 |---|---|
-| `make layout` | build each cell from its Tcl source (Magic), extract (LVS and R+C), LVS against the hand schematic, planted-fault copy |
+| `make layout` | build each cell from its Tcl source (Magic), extract (LVS and R+C), LVS against the reference schematic, planted-fault copy |
 | `make drc` | Magic `drc(full)` and the kit's KLayout deck on each cell between tap cells and in a 2 x 2 abutment array |
 | `make drc-mixed` | the same two engines on the mixed abutment array: every cell next to every cell (itself too) in R0/MX/MY/R180, side by side and stacked on the double-height rows, between tap cells |
 | `make lef-check xor` | regenerated LEF = committed LEF, pins on labelled shapes; no kit cell equal to ours |

@@ -4,7 +4,7 @@
 edges, its bits spread over every cell of the list: `block/gen_block.py` writes the design from
 `cells/cells.tsv` into the run folder (`<run>/src/ardef_blk.v`, marked generated), each cell of
 `CELLS` `BLOCK_MIN_CELLS` (4) times, instance k of each cell in turn, bit after bit. Each cell's
-pins come from the `.subckt` line of its hand schematic: `CLK`, `RESET_B`, `SET_B`, the supplies,
+pins come from the `.subckt` line of its reference schematic: `CLK`, `RESET_B`, `SET_B`, the supplies,
 and data pins `D<s>`/`Q<s>` paired by suffix (`D`/`Q`, `D0`/`Q0`, `D1`/`Q1`, ...), one bit a
 pair, connected by name (a two-bit cell needs no new code). Next state of each bit: `load ? d :
 en ? <bit below> : q` (bit 0 takes the inverse of the top bit), two multiplexers of kit cells
@@ -50,7 +50,7 @@ Targets (mk/block.mk): `block`, `block-rails`, `block-stripes`, `block-sta`, `bl
 records itself for every cell of the block (`build/gates/<gate>/<cell>.ok`, gate names `block
 block-rails block-stripes block-sta block-drc block-lvs block-damage-lvs`). `block-stripes` also
 counts the instances of each cell of `CELLS` (at least `BLOCK_MIN_CELLS`); `block-rails` wants
-every generated instance among the double-height cells; block LVS reads every cell's hand schematic.
+every generated instance among the double-height cells; block LVS reads every cell's reference schematic.
 
 Why the rows go out for pdngen: pdngen takes each followpin's net from row orientation; with the
 5.44 um rows present it draws VPWR on every second VGND rail, silently (route DRC is clean).

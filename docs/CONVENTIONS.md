@@ -1,7 +1,7 @@
 # ARDEF working conventions (for everyone working in this tree)
 
 ## Tree
-- `cells/<cell>/`   one folder a cell: layout source `<cell>.tcl`, hand schematic `<cell>.spice` (LVS reference),
+- `cells/<cell>/`   one folder a cell: layout source `<cell>.tcl`, reference schematic `<cell>.spice` (written directly; LVS reference),
                     Verilog model `<cell>.v`, generated specify `<cell>.specify.vh`, committed LEF `<cell>.lef`, `NOTES.md`,
                     damaged copies for the LVS gate `<cell>.damage.tsv` (read by `checks/damage_lvs.py`).
 - `lib/`            library-level Liberty, kit-named: `ardef_sc__tt_027C_1v80.lib`, `ardef_sc__ss_n40C_1v60.lib` (generated, committed).
@@ -17,7 +17,7 @@
                     test_04_* arrays, test_05_* block, test_06_gates.py last: every per-cell gate recorded on every cell. `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere.
 - `reports/`        short committed reports: `figures.md`, `unmet.tsv` (THE one list of unmet figures: what, target, measured).
                     Each writer replaces only the rows with its own prefix (`tools/unmet.py`): `selfcheck <cell> <corner> `
-                    (make selfcheck), `scope ` (make unmet-scope, from `docs/scope.tsv`); other rows are written by hand.
+                    (make selfcheck), `scope ` (make unmet-scope, from `docs/scope.tsv`); other rows are written directly into the file (no program writes them).
 - `docs/scope.tsv`  the brief's scope: every cell, fault, self-check, corner, figure and view, and how "built" is detected.
 - `mk/<area>.mk`    make fragment of each area, included by the top Makefile after `mk/config.mk`.
 - `build/`          every generated file (ignored by git). One run folder per worker: `build/<area>/<run>/`.

@@ -1,6 +1,6 @@
 # Block generator cases (block/gen_block.py, tests/test_05_block_gen.py)
 
-Cell lists written by hand, each with its cells' folders beside it (as cells/cells.tsv has), and
+Cell lists written directly for the tests (not generated), each with its cells' folders beside it (as cells/cells.tsv has), and
 two small Liberty files. Not characterization results, not layouts: only what the generator reads
 (the `.subckt` line of `<cell>.spice`, the SIZE of `<cell>.lef`, max_capacitance of each output)
 and a behavioural model `<cell>.v` for the simulation of the generated block.

@@ -1,6 +1,6 @@
 # Liberty compare cases (char/compare_lib.py)
 
-`base.lib` is a small library written by hand. Each other file is `base.lib` with one change
+`base.lib` is a small library written directly (not a characterization result). Each other file is `base.lib` with one change
 (its first-line comment says which) and the expected result of `compare_lib.py base.lib FILE`:
 
 | file | change | limit | exit |
@@ -21,7 +21,7 @@
 
 # Output limit cases (char/limits.py)
 
-`limits_base.lib` is a small library written by hand: Q's rise_transition at the largest slew
+`limits_base.lib` is a small library written directly: Q's rise_transition at the largest slew
 (0.5 ns) reaches max_transition 0.5 ns at 0.068 pF, and max_capacitance is exactly there. Each
 other `limits_*.lib` is `limits_base.lib` with one change (its first-line comment says which) and
 the expected result of `limits.py FILE`:
