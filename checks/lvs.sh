@@ -1,8 +1,8 @@
 #!/bin/bash
-# netgen LVS of an extracted netlist against the cell's reference schematic with the kit's set-up.
-# Passes only if netgen says "Circuits match uniquely", no pin fails to match, and the two .subckt
-# lines list the same ports in the same order: netgen pairs pins by name, but every bench, the R+C
-# extraction and every positional instance bind to the order.
+# netgen LVS of an extracted netlist against the cell's reference schematic (written directly, not
+# extracted) with the kit's set-up. Passes only if netgen says "Circuits match uniquely", no pin fails
+# to match, and the two .subckt lines list the same ports in the same order: netgen pairs pins by
+# name, but every bench, the R+C extraction and every positional instance bind to the order.
 # usage: checks/lvs.sh LAYOUT.spice SCHEMATIC.spice CELL RUNDIR
 set -u
 
