@@ -2,6 +2,7 @@
 did, or what the file is). Every file of `git ls-files` is scanned, this one too, against PATTERNS,
 the one list of such phrases; a phrase may run over a line break and a comment leader.
 
+Files taken from elsewhere (tests/fixtures/, copied unchanged) are not scanned.
 Passing case: this repository, and phrases that only look alike (another sense of the words).
 Failing cases: a small git repository with one such phrase a case, each caught with its file and line.
 The phrases of the cases are built at run time, so this file holds none.
@@ -37,10 +38,17 @@ def hits_in_text(text):
     return sorted(out)
 
 
+# files taken from elsewhere (tests/fixtures/, each folder a copy of a shared case, kept byte-identical):
+# their words are not ours to change
+FIXTURES = "tests/fixtures/"
+
+
 def scan(root):
-    """Every hit in the tracked files of root: (file, line, phrase)."""
+    """Every hit in the tracked files of root, fixtures aside: (file, line, phrase)."""
     out = []
     for rel in mp.tracked_files(root):
+        if rel.startswith(FIXTURES):
+            continue
         p = os.path.join(root, rel)
         if os.path.isfile(p):
             with open(p, "rb") as f:
@@ -115,3 +123,12 @@ def test_untracked_files_are_not_scanned(tmp_path):
 def test_committed_files_say_no_person_did_the_work():
     hits = scan(ROOT)
     assert hits == [], "\n".join(f"{f}:{n}: {m}" for f, n, m in hits)
+
+
+def test_fixtures_are_not_scanned_but_their_neighbours_are(tmp_path):
+    (tmp_path / "tests" / "fixtures" / "c-x").mkdir(parents=True)
+    (tmp_path / "tests" / "fixtures" / "c-x" / "run.sh").write_text(words("# the hand", " schematic\n"))
+    (tmp_path / "tests" / "cases").mkdir()
+    (tmp_path / "tests" / "cases" / "x.txt").write_text(words("by", " hand\n"))
+    repo = git_repo(tmp_path, {})
+    assert scan(repo) == [("tests/cases/x.txt", 1, words("by", " hand"))]
