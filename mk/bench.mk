@@ -57,3 +57,30 @@ verilog-specify: $(foreach c,$(CELLS),verilog-specify-$(c))
 verilog-check:   $(foreach c,$(CELLS),verilog-check-$(c))
 vcompare:        $(foreach c,$(CELLS),vcompare-$(c))
 indep:           $(foreach c,$(CELLS),indep-$(c))
+
+# The reported figures against an independent simulation (benches/indep/figcheck.py): every column
+# (cell, corner) of the figure reports - figures.md (CI corners and ff -40 C), sweep.md (tt -40 / 27 /
+# 125 C) and figures.tsv - re-measured on the cell's R+C extraction and judged, figure by figure.
+# figures-check-<cell> takes the cell's columns (and records its gate); figures-check-ref the columns
+# of the kit's dfbbp_1 (extracted from the kit's layout: make ref). Measurements and report:
+# $(FIGCHECK_RUN)/<cell>/<corner>/measured.json, $(FIGCHECK_RUN)/<cell>.report.txt.
+.PHONY: figures-check figures-check-ref
+FIGCHECK_RUN  ?= $(BUILD)/figcheck
+FIGCHECK_ARGS := --report $(TOP)/reports/figures.md --report $(TOP)/reports/sweep.md --tsv $(TOP)/reports/figures.tsv \
+                 --run $(FIGCHECK_RUN) --jobs $(NPROC)
+FIGCHECK      := $(BENCH_PY) benches/indep/figcheck.py $(FIGCHECK_ARGS)
+
+define FIGCHECK_CELL
+.PHONY: figures-check-$(1)
+figures-check-$(1): $(call bench_netlist,$(1))
+	$(FIGCHECK) --cell $(1) --out $(FIGCHECK_RUN)/$(1).report.txt > /dev/null
+	@tail -1 $(FIGCHECK_RUN)/$(1).report.txt
+	$(call gate_ok,figures-check,$(1))
+endef
+$(foreach c,$(CELLS),$(eval $(call FIGCHECK_CELL,$(c))))
+
+figures-check-ref: $(REF_NETLIST)
+	$(FIGCHECK) --cell $(REF_CELL) --out $(FIGCHECK_RUN)/$(REF_CELL).report.txt > /dev/null
+	@tail -1 $(FIGCHECK_RUN)/$(REF_CELL).report.txt
+
+figures-check: $(foreach c,$(CELLS),figures-check-$(c)) figures-check-ref

@@ -44,9 +44,6 @@ CHAR_SRC     := $(addprefix $(TOP)/char/,characterize.py bench.py sim.py libwrit
                   settings.tsv cells.tsv bench.sp.tmpl) $(TOP)/tech/corners.tsv
 CHAR_PY      := $(PYTHON_EXE) $(TOP)/char/characterize.py
 CHAR_TOOL    := $(PYTHON_EXE) $(TOP)/char
-REF_CELL     := sky130_fd_sc_hd__dfbbp_1
-REF_DIR      := $(BUILD)/ref/$(REF_CELL)
-REF_NETLIST  := $(REF_DIR)/$(REF_CELL)_rc.spice
 REF_LIB      := $(BUILD)/ref/lib
 SWEEP_CORNERS := tt_n40C_1v80 tt_027C_1v80 tt_125C_1v80
 # figures.md: the CI corners and the fast-cold corner of the hold target (char/targets.tsv)

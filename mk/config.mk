@@ -24,6 +24,10 @@ CI_CORNERS  := $(shell awk '!/^\#/ && $$6==1 {print $$1}' $(TOP)/tech/corners.ts
 ALL_CORNERS := $(shell awk '!/^\#/ && NF>=5 {print $$1}' $(TOP)/tech/corners.tsv)
 CORNERS ?= $(CI_CORNERS)
 NPROC   := $(shell nproc)
+# the kit's reference flip-flop, R+C-extracted from the kit's own layout (make ref)
+REF_CELL     := sky130_fd_sc_hd__dfbbp_1
+REF_DIR      := $(BUILD)/ref/$(REF_CELL)
+REF_NETLIST  := $(REF_DIR)/$(REF_CELL)_rc.spice
 
 # gate records: a per-cell gate that passed on a cell says so with $(call gate_ok,<gate>,<cell>) as the
 # last line of its recipe; tools/gates.py (and the last test) checks every gate ran on every listed cell

@@ -223,15 +223,16 @@ def delay_deck(head, pins, vdd, th, delay_points, period):
     return "\n".join(body) + "\n", what
 
 
-def energy_deck(head, pins, vdd, th, power_slew, cap_slew):
-    """CLK internal energy (D=Q=0 and 1) and input pin charge deck; what each meas means."""
+def energy_deck(head, pins, vdd, th, power_slew, cap_slew, cap_pins=None):
+    """CLK internal energy (D=Q=0 and 1) and input pin charge deck (of cap_pins, default every input);
+    what each meas means."""
     body, meas, what = list(head), [], {}
     for d in (0, 1):
         ln, ms, nm = power_instance(f"pw{d}", pins, vdd, th.ramp(power_slew), d)
         body += ln
         meas += ms
         what[("power", d)] = nm
-    for pin in inputs(pins):
+    for pin in cap_pins or inputs(pins):
         tag = "cp" + pin.replace("_", "").lower()
         ln, ms, nm = cap_instance(tag, pins, vdd, th.ramp(cap_slew), pin)
         body += ln
@@ -298,11 +299,12 @@ class Probe:
         self.key, self.sig, self.te, self.expect = key, sig, te, expect
         self.lo, self.hi, self.tend, self.ref, self.hold10 = lo, hi, tend, ref, hold10
         self.qs, self.data = list(qs), data
-        self.far, self.res = hi, RESOLUTION      # the reference offset; the bracket width to stop at
+        self.res, self.delay = RESOLUTION, None   # bracket width to stop at; a given reference delay
 
-    def narrow(self, lo, hi, res):
-        """Bisect only in [lo, hi] down to res; the reference delay stays at the far offset."""
-        self.lo, self.hi, self.res = lo, hi, res
+    def given_reference(self, delay, res):
+        """Take the reference CLK->Q (s after the edge) as measured elsewhere, not at the upper bracket,
+        and stop bisecting at bracket width res."""
+        self.ref, self.delay, self.res = False, delay, res
 
 
 INIT = 0.3e-9    # set/reset pulse that fixes the starting state ends here
@@ -335,16 +337,16 @@ def _bit_q(pins, d):
     raise ValueError(f"pin {d} is not a data pin of {pins.cell} (data pins {pins.d})")
 
 
-def probe_for(entry, ramps, pins):
-    """The Probe measuring a constraint or min_pulse_width entry ('off' is its offset param). A data
-    check moves its own data pin and checks its own Q, the other bits' D held at the starting value;
-    a shared check drives every bit alike and checks every Q."""
+def probe_for(entry, ramps, pins, bracket=None):
+    """The Probe measuring a constraint or min_pulse_width entry ('off' is its offset param) in its
+    bracket (default BRACKET). A data check moves its own data pin and checks its own Q, the other
+    bits' D held at the starting value; a shared check drives every bit alike and checks every Q."""
     r = entry.ref
     ttype, table, pin = r["ttype"], r["table"], r["pin"]
     if ttype == "min_pulse_width":
         return _mpw_probe(entry.key, pin, table, ramps, pins)
     kind, edge = ttype.split("_")
-    lo, hi = BRACKET[kind]
+    lo, hi = bracket or BRACKET[kind]
     te = _edge_time(ramps, hi if kind in ("setup", "recovery") else -lo)
     clk0 = 0 if edge == "rising" else 1
     clk = (clk0, [(te, 1 - clk0)])
@@ -494,16 +496,24 @@ def _group_sig(probes, g):
     return sig
 
 
+def _given(k, p, pins):
+    """Control lines setting the check times of a probe from its given reference delays
+    (Probe.given_reference: {Q: s after the edge})."""
+    out = []
+    for q in p.qs:
+        t = f"tchk{k}{_sfx(pins, q)}"
+        out += [f"let {t} = {p.te + 1.1 * p.delay[q]:.6e}", f'set {t} = "$&{t}"']
+    return out
+
+
 def bisect_deck(head, pins, vdd, probes, ramps, load):
     """Bisection deck text for a list of probes (ramps[k]: full ramp of probe k); probes of different
-    bits share an instance where they can (share()). A probe whose bracket was narrowed (Probe.narrow)
-    takes its reference delay in a first run at its far offset, then runs its upper bracket."""
+    bits share an instance where they can (share())."""
     body, tags = list(head), {}
-    narrowed = any(p.hi != p.far for p in probes)
     for g in share(probes, ramps):
         tag = f"p{g[0]}"
         for k in g:
-            body.append(f".param off{k}={(probes[k].far if narrowed else probes[k].hi):.6e}")
+            body.append(f".param off{k}={probes[k].hi:.6e}")
             tags[k] = tag
         ramp = dict(ramps[g[0]])
         for k in g[1:]:
@@ -513,30 +523,22 @@ def bisect_deck(head, pins, vdd, probes, ramps, load):
     tran = f"tran {STEP:g} {tstop:.6e}"
     ctl = [".control", tran]
     for k, p in enumerate(probes):
-        ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}"] + (_reference(k, p, vdd, pins, tags[k]) if p.ref else [])
-        if not narrowed:
-            ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
-    if narrowed:
-        ctl += ["destroy all"] + [f"alterparam off{k} = {p.hi:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
-        for k, p in enumerate(probes):
-            ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
+        ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}"]
+        if p.ref:
+            ctl += _reference(k, p, vdd, pins, tags[k])
+        elif p.delay:
+            ctl += _given(k, p, pins)
+        ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
     ctl += [f"alterparam off{k} = {p.lo:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
     for k, p in enumerate(probes):
         ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo LO {k} $ok{k}"]
     steps = max(math.ceil(math.log2((p.hi - p.lo) / p.res)) for p in probes)
-    ctl += ["destroy all"] + (_bisect_loop(probes, pins, vdd, tags, tran, steps) if steps > 0 else [])
-    ctl += [f"echo RESULT {k} $lo{k} $hi{k}" for k in range(len(probes))]
-    return "\n".join(body + ctl + [".endc", ".end"]) + "\n"
-
-
-def _bisect_loop(probes, pins, vdd, tags, tran, steps):
-    """Control lines that halve every probe's bracket `steps` times (a probe already narrower than its
-    resolution keeps halving: harmless)."""
-    ctl = [f"repeat {steps}"]
+    ctl += ["destroy all", f"repeat {steps}"]
     for k in range(len(probes)):
         ctl += [f"let mid{k} = ($lo{k} + $hi{k})/2", f'set mid{k} = "$&mid{k}"', f"alterparam off{k} = $mid{k}"]
     ctl += ["reset", tran]
     for k, p in enumerate(probes):
         ctl += _check(k, p, vdd, pins, tags[k])
         ctl += [f"if $ok{k} > 0", f'set hi{k} = "$mid{k}"', "else", f'set lo{k} = "$mid{k}"', "end"]
-    return ctl + ["destroy all", "end"]
+    ctl += ["destroy all", "end"] + [f"echo RESULT {k} $lo{k} $hi{k}" for k in range(len(probes))]
+    return "\n".join(body + ctl + [".endc", ".end"]) + "\n"

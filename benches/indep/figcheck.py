@@ -4,10 +4,10 @@ figure reports (reports/figures.md and reports/sweep.md, their main and per-bit 
 reports/figures.tsv, re-measured on the cell's R+C extraction by this bench's own decks (benches/indep;
 nothing from char/, which made the reports).
 
-  figcheck.py --report R [--report R ...] [--tsv T] --run DIR [--cell C ...] [--jobs N]
+  figcheck.py --report R [--report R ...] [--tsv T] --run DIR [--cell C ...] [--jobs N] [--out F]
       measure every (cell, corner) column of the reports (or of the cells named)
-      -> DIR/<cell>/<corner>/measured.json, then judge every figure -> DIR/report.txt
-  figcheck.py --report R ... [--tsv T] --measured DIR [--cell C ...]
+      -> DIR/<cell>/<corner>/measured.json, then judge every figure -> F (default DIR/report.txt)
+  figcheck.py --report R ... [--tsv T] --measured DIR [--cell C ...] [--out F]
       judge only, against the measurements stored under DIR
 
 Measured at the reports' point (their 'Point: CLK and D slew S ns (20-80 %), load L fF' line; delays
@@ -259,22 +259,24 @@ def center(figs, key, q):
     return None
 
 
-def constraint_probes(figs, pins, th, slew, edges):
-    """decks.Probe of every reported setup/hold figure of the edges given, narrowed around its value."""
+def constraint_probes(figs, pins, th, slew, cq):
+    """decks.Probe of every reported setup/hold figure, bracketed within 1.5 x its tolerance of the
+    reported value and bisected to a fifth of it; the reference CLK->Q of its edge and Q's new value from
+    the capture run (cq: {figure key: ns}); a figure of an edge without a capture gets no probe."""
     probes, ramps = [], []
-    for key, d, q, ttype, table in probe_keys(None, edges, pins):
+    for key, d, q, ttype, table in probe_keys(None, EDGES, pins):
         v = center(figs, key, q)
         if v is None:
             continue
         r = {"*": th.ramp(slew), "CLK": th.ramp(slew), d: th.ramp(slew)}
         ent = planmod.Entry("constraint", key, dict(ttype=ttype, table=table, pin=d, related="CLK"))
-        p = decks.probe_for(ent, r, pins)
         rel, ab = planmod.TOL["constraint"]
         tol = max(rel * abs(v) * 1e-9, ab)
-        lo, hi = max(p.lo, v * 1e-9 - 1.5 * tol), min(p.far, v * 1e-9 + 1.5 * tol)
-        if hi <= lo:
-            lo, hi = p.lo, p.far
-        p.narrow(lo, hi, max(tol / 10, 1e-12))
+        p = decks.probe_for(ent, r, pins, (v * 1e-9 - 1.5 * tol, v * 1e-9 + 1.5 * tol))
+        ref = cq.get(f"cq_{ttype.split('_')[1]}_{p.expect[0]}@{q}")
+        if ref is None:
+            continue
+        p.given_reference({q: ref * 1e-9}, tol / 5)
         probes.append(p)
         ramps.append(r)
     return probes, ramps
@@ -283,7 +285,8 @@ def constraint_probes(figs, pins, th, slew, edges):
 def bisect_results(log, probes):
     """{probe key: (boundary ns or None, note)} of one bisection deck's log."""
     flags = {(m.group(1), int(m.group(2))): m.group(3) for m in re.finditer(r"^(HI|LO) (\d+) (\S+)", log, re.M)}
-    res = {int(m.group(1)): float(m.group(3)) for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+)", log, re.M)}
+    res = {int(m.group(1)): (float(m.group(2)), float(m.group(3)))
+           for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+)", log, re.M)}
     out = {}
     for k, p in enumerate(probes):
         span = f"[{p.lo * 1e9:.4f}, {p.hi * 1e9:.4f}] ns"
@@ -294,31 +297,32 @@ def bisect_results(log, probes):
         elif k not in res:
             out[p.key] = (None, "no result in the log")
         else:
-            out[p.key] = (res[k] * 1e9, f"bisected in {span}")
+            lo, hi = res[k]
+            out[p.key] = ((lo + hi) / 2 * 1e9, f"bisected in {span} to +-{(hi - lo) / 2 * 1e12:.2f} ps")
     return out
 
 
 # ------------------------------------------------------------------ measuring
 class Column:
-    """One (cell, corner) column to measure: its decks and how to read them back."""
+    """One (cell, corner) column to measure: its decks (captures, energy and leakage first; the
+    constraints, whose reference delays come from the captures, after) and how to read them back."""
 
     def __init__(self, cell, corner, figs, run, slew, load):
-        self.cell, self.corner, self.slew, self.load = cell, corner, slew, load
+        self.cell, self.corner, self.figs, self.slew, self.load = cell, corner, figs, slew, load
         self.net = netlist(cell)
         self.pins = spicerun.subckt_pins(self.net, cell)
         self.folder = spicerun.run_folder(os.path.join(run, cell, corner))
-        head, c = spicerun.header(corner, self.net, f"figure check of {cell} at {corner}")
-        self.vdd, th = c["vdd"], Thresholds(**TH)
+        self.head, c = spicerun.header(corner, self.net, f"figure check of {cell} at {corner}")
+        self.vdd, self.th = c["vdd"], Thresholds(**TH)
         cqs = [v for src in figs for k, v in src.items() if k.startswith("cq_") and v]
-        cap, self.edges = capture_deck(head, self.pins, self.vdd, th, slew, load, max(4e-9, 2.5e-9 * max(cqs + [0])))
-        energy, self.what_e = decks.energy_deck(head, self.pins, self.vdd, th, slew, slew)
+        cap, self.edges = capture_deck(self.head, self.pins, self.vdd, self.th, slew, load,
+                                       max(4e-9, 2.5e-9 * max(cqs + [0])))
+        energy, self.what_e = decks.energy_deck(self.head, self.pins, self.vdd, self.th, slew, slew, ["CLK"])
         self.whens = leak_whens(self.pins)
-        leak, self.leak_names = decks.leakage_deck(head, self.pins, self.vdd, self.whens)
-        self.probes, ramps = constraint_probes(figs, self.pins, th, slew, EDGES)
-        self.jobs = [(self.folder, "captures.sp", cap), (self.folder, "energy.sp", energy), (self.folder, "leakage.sp", leak)]
-        if self.probes:
-            self.jobs.append((self.folder, "constraints.sp",
-                              decks.bisect_deck(head, self.pins, self.vdd, self.probes, ramps, load)))
+        leak, self.leak_names = decks.leakage_deck(self.head, self.pins, self.vdd, self.whens)
+        self.jobs = [(self.folder, "captures.sp", cap), (self.folder, "energy.sp", energy),
+                     (self.folder, "leakage.sp", leak)]
+        self.probes = []
 
     def energy(self, log):
         """Clock energy a cycle (fJ) with D = Q = 0 and 1, and CLK's capacitance (fF)."""
@@ -329,37 +333,56 @@ class Column:
         return cyc, (abs(en[cp["rise"]]) + abs(en[cp["fall"]])) / 2 / self.vdd * 1e15
 
     def read(self, logs):
-        """{figure key: value} measured (energies: [D = Q = 0, D = Q = 1]; a figure the cell has not: None)."""
-        f, used, nbits = capture_figures(captures(logs[0], self.pins, self.vdd, self.edges), self.pins)
+        """Figures of the first decks (energies: [D = Q = 0, D = Q = 1]); the constraint deck to run next."""
+        f, self.used, nbits = capture_figures(captures(logs[0], self.pins, self.vdd, self.edges), self.pins)
         cyc, f["clk_cap"] = self.energy(logs[1])
         f["e_cycle"] = cyc
-        f["e_bit"] = [x / (len(used) * nbits) for x in cyc] if used and nbits else None
+        f["e_bit"] = [x / (len(self.used) * nbits) for x in cyc] if self.used and nbits else None
         lk = spicerun.meas_values(logs[2])
         f["leak"] = sum(-self.vdd * lk[self.leak_names[w]] for w in self.whens) / len(self.whens) * 1e9
         f["area"], f["bits"] = lef_area(self.cell), nbits
         f["area_bit"] = f["area"] / nbits if nbits else None
-        notes = {}
+        self.f = f
+        self.probes, ramps = constraint_probes(self.figs, self.pins, self.th, self.slew, f)
+        if not self.probes:
+            return []
+        return [(self.folder, "constraints.sp", decks.bisect_deck(self.head, self.pins, self.vdd, self.probes, ramps,
+                                                                   self.load))]
+
+    def result(self, logs):
+        """The measured dict of the column (constraint figures from the bisection log, if any)."""
+        f, notes = dict(self.f), {}
         if self.probes:
-            for key, (v, note) in bisect_results(logs[3], self.probes).items():
+            for key, (v, note) in bisect_results(logs[0], self.probes).items():
                 f[key], notes[key] = v, note
         for kind in ("setup", "hold"):
-            for e in used:
+            for e in self.used:
                 for s in "rf":
                     vals = [f.get(f"{kind}_{e}_{s}@{q}") for _, q in self.pins.bits]
                     f[f"{kind}_{e}_{s}"] = None if None in vals else max(vals)
-        return dict(cell=self.cell, corner=self.corner, netlist=os.path.relpath(self.net, ROOT),
-                    point=[self.slew, self.load], edges_used=used, bits=[list(b) for b in self.pins.bits],
-                    figures=f, notes=notes)
+        return dict(generated_by="benches/indep/figcheck.py, do not edit", cell=self.cell, corner=self.corner,
+                    netlist=os.path.relpath(self.net, ROOT), point=[self.slew, self.load], edges_used=self.used,
+                    bits=[list(b) for b in self.pins.bits], figures=f, notes=notes)
 
 
-def measure(cols, run, jobs):
-    """Run every column's decks in one pool; write and return {(cell, corner): measured dict}."""
-    flat = [j for c in cols for j in c.jobs]
-    logs, out, i = spicerun.run_many(flat, jobs, sorted(range(len(flat)), key=lambda k: -len(flat[k][2]))), {}, 0
-    for c in cols:
-        m = c.read(logs[i:i + len(c.jobs)])
-        i += len(c.jobs)
-        m["generated_by"] = "benches/indep/figcheck.py, do not edit"
+def run_jobs(groups, jobs):
+    """Run [[jobs of one column], ...] in one pool, longest deck first; the logs grouped alike."""
+    flat = [j for g in groups for j in g]
+    logs = spicerun.run_many(flat, jobs, sorted(range(len(flat)), key=lambda k: -len(flat[k][2])))
+    out, i = [], 0
+    for g in groups:
+        out.append(logs[i:i + len(g)])
+        i += len(g)
+    return out
+
+
+def measure(cols, jobs):
+    """Measure every column (two pools: first decks, then constraints); write each measured.json and
+    return {(cell, corner): measured dict}."""
+    second = [c.read(logs) for c, logs in zip(cols, run_jobs([c.jobs for c in cols], jobs))]
+    out = {}
+    for c, logs in zip(cols, run_jobs(second, jobs)):
+        m = c.result(logs)
         atomic_write(os.path.join(c.folder, "measured.json"), json.dumps(m, indent=1) + "\n")
         out[(c.cell, c.corner)] = m
     return out
@@ -449,6 +472,7 @@ def main():
     ap.add_argument("--cell", action="append", help="only these cells' columns (a listed cell or the reference)")
     ap.add_argument("--run", default=os.path.join(ROOT, "build", "figcheck"))
     ap.add_argument("--measured", help="judge only, against the measurements under this folder")
+    ap.add_argument("--out", help="the judgement report (default: <run>/report.txt when measuring, none else)")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     a = ap.parse_args()
     cells = [full_name(c) for c in a.cell] if a.cell else None
@@ -457,7 +481,7 @@ def main():
     if not keys:
         raise ArdefError(f"no column of {', '.join(cells or [])} in the reports")
     if a.measured:
-        measured, report = load_measured(a.measured, keys), None
+        measured, report = load_measured(a.measured, keys), a.out
     else:
         spicerun.check_kit()
         pts = {point(p) for p in a.report}
@@ -466,7 +490,7 @@ def main():
         slew, load = pts.pop()
         cols = [Column(cell, corner, [s[(cell, corner)] for s in sources.values() if (cell, corner) in s],
                        a.run, slew, load) for cell, corner in keys]
-        measured, report = measure(cols, a.run, a.jobs), os.path.join(a.run, "report.txt")
+        measured, report = measure(cols, a.jobs), a.out or os.path.join(a.run, "report.txt")
     lines, bad = compare(sources, measured)
     total = sum(1 for x in lines)
     verdict = f"{'FAIL' if bad else 'PASS'}: {bad} of {total} reported figures outside tolerance ({len(keys)} columns)"
