@@ -4,10 +4,15 @@
 #       RC rules.openrcx.sky130A.nom.calibre
 #   ss: our ss_n40C_1v60 + kit ss_n40C_1v60, RC rules.openrcx.sky130A.max.calibre
 # Derates come from the SDC. Pass: setup and hold slack >= 0 at each corner, no max slew/cap violator
-# (no fanout limit is set), no check_setup warning (unconstrained endpoint, missing delay, loop).
+# (no fanout limit is set): OpenSTA's violator count is 0 and each corner's worst max slew and max
+# capacitance slack is >= 0 (the count alone misses a capacitance under 1 fF past its limit: OpenSTA
+# takes a slack within 1e-15 of its internal unit, the farad, for 0), no check_setup warning
+# (unconstrained endpoint, missing delay, loop).
 # Env: ARDEF_ODB (routed database), ARDEF_SDC, ARDEF_LIB_DIR (our Liberty), ARDEF_OUT (run folder),
 # PDK_ROOT, PDK. Writes <corner>.spef, sta_<corner>.rpt, sta_checks.rpt, sta_setup.rpt,
-# sta_summary.tsv; exit 1 on a fail, 2 on bad input.
+# sta_summary.tsv; exit 1 on a fail, 2 on bad input. The summary also gives each corner's worst
+# max slew and max capacitance check (rows max_slew_<corner>, max_cap_<corner>: slack, value, limit,
+# pin; ns and pF), so that a case can set a limit just past what the block has.
 
 set ardef_corners {
   tt {ours ardef_sc__tt_027C_1v80.lib kit sky130_fd_sc_hd__tt_025C_1v80.lib rc rules.openrcx.sky130A.nom.calibre}
@@ -74,6 +79,22 @@ proc violators {kind} {
   }
 }
 
+# worst max slew or max capacitance check of one corner, read from its report (the check functions
+# of OpenSTA give the worst over all corners only): {slack value limit pin}, or {- - - -} with no limit
+proc limit_worst {kind c} {
+  sta::redirect_string_begin
+  report_check_types -max_$kind -verbose -corner $c -digits 6
+  set t [sta::redirect_string_end]
+  if { [regexp {Pin (\S+)[^\n]*\n\s*max \S+\s+(\S+)\n\s*\S+\s+(\S+)\n-+\n\s*Slack\s+(\S+)} $t -> pin lim val slack] } {
+    return [list $slack $val $lim $pin]
+  }
+  if { [string match "*Slack*" $t] } {
+    puts stderr "error: sta: max $kind report of corner $c not understood:\n$t"
+    exit 2
+  }
+  return {- - - -}
+}
+
 # read the routed block, both corners' Liberty and the SDC; clocks propagated
 proc load_block {odb sdc names files} {
   read_db $odb
@@ -101,12 +122,17 @@ proc corner_row {c out rows_var fail_var} {
 }
 
 # design-rule and constraint-completeness rows; appends to rows, sets fail on any violator
-proc check_rows {out rows_var fail_var} {
+proc check_rows {out names rows_var fail_var} {
   upvar $rows_var rows $fail_var fail
   foreach k {slew cap} {
     set n [violators $k]
     lappend rows "max_${k}_violators\t$n"
     if { $n > 0 } { set fail 1 }
+    foreach c $names {
+      set w [limit_worst [string map {cap capacitance} $k] $c]
+      lappend rows "max_${k}_$c\t[join $w \t]"
+      if { [lindex $w 0] ne "-" && [lindex $w 0] < 0 } { set fail 1 }
+    }
   }
   report_check_types -max_slew -max_capacitance -violators > $out/sta_checks.rpt
   set nw [setup_warnings $out/sta_setup.rpt]
@@ -139,7 +165,7 @@ proc run_sta {} {
   set rows [list "corner\tsetup_wns_ns\thold_wns_ns\tsetup_tns_ns"]
   set fail 0
   foreach c $names { corner_row $c $out rows fail }
-  check_rows $out rows fail
+  check_rows $out $names rows fail
   foreach c $names {
     lappend rows "liberty_temp_$c\tours [lib_temp [dict get $files $c ours]] C, kit [lib_temp [dict get $files $c kit]] C"
   }

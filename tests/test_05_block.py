@@ -14,7 +14,9 @@ copies in the run folder; every cell of the block is checked where a check is pe
   straps each cell with met2 straps across its middle rail (checks/damage_straps.py) swapped into
          the merged GDS fails block LVS, while the copy alone still matches its schematic;
   STA    pass at tt and ss; fail with the clock period cut to 3 ns, and with the output delay
-         dropped (unconstrained endpoints), in copies of the SDC;
+         dropped (unconstrained endpoints), in copies of the SDC; each term of the verdict just past
+         its limit at one corner while the other passes, and just inside it (issue 16, section 'STA
+         limits': setup and hold at each corner, max slew, max capacitance, one port without delay);
   DRC    Magic and KLayout count 0; both count a met1 sliver in the top cell and in our cell,
          and a poly sliver in our cell (KLayout: BEOL and FEOL groups really on);
   LVS    pass; fail with two nets swapped in the reference and with a gate swapped in each cell's spice.
@@ -460,10 +462,11 @@ def test_damage_lvs_refuses_a_cell_not_in_the_block(blk):
 
 
 # ---------------------------------------------------------------- STA
-def sta(blk, sdc, out):
-    """Run block/sta.tcl; (returncode, summary dict)."""
+def sta(blk, sdc, out, lib_dir=None):
+    """Run block/sta.tcl (our Liberty from lib_dir, default the block's); (returncode, summary dict)."""
     p = tool(["openroad", "-no_init", "-exit", os.path.join(TOP, "block", "sta.tcl")], blk["CASES"],
-             ARDEF_ODB=blk["BLOCK_ODB"], ARDEF_SDC=sdc, ARDEF_LIB_DIR=blk["ARDEF_LIB_DIR"], ARDEF_OUT=out)
+             ARDEF_ODB=blk["BLOCK_ODB"], ARDEF_SDC=sdc, ARDEF_LIB_DIR=lib_dir or blk["ARDEF_LIB_DIR"],
+             ARDEF_OUT=out)
     summ = os.path.join(out, "sta_summary.tsv")
     rows = {}
     if os.path.isfile(summ):
@@ -506,15 +509,20 @@ def test_sta_names_a_missing_liberty(blk):
     assert p.returncode == 2 and "ardef_sc__tt_027C_1v80.lib" in p.stderr + p.stdout
 
 
+def brace_end(text, i):
+    """Index just past the brace that closes the group whose body starts at i."""
+    depth = 1
+    while depth:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+    return i
+
+
 def group_text(text, header):
     """Body of the first Liberty group whose header matches the regex (braces matched)."""
     m = re.search(header + r"\s*\{", text)
     assert m, header
-    depth, i = 1, m.end()
-    while depth:
-        depth += {"{": 1, "}": -1}.get(text[i], 0)
-        i += 1
-    return text[m.end():i - 1]
+    return text[m.end():brace_end(text, m.end()) - 1]
 
 
 def test_our_liberty_limits_q_capacitance(blk):
@@ -558,6 +566,201 @@ def test_sta_fails_an_unconstrained_output(blk):
     open(sdc, "w").write("".join(l for l in text.splitlines(True) if not l.startswith("set_output_delay")))
     rc, rows, out = sta(blk, sdc, os.path.join(blk["CASES"], "sta_noout"))
     assert rc == 1 and int(rows["check_setup_warnings"][0]) > 0 and rows["result"] == ["FAIL"], rows
+
+
+# ---------------------------------------------------------------- STA limits (issue 16)
+# Every term of the STA verdict has a case just past its limit, at one corner while the other passes,
+# and the matching case just inside it, each derived from what this run measures:
+#   setup / hold slack, each corner: our cells' CLK -> Q delays at that corner alone moved (later for
+#     setup, earlier for hold) in a copy of its Liberty, by the measured slack over the measured change
+#     of slack per ns of move, to JUST_NS past or inside 0;
+#   max slew / max capacitance: a design limit in the SDC JUST_NS / JUST_PF below or above the largest
+#     slew / capacitance measured at a corner (the other corner's largest stays under it);
+#   check_setup: one input of the block left without an input delay (one warning), one output
+#     without an output delay (two warnings, both naming it).
+# They read the routed database only (the settings of make block-vars); nothing is written in the
+# build and no flow runs: the block must have been built (the tests above, or make block).
+JUST_NS = 0.001      # how far past or inside a slack or slew limit a case sits (1 ps)
+JUST_PF = 0.0001     # the same for a capacitance limit (0.1 fF)
+STA_LIBS = dict(re.findall(r"^\s*(\w+) \{ours (\S+) ", open(os.path.join(TOP, "block", "sta.tcl")).read(), re.M))
+SLACK_COL = {"setup": 0, "hold": 1}     # column of a corner row of the summary
+LAUNCH_MOVE = {"setup": 1, "hold": -1}  # CLK -> Q later for a setup case, earlier for a hold case
+LIMIT_JUST = {"slew": JUST_NS, "cap": JUST_PF}
+
+
+def sta_case(r, name, sdc_text=None, lib_dir=None):
+    """block/sta.tcl on the routed block with an SDC text (default the block's) and our Liberty from
+    lib_dir (default the block's); (returncode, summary rows, output)."""
+    sdc = os.path.join(r["CASES"], f"{name}.sdc")
+    open(sdc, "w").write(r["SDC_TEXT"] if sdc_text is None else sdc_text)
+    return sta(r, sdc, os.path.join(r["CASES"], f"sta_{name}"), lib_dir)
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    """The routed block as make block-vars names it (no flow run here: its database must exist), a
+    cases folder of its own, the block's SDC and its STA run as the reference (rc, rows)."""
+    v = dict(line.split("=", 1) for line in make("block-vars").stdout.splitlines() if "=" in line)
+    assert os.path.isfile(v.get("BLOCK_ODB", "")), f"routed block not found: {v.get('BLOCK_ODB')} (make block)"
+    v["CELLS"] = v["BLOCK_CELLS"].split()
+    v["CASES"] = str(tmp_path_factory.mktemp("sta_limits"))
+    v["SDC_TEXT"] = open(os.path.join(TOP, "block", "constraint.sdc")).read()
+    rc, rows, out = sta_case(v, "reference")
+    assert set(STA_LIBS) and all(c in rows for c in STA_LIBS), out[-2000:]
+    v["REF"], v["SLOPE"], v["PROBE"] = (rc, rows), {}, None
+    return v
+
+
+def slack(rows, kind, corner):
+    """A corner's worst setup or hold slack (ns) from the summary rows."""
+    return float(rows[corner][SLACK_COL[kind]])
+
+
+def add_to_values(table, delta):
+    """A table group's text with delta added to each number of its values."""
+    head, sep, rest = table.partition("values")
+    return head + sep + re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda x: f"{float(x.group()) + delta:.9g}", rest)
+
+
+def move_launch(text, delta):
+    """Liberty text with delta (ns) added to every value of the CLK -> output delay tables (cell_rise,
+    cell_fall of each rising_edge / falling_edge timing group on CLK); (text, groups moved)."""
+    out, pos, n = [], 0, 0
+    for m in re.finditer(r"\btiming\s*\(\s*\)\s*\{", text):
+        end = brace_end(text, m.end())
+        body = text[m.end():end]
+        if re.search(r'related_pin\s*:\s*"CLK"', body) and re.search(r'timing_type\s*:\s*"\w+_edge"', body):
+            body = re.sub(r"cell_(?:rise|fall)\s*\([^)]*\)\s*\{[^}]*\}", lambda g: add_to_values(g.group(), delta), body)
+            out.append(text[pos:m.end()] + body)
+            pos, n = end, n + 1
+    return "".join(out) + text[pos:], n
+
+
+def moved_lib(r, corner, delta, name):
+    """A folder with our Liberty of every corner, at `corner` each CLK -> Q delay moved by delta ns."""
+    d = os.path.join(r["CASES"], f"{name}_lib")
+    os.makedirs(d, exist_ok=True)
+    for c, f in STA_LIBS.items():
+        text = open(os.path.join(r["ARDEF_LIB_DIR"], f)).read()
+        if c == corner:
+            text, n = move_launch(text, delta)
+            assert n >= 2 * len(r["CELLS"]), f"{f}: {n} CLK -> Q groups for {len(r['CELLS'])} cells"
+        open(os.path.join(d, f), "w").write(text)
+    return d
+
+
+def slope(r, kind, corner):
+    """Measured change of a corner's worst setup or hold slack per ns of CLK -> Q move (by its slack)."""
+    if (kind, corner) not in r["SLOPE"]:
+        s0 = slack(r["REF"][1], kind, corner)
+        assert s0 > 0, (kind, corner, r["REF"][1][corner])
+        _, rows, out = sta_case(r, f"{kind}_{corner}_slope",
+                                lib_dir=moved_lib(r, corner, LAUNCH_MOVE[kind] * s0, f"{kind}_{corner}_slope"))
+        r["SLOPE"][(kind, corner)] = (s0 - slack(rows, kind, corner)) / s0
+    return r["SLOPE"][(kind, corner)]
+
+
+def limit_sdc(r, slew=None, cap=None):
+    """The block's SDC with the design's max transition (ns) and/or max capacitance (pF) set."""
+    text = r["SDC_TEXT"]
+    if slew is not None:
+        text, n = re.subn(r"^set_max_transition \S+", f"set_max_transition {slew:.6f}", text, flags=re.M)
+        assert n == 1, "block/constraint.sdc: no set_max_transition line"
+    if cap is not None:
+        text += f"\nset_max_capacitance {cap:.6f} [current_design]\n"
+    return text
+
+
+def largest(r):
+    """{(kind, corner): the largest slew (ns) or capacitance (pF) of the block at that corner}: the run
+    with every pin limited to almost nothing, whose worst check is then at the largest value."""
+    if r["PROBE"] is None:
+        _, rows, out = sta_case(r, "limit_probe", limit_sdc(r, slew=0.001, cap=0.000001))
+        r["PROBE"] = {(k, c): float(rows[f"max_{k}_{c}"][1]) for k in LIMIT_JUST for c in STA_LIBS}
+    return r["PROBE"]
+
+
+def others_as_reference(r, rows, skip):
+    """Every term the case does not aim at is as in the reference run (skip: the keys it aims at)."""
+    ref = r["REF"][1]
+    for key in list(STA_LIBS) + ["check_setup_warnings", "max_slew_violators", "max_cap_violators"]:
+        if key not in skip:
+            assert rows[key] == ref[key], (key, rows[key], ref[key])
+
+
+def test_sta_limit_reference_passes(routed):
+    # the just-inside side of every term as the block stands: each slack >= 0, no violator, no warning
+    rc, rows = routed["REF"]
+    assert rc == 0 and rows["result"] == ["PASS"], rows
+    for c in STA_LIBS:
+        assert slack(rows, "setup", c) >= 0 and slack(rows, "hold", c) >= 0, rows[c]
+        for k in LIMIT_JUST:
+            assert float(rows[f"max_{k}_{c}"][0]) >= 0, rows[f"max_{k}_{c}"]
+    assert rows["max_slew_violators"] == rows["max_cap_violators"] == rows["check_setup_warnings"] == ["0"]
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+@pytest.mark.parametrize("corner", sorted(STA_LIBS))
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_sta_limit_slack_at_one_corner(routed, kind, corner, side):
+    s0, k = slack(routed["REF"][1], kind, corner), slope(routed, kind, corner)
+    assert k > 0.5, f"the worst {kind} path at {corner} is not launched by a cell of ours (slope {k})"
+    want = -JUST_NS if side == "past" else JUST_NS
+    name = f"{kind}_{corner}_{side}"
+    rc, rows, out = sta_case(routed, name, lib_dir=moved_lib(routed, corner, LAUNCH_MOVE[kind] * (s0 - want) / k, name))
+    got = slack(rows, kind, corner)
+    assert abs(got - want) < JUST_NS / 2, (name, s0, k, got)
+    other = "hold" if kind == "setup" else "setup"
+    assert slack(rows, other, corner) >= 0, rows[corner]
+    others_as_reference(routed, rows, skip={corner})
+    if side == "past":
+        assert rc == 1 and rows["result"] == ["FAIL"], (name, rows, out[-2000:])
+    else:
+        assert rc == 0 and rows["result"] == ["PASS"], (name, rows, out[-2000:])
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+@pytest.mark.parametrize("kind", ["slew", "cap"])
+def test_sta_limit_design_rule_at_one_corner(routed, kind, side):
+    big = {c: v for (k, c), v in largest(routed).items() if k == kind}
+    hi, just = max(big, key=big.get), LIMIT_JUST[kind]
+    # one corner past the limit, the other under it
+    assert all(v < big[hi] - 2 * just for c, v in big.items() if c != hi), (kind, big)
+    limit = big[hi] - just if side == "past" else big[hi] + just
+    rc, rows, out = sta_case(routed, f"{kind}_{side}", limit_sdc(routed, **{kind: limit}))
+    worst = float(rows[f"max_{kind}_{hi}"][0])
+    for c in big:
+        if c != hi:
+            assert float(rows[f"max_{kind}_{c}"][0]) >= 0, rows[f"max_{kind}_{c}"]
+    others_as_reference(routed, rows, skip={f"max_{kind}_violators"})
+    if side == "past":
+        # (OpenSTA's violator count misses a capacitance this close: the verdict reads the slack)
+        assert abs(worst + just) < just / 2, (kind, hi, big, rows[f"max_{kind}_{hi}"])
+        assert rc == 1 and rows["result"] == ["FAIL"], (rows, out[-2000:])
+    else:
+        assert worst >= 0, (kind, hi, big, rows[f"max_{kind}_{hi}"])
+        assert rc == 0 and rows[f"max_{kind}_violators"] == ["0"] and rows["result"] == ["PASS"], (rows, out[-2000:])
+
+
+PORT_DELAY = {"input": (r"^(set_input_delay .*)\[all_inputs -no_clocks\]", "[lrange [all_inputs -no_clocks] 1 end]",
+                        "1 input port missing set_input_delay"),
+              "output": (r"^(set_output_delay .*)\[all_outputs\]", "[lrange [all_outputs] 1 end]",
+                         "1 unconstrained endpoint")}
+
+
+@pytest.mark.parametrize("port", sorted(PORT_DELAY))
+def test_sta_limit_one_port_without_delay(routed, port):
+    # one input (output) port of the block without its delay: check_setup warns, naming that port only
+    pattern, ports, warning = PORT_DELAY[port]
+    text, n = re.subn(pattern, lambda m: m.group(1) + ports, routed["SDC_TEXT"], flags=re.M)
+    assert n == 1, f"block/constraint.sdc: no line matching {pattern}"
+    rc, rows, out = sta_case(routed, f"one_{port}", text)
+    others_as_reference(routed, rows, skip={"check_setup_warnings"})
+    assert rc == 1 and int(rows["check_setup_warnings"][0]) > 0 and rows["result"] == ["FAIL"], (rows, out[-2000:])
+    rpt = open(os.path.join(routed["CASES"], f"sta_one_{port}", "sta_setup.rpt")).read()
+    assert warning in rpt and len(set(re.findall(r"^\s+(\S+)$", rpt, re.M))) == 1, rpt
+    if port == "input":      # one warning: the least there can be
+        assert rows["check_setup_warnings"] == ["1"], rpt
 
 
 # ---------------------------------------------------------------- DRC

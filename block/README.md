@@ -38,7 +38,7 @@ transitions at ss on our input pins (max_transition 0.5 ns at both corners).
 | `odb_common.tcl` | OpenROAD Tcl procs shared by the hooks and checks |
 | `rails_fault.tcl` | wrong databases for the rail and stripe checks (`nofix`: pdngen with the rows in; `moved`; `offstripe`, `left`/`right` + `ARDEF_SHIFT`, `novia`, `onenet`, `fewer`: one instance of the first cell less) |
 | `swap_cell_gds.py` | the merged GDS with one cell's layout taken from another GDS (no new place and route) |
-| `sta.tcl` | OpenSTA + OpenRCX at tt (nom calibre rules) and ss (max calibre rules) |
+| `sta.tcl` | OpenSTA + OpenRCX at tt (nom calibre rules) and ss (max calibre rules); fails on a negative setup or hold slack at either corner, a max slew or max capacitance violator (OpenSTA's count, and each corner's worst check slack: the count misses a capacitance less than 1 fF past its limit), a check_setup warning; the summary gives each corner's worst slew and capacitance check |
 | `magic_drc.tcl`, `klayout_drc.py` | Magic drc(full) and the kit KLayout deck on the merged GDS |
 | `magic_extract.tcl`, `pwr_verilog.tcl`, `lvs_netgen.tcl`, `lvs_verdict.py` | block LVS |
 
