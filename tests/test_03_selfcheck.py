@@ -8,7 +8,10 @@ Multi-bit cells: the counter places its bits in the instances from the cell's pi
 instance share SET_B/RESET_B); the model, the pairing, the coverage and the deck are checked on a
 two-bit pin list and, in the simulator, on a two-bit stand-in made of two copies of the list's
 first cell (bit 1 the planted-fault copy for the fault runs), so CI covers multi-bit decks before
-a multi-bit cell is on the list. Single-bit cells keep the schedule of tests/cases/selfcheck_schedule_1bit.tsv."""
+a multi-bit cell is on the list. Single-bit cells keep the schedule of tests/cases/selfcheck_schedule_1bit.tsv.
+The retention gate's terms (the retention step against SC_MARGIN x the slowest loss, the loss on the
+planted-fault node, a good cell's losses) each have a case just past their limit and one just inside
+(retention.judge on given losses, and on each cell's measured planted-fault losses)."""
 import json
 import os
 import re
@@ -356,6 +359,71 @@ def test_fault_node_is_read_from_the_schematic(tmp_path):
     ok, msg = retention.judge({"H1 Q1": 2e-5, "H1 Q0": None}, "fault", 1e-3, 3, 1e-2, "AL1", {"H1": 1.9e-5})
     assert ok and "H1: lost after 19.0 us" in msg
     assert not retention.judge({"H1 Q0": None}, "good", 1e-3, 3, 1e-2, "AL1", {"H1": 1e-4})[0]
+
+
+# ---------------- the retention gate's limits (issue 16): each term just past and just inside ----------------
+# judge() of retention.py on given losses: the margin term (retention step >= SC_MARGIN x the slowest
+# Q loss) exactly at SC_MARGIN and one part in a million under it, and the node term (a loss on the
+# planted-fault node, when the netlist has it) with the node lost in one case only and in none; the
+# good side with one value lost. Losses are powers of two seconds, so that SC_MARGIN x a loss is exact.
+
+SC_MARGIN = float(re.search(r"^SC_MARGIN\s*\?=\s*(\S+)", open(os.path.join(ROOT, "mk", "selfcheck.mk")).read(),
+                            re.M).group(1))
+UNDER = 1 - 1e-6                          # just under a limit, relatively
+LOSS = 2.0 ** -15                         # a loss time of about 30.5 us
+WINDOW = 1e-2
+
+
+def _losses(**lost):
+    """Loss times of the four cases, None (held) where not given."""
+    return {name: lost.get(name) for name, _, _ in retention.CASES}
+
+
+def test_retention_limit_margin_is_the_benchs():
+    # the gate's margin (make) is the bench's own default: neither alone can be loosened
+    args = retention.parse_args(["--cell", CELL, "--netlist", "x", "--run-dir", "x", "--expect", "fault"])
+    assert SC_MARGIN == args.margin and SC_MARGIN > 1
+
+
+@pytest.mark.parametrize("ratio,ok", [(1.0, True), (UNDER, False)])
+def test_retention_limit_margin(ratio, ok):
+    # the slowest of two losses sets the limit; the other loss alone would pass at this step
+    hold = SC_MARGIN * LOSS * ratio
+    got, msg = retention.judge(_losses(H1=LOSS, L1=LOSS * 0.75), "fault", hold, SC_MARGIN, WINDOW)
+    assert got is ok, msg
+    assert retention.judge(_losses(L1=LOSS * 0.75), "fault", hold, SC_MARGIN, WINDOW)[0]
+
+
+@pytest.mark.parametrize("node_lost,ok", [(("L1",), True), ((), False)])
+def test_retention_limit_node_loss(node_lost, ok):
+    # the margin met exactly; the named node lost in one case passes, held in every case fails
+    loss = _losses(H1=LOSS)
+    nloss = _losses(**{k: LOSS for k in node_lost})
+    got, msg = retention.judge(loss, "fault", SC_MARGIN * LOSS, SC_MARGIN, WINDOW, "AL1", nloss)
+    assert got is ok, msg
+    assert retention.judge(loss, "fault", SC_MARGIN * LOSS * UNDER, SC_MARGIN, WINDOW, "AL1", nloss)[0] is False
+
+
+@pytest.mark.parametrize("lost,ok", [({}, True), ({"L0": WINDOW}, False)])
+def test_retention_limit_good_cell(lost, ok):
+    # a good cell holds every value for the window: one value lost at the window's end fails
+    got, msg = retention.judge(_losses(**lost), "good", 1e-3, SC_MARGIN, WINDOW)
+    assert got is ok, msg
+    assert retention.judge(_losses(**lost), "good", 1e-3, SC_MARGIN, WINDOW, "AL1", _losses(H1=WINDOW))[0] is False
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_retention_gate_on_the_measured_loss(runs, cell):
+    # the planted-fault run's own losses: a retention step of exactly SC_MARGIN x its slowest loss
+    # passes, one part in a million shorter fails
+    js = json.load(open(os.path.join(_run(cell), HOT, "hold-fault", "retention.json")))
+    worst = max(v for v in js["loss_s"].values() if v is not None)
+    node = js.get("node") if js.get("node_in_netlist") else None
+    assert js["margin"] == SC_MARGIN, js["margin"]
+    for ratio, ok in ((1.0, True), (UNDER, False)):
+        got, msg = retention.judge(js["loss_s"], "fault", SC_MARGIN * worst * ratio, SC_MARGIN, js["window_s"],
+                                   node, js.get("node_loss_s"))
+        assert got is ok, (cell, ratio, msg)
 
 
 # ---------------- multi-bit decks in the simulator: a two-bit stand-in ----------------
