@@ -16,6 +16,7 @@ error, a usage error or an empty selection); the same selection on an unpatched 
 The runner's own cases: its verdict on pytest summaries, a bad table named by file and line, a
 patch that leaves the selection passing found out, and a copy's build/ holding only its links.
 """
+import difflib
 import os
 import re
 import shlex
@@ -191,14 +192,16 @@ def test_runner_names_a_bad_table(tmp_path, text, what):
 
 def test_runner_copy_has_its_own_build_and_finds_a_patch_that_changes_nothing(tmp_path):
     # a patch that leaves the selection passing is found out (a fast selection: the verdict cases above)
+    rel = "tests/fixtures/README.md"
+    old = open(os.path.join(ROOT, rel)).read().splitlines(True)
+    new = old[:-1] + [old[-1].rstrip("\n") + " (a patch that changes nothing tested)\n"]
     patch = tmp_path / "noop.patch"
-    patch.write_text("# changes a README line only\n"
-                     "--- a/tests/fixtures/README.md\n+++ b/tests/fixtures/README.md\n@@ -1 +1 @@\n"
-                     "-# tests/fixtures: files taken from elsewhere\n+# tests/fixtures: files from elsewhere\n")
+    patch.write_text("# a comment line before the diff, as the shared cases have\n"
+                     + "".join(difflib.unified_diff(old, new, f"a/{rel}", f"b/{rel}")))
     row = dict(links=[], then="-", must_fail="tests/test_06_cases.py -k runner_verdict", line="noop")
     rc, summary, out = run_case(str(tmp_path / "noop"), row, str(patch))
     assert verdict(rc, summary) == "passed", summary + out[-2000:]
     tree = tmp_path / "noop" / "tree"
-    assert "files from elsewhere" in (tree / "tests" / "fixtures" / "README.md").read_text()
+    assert "(a patch that changes nothing tested)" in (tree / rel).read_text()
     assert sorted(os.listdir(tree / "build")) == ["gates"]      # its conftest's session start only
     assert (tree / "build" / "gates" / "session.start").is_file()

@@ -99,7 +99,8 @@ benches/           SPICE benches: independent check (indep), self-checking count
 checks/            sign-off checkers: DRC (Magic, KLayout), LVS, LEF, XOR, damaged copies
 block/             the ORFS block (config.mk, design generator, SDC, spec.tsv) and its sign-off scripts
 tests/             pytest by level: 01 rules/spec/kit, 02 devices, 03 cells, 04 arrays, 05 block,
-                   06 (last) every per-cell gate recorded on every cell in this session;
+                   06 each shared test-bug patch (tests/cases/fixture_patches.tsv) fails the suite in
+                   a copy of the tree, then (last) every per-cell gate recorded on every cell in this session;
                    tests/cases (inputs we wrote), tests/fixtures (files taken from elsewhere)
 reports/           figures.md, sweep.md, unmet.tsv (generated, short)
 docs/              CONVENTIONS.md, scope.tsv (the brief's scope: every item and how "built" is detected)

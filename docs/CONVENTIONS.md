@@ -14,7 +14,7 @@
 - `checks/`         sign-off checkers (DRC runners, LVS, LEF, Liberty compare, XOR, damaged copies).
 - `block/`          the ORFS block (config.mk, Verilog, SDC, spec).
 - `tests/`          pytest, numbered by level: test_01_* rules/spec/kit, test_02_* devices, test_03_* cells,
-                    test_04_* arrays, test_05_* block, test_06_gates.py last: every per-cell gate recorded on every cell. `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere.
+                    test_04_* arrays, test_05_* block, test_06_cases.py: each deliberate test bug of the shared cases (a patch in `tests/fixtures/`, a row of `tests/cases/fixture_patches.tsv`) applied to a copy of the tree makes its selection of the suite fail, test_06_gates.py last: every per-cell gate recorded on every cell. `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere.
 - `reports/`        short committed reports: `figures.md`, `unmet.tsv` (THE one list of unmet figures: what, target, measured).
                     Each writer replaces only the rows with its own prefix (`tools/unmet.py`): `selfcheck <cell> <corner> `
                     (make selfcheck), `scope ` (make unmet-scope, from `docs/scope.tsv`); other rows are written by hand.
