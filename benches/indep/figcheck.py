@@ -259,24 +259,38 @@ def center(figs, key, q):
     return None
 
 
-def constraint_probes(figs, pins, th, slew, cq):
-    """decks.Probe of every reported setup/hold figure, bracketed within 1.5 x its tolerance of the
-    reported value and bisected to a fifth of it; the reference CLK->Q of its edge and Q's new value from
-    the capture run (cq: {figure key: ns}); a figure of an edge without a capture gets no probe."""
-    probes, ramps = [], []
+def brackets(figs, pins):
+    """{(timing type, table): (lo s, hi s, resolution s)}: 1.5 x the constraint tolerance around every
+    bit's reported value (the bits of one check share a bracket, so they share an instance), bisected
+    to a fifth of the smallest tolerance."""
+    rel, ab = planmod.TOL["constraint"]
+    out = {}
     for key, d, q, ttype, table in probe_keys(None, EDGES, pins):
         v = center(figs, key, q)
         if v is None:
             continue
+        tol = max(rel * abs(v) * 1e-9, ab)
+        lo, hi, res = out.get((ttype, table), (math.inf, -math.inf, math.inf))
+        out[(ttype, table)] = (min(lo, v * 1e-9 - 1.5 * tol), max(hi, v * 1e-9 + 1.5 * tol), min(res, tol / 5))
+    return out
+
+
+def constraint_probes(figs, pins, th, slew, cq):
+    """decks.Probe of every reported setup/hold figure in its bracket (brackets()); the reference
+    CLK->Q of its edge and Q's new value from the capture run (cq: {figure key: ns}); a figure of an
+    edge without a capture gets no probe."""
+    probes, ramps, br = [], [], brackets(figs, pins)
+    for key, d, q, ttype, table in probe_keys(None, EDGES, pins):
+        if (ttype, table) not in br:
+            continue
+        lo, hi, res = br[(ttype, table)]
         r = {"*": th.ramp(slew), "CLK": th.ramp(slew), d: th.ramp(slew)}
         ent = planmod.Entry("constraint", key, dict(ttype=ttype, table=table, pin=d, related="CLK"))
-        rel, ab = planmod.TOL["constraint"]
-        tol = max(rel * abs(v) * 1e-9, ab)
-        p = decks.probe_for(ent, r, pins, (v * 1e-9 - 1.5 * tol, v * 1e-9 + 1.5 * tol))
+        p = decks.probe_for(ent, r, pins, (lo, hi))
         ref = cq.get(f"cq_{ttype.split('_')[1]}_{p.expect[0]}@{q}")
         if ref is None:
             continue
-        p.given_reference({q: ref * 1e-9}, tol / 5)
+        p.given_reference({q: ref * 1e-9}, res)
         probes.append(p)
         ramps.append(r)
     return probes, ramps

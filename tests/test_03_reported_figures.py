@@ -1,0 +1,252 @@
+"""Level 3: every figure the reports give - reports/figures.md (CI corners and ff -40 C 1.95 V),
+reports/sweep.md (tt at -40, 27 and 125 C), both of their tables, and reports/figures.tsv; the README's
+results are generated from them - agrees with an independent simulation (benches/indep/figcheck.py, its
+own decks on each cell's R+C extraction and on dfbbp_1 extracted from the kit's layout), through the
+gate targets (`make figures-check-<cell>` records the gate figures-check of each listed cell;
+`make figures-check-ref` for dfbbp_1). char/figures.py's own derivation (the figures it reads from a
+Liberty: CLK->Q, setup, hold, the clock energy a captured bit ...) is held against the same measurement
+at the CI corners, whose Liberty is committed.
+Failing cases, judged against the stored measurement (no new simulation): each figure x2 and x0.5, a
+rising/falling-edge swap, a rise/fall swap, setup for hold, the best bit for the worst, a figure left
+out ('-') and one given for an edge the cell does not use, a CLK->Q of a cell that captures on both
+edges reported for one only, the clock energy a captured bit without its edges factor (all caught
+wherever the two numbers differ by more than the tolerances), and bad input named."""
+import copy
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path[:0] = [os.path.join(ROOT, "tools"), os.path.join(ROOT, "benches", "indep"), os.path.join(ROOT, "char")]
+import ardef_common as ac  # noqa: E402
+import figcheck  # noqa: E402
+
+CELLS = ac.cells()
+REF = figcheck.REF
+RUN = os.path.join(ROOT, "build", "figcheck")
+REPORTS = [os.path.join(ROOT, "reports", f) for f in ("figures.md", "sweep.md")]
+TSV = os.path.join(ROOT, "reports", "figures.tsv")
+CI = [n for n, c in ac.corners().items() if c["ci"]]
+FIGCHECK = [sys.executable, os.path.join(ROOT, "benches", "indep", "figcheck.py")]
+
+
+def sources():
+    """{source: {(cell, corner): figures}} of the committed reports."""
+    return figcheck.sources_of(REPORTS, TSV, None)
+
+
+def stored():
+    """The stored measurement of every column of the reports."""
+    return figcheck.load_measured(RUN, sorted({k for cols in sources().values() for k in cols}))
+
+
+@pytest.mark.parametrize("cell", CELLS + [REF])
+def test_reported_figures_pass_the_independent_check(cell):
+    rec = os.path.join(ROOT, "build", "gates", "figures-check", f"{cell}.ok")
+    if os.path.exists(rec):
+        os.remove(rec)
+    target = "figures-check-ref" if cell == REF else f"figures-check-{cell}"
+    p = subprocess.run(["make", "-s", "-C", ROOT, target], capture_output=True, text=True)
+    assert p.returncode == 0 and (cell == REF or os.path.exists(rec)), p.stdout[-3000:] + p.stderr[-3000:]
+    report = open(os.path.join(RUN, f"{cell}.report.txt")).read()
+    cols = {k for cols in sources().values() for k in cols if k[0] == cell}
+    assert cols and report.rstrip().splitlines()[-1].startswith(f"PASS: 0 of ")
+    assert f"({len(cols)} columns)" in report
+    for _, corner in cols:             # every column judged, its CLK->Q and clock energy a captured bit
+        for src in ("reports/figures.md", "reports/sweep.md", "reports/figures.tsv"):
+            if (cell, corner) in sources().get(src, {}):
+                assert f"PASS {src} {cell} {corner} cq_rising_r:" in report
+                assert f"PASS {src} {cell} {corner} e_bit:" in report
+
+
+def test_reports_agree_with_the_stored_measurement():
+    """The committed reports, judged again (no simulation) against the measurement stored above."""
+    p = subprocess.run(FIGCHECK + sum([["--report", r] for r in REPORTS], []) + ["--tsv", TSV, "--measured", RUN],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, "\n".join(ln for ln in p.stdout.splitlines() if not ln.startswith("PASS"))[-3000:] + p.stderr
+
+
+def test_figures_py_derives_what_the_bench_measures():
+    """char/figures.py on the committed Liberty at the CI corners gives, figure by figure, what the
+    independent bench measured (the clock energy a captured bit with its edges and bits among them)."""
+    import figures
+    import bench
+    import libparse as lp
+    cfg = bench.load_settings(os.path.join(ROOT, "char", "settings.tsv"))
+    s, c = cfg["figures_slew"], cfg["figures_load"]
+    meas = stored()
+    for corner in CI:
+        lib = lp.read(os.path.join(ROOT, "lib", f"ardef_sc__{corner}.lib"))
+        for cell in CELLS:
+            f = figures.figures(lp.cell(lib, cell), s, c, s)
+            m = meas[(cell, corner)]
+            bad = [(k, f.get(k), m["figures"].get(k)) for k in figcheck.figure_keys(f, m)
+                   if not figcheck.judge(k, f.get(k), m["figures"].get(k))[0]]
+            assert not bad, (cell, corner, bad)
+
+
+# ---------------------------------------------------------------- failing cases (stored measurement)
+def fails(src_name, col, figs, meas):
+    """Figure keys of one column that the check fails, the column's figures replaced by figs."""
+    lines, _ = figcheck.compare({src_name: {col: figs}}, {col: meas})
+    return {ln.split()[4].rstrip(":") for ln in lines if ln.startswith("FAIL")}
+
+
+def distinct(meas, a, b):
+    """True when two measured figures differ by more than the two tolerances (a swap is visible)."""
+    ma, mb = meas["figures"].get(a), meas["figures"].get(b)
+    if ma is None or mb is None:
+        return ma is not mb
+    if isinstance(ma, list):
+        ma, mb = sum(ma) / 2, sum(mb) / 2
+    return not figcheck.judge(a, ma, mb)[0] and not figcheck.judge(b, mb, ma)[0]
+
+
+def tsv_columns():
+    """[(column, figures)] of reports/figures.tsv (every figure, every bit, full precision)."""
+    return sorted(sources()["reports/figures.tsv"].items())
+
+
+SCALABLE = ("cq_", "setup_", "hold_", "e_cycle", "e_bit", "clk_cap", "leak", "area")
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_figure_scaled_is_caught(factor):
+    meas, caught, seen = stored(), 0, 0
+    for col, figs in tsv_columns():
+        for key, v in figs.items():
+            if v is None or not key.startswith(SCALABLE):
+                continue
+            bad = dict(figs, **{key: v * factor})
+            m = meas[col]
+            if figcheck.judge(key, v * factor, m["figures"].get(key))[0]:
+                # indistinguishable: only a constraint near 0 (within its 10 ps floor) may be
+                assert key.startswith(("setup_", "hold_")) and abs(v * (factor - 1)) <= 0.011, (col, key, v)
+                continue
+            seen += 1
+            assert key in fails("tsv", col, bad, m), (col, key, factor)
+            caught += 1
+    assert caught == seen and caught > 200
+
+
+@pytest.mark.parametrize("a,b", [("cq_rising_r", "cq_falling_r"), ("cq_rising_f", "cq_falling_f"),
+                                 ("cq_rising_r", "cq_rising_f"), ("cq_falling_r", "cq_falling_f"),
+                                 ("setup_rising_r", "setup_falling_r"), ("setup_rising_r", "setup_rising_f"),
+                                 ("hold_rising_f", "hold_falling_f"), ("hold_falling_r", "hold_falling_f"),
+                                 ("setup_rising_r", "hold_rising_r"), ("setup_falling_f", "hold_falling_f")])
+def test_a_swap_is_caught_where_visible(a, b):
+    meas, visible = stored(), 0
+    for col, figs in tsv_columns():
+        if a not in figs and b not in figs:
+            continue
+        bad = dict(figs, **{a: figs.get(b), b: figs.get(a)})
+        got = fails("tsv", col, bad, meas[col])
+        if distinct(meas[col], a, b):
+            visible += 1
+            assert {a, b} & got, (col, a, b)
+    assert visible > 0, f"no column where {a} and {b} differ beyond the tolerances"
+
+
+def test_the_best_bit_for_the_worst_is_caught_where_visible():
+    """On every column of a cell of several bits where the best bit differs from the worst beyond the
+    tolerance; and on a stand-in of the first such column whose second bit is measured 0.1 ns slower
+    (the bits of the listed two-bit cell are near-symmetric: their swap is not visible)."""
+    meas, multi = stored(), []
+    for col, figs in tsv_columns():
+        bits = meas[col]["bits"]
+        if len(bits) < 2:
+            continue
+        multi.append((col, figs))
+        for key in [k for k in figs if k.startswith(("cq_", "setup_", "hold_")) and "@" not in k]:
+            per = [figs.get(f"{key}@{q}") for _, q in bits]
+            if None not in per and not figcheck.judge(key, min(per), meas[col]["figures"][key])[0]:
+                assert key in fails("tsv", col, dict(figs, **{key: min(per)}), meas[col]), (col, key)
+    assert multi, "no cell of several bits in the reports"
+    col, figs = multi[0]
+    m = copy.deepcopy(meas[col])
+    q1 = m["bits"][1][1]
+    for key in [k for k in figs if k.startswith("cq_") and "@" not in k]:
+        m["figures"][f"{key}@{q1}"] += 0.1
+        m["figures"][key] = max(m["figures"][f"{key}@{b[1]}"] for b in m["bits"])
+        good = dict(figs, **{f"{key}@{q1}": m["figures"][f"{key}@{q1}"], key: m["figures"][key]})
+        assert key not in fails("tsv", col, good, m), (col, key)
+        bad = dict(good, **{key: min(good[f"{key}@{b[1]}"] for b in m["bits"])})
+        assert key in fails("tsv", col, bad, m), (col, key)
+
+
+def test_a_missing_or_extra_edge_is_caught():
+    meas = stored()
+    cols = dict(tsv_columns())
+    for (cell, corner), figs in cols.items():
+        m = meas[(cell, corner)]
+        if "falling" in m["edges_used"]:
+            bad = {k: v for k, v in figs.items() if not k.startswith("cq_falling")}
+            assert {"cq_falling_r", "cq_falling_f"} <= fails("tsv", (cell, corner), bad, m), (cell, corner)
+        else:                          # dfbbp_1: a falling-edge figure it does not have
+            bad = dict(figs, cq_falling_r=figs["cq_rising_r"], setup_falling_r=figs["setup_rising_r"])
+            assert {"cq_falling_r", "setup_falling_r"} <= fails("tsv", (cell, corner), bad, m), (cell, corner)
+    assert any("falling" not in meas[k]["edges_used"] for k in cols) and \
+        any("falling" in meas[k]["edges_used"] for k in cols)
+
+
+def test_the_energy_a_bit_without_its_edges_factor_is_caught():
+    meas, seen = stored(), 0
+    for col, figs in tsv_columns():
+        m = meas[col]
+        if len(m["edges_used"]) < 2:
+            continue
+        seen += 1
+        bad = dict(figs, e_bit=figs["e_cycle"] / figs["bits"])
+        assert "e_bit" in fails("tsv", col, bad, m), col
+    assert seen > 0
+
+
+def test_a_doubled_figure_in_the_markdown_report_is_caught(tmp_path):
+    """ff -40 C CLK->Q of the first cell doubled in a copy of figures.md only (the shared case
+    c-figures-x2 does it in figures.md, figures.tsv and README together: tests/test_06_cases.py)."""
+    cell = CELLS[0]
+    text = open(REPORTS[0]).read()
+    cols = figcheck.md_figures(REPORTS[0])
+    v = cols[(cell, "ff_n40C_1v95")]["cq_rising_r"]
+    lines = text.splitlines()
+    head = next(ln for ln in lines if ln.startswith("| figure | unit |"))
+    i = [h.strip() for h in head.strip("|").split("|")].index(f"{figcheck.rp.short(cell)} ff_n40C_1v95")
+    row = next(k for k, ln in enumerate(lines) if ln.startswith("| CLK rise -> Q rise / fall |"))
+    cells_ = lines[row].strip("|").split("|")
+    r, f = cells_[i].split("/")
+    cells_[i] = f" {2 * float(r):.3f} /{f}"
+    lines[row] = "|" + "|".join(cells_) + "|"
+    p = tmp_path / "figures.md"
+    p.write_text("\n".join(lines) + "\n")
+    r = subprocess.run(FIGCHECK + ["--report", str(p), "--measured", RUN, "--cell", cell],
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and f"FAIL {os.path.relpath(str(p), ROOT)} {cell} ff_n40C_1v95 cq_rising_r:" in r.stdout, \
+        r.stdout[-2000:] + r.stderr
+    assert v is not None
+
+
+# ---------------------------------------------------------------- bad input
+def test_unknown_cell_is_named():
+    r = subprocess.run(FIGCHECK + ["--report", REPORTS[0], "--measured", RUN, "--cell", "ardef_sc__nocell_1"],
+                       capture_output=True, text=True)
+    assert r.returncode == 2 and "ardef_sc__nocell_1" in r.stderr, r.stderr
+
+
+def test_unknown_row_and_missing_point_are_named(tmp_path):
+    text = open(REPORTS[0]).read()
+    p = tmp_path / "row.md"
+    p.write_text(text.replace("| CLK capacitance |", "| CLK slew limit |"))
+    r = subprocess.run(FIGCHECK + ["--report", str(p), "--measured", RUN], capture_output=True, text=True)
+    assert r.returncode == 2 and "CLK slew limit" in r.stderr, r.stderr
+    q = tmp_path / "point.md"
+    q.write_text(text.replace("Point: CLK and D slew", "At: CLK and D slew"))
+    r = subprocess.run(FIGCHECK + ["--report", str(q), "--run", str(tmp_path / "run")], capture_output=True, text=True)
+    assert r.returncode == 2 and "Point:" in r.stderr and not (tmp_path / "run").exists(), r.stderr
+
+
+def test_missing_measurement_is_named(tmp_path):
+    r = subprocess.run(FIGCHECK + ["--report", REPORTS[0], "--measured", str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode == 2 and "no measurement of" in r.stderr and str(tmp_path) in r.stderr, r.stderr
