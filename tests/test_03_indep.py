@@ -330,3 +330,21 @@ def test_data_probes_of_the_bits_share_an_instance():
     assert all(probes[k].key.replace("D0", "D1") == probes[g[1]].key for g in data for k in g[:1])
     shared = [g for g in groups if not probes[g[0]].data]
     assert all(len(g) == 1 and probes[g[0]].qs == ["Q0", "Q1"] for g in shared)     # every bit checked
+
+
+def test_a_value_outside_its_narrowed_bracket_is_measured_over_the_whole_bracket(measured, tmp_path):
+    """Constraints are bisected within 1.5 x their tolerance of the Liberty's value; a Liberty whose
+    setup is twice the real one (its boundary outside that bracket) fails with the real value, measured
+    again over the whole bracket (a deck of its own), within a resolution of the fresh measurement."""
+    key = "D<-CLK setup_rising rise_constraint"
+    lib = case()
+    libedit.scale_table(t(lib, "D", "CLK", "setup_rising"), "rise_constraint", 2.0)
+    path = tmp_path / "x2.lib"
+    path.write_text(libedit.dump(lib))
+    lib = liberty.Library(str(path), CELL)
+    entries = [e for e in plan.plan(lib) if e.key == key]
+    folder = spicerun.run_folder(str(tmp_path / "run"))
+    got = indep.measure(lib, entries, ac.corner("tt_027C_1v80"), NET, folder, 5e-15, len(os.sched_getaffinity(0)))
+    before = {e["key"]: e["measured"] for e in json.load(open(measured))["entries"]}
+    assert abs(got[key][0] - before[key]) <= 0.0015 and "floor" not in got[key][1], (got[key], before[key])
+    assert os.path.exists(os.path.join(folder, "full0.sp")) and not indep.judge(entries[0], 2 * before[key], got[key][0])[0]

@@ -300,6 +300,12 @@ class Probe:
         self.lo, self.hi, self.tend, self.ref, self.hold10 = lo, hi, tend, ref, hold10
         self.qs, self.data = list(qs), data
         self.res, self.delay = RESOLUTION, None   # bracket width to stop at; a given reference delay
+        self.far = hi                              # the offset the reference delay is taken at
+
+    def narrow(self, lo, hi, res):
+        """Bisect only in [lo, hi] (within the bracket) down to width res; the reference delay is still
+        taken at the far offset, in a run of its own before the bracket's ends."""
+        self.lo, self.hi, self.res = max(lo, self.lo), min(hi, self.hi), res
 
     def given_reference(self, delay, res):
         """Take the reference CLK->Q (s after the edge) as measured elsewhere, not at the upper bracket,
@@ -508,12 +514,14 @@ def _given(k, p, pins):
 
 def bisect_deck(head, pins, vdd, probes, ramps, load):
     """Bisection deck text for a list of probes (ramps[k]: full ramp of probe k); probes of different
-    bits share an instance where they can (share())."""
+    bits share an instance where they can (share()). Where a probe was narrowed (Probe.narrow), a first
+    run at every probe's far offset takes the reference delays, then the brackets' ends are run."""
     body, tags = list(head), {}
+    far = any(p.far != p.hi and p.ref for p in probes)
     for g in share(probes, ramps):
         tag = f"p{g[0]}"
         for k in g:
-            body.append(f".param off{k}={probes[k].hi:.6e}")
+            body.append(f".param off{k}={(probes[k].far if far else probes[k].hi):.6e}")
             tags[k] = tag
         ramp = dict(ramps[g[0]])
         for k in g[1:]:
@@ -528,7 +536,12 @@ def bisect_deck(head, pins, vdd, probes, ramps, load):
             ctl += _reference(k, p, vdd, pins, tags[k])
         elif p.delay:
             ctl += _given(k, p, pins)
-        ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
+        if not far:
+            ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
+    if far:
+        ctl += ["destroy all"] + [f"alterparam off{k} = {p.hi:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
+        for k, p in enumerate(probes):
+            ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
     ctl += [f"alterparam off{k} = {p.lo:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
     for k, p in enumerate(probes):
         ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo LO {k} $ok{k}"]

@@ -81,25 +81,53 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     delay, what = decks.delay_deck(head, pins, vdd, th, delay_pts, _period(lib, entries))
     energy, what_e = decks.energy_deck(head, pins, vdd, th, power_slew, slew)
     leak, leak_names = decks.leakage_deck(head, pins, vdd, planmod.leakage_states(lib))
-    probes, ramps = [], []
+    probes, ramps = constraint_probes(lib, entries, pins, th, slew, narrow=True)
+    jobs = [(folder, "delay.sp", delay), (folder, "energy.sp", energy), (folder, "leakage.sp", leak)]
+    bj, split = bisect_jobs(head, pins, vdd, probes, ramps, load, nproc, folder, "bisect")
+    return jobs + bj, dict(what=what, what_e=what_e, tags=tags, leak=leak_names, probes=probes, ramps=ramps,
+                           split=split, vdd=vdd, head=head, pins=pins, th=th)
+
+
+def constraint_probes(lib, entries, pins, th, slew, narrow):
+    """decks.Probe of every constraint and pulse-width entry (and their ramps). narrow: each probe
+    bisected only within 1.5 x its entry's tolerance of the Liberty's value, to a tenth of it (1 ps at
+    least), its reference delay still at the far offset; the probes of one check on different bits
+    get the union of their brackets, so that they still share an instance."""
+    probes, ramps, group = [], [], {}
     for e in entries:
         if e.kind in ("constraint", "mpw"):
             r = {"*": th.ramp(slew), e.ref["related"]: th.ramp(_pt_si(lib, e, "related_pin_transition", slew))}
             if e.ref["pin"] != e.ref["related"]:
                 r[e.ref["pin"]] = th.ramp(_pt_si(lib, e, "constrained_pin_transition", slew))
+            v = planmod.lib_value(lib, e.ref, e.point) * lib.t_unit
+            tol = max(e.tol[0] * abs(v), e.tol[1])
             for pr in decks.probes_for(e, r, pins):
+                if narrow:
+                    pin = "D" if pr.data else e.ref["pin"]      # one data check on every bit: one group
+                    g = (e.ref["ttype"], e.ref["table"], e.ref["related"], tuple(sorted(e.point.items())), pin)
+                    lo, hi, res = group.get(g, (math.inf, -math.inf, math.inf))
+                    group[g] = (min(lo, v - 1.5 * tol), max(hi, v + 1.5 * tol), min(res, max(tol / 10, 1e-12)))
+                    pr.group = g
                 probes.append(pr)
                 ramps.append(r)
+    for pr in probes:
+        if narrow:
+            pr.narrow(*group[pr.group])
+    return probes, ramps
+
+
+def bisect_jobs(head, pins, vdd, probes, ramps, load, nproc, folder, name):
+    """Bisection decks of the probes, split into about nproc x bits decks of whole instances, the decks
+    sorted by their probes' end time; (jobs, split: the probe indexes of each deck)."""
     units = decks.share(probes, ramps)                # instances: probes of different bits may share one
     order = sorted(range(len(units)), key=lambda i: probes[units[i][0]].tend)
     groups = max(1, min(nproc * len(pins.bits), len(units)))   # a multi-bit instance is larger: more decks
     size = max(1, -(-len(units) // groups))           # no probes (a plan without constraints): no bisection
     split = [[k for u in order[j:j + size] for k in units[u]] for j in range(0, len(order), size)]
-    jobs = [(folder, "delay.sp", delay), (folder, "energy.sp", energy), (folder, "leakage.sp", leak)]
-    for g, idx in enumerate(split):
-        jobs.append((folder, f"bisect{g}.sp",
-                     decks.bisect_deck(head, pins, vdd, [probes[i] for i in idx], [ramps[i] for i in idx], load)))
-    return jobs, dict(what=what, what_e=what_e, tags=tags, leak=leak_names, probes=probes, split=split, vdd=vdd)
+    jobs = [(folder, f"{name}{g}.sp", decks.bisect_deck(head, pins, vdd, [probes[i] for i in idx],
+                                                          [ramps[i] for i in idx], load))
+            for g, idx in enumerate(split)]
+    return jobs, split
 
 
 def netlist_pins(lib, netlist):
@@ -130,25 +158,44 @@ def _q_time_near(lib, point):
     return out
 
 
-def _bisect_results(logs, info):
-    """{probe key: (value s or None, note)} from the bisection logs."""
+def _bisect_results(logs, split, probes):
+    """{probe key: (value s or None, note, bracketed)} from the bisection logs (one a deck of split);
+    bracketed: the boundary was found inside the probe's bracket."""
     out = {}
-    for g, idx in enumerate(info["split"]):
-        log = logs[3 + g]
+    for log, idx in zip(logs, split):
         flags = {(m.group(1), int(m.group(2))): m.group(3) for m in re.finditer(r"^(HI|LO) (\d+) (\S+)", log, re.M)}
         res = {int(m.group(1)): (float(m.group(2)), float(m.group(3)))
                for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+)", log, re.M)}
         for k, i in enumerate(idx):
-            p = info["probes"][i]
+            p = probes[i]
             if flags.get(("HI", k)) != "1":
-                out[p.key] = (None, f"fails even at offset {p.hi * 1e9:.3f} ns (bracket)")
+                out[p.key] = (None, f"fails even at offset {p.hi * 1e9:.3f} ns (bracket)", False)
             elif flags.get(("LO", k)) == "1":
-                out[p.key] = (p.lo, f"passes at the lower bracket {p.lo * 1e9:.4f} ns (floor)")
+                out[p.key] = (p.lo, f"passes at the lower bracket {p.lo * 1e9:.4f} ns (floor)", False)
             elif k not in res:
-                out[p.key] = (None, "no result in log")
+                out[p.key] = (None, "no result in log", False)
             else:
-                out[p.key] = (res[k][1], f"bracket {res[k][0] * 1e9:.5f}..{res[k][1] * 1e9:.5f} ns")
+                out[p.key] = (res[k][1], f"bracket {res[k][0] * 1e9:.5f}..{res[k][1] * 1e9:.5f} ns", True)
     return out
+
+
+def _unbracketed(entries, bis):
+    """Keys of the constraint and pulse-width entries whose value a narrowed bisection did not find:
+    a probe failed at its upper end, or the largest of its probes passed at its lower end."""
+    out = set()
+    for e in entries:
+        parts = [v for k, v in bis.items() if k == e.key or k.startswith(e.key + " [")]
+        if parts and (any(v is None for v, _, _ in parts) or not max(parts, key=lambda x: x[0])[2]):
+            out.add(e.key)
+    return out
+
+
+def _full_bracket(lib, entries, info, keys, load, nproc, folder, slew):
+    """Bisection jobs over the whole bracket of the entries named (their narrowed run found no value)."""
+    again = [e for e in entries if e.key in keys]
+    probes, ramps = constraint_probes(lib, again, info["pins"], info["th"], slew, narrow=False)
+    jobs, split = bisect_jobs(info["head"], info["pins"], info["vdd"], probes, ramps, load, nproc, folder, "full")
+    return jobs, split, probes
 
 
 def measure(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
@@ -158,7 +205,11 @@ def measure(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     order = list(range(len(jobs) - 1, 2, -1)) + [0, 1, 2]
     logs = spicerun.run_many(jobs, nproc, order)
     st, en, lk = (spicerun.meas_values(x) for x in logs[:3])
-    bis = _bisect_results(logs, info)
+    bis = _bisect_results(logs[3:], info["split"], info["probes"])
+    redo = _unbracketed(entries, bis)
+    if redo:                                          # a value outside its narrowed bracket: measure it
+        fj, fsplit, fprobes = _full_bracket(lib, entries, info, redo, load, nproc, folder, slew)
+        bis.update(_bisect_results(spicerun.run_many(fj, nproc), fsplit, fprobes))
     vdd, out = info["vdd"], {}
     for e in entries:
         f = _si(lib, e.kind)
@@ -174,8 +225,8 @@ def measure(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
             out[e.key] = (None if None in tr.values() else tr[worst], f"worst of {len(tr)} arcs: {' '.join(worst)}")
         elif e.kind in ("constraint", "mpw"):
             parts = [(k, bis[k]) for k in bis if k == e.key or k.startswith(e.key + " [")]
-            vals = [v for _, (v, _) in parts]
-            note = "; ".join(n if k == e.key else f"{k[len(e.key) + 1:]} {n}" for k, (_, n) in parts)
+            vals = [v for _, (v, _, _) in parts]
+            note = "; ".join(n if k == e.key else f"{k[len(e.key) + 1:]} {n}" for k, (_, n, _) in parts)
             out[e.key] = (None if None in vals else max(vals) / f, note)
         elif e.kind == "power":
             es = []
