@@ -67,7 +67,7 @@ indep:           $(foreach c,$(CELLS),indep-$(c))
 .PHONY: figures-check figures-check-ref
 FIGCHECK_RUN  ?= $(BUILD)/figcheck
 FIGCHECK_ARGS := --report $(TOP)/reports/figures.md --report $(TOP)/reports/sweep.md --tsv $(TOP)/reports/figures.tsv \
-                 --run $(FIGCHECK_RUN) --jobs $(NPROC)
+                 --run $(FIGCHECK_RUN) --jobs $(NPROC) --reuse $(BUILD)/indep
 FIGCHECK      := $(BENCH_PY) benches/indep/figcheck.py $(FIGCHECK_ARGS)
 
 define FIGCHECK_CELL

@@ -502,6 +502,11 @@ def _group_sig(probes, g):
     return sig
 
 
+def unmoved(value, end):
+    """True when a bisection end still holds the bracket's end as the deck wrote it (never moved)."""
+    return math.isclose(value, float(f"{end:.6e}"), rel_tol=1e-9, abs_tol=1e-21)
+
+
 def _given(k, p, pins):
     """Control lines setting the check times of a probe from its given reference delays
     (Probe.given_reference: {Q: s after the edge})."""
@@ -512,10 +517,12 @@ def _given(k, p, pins):
     return out
 
 
-def bisect_deck(head, pins, vdd, probes, ramps, load):
+def bisect_deck(head, pins, vdd, probes, ramps, load, ends=True):
     """Bisection deck text for a list of probes (ramps[k]: full ramp of probe k); probes of different
     bits share an instance where they can (share()). Where a probe was narrowed (Probe.narrow), a first
-    run at every probe's far offset takes the reference delays, then the brackets' ends are run."""
+    run at every probe's far offset takes the reference delays. ends: run both ends of every bracket
+    first (HI/LO lines); without, the bisection starts in the middle and a boundary outside the bracket
+    shows as an end never moved (RESULT lo or hi still the bracket's)."""
     body, tags = list(head), {}
     far = any(p.far != p.hi and p.ref for p in probes)
     for g in share(probes, ramps):
@@ -529,22 +536,23 @@ def bisect_deck(head, pins, vdd, probes, ramps, load):
         body += instance(tag, pins, _group_sig(probes, g), vdd, ramp, load)
     tstop = max(p.tend for p in probes)
     tran = f"tran {STEP:g} {tstop:.6e}"
-    ctl = [".control", tran]
+    ctl = [".control"] + ([tran] if far or ends or any(p.ref for p in probes) else [])
     for k, p in enumerate(probes):
         ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}"]
         if p.ref:
             ctl += _reference(k, p, vdd, pins, tags[k])
         elif p.delay:
             ctl += _given(k, p, pins)
-        if not far:
+        if ends and not far:
             ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
-    if far:
+    if ends and far:
         ctl += ["destroy all"] + [f"alterparam off{k} = {p.hi:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
         for k, p in enumerate(probes):
             ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo HI {k} $ok{k}"]
-    ctl += [f"alterparam off{k} = {p.lo:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
-    for k, p in enumerate(probes):
-        ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo LO {k} $ok{k}"]
+    if ends:
+        ctl += [f"alterparam off{k} = {p.lo:.6e}" for k, p in enumerate(probes)] + ["reset", tran]
+        for k, p in enumerate(probes):
+            ctl += _check(k, p, vdd, pins, tags[k]) + [f"echo LO {k} $ok{k}"]
     steps = max(math.ceil(math.log2((p.hi - p.lo) / p.res)) for p in probes)
     ctl += ["destroy all", f"repeat {steps}"]
     for k in range(len(probes)):

@@ -9,6 +9,10 @@ nothing from char/, which made the reports).
       -> DIR/<cell>/<corner>/measured.json, then judge every figure -> F (default DIR/report.txt)
   figcheck.py --report R ... [--tsv T] --measured DIR [--cell C ...] [--out F]
       judge only, against the measurements stored under DIR
+  --reuse DIR: a column the independent Liberty check (indep.py) measured under DIR/<cell>/<corner>/
+      (CI corners: the committed Liberty is at the report point) on the same netlist, after the netlist
+      was written, at the same point, takes its setup, hold, clock energy, CLK capacitance and leakage
+      from there; only its capture run (edges used, bits, CLK->Q) is simulated here
 
 Measured at the reports' point (their 'Point: CLK and D slew S ns (20-80 %), load L fF' line; delays
 50-50 %, the kit's thresholds):
@@ -304,10 +308,13 @@ def bisect_results(log, probes):
     out = {}
     for k, p in enumerate(probes):
         span = f"[{p.lo * 1e9:.4f}, {p.hi * 1e9:.4f}] ns"
+        if ("HI", k) not in flags and k in res:           # no ends run: an end never moved is no boundary
+            flags[("HI", k)] = "0" if decks.unmoved(res[k][1], p.hi) else "1"
+            flags[("LO", k)] = "1" if decks.unmoved(res[k][0], p.lo) else "0"
         if flags.get(("HI", k)) != "1":
-            out[p.key] = (None, f"fails at {p.hi * 1e9:.4f} ns: the boundary lies above {span}")
+            out[p.key] = (None, f"fails up to {p.hi * 1e9:.4f} ns: the boundary is not inside {span}")
         elif flags.get(("LO", k)) == "1":
-            out[p.key] = (None, f"passes at {p.lo * 1e9:.4f} ns: the boundary lies below {span}")
+            out[p.key] = (None, f"passes down to {p.lo * 1e9:.4f} ns: the boundary is not inside {span}")
         elif k not in res:
             out[p.key] = (None, "no result in the log")
         else:
@@ -317,14 +324,43 @@ def bisect_results(log, probes):
 
 
 # ------------------------------------------------------------------ measuring
+def reused(folder, cell, corner, net, slew, load, bits):
+    """Setup, hold, clock energy, CLK capacitance and leakage of a column from the independent Liberty
+    check's measured.json under folder, or None when it is not there, is of another cell, corner or
+    netlist, older than the netlist, or not at the point (constraints and energy at slew)."""
+    path = os.path.join(folder or "", cell, corner, "measured.json")
+    if not folder or not os.path.isfile(path) or os.path.getmtime(path) < os.path.getmtime(net):
+        return None
+    m = json.load(open(path))
+    if (m.get("cell"), m.get("corner")) != (cell, corner) or not os.path.samefile(m.get("netlist", ""), net):
+        return None
+    got, f = {e["key"]: e for e in m["entries"]}, {}
+    for d, q in bits:
+        for edge in EDGES:
+            for s_ in "rf":
+                for kind in ("setup", "hold"):
+                    e = got.get(f"{d}<-CLK {kind}_{edge} {'rise' if s_ == 'r' else 'fall'}_constraint")
+                    if e and all(math.isclose(v, slew * 1e9) for v in e["point"].values()):
+                        f[f"{kind}_{edge}_{s_}@{q}"] = e["measured"]
+    pw = [got.get(f"CLK internal_power {t}_power") for t in ("rise", "fall")]
+    cap, leak = got.get("CLK capacitance"), got.get("cell_leakage_power")
+    if None in pw + [cap, leak] or not all(math.isclose(e["point"].get("input_transition_time", 0), slew * 1e9)
+                                           for e in pw):
+        return None
+    f["e_cycle"] = [1000 * (pw[0]["measured"][d] + pw[1]["measured"][d]) for d in (0, 1)]
+    f["clk_cap"], f["leak"] = 1000 * cap["measured"], leak["measured"]
+    return f, os.path.relpath(path, ROOT)
+
+
 class Column:
     """One (cell, corner) column to measure: its decks (captures, energy and leakage first; the
     constraints, whose reference delays come from the captures, after) and how to read them back."""
 
-    def __init__(self, cell, corner, figs, run, slew, load):
+    def __init__(self, cell, corner, figs, run, slew, load, reuse=None):
         self.cell, self.corner, self.figs, self.slew, self.load = cell, corner, figs, slew, load
         self.net = netlist(cell)
         self.pins = spicerun.subckt_pins(self.net, cell)
+        self.reuse = reused(reuse, cell, corner, self.net, slew, load, self.pins.bits)
         self.folder = spicerun.run_folder(os.path.join(run, cell, corner))
         self.head, c = spicerun.header(corner, self.net, f"figure check of {cell} at {corner}")
         self.vdd, self.th = c["vdd"], Thresholds(**TH)
@@ -334,8 +370,8 @@ class Column:
         energy, self.what_e = decks.energy_deck(self.head, self.pins, self.vdd, self.th, slew, slew, ["CLK"])
         self.whens = leak_whens(self.pins)
         leak, self.leak_names = decks.leakage_deck(self.head, self.pins, self.vdd, self.whens)
-        self.jobs = [(self.folder, "captures.sp", cap), (self.folder, "energy.sp", energy),
-                     (self.folder, "leakage.sp", leak)]
+        self.jobs = [(self.folder, "captures.sp", cap)] + ([] if self.reuse else [
+            (self.folder, "energy.sp", energy), (self.folder, "leakage.sp", leak)])
         self.probes = []
 
     def energy(self, log):
@@ -349,19 +385,23 @@ class Column:
     def read(self, logs):
         """Figures of the first decks (energies: [D = Q = 0, D = Q = 1]); the constraint deck to run next."""
         f, self.used, nbits = capture_figures(captures(logs[0], self.pins, self.vdd, self.edges), self.pins)
-        cyc, f["clk_cap"] = self.energy(logs[1])
-        f["e_cycle"] = cyc
-        f["e_bit"] = [x / (len(self.used) * nbits) for x in cyc] if self.used and nbits else None
-        lk = spicerun.meas_values(logs[2])
-        f["leak"] = sum(-self.vdd * lk[self.leak_names[w]] for w in self.whens) / len(self.whens) * 1e9
+        if self.reuse:
+            f.update(self.reuse[0])
+        else:
+            f["e_cycle"], f["clk_cap"] = self.energy(logs[1])
+            lk = spicerun.meas_values(logs[2])
+            f["leak"] = sum(-self.vdd * lk[self.leak_names[w]] for w in self.whens) / len(self.whens) * 1e9
+        f["e_bit"] = [x / (len(self.used) * nbits) for x in f["e_cycle"]] if self.used and nbits else None
         f["area"], f["bits"] = lef_area(self.cell), nbits
         f["area_bit"] = f["area"] / nbits if nbits else None
         self.f = f
+        if self.reuse:
+            return []
         self.probes, ramps = constraint_probes(self.figs, self.pins, self.th, self.slew, f)
         if not self.probes:
             return []
         return [(self.folder, "constraints.sp", decks.bisect_deck(self.head, self.pins, self.vdd, self.probes, ramps,
-                                                                   self.load))]
+                                                                   self.load, ends=False))]
 
     def result(self, logs):
         """The measured dict of the column (constraint figures from the bisection log, if any)."""
@@ -376,7 +416,8 @@ class Column:
                     f[f"{kind}_{e}_{s}"] = None if None in vals else max(vals)
         return dict(generated_by="benches/indep/figcheck.py, do not edit", cell=self.cell, corner=self.corner,
                     netlist=os.path.relpath(self.net, ROOT), point=[self.slew, self.load], edges_used=self.used,
-                    bits=[list(b) for b in self.pins.bits], figures=f, notes=notes)
+                    bits=[list(b) for b in self.pins.bits], figures=f, notes=notes,
+                    reused=self.reuse[1] if self.reuse else None)
 
 
 def run_jobs(groups, jobs):
@@ -488,6 +529,7 @@ def main():
     ap.add_argument("--measured", help="judge only, against the measurements under this folder")
     ap.add_argument("--out", help="the judgement report (default: <run>/report.txt when measuring, none else)")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--reuse", help="the independent Liberty check's run folder (build/indep)")
     a = ap.parse_args()
     cells = [full_name(c) for c in a.cell] if a.cell else None
     sources = sources_of(a.report, a.tsv, cells)
@@ -503,7 +545,7 @@ def main():
             raise ArdefError(f"the reports state different points: {sorted(pts)}")
         slew, load = pts.pop()
         cols = [Column(cell, corner, [s[(cell, corner)] for s in sources.values() if (cell, corner) in s],
-                       a.run, slew, load) for cell, corner in keys]
+                       a.run, slew, load, a.reuse) for cell, corner in keys]
         measured, report = measure(cols, a.jobs), a.out or os.path.join(a.run, "report.txt")
     lines, bad = compare(sources, measured)
     total = sum(1 for x in lines)

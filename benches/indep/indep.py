@@ -83,7 +83,7 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     leak, leak_names = decks.leakage_deck(head, pins, vdd, planmod.leakage_states(lib))
     probes, ramps = constraint_probes(lib, entries, pins, th, slew, narrow=True)
     jobs = [(folder, "delay.sp", delay), (folder, "energy.sp", energy), (folder, "leakage.sp", leak)]
-    bj, split = bisect_jobs(head, pins, vdd, probes, ramps, load, nproc, folder, "bisect")
+    bj, split = bisect_jobs(head, pins, vdd, probes, ramps, load, nproc, folder, "bisect", ends=False)
     return jobs + bj, dict(what=what, what_e=what_e, tags=tags, leak=leak_names, probes=probes, ramps=ramps,
                            split=split, vdd=vdd, head=head, pins=pins, th=th)
 
@@ -116,16 +116,17 @@ def constraint_probes(lib, entries, pins, th, slew, narrow):
     return probes, ramps
 
 
-def bisect_jobs(head, pins, vdd, probes, ramps, load, nproc, folder, name):
+def bisect_jobs(head, pins, vdd, probes, ramps, load, nproc, folder, name, ends=True):
     """Bisection decks of the probes, split into about nproc x bits decks of whole instances, the decks
-    sorted by their probes' end time; (jobs, split: the probe indexes of each deck)."""
+    sorted by their probes' end time; (jobs, split: the probe indexes of each deck). ends: the decks run
+    both ends of each bracket first (decks.bisect_deck)."""
     units = decks.share(probes, ramps)                # instances: probes of different bits may share one
     order = sorted(range(len(units)), key=lambda i: probes[units[i][0]].tend)
     groups = max(1, min(nproc * len(pins.bits), len(units)))   # a multi-bit instance is larger: more decks
     size = max(1, -(-len(units) // groups))           # no probes (a plan without constraints): no bisection
     split = [[k for u in order[j:j + size] for k in units[u]] for j in range(0, len(order), size)]
     jobs = [(folder, f"{name}{g}.sp", decks.bisect_deck(head, pins, vdd, [probes[i] for i in idx],
-                                                          [ramps[i] for i in idx], load))
+                                                          [ramps[i] for i in idx], load, ends))
             for g, idx in enumerate(split)]
     return jobs, split
 
@@ -168,6 +169,9 @@ def _bisect_results(logs, split, probes):
                for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+)", log, re.M)}
         for k, i in enumerate(idx):
             p = probes[i]
+            if ("HI", k) not in flags and k in res:       # no ends run: an end never moved is no boundary
+                flags[("HI", k)] = "0" if decks.unmoved(res[k][1], p.hi) else "1"
+                flags[("LO", k)] = "1" if decks.unmoved(res[k][0], p.lo) else "0"
             if flags.get(("HI", k)) != "1":
                 out[p.key] = (None, f"fails even at offset {p.hi * 1e9:.3f} ns (bracket)", False)
             elif flags.get(("LO", k)) == "1":
