@@ -8,7 +8,7 @@
 # gate_ok) for every cell of the cell list; tools/gates.py and the last test check them.
 PER_CELL_GATES := build extract lvs fault drc drc-mixed lef-check lef-read xor damage-lvs damage-drc damage-lef \
                   pdn-zones damage-pdn-zones selfcheck selfcheck-fault \
-                  liberty-check verilog-check vcompare indep targets-check \
+                  liberty-check verilog-check vcompare indep figures-check targets-check \
                   block block-rails block-stripes block-sta block-drc block-lvs block-damage-lvs \
                   pulse
 # gates that apply only to the cells of the list whose `pulse` column is not '-' (pulsed cells)
@@ -19,7 +19,7 @@ print-gates:
 	@printf '%s\n' $(foreach g,$(PER_CELL_GATES),$(foreach c,$(call gate_cells,$(g)),$(g):$(c)))
 
 SIGNOFF_GATES := layout drc drc-mixed lef-check lef-read pdn-zones xor damage-lvs damage-drc damage-lef damage-pdn-zones liberty-check \
-                 verilog-check vcompare indep selfcheck selfcheck-fault block block-check block-damage-lvs \
+                 verilog-check vcompare indep figures-check selfcheck selfcheck-fault block block-check block-damage-lvs \
                  targets-check pulse
 
 signoff: setup
