@@ -9,7 +9,6 @@ The phrases of the cases are built at run time, so this file holds none.
 """
 import os
 import re
-import subprocess
 import sys
 
 import pytest
@@ -17,6 +16,7 @@ import pytest
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import machine_paths as mp  # noqa: E402
+from test_01_paths import git_repo  # noqa: E402  (a git repository of given files, for the cases)
 
 SEP = r"[-\s*#/]*"        # between two words: hyphen, blanks, a line break and a comment leader
 PATTERNS = [re.compile(p, re.I) for p in (
@@ -54,15 +54,6 @@ def scan(root):
             with open(p, "rb") as f:
                 out += [(rel, n, m) for n, m in hits_in_text(f.read().decode("utf-8", errors="replace"))]
     return out
-
-
-def git_repo(path, files):
-    """A git repository at path holding files {name: text}, all added to the index."""
-    subprocess.run(["git", "init", "-q", str(path)], check=True)
-    for name, text in files.items():
-        (path / name).write_text(text)
-    subprocess.run(["git", "-C", str(path), "add", "."], check=True)
-    return str(path)
 
 
 def words(*parts):

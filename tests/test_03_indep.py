@@ -335,7 +335,7 @@ def test_data_probes_of_the_bits_share_an_instance():
 def test_a_value_outside_its_narrowed_bracket_is_measured_over_the_whole_bracket(measured, tmp_path):
     """Constraints are bisected within 1.5 x their tolerance of the Liberty's value; a Liberty whose
     setup is twice the real one (its boundary outside that bracket) fails with the real value, measured
-    again over the whole bracket (a deck of its own), within a resolution of the fresh measurement."""
+    again over the whole bracket (a deck of its own), within the two resolutions of the fresh measurement."""
     key = "D<-CLK setup_rising rise_constraint"
     lib = case()
     libedit.scale_table(t(lib, "D", "CLK", "setup_rising"), "rise_constraint", 2.0)
@@ -346,5 +346,5 @@ def test_a_value_outside_its_narrowed_bracket_is_measured_over_the_whole_bracket
     folder = spicerun.run_folder(str(tmp_path / "run"))
     got = indep.measure(lib, entries, ac.corner("tt_027C_1v80"), NET, folder, 5e-15, len(os.sched_getaffinity(0)))
     before = {e["key"]: e["measured"] for e in json.load(open(measured))["entries"]}
-    assert abs(got[key][0] - before[key]) <= 0.0015 and "floor" not in got[key][1], (got[key], before[key])
+    assert abs(got[key][0] - before[key]) <= 0.0025 and "floor" not in got[key][1], (got[key], before[key])  # resolutions
     assert os.path.exists(os.path.join(folder, "full0.sp")) and not indep.judge(entries[0], 2 * before[key], got[key][0])[0]

@@ -90,9 +90,10 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
 
 def constraint_probes(lib, entries, pins, th, slew, narrow):
     """decks.Probe of every constraint and pulse-width entry (and their ramps). narrow: each probe
-    bisected only within 1.5 x its entry's tolerance of the Liberty's value, to a tenth of it (1 ps at
-    least), its reference delay still at the far offset; the probes of one check on different bits
-    get the union of their brackets, so that they still share an instance."""
+    bisected only within 1.5 x its entry's tolerance of the Liberty's value, to a fifth of it (1 ps at
+    least; the value is the middle of the last bracket), its reference delay still at the far offset;
+    the probes of one check on different bits get the union of their brackets, so that they still
+    share an instance."""
     probes, ramps, group = [], [], {}
     for e in entries:
         if e.kind in ("constraint", "mpw"):
@@ -106,7 +107,7 @@ def constraint_probes(lib, entries, pins, th, slew, narrow):
                     pin = "D" if pr.data else e.ref["pin"]      # one data check on every bit: one group
                     g = (e.ref["ttype"], e.ref["table"], e.ref["related"], tuple(sorted(e.point.items())), pin)
                     lo, hi, res = group.get(g, (math.inf, -math.inf, math.inf))
-                    group[g] = (min(lo, v - 1.5 * tol), max(hi, v + 1.5 * tol), min(res, max(tol / 10, 1e-12)))
+                    group[g] = (min(lo, v - 1.5 * tol), max(hi, v + 1.5 * tol), min(res, max(tol / 5, 1e-12)))
                     pr.group = g
                 probes.append(pr)
                 ramps.append(r)
@@ -179,7 +180,7 @@ def _bisect_results(logs, split, probes):
             elif k not in res:
                 out[p.key] = (None, "no result in log", False)
             else:
-                out[p.key] = (res[k][1], f"bracket {res[k][0] * 1e9:.5f}..{res[k][1] * 1e9:.5f} ns", True)
+                out[p.key] = (sum(res[k]) / 2, f"bracket {res[k][0] * 1e9:.5f}..{res[k][1] * 1e9:.5f} ns", True)
     return out
 
 

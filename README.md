@@ -118,7 +118,7 @@ build/             everything generated (not committed)
 
 | target | what |
 |---|---|
-| `make layout` | build each cell from its Tcl source (Magic), extract (LVS and R+C), LVS against the reference schematic, planted-fault copy |
+| `make layout` | build each cell from its Tcl source (Magic), extract (LVS and R+C), LVS against the reference schematic (`checks/lvs.sh`: netgen's unique match with every pin matched and W/L within the kit's netgen tolerance, and the same ports in the same order on the two `.subckt` lines, since netgen pairs pins by name), planted-fault copy |
 | `make drc` | Magic `drc(full)` and the kit's KLayout deck on each cell between tap cells and in a 2 x 2 abutment array |
 | `make drc-mixed` | the same two engines on the mixed abutment array: every cell next to every cell (itself too) in R0/MX/MY/R180, side by side and stacked on the double-height rows, between tap cells |
 | `make lef-check xor` | regenerated LEF = committed LEF, pins on labelled shapes; no kit cell equal to ours |
