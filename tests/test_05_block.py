@@ -680,11 +680,11 @@ def largest(r):
     return r["PROBE"]
 
 
-def others_as_reference(r, rows, skip):
-    """Every term the case does not aim at is as in the reference run (skip: the keys it aims at)."""
+def others_as_reference(r, rows, aimed):
+    """Every term the case does not aim at is as in the reference run (aimed: the keys it aims at)."""
     ref = r["REF"][1]
     for key in list(STA_LIBS) + ["check_setup_warnings", "max_slew_violators", "max_cap_violators"]:
-        if key not in skip:
+        if key not in aimed:
             assert rows[key] == ref[key], (key, rows[key], ref[key])
 
 
@@ -712,7 +712,7 @@ def test_sta_limit_slack_at_one_corner(routed, kind, corner, side):
     assert abs(got - want) < JUST_NS / 2, (name, s0, k, got)
     other = "hold" if kind == "setup" else "setup"
     assert slack(rows, other, corner) >= 0, rows[corner]
-    others_as_reference(routed, rows, skip={corner})
+    others_as_reference(routed, rows, aimed={corner})
     if side == "past":
         assert rc == 1 and rows["result"] == ["FAIL"], (name, rows, out[-2000:])
     else:
@@ -732,7 +732,7 @@ def test_sta_limit_design_rule_at_one_corner(routed, kind, side):
     for c in big:
         if c != hi:
             assert float(rows[f"max_{kind}_{c}"][0]) >= 0, rows[f"max_{kind}_{c}"]
-    others_as_reference(routed, rows, skip={f"max_{kind}_violators"})
+    others_as_reference(routed, rows, aimed={f"max_{kind}_violators"})
     if side == "past":
         # (OpenSTA's violator count misses a capacitance this close: the verdict reads the slack)
         assert abs(worst + just) < just / 2, (kind, hi, big, rows[f"max_{kind}_{hi}"])
@@ -755,7 +755,7 @@ def test_sta_limit_one_port_without_delay(routed, port):
     text, n = re.subn(pattern, lambda m: m.group(1) + ports, routed["SDC_TEXT"], flags=re.M)
     assert n == 1, f"block/constraint.sdc: no line matching {pattern}"
     rc, rows, out = sta_case(routed, f"one_{port}", text)
-    others_as_reference(routed, rows, skip={"check_setup_warnings"})
+    others_as_reference(routed, rows, aimed={"check_setup_warnings"})
     assert rc == 1 and int(rows["check_setup_warnings"][0]) > 0 and rows["result"] == ["FAIL"], (rows, out[-2000:])
     rpt = open(os.path.join(routed["CASES"], f"sta_one_{port}", "sta_setup.rpt")).read()
     assert warning in rpt and len(set(re.findall(r"^\s+(\S+)$", rpt, re.M))) == 1, rpt
