@@ -3,7 +3,9 @@
 # extracted) with the kit's set-up. Passes only if netgen says "Circuits match uniquely", no pin fails
 # to match, and the two .subckt lines list the same ports in the same order: netgen pairs pins by
 # name, but every bench, the R+C extraction and every positional instance bind to the order.
-# usage: checks/lvs.sh LAYOUT.spice SCHEMATIC.spice CELL RUNDIR
+# usage: checks/lvs.sh LAYOUT.spice SCHEMATIC.spice CELL RUNDIR [by-name]
+# by-name: the layout's port order is not the cell's (a copy that KLayout wrote: Magic's GDS reader
+# numbers the ports in the order the labels come, which KLayout does not keep): pins by name only.
 set -u
 
 # the ports of CELL's .subckt line in FILE, in order (continuation lines joined), one line
@@ -14,7 +16,8 @@ ports_of() {
     tolower($1) == ".subckt" && $2 == cell { on = 1; for (i = 3; i <= NF; i++) printf " %s", $i }' "$1" | xargs
 }
 
-lay=$1; sch=$2; cell=$3; run=$4
+lay=$1; sch=$2; cell=$3; run=$4; order=${5:-ordered}
+[ "$order" = ordered ] || [ "$order" = by-name ] || { echo "error: lvs.sh: unknown 5th argument '$order' (by-name)" >&2; exit 2; }
 : "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
 [ "$PDK" = "sky130A" ] || { echo "error: nokit: kit '$PDK' is not known to ARDEF (known: sky130A)" >&2; exit 2; }
 for f in "$lay" "$sch"; do [ -s "$f" ] || { echo "error: no netlist $f" >&2; exit 2; }; done
@@ -24,6 +27,7 @@ mkdir -p "$run"; rm -f "$run/report.txt"
    "$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl" report.txt >netgen.log 2>&1)
 rep=$run/report.txt
 pl=$(ports_of "$lay" "$cell"); ps=$(ports_of "$sch" "$cell")
+[ "$order" = by-name ] && pl=$(tr ' ' '\n' <<<"$pl" | sort | xargs) && ps=$(tr ' ' '\n' <<<"$ps" | sort | xargs)
 if [ -z "$pl" ] || [ "$pl" != "$ps" ]; then
   echo "LVS $cell: FAIL: port order of the .subckt lines differs: layout '$pl', schematic '$ps'" >&2
   exit 1

@@ -163,7 +163,8 @@ BLOCK_DMG_WINDOW = awk -v cell=$(1) '/^dbu_per_um / { u = $$2 } \
 
 # the failing case of one cell of the block (block-damage-lvs-<cell>): its copy with met2 straps
 # across its middle rail where the stacks land matches its schematic alone (the cell gate's own
-# extraction, layout/extract.tcl, which keeps a cell's internal labels out of its ports); swapped into the merged
+# extraction, layout/extract.tcl, which keeps a cell's internal labels out of its ports; pins by name,
+# KLayout wrote the copy and keeps no port order); swapped into the merged
 # GDS (every other cell as it is), block LVS must fail
 block-damage-lvs-%: block-stripes
 	$(if $(filter $*,$(BLOCK_CELLS)),,$(error block-damage-lvs: '$*' is not a cell of the block (cells: $(BLOCK_CELLS))))
@@ -175,7 +176,7 @@ block-damage-lvs-%: block-stripes
 	@tail -1 $(BLOCK_DMG)/$*/straps.txt
 	ARDEF_CELL=$* ARDEF_IN=$(BLOCK_DMG)/$*/$*.gds ARDEF_OUT=$(BLOCK_DMG)/$*/cell $(BLOCK_ENV) \
 	  $(TOP)/layout/run_magic.sh $(TOP)/layout/extract.tcl $(BLOCK_DMG)/$*/cell/extract.log ARDEF-EXTRACT-OK
-	$(TOP)/checks/lvs.sh $(BLOCK_DMG)/$*/cell/$*_lvs.spice $(call block_view,$*,spice) $* $(BLOCK_DMG)/$*/cell/lvs
+	$(TOP)/checks/lvs.sh $(BLOCK_DMG)/$*/cell/$*_lvs.spice $(call block_view,$*,spice) $* $(BLOCK_DMG)/$*/cell/lvs by-name
 	$(PYTHON_EXE) $(TOP)/block/swap_cell_gds.py --gds $(BLOCK_GDS) --cell $* \
 	  --cell-gds $(BLOCK_DMG)/$*/$*.gds --out $(BLOCK_DMG)/$*/$(BLOCK_DESIGN).gds
 	ARDEF_ODB=$(BLOCK_ODB) ARDEF_OUT_V=$(BLOCK_DMG)/$*/$(BLOCK_DESIGN)_pwr.v \

@@ -156,30 +156,47 @@ def test_lvs_ports_case_of_the_fixtures():
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs_sees_a_contact_missing_only_in_the_gds(cell, tmp_path):
     """The cell's extraction reads its GDS: a copy of the GDS without the cuts of the damage table's
-    'contact' box (the .mag keeps them) fails LVS; the GDS as built passes."""
+    'contact' box (the .mag keeps them) fails LVS; the same copy with nothing cut, and the GDS as
+    built, pass. Both copies are written by KLayout: Magic's reader then takes every label for a port
+    in the order the labels come, so the copies lose their internal net labels (as the block's damaged
+    copies do: checks/damage_straps.py) and are compared by pin name."""
     rc, out = make(f"lvs-{cell}")
     assert rc == 0, out
     box = next(r["box"] for r in damage_lvs.read_cases(cell) if r["kind"] == "contact")
     import klayout.db as kdb
+    sys.path.insert(0, os.path.join(ROOT, "checks"))
+    import damage_straps
+    pins = set(ac.cell_pins(cell)["pins"])
     ly = kdb.Layout()
     ly.read(os.path.join(built(cell), f"{cell}.gds"))
     top = ly.cell(cell)
+    damage_straps.drop_internal_labels(ly, top, pins)
     cut = kdb.Region(kdb.DBox(*[float(v) for v in box]).to_itype(ly.dbu))
     shapes = top.shapes(ly.find_layer(66, 44))
     gone = [s for s in shapes.each() if kdb.Region(s.polygon).overlapping(cut).count()]
     assert gone, f"no licon cut in the contact box {box} of {cell}.gds"
     for s in gone:
         shapes.erase(s)
-    ly.write(str(tmp_path / f"{cell}.gds"))
-    for gds, expect in ((tmp_path / f"{cell}.gds", 1), (os.path.join(built(cell), f"{cell}.gds"), 0)):
-        out = tmp_path / ("cut" if expect else "as_built")
+    (tmp_path / "cut").mkdir()
+    ly.write(str(tmp_path / "cut" / f"{cell}.gds"))
+    (tmp_path / "copy").mkdir()                    # the control: written by KLayout too, nothing cut
+    ly2 = kdb.Layout()
+    ly2.read(os.path.join(built(cell), f"{cell}.gds"))
+    damage_straps.drop_internal_labels(ly2, ly2.cell(cell), pins)
+    ly2.write(str(tmp_path / "copy" / f"{cell}.gds"))
+    # KLayout keeps no port order (Magic numbers the ports in label order): its copies are compared
+    # by pin name; the GDS as Magic built it with the order
+    for name, gds, order, expect in (("cut", tmp_path / "cut" / f"{cell}.gds", "by-name", 1),
+                                     ("copy", tmp_path / "copy" / f"{cell}.gds", "by-name", 0),
+                                     ("as_built", os.path.join(built(cell), f"{cell}.gds"), "ordered", 0)):
+        out = tmp_path / f"x_{name}"
         env = dict(os.environ, ARDEF_CELL=cell, ARDEF_IN=str(gds), ARDEF_OUT=str(out))
         subprocess.run([os.path.join(ROOT, "layout", "run_magic.sh"), os.path.join(ROOT, "layout", "extract.tcl"),
                         str(out) + ".log", "ARDEF-EXTRACT-OK"], env=env, check=True, timeout=300)
         r = subprocess.run([os.path.join(ROOT, "checks", "lvs.sh"), str(out / f"{cell}_lvs.spice"),
-                            os.path.join(ROOT, "cells", cell, f"{cell}.spice"), cell, str(out / "lvs")],
+                            os.path.join(ROOT, "cells", cell, f"{cell}.spice"), cell, str(out / "lvs"), order],
                            capture_output=True, text=True)
-        assert r.returncode == expect, r.stdout + r.stderr
+        assert r.returncode == expect, (name, r.stdout + r.stderr)
     assert "ARDEF_IN=$3/$1/$1.gds" in open(os.path.join(ROOT, "mk", "layout.mk")).read()
 
 

@@ -250,3 +250,20 @@ def test_unknown_row_and_missing_point_are_named(tmp_path):
 def test_missing_measurement_is_named(tmp_path):
     r = subprocess.run(FIGCHECK + ["--report", REPORTS[0], "--measured", str(tmp_path)], capture_output=True, text=True)
     assert r.returncode == 2 and "no measurement of" in r.stderr and str(tmp_path) in r.stderr, r.stderr
+
+
+def test_ci_columns_reuse_the_liberty_check_of_the_same_netlist(tmp_path):
+    """At the CI corners each listed cell's setup, hold, energy, capacitance and leakage come from the
+    independent Liberty check's measurement (tests/test_03_indep_real.py ran before), which was made on
+    the same netlist; a netlist that differs by one byte takes none of it."""
+    meas = stored()
+    for cell in CELLS:
+        bits = ac.cell_pins(cell)["bits"]
+        for corner in CI:
+            assert meas[(cell, corner)]["reused"] == f"build/indep/{cell}/{corner}/measured.json", (cell, corner)
+            net = figcheck.netlist(cell)
+            assert figcheck.reused(os.path.join(ROOT, "build", "indep"), cell, corner, net, 1e-10, 5e-15, bits)
+            other = tmp_path / f"{cell}.spice"
+            other.write_text(open(net).read() + "\n")
+            assert figcheck.reused(os.path.join(ROOT, "build", "indep"), cell, corner, str(other), 1e-10, 5e-15,
+                                   bits) is None

@@ -10,9 +10,9 @@ nothing from char/, which made the reports).
   figcheck.py --report R ... [--tsv T] --measured DIR [--cell C ...] [--out F]
       judge only, against the measurements stored under DIR
   --reuse DIR: a column the independent Liberty check (indep.py) measured under DIR/<cell>/<corner>/
-      (CI corners: the committed Liberty is at the report point) on the same netlist, after the netlist
-      was written, at the same point, takes its setup, hold, clock energy, CLK capacitance and leakage
-      from there; only its capture run (edges used, bits, CLK->Q) is simulated here
+      (CI corners: the committed Liberty is at the report point) on the same netlist (its sha256) at the
+      same point takes its setup, hold, clock energy, CLK capacitance and leakage from there; only its
+      capture run (edges used, bits, CLK->Q) is simulated here
 
 Measured at the reports' point (their 'Point: CLK and D slew S ns (20-80 %), load L fF' line; delays
 50-50 %, the kit's thresholds):
@@ -326,13 +326,13 @@ def bisect_results(log, probes):
 # ------------------------------------------------------------------ measuring
 def reused(folder, cell, corner, net, slew, load, bits):
     """Setup, hold, clock energy, CLK capacitance and leakage of a column from the independent Liberty
-    check's measured.json under folder, or None when it is not there, is of another cell, corner or
-    netlist, older than the netlist, or not at the point (constraints and energy at slew)."""
+    check's measured.json under folder, or None when it is not there, is of another cell or corner, was
+    made on another netlist (its sha256), or not at the point (constraints and energy at slew)."""
     path = os.path.join(folder or "", cell, corner, "measured.json")
-    if not folder or not os.path.isfile(path) or os.path.getmtime(path) < os.path.getmtime(net):
+    if not folder or not os.path.isfile(path):
         return None
     m = json.load(open(path))
-    if (m.get("cell"), m.get("corner")) != (cell, corner) or not os.path.samefile(m.get("netlist", ""), net):
+    if (m.get("cell"), m.get("corner"), m.get("netlist_sha256")) != (cell, corner, spicerun.sha256(net)):
         return None
     got, f = {e["key"]: e for e in m["entries"]}, {}
     for d, q in bits:
@@ -352,6 +352,13 @@ def reused(folder, cell, corner, net, slew, load, bits):
     return f, os.path.relpath(path, ROOT)
 
 
+def period(figs):
+    """Clock period (s) of the capture run: 1.5 ns, or 2.5 x the largest CLK->Q, setup or hold the
+    reports give (D moves half a period from each edge; Q is read at 0.9 period after it)."""
+    vals = [abs(v) for src in figs for k, v in src.items() if k.startswith(("cq_", "setup_", "hold_")) and v]
+    return max(1.5e-9, 2.5e-9 * max(vals + [0]))
+
+
 class Column:
     """One (cell, corner) column to measure: its decks (captures, energy and leakage first; the
     constraints, whose reference delays come from the captures, after) and how to read them back."""
@@ -364,9 +371,7 @@ class Column:
         self.folder = spicerun.run_folder(os.path.join(run, cell, corner))
         self.head, c = spicerun.header(corner, self.net, f"figure check of {cell} at {corner}")
         self.vdd, self.th = c["vdd"], Thresholds(**TH)
-        cqs = [v for src in figs for k, v in src.items() if k.startswith("cq_") and v]
-        cap, self.edges = capture_deck(self.head, self.pins, self.vdd, self.th, slew, load,
-                                       max(4e-9, 2.5e-9 * max(cqs + [0])))
+        cap, self.edges = capture_deck(self.head, self.pins, self.vdd, self.th, slew, load, period(figs))
         energy, self.what_e = decks.energy_deck(self.head, self.pins, self.vdd, self.th, slew, slew, ["CLK"])
         self.whens = leak_whens(self.pins)
         leak, self.leak_names = decks.leakage_deck(self.head, self.pins, self.vdd, self.whens)

@@ -356,6 +356,7 @@ def main():
             measured = measure(lib, entries, c, a.netlist, folder, a.load, a.jobs, a.slew)
             data = dict(generated_by="benches/indep/indep.py, do not edit", liberty=os.path.abspath(a.lib),
                         cell=lib.cell_name, corner=c["name"], netlist=os.path.abspath(a.netlist),
+                        netlist_sha256=spicerun.sha256(a.netlist),
                         entries=[dict(e.as_dict(), measured=measured[e.key][0], note=measured[e.key][1])
                                  for e in entries])
             atomic_write(os.path.join(folder, "measured.json"), json.dumps(data, indent=1) + "\n")

@@ -87,6 +87,13 @@ def header(corner_name, netlist, title):
     return lines, c
 
 
+def sha256(path):
+    """The sha256 (hex) of a file's bytes: which netlist a stored measurement was made on."""
+    import hashlib
+    with open(path, "rb") as f:
+        return hashlib.sha256(f.read()).hexdigest()
+
+
 def pwl(points):
     """PWL source text from (time s, value V) points, times strictly increasing."""
     out, last = [], None
