@@ -62,8 +62,10 @@ indep:           $(foreach c,$(CELLS),indep-$(c))
 # (cell, corner) of the figure reports - figures.md (CI corners and ff -40 C), sweep.md (tt -40 / 27 /
 # 125 C) and figures.tsv - re-measured on the cell's R+C extraction and judged, figure by figure.
 # figures-check-<cell> takes the cell's columns (and records its gate); figures-check-ref the columns
-# of the kit's dfbbp_1 (extracted from the kit's layout: make ref). Measurements and report:
-# $(FIGCHECK_RUN)/<cell>/<corner>/measured.json, $(FIGCHECK_RUN)/<cell>.report.txt.
+# of the kit's dfbbp_1 (extracted from the kit's layout: make ref); figures-check all of them at once.
+# Measurements and report: $(FIGCHECK_RUN)/<cell>/<corner>/measured.json, $(FIGCHECK_RUN)/<cell>.report.txt
+# (figures-check: $(FIGCHECK_RUN)/report.txt). A column the independent Liberty check measured
+# (build/indep, the CI corners) on the same netlist takes its constraints, energy and leakage from there.
 .PHONY: figures-check figures-check-ref
 FIGCHECK_RUN  ?= $(BUILD)/figcheck
 FIGCHECK_ARGS := --report $(TOP)/reports/figures.md --report $(TOP)/reports/sweep.md --tsv $(TOP)/reports/figures.tsv \
@@ -83,4 +85,9 @@ figures-check-ref: $(REF_NETLIST)
 	$(FIGCHECK) --cell $(REF_CELL) --out $(FIGCHECK_RUN)/$(REF_CELL).report.txt > /dev/null
 	@tail -1 $(FIGCHECK_RUN)/$(REF_CELL).report.txt
 
-figures-check: $(foreach c,$(CELLS),figures-check-$(c)) figures-check-ref
+# every column of CELLS and of dfbbp_1 in one run (one pool of ngspice processes: no core idles while
+# one cell's last deck runs); each cell's gate recorded when all passed
+figures-check: $(foreach c,$(CELLS),$(call bench_netlist,$(c))) $(REF_NETLIST)
+	$(FIGCHECK) $(foreach c,$(CELLS) $(REF_CELL),--cell $(c)) --out $(FIGCHECK_RUN)/report.txt > /dev/null
+	@tail -1 $(FIGCHECK_RUN)/report.txt
+	@$(foreach c,$(CELLS),mkdir -p $(GATE_DIR)/figures-check && touch $(GATE_DIR)/figures-check/$(c).ok;)

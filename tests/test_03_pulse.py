@@ -90,12 +90,16 @@ def test_limit_just_past_on_each_side(gate, cell):
 
 @pytest.mark.parametrize("cell", PULSED)
 def test_ratio_min_just_past_the_margin_fails_the_bench(gate, cell, tmp_path):
-    """The command line judges against --ratio-min: 0.1 % above the measured margin fails."""
+    """The command line judges against --ratio-min: 0.1 % above the measured margin fails, 0.1 % below
+    passes (the result `make pulse` stored, judged again: --stored); without a stored result it is named."""
     r = result(cell, CI[0])
-    p = bench("--cell", cell, "--corner", CI[0], "--run", str(tmp_path / "run"),
-              "--ratio-min", f"{r['margin'] * 1.001:.6f}")
-    assert p.returncode == 1, p.stdout + p.stderr
-    assert "FAIL" in p.stdout and abs(json.load(open(tmp_path / "run" / "pulse.json"))["margin"] - r["margin"]) < 1e-3
+    run = os.path.join(RUN, cell, CI[0])
+    for k, rc, word in ((1.001, 1, "FAIL"), (0.999, 0, "PASS")):
+        p = bench("--cell", cell, "--corner", CI[0], "--run", run, "--stored", "--ratio-min", f"{r['margin'] * k:.6f}")
+        assert p.returncode == rc and word in p.stdout, p.stdout + p.stderr
+    assert result(cell, CI[0]) == r                    # the stored result is not rewritten
+    p = bench("--cell", cell, "--corner", CI[0], "--run", str(tmp_path / "none"), "--stored")
+    assert p.returncode == 2 and "no stored pulse result" in p.stderr, p.stdout + p.stderr
 
 
 @pytest.mark.parametrize("cell", PULSED)

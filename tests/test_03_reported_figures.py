@@ -2,8 +2,8 @@
 reports/sweep.md (tt at -40, 27 and 125 C), both of their tables, and reports/figures.tsv; the README's
 results are generated from them - agrees with an independent simulation (benches/indep/figcheck.py, its
 own decks on each cell's R+C extraction and on dfbbp_1 extracted from the kit's layout), through the
-gate targets (`make figures-check-<cell>` records the gate figures-check of each listed cell;
-`make figures-check-ref` for dfbbp_1). char/figures.py's own derivation (the figures it reads from a
+gate target (`make figures-check`: every column in one run, the gate figures-check of each listed
+cell recorded). char/figures.py's own derivation (the figures it reads from a
 Liberty: CLK->Q, setup, hold, the clock energy a captured bit ...) is held against the same measurement
 at the CI corners, whose Liberty is committed.
 Failing cases, judged against the stored measurement (no new simulation): each figure x2 and x0.5, a
@@ -43,23 +43,32 @@ def stored():
     return figcheck.load_measured(RUN, sorted({k for cols in sources().values() for k in cols}))
 
 
+@pytest.fixture(scope="module")
+def checked():
+    """`make figures-check` once: every column of every listed cell and of dfbbp_1 in one run."""
+    for cell in CELLS:
+        rec = os.path.join(ROOT, "build", "gates", "figures-check", f"{cell}.ok")
+        if os.path.exists(rec):
+            os.remove(rec)
+    p = subprocess.run(["make", "-s", "-C", ROOT, "figures-check"], capture_output=True, text=True)
+    return p.returncode, p.stdout + p.stderr
+
+
 @pytest.mark.parametrize("cell", CELLS + [REF])
-def test_reported_figures_pass_the_independent_check(cell):
-    rec = os.path.join(ROOT, "build", "gates", "figures-check", f"{cell}.ok")
-    if os.path.exists(rec):
-        os.remove(rec)
-    target = "figures-check-ref" if cell == REF else f"figures-check-{cell}"
-    p = subprocess.run(["make", "-s", "-C", ROOT, target], capture_output=True, text=True)
-    assert p.returncode == 0 and (cell == REF or os.path.exists(rec)), p.stdout[-3000:] + p.stderr[-3000:]
-    report = open(os.path.join(RUN, f"{cell}.report.txt")).read()
+def test_reported_figures_pass_the_independent_check(checked, cell):
+    rc, out = checked
+    assert rc == 0, out[-3000:]
+    assert cell == REF or os.path.exists(os.path.join(ROOT, "build", "gates", "figures-check", f"{cell}.ok"))
+    report = open(os.path.join(RUN, "report.txt")).read()
+    assert report.rstrip().splitlines()[-1].startswith("PASS: 0 of ")
     cols = {k for cols in sources().values() for k in cols if k[0] == cell}
-    assert cols and report.rstrip().splitlines()[-1].startswith(f"PASS: 0 of ")
-    assert f"({len(cols)} columns)" in report
+    assert cols
     for _, corner in cols:             # every column judged, its CLK->Q and clock energy a captured bit
         for src in ("reports/figures.md", "reports/sweep.md", "reports/figures.tsv"):
             if (cell, corner) in sources().get(src, {}):
                 assert f"PASS {src} {cell} {corner} cq_rising_r:" in report
                 assert f"PASS {src} {cell} {corner} e_bit:" in report
+    assert not [ln for ln in report.splitlines() if ln.startswith("FAIL") and f" {cell} " in ln]
 
 
 def test_reports_agree_with_the_stored_measurement():

@@ -3,6 +3,8 @@
 the narrowest pulse with which the latch still captures both values.
 
   pulse.py --cell C --corner K [--netlist N] [--node P] [--lib LIB] [--run DIR] [--json F]
+  pulse.py --cell C --corner K --stored [--run DIR] [--json F] [--ratio-min R]
+      judge a stored result again (no simulation), e.g. against another ratio_min
 
 1. Width (ngspice, one deck): CLK rises and falls (slew and load of settings.tsv); the width of the
    pulse at VDD/2 after each edge at the node and at every gate terminal of the node's net (an R+C
@@ -317,7 +319,20 @@ def parse_args(argv):
     ap.add_argument("--json", help="result file (default <run>/pulse.json)")
     ap.add_argument("--settings", default=SETTINGS)
     ap.add_argument("--ratio-min", type=float, help="override the settings' ratio_min (limit cases)")
+    ap.add_argument("--stored", action="store_true",
+                    help="judge the stored result (--json, default <run>/pulse.json) again: no simulation")
     return ap.parse_args(argv)
+
+
+def rejudge(path, s):
+    """The stored result of a run judged again with the settings s (margin term; a Liberty pulse
+    width judged in that run stands); ArdefError when there is no stored result."""
+    if not os.path.isfile(path):
+        raise ArdefError(f"no stored pulse result: {path} (run the bench first)")
+    res = json.load(open(path))
+    ok, margin, msg = judge(res["width_ns"], res["capture_ns"], s["ratio_min"])
+    res.update(ok=ok and res.get("mpw_ok", True), margin=round(margin, 4), ratio_min=s["ratio_min"], message=msg)
+    return res
 
 
 def main(argv=None):
@@ -333,14 +348,17 @@ def main(argv=None):
         s["ratio_min"] = a.ratio_min
     netlist = a.netlist or os.path.join(ROOT, "build", "cells", a.cell, "extract", f"{a.cell}_rc.spice")
     run = a.run or os.path.join(ROOT, "build", "pulse", a.cell, a.corner)
-    if a.lib and not os.path.isfile(a.lib):
-        raise ArdefError(f"Liberty not found: {a.lib}")
-    mpw = lib_mpw(a.lib, a.cell, s["clk_slew"]) if a.lib else None
-    res = measure(a.cell, a.corner, netlist, node, run, s)
-    if a.lib:
-        res.update(clock_check(a.cell, a.corner, netlist, a.lib, mpw, s, run))
-        res["ok"] = res["ok"] and res["mpw_ok"]
-    atomic_write(a.json or os.path.join(run, "pulse.json"), json.dumps(res, indent=1) + "\n")
+    if a.stored:
+        res = rejudge(a.json or os.path.join(run, "pulse.json"), s)
+    else:
+        if a.lib and not os.path.isfile(a.lib):
+            raise ArdefError(f"Liberty not found: {a.lib}")
+        mpw = lib_mpw(a.lib, a.cell, s["clk_slew"]) if a.lib else None
+        res = measure(a.cell, a.corner, netlist, node, run, s)
+        if a.lib:
+            res.update(clock_check(a.cell, a.corner, netlist, a.lib, mpw, s, run))
+            res["ok"] = res["ok"] and res["mpw_ok"]
+        atomic_write(a.json or os.path.join(run, "pulse.json"), json.dumps(res, indent=1) + "\n")
     cap = "-" if res["capture_ns"] is None else format(res["capture_ns"], ".4f")
     print(f"pulse {a.cell} {a.corner}: width {res['width_rise_ns']:.4f} / {res['width_fall_ns']:.4f} ns "
           f"(rise / fall edge), narrowest capture {cap} ns: {'PASS' if res['ok'] else 'FAIL'} ({res['message']})")
