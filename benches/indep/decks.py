@@ -353,7 +353,7 @@ def probe_for(entry, ramps, pins, bracket=None):
         return _mpw_probe(entry.key, pin, table, ramps, pins)
     kind, edge = ttype.split("_")
     lo, hi = bracket or BRACKET[kind]
-    te = _edge_time(ramps, hi if kind in ("setup", "recovery") else -lo)
+    te = _edge_time(ramps, max(0.0, hi if kind in ("setup", "recovery") else -lo))   # never inside QUIET
     clk0 = 0 if edge == "rising" else 1
     clk = (clk0, [(te, 1 - clk0)])
     if kind in ("setup", "hold"):

@@ -81,39 +81,80 @@ def build_jobs(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     delay, what = decks.delay_deck(head, pins, vdd, th, delay_pts, _period(lib, entries))
     energy, what_e = decks.energy_deck(head, pins, vdd, th, power_slew, slew)
     leak, leak_names = decks.leakage_deck(head, pins, vdd, planmod.leakage_states(lib))
-    probes, ramps = constraint_probes(lib, entries, pins, th, slew, narrow=True)
+    # first the static decks and the pulse widths (their references at the far offset); the other
+    # constraints when the delay deck has given their references (measure())
+    probes, ramps = constraint_probes(lib, [e for e in entries if e.kind == "mpw"], pins, th, slew, narrow=True)
     jobs = [(folder, "delay.sp", delay), (folder, "energy.sp", energy), (folder, "leakage.sp", leak)]
     bj, split = bisect_jobs(head, pins, vdd, probes, ramps, load, nproc, folder, "bisect", ends=False)
     return jobs + bj, dict(what=what, what_e=what_e, tags=tags, leak=leak_names, probes=probes, ramps=ramps,
-                           split=split, vdd=vdd, head=head, pins=pins, th=th)
+                           split=split, vdd=vdd, head=head, pins=pins, th=th, delay_pts=delay_pts)
 
 
-def constraint_probes(lib, entries, pins, th, slew, narrow):
-    """decks.Probe of every constraint and pulse-width entry (and their ramps). narrow: each probe
-    bisected only within 1.5 x its entry's tolerance of the Liberty's value, to a fifth of it (1 ps at
-    least; the value is the middle of the last bracket), its reference delay still at the far offset;
-    the probes of one check on different bits get the union of their brackets, so that they still
-    share an instance."""
-    probes, ramps, group = [], [], {}
+def reference_of(lib, info, st, load):
+    """refs(entry, probe) for constraint_probes: each checked Q's CLK->Q (s) at the probe's CLK edge to
+    the value the probe expects, from the delay deck at the entry's CLK slew and load; None when the
+    delay deck has no such point or measurement."""
+    def refs(e, p):
+        tag = info["delay_pts"].get((_pt_si(lib, e, "related_pin_transition"), load))
+        table = "cell_rise" if p.expect == "rise" else "cell_fall"
+        edge = e.ref["ttype"].split("_")[1] + "_edge"
+        got = {q: st.get(info["what"][tag].get((q, edge, table), ("", 0))[0]) if tag else None for q in p.qs}
+        return None if None in got.values() else got
+    return refs
+
+
+def _brackets(lib, entries, pins, th, slew):
+    """{group: (lo, hi, resolution)} (s) of the constraint and pulse-width entries: 1.5 x the entry's
+    tolerance around the Liberty's value, bisected to a fifth of it (1 ps at least); the data checks of
+    one kind on every bit form one group (the union of their brackets), so that they share an instance."""
+    out = {}
     for e in entries:
-        if e.kind in ("constraint", "mpw"):
-            r = {"*": th.ramp(slew), e.ref["related"]: th.ramp(_pt_si(lib, e, "related_pin_transition", slew))}
-            if e.ref["pin"] != e.ref["related"]:
-                r[e.ref["pin"]] = th.ramp(_pt_si(lib, e, "constrained_pin_transition", slew))
-            v = planmod.lib_value(lib, e.ref, e.point) * lib.t_unit
-            tol = max(e.tol[0] * abs(v), e.tol[1])
-            for pr in decks.probes_for(e, r, pins):
-                if narrow:
-                    pin = "D" if pr.data else e.ref["pin"]      # one data check on every bit: one group
-                    g = (e.ref["ttype"], e.ref["table"], e.ref["related"], tuple(sorted(e.point.items())), pin)
-                    lo, hi, res = group.get(g, (math.inf, -math.inf, math.inf))
-                    group[g] = (min(lo, v - 1.5 * tol), max(hi, v + 1.5 * tol), min(res, max(tol / 5, 1e-12)))
-                    pr.group = g
-                probes.append(pr)
-                ramps.append(r)
-    for pr in probes:
-        if narrow:
-            pr.narrow(*group[pr.group])
+        v = planmod.lib_value(lib, e.ref, e.point) * lib.t_unit
+        tol = max(e.tol[0] * abs(v), e.tol[1])
+        g = _group(e, pins)
+        lo, hi, res = out.get(g, (math.inf, -math.inf, math.inf))
+        out[g] = (min(lo, v - 1.5 * tol), max(hi, v + 1.5 * tol), min(res, max(tol / 5, 1e-12)))
+    return out
+
+
+def _group(e, pins):
+    """The bracket group of a constraint or pulse-width entry (one for a data check on every bit)."""
+    pin = "D" if e.ref["pin"] in pins.d else e.ref["pin"]
+    return e.ref["ttype"], e.ref["table"], e.ref["related"], tuple(sorted(e.point.items())), pin
+
+
+def _ramps(lib, e, th, slew):
+    """Full ramps of a constraint or pulse-width entry's sources: related and constrained pin at the
+    entry's point, the others at slew."""
+    r = {"*": th.ramp(slew), e.ref["related"]: th.ramp(_pt_si(lib, e, "related_pin_transition", slew))}
+    if e.ref["pin"] != e.ref["related"]:
+        r[e.ref["pin"]] = th.ramp(_pt_si(lib, e, "constrained_pin_transition", slew))
+    return r
+
+
+def constraint_probes(lib, entries, pins, th, slew, narrow, refs=None):
+    """decks.Probe of every constraint and pulse-width entry of entries (and their ramps). narrow: each
+    bisected only in its group's bracket (_brackets); the value is the middle of the last bracket. A
+    probe's reference delay: refs(entry, probe) ({Q: s}, the delay deck's CLK->Q of its edge and Q's new
+    value: the probe's edge then comes as early as its bracket allows), else taken at the far offset in
+    a run of its own. Only the data checks (setup, hold) take given references: recovery and removal
+    keep their edge where the whole bracket puts it (an edge 1 ns nearer the start moved an ss removal
+    by 12 ps: the cell had not settled)."""
+    probes, ramps = [], []
+    br = _brackets(lib, entries, pins, th, slew) if narrow else {}
+    for e in (e for e in entries if e.kind in ("constraint", "mpw")):
+        r = _ramps(lib, e, th, slew)
+        for pr in decks.probes_for(e, r, pins):
+            if narrow:
+                lo, hi, res = br[_group(e, pins)]
+                ref = refs(e, pr) if refs and pr.data else None
+                if ref:
+                    pr = decks.probe_for(e, r, pins, (lo, hi))
+                    pr.given_reference(ref or {}, res)
+                else:
+                    pr.narrow(lo, hi, res)
+            probes.append(pr)
+            ramps.append(r)
     return probes, ramps
 
 
@@ -206,11 +247,19 @@ def _full_bracket(lib, entries, info, keys, load, nproc, folder, slew):
 def measure(lib, entries, c, netlist, folder, load, nproc, slew=0.1e-9):
     """Run every deck; {entry key: (measured in library units, or list for power, or None, note)}."""
     jobs, info = build_jobs(lib, entries, c, netlist, folder, load, nproc, slew)
-    # the bisection decks (sorted by their probes' end time, the last the longest) first, longest first
-    order = list(range(len(jobs) - 1, 2, -1)) + [0, 1, 2]
-    logs = spicerun.run_many(jobs, nproc, order)
-    st, en, lk = (spicerun.meas_values(x) for x in logs[:3])
-    bis = _bisect_results(logs[3:], info["split"], info["probes"])
+    # the delay and energy decks first (the constraints wait for the delays, their references); then the
+    # leakage, pulse-width and constraint decks together, each kind's decks longest (last) first
+    st, en = (spicerun.meas_values(x) for x in spicerun.run_many(jobs[:2], nproc))
+    cons = [e for e in entries if e.kind == "constraint"]
+    probes, ramps = constraint_probes(lib, cons, info["pins"], info["th"], slew, True, reference_of(lib, info, st, load))
+    cj, csplit = bisect_jobs(info["head"], info["pins"], info["vdd"], probes, ramps, load, nproc, folder, "constraints",
+                             ends=False)
+    rest = jobs[3:] + cj
+    order = sorted(range(len(rest)), key=lambda k: (k < len(jobs) - 3, -k)) + [len(rest)]
+    logs = spicerun.run_many(rest + [jobs[2]], nproc, order)
+    lk = spicerun.meas_values(logs[-1])
+    bis = _bisect_results(logs[:len(jobs) - 3], info["split"], info["probes"])
+    bis.update(_bisect_results(logs[len(jobs) - 3:-1], csplit, probes))
     redo = _unbracketed(entries, bis)
     if redo:                                          # a value outside its narrowed bracket: measure it
         fj, fsplit, fprobes = _full_bracket(lib, entries, info, redo, load, nproc, folder, slew)
