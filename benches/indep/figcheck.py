@@ -48,6 +48,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path[:0] = [HERE, os.path.join(ROOT, "tools")]
 import decks  # noqa: E402
+import indep  # noqa: E402
 import plan as planmod  # noqa: E402
 import reports as rp  # noqa: E402
 import spicerun  # noqa: E402
@@ -243,7 +244,7 @@ def leak_whens(pins):
     return out + [one(0, 0, 1, 0, 1), one(0, 0, 0, 1, 0)]
 
 
-def probe_keys(cell, edges, pins):
+def probe_keys(edges, pins):
     """(figure key, D pin, Q pin, timing type, table) of every setup/hold figure of the edges given."""
     out = []
     for e in edges:
@@ -269,7 +270,7 @@ def brackets(figs, pins):
     to a fifth of the smallest tolerance."""
     rel, ab = planmod.TOL["constraint"]
     out = {}
-    for key, d, q, ttype, table in probe_keys(None, EDGES, pins):
+    for key, d, q, ttype, table in probe_keys(EDGES, pins):
         v = center(figs, key, q)
         if v is None:
             continue
@@ -284,7 +285,7 @@ def constraint_probes(figs, pins, th, slew, cq):
     CLK->Q of its edge and Q's new value from the capture run (cq: {figure key: ns}); a figure of an
     edge without a capture gets no probe."""
     probes, ramps, br = [], [], brackets(figs, pins)
-    for key, d, q, ttype, table in probe_keys(None, EDGES, pins):
+    for key, d, q, ttype, table in probe_keys(EDGES, pins):
         if (ttype, table) not in br:
             continue
         lo, hi, res = br[(ttype, table)]
@@ -301,26 +302,10 @@ def constraint_probes(figs, pins, th, slew, cq):
 
 
 def bisect_results(log, probes):
-    """{probe key: (boundary ns or None, note)} of one bisection deck's log."""
-    flags = {(m.group(1), int(m.group(2))): m.group(3) for m in re.finditer(r"^(HI|LO) (\d+) (\S+)", log, re.M)}
-    res = {int(m.group(1)): (float(m.group(2)), float(m.group(3)))
-           for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+)", log, re.M)}
-    out = {}
-    for k, p in enumerate(probes):
-        span = f"[{p.lo * 1e9:.4f}, {p.hi * 1e9:.4f}] ns"
-        if ("HI", k) not in flags and k in res:           # no ends run: an end never moved is no boundary
-            flags[("HI", k)] = "0" if decks.unmoved(res[k][1], p.hi) else "1"
-            flags[("LO", k)] = "1" if decks.unmoved(res[k][0], p.lo) else "0"
-        if flags.get(("HI", k)) != "1":
-            out[p.key] = (None, f"fails up to {p.hi * 1e9:.4f} ns: the boundary is not inside {span}")
-        elif flags.get(("LO", k)) == "1":
-            out[p.key] = (None, f"passes down to {p.lo * 1e9:.4f} ns: the boundary is not inside {span}")
-        elif k not in res:
-            out[p.key] = (None, "no result in the log")
-        else:
-            lo, hi = res[k]
-            out[p.key] = ((lo + hi) / 2 * 1e9, f"bisected in {span} to +-{(hi - lo) / 2 * 1e12:.2f} ps")
-    return out
+    """{probe key: (boundary ns or None, note)} of one bisection deck's log (indep's reading: the middle
+    of the last bracket; None where the boundary is not inside the bracket)."""
+    got = indep._bisect_results([log], [list(range(len(probes)))], probes)
+    return {k: (v * 1e9 if ok else None, note) for k, (v, note, ok) in got.items()}
 
 
 # ------------------------------------------------------------------ measuring
