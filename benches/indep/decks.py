@@ -381,6 +381,14 @@ def probe_for(entry, ramps, pins, bracket=None):
     raise ValueError(f"no probe for {ttype}")
 
 
+def widened(bracket, v, tol):
+    """(lo, hi, resolution) (s): bracket (or None) widened to 1.5 x tol around the value v, resolution a
+    fifth of the smallest tol (1 ps at least): a narrowed bisection's bracket, shared by the checks of
+    one group."""
+    lo, hi, res = bracket or (math.inf, -math.inf, math.inf)
+    return min(lo, v - 1.5 * tol), max(hi, v + 1.5 * tol), min(res, max(tol / 5, 1e-12))
+
+
 def probes_for(entry, ramps, pins):
     """The Probes of an entry: one, or for a CLK pulse width two (D = 1 and D = 0, keys '<key> [D=1]'
     and '<key> [D=0]'): the entry's value is the larger width, the pulse must let either value in."""

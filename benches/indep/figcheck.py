@@ -265,18 +265,15 @@ def center(figs, key, q):
 
 
 def brackets(figs, pins):
-    """{(timing type, table): (lo s, hi s, resolution s)}: 1.5 x the constraint tolerance around every
-    bit's reported value (the bits of one check share a bracket, so they share an instance), bisected
-    to a fifth of the smallest tolerance."""
+    """{(timing type, table): (lo s, hi s, resolution s)} around every bit's reported value
+    (decks.widened, with the constraint tolerance; the bits of one check share a bracket, so they
+    share an instance)."""
     rel, ab = planmod.TOL["constraint"]
     out = {}
     for key, d, q, ttype, table in probe_keys(EDGES, pins):
         v = center(figs, key, q)
-        if v is None:
-            continue
-        tol = max(rel * abs(v) * 1e-9, ab)
-        lo, hi, res = out.get((ttype, table), (math.inf, -math.inf, math.inf))
-        out[(ttype, table)] = (min(lo, v * 1e-9 - 1.5 * tol), max(hi, v * 1e-9 + 1.5 * tol), min(res, tol / 5))
+        if v is not None:
+            out[(ttype, table)] = decks.widened(out.get((ttype, table)), v * 1e-9, max(rel * abs(v) * 1e-9, ab))
     return out
 
 

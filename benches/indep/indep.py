@@ -103,17 +103,15 @@ def reference_of(lib, info, st, load):
     return refs
 
 
-def _brackets(lib, entries, pins, th, slew):
-    """{group: (lo, hi, resolution)} (s) of the constraint and pulse-width entries: 1.5 x the entry's
-    tolerance around the Liberty's value, bisected to a fifth of it (1 ps at least); the data checks of
-    one kind on every bit form one group (the union of their brackets), so that they share an instance."""
+def _brackets(lib, entries, pins):
+    """{group: (lo, hi, resolution)} (s) of the constraint and pulse-width entries around the Liberty's
+    value (decks.widened); the data checks of one kind on every bit form one group, so that they share
+    an instance."""
     out = {}
     for e in entries:
         v = planmod.lib_value(lib, e.ref, e.point) * lib.t_unit
-        tol = max(e.tol[0] * abs(v), e.tol[1])
         g = _group(e, pins)
-        lo, hi, res = out.get(g, (math.inf, -math.inf, math.inf))
-        out[g] = (min(lo, v - 1.5 * tol), max(hi, v + 1.5 * tol), min(res, max(tol / 5, 1e-12)))
+        out[g] = decks.widened(out.get(g), v, max(e.tol[0] * abs(v), e.tol[1]))
     return out
 
 
@@ -141,7 +139,7 @@ def constraint_probes(lib, entries, pins, th, slew, narrow, refs=None):
     keep their edge where the whole bracket puts it (an edge 1 ns nearer the start moved an ss removal
     by 12 ps: the cell had not settled)."""
     probes, ramps = [], []
-    br = _brackets(lib, entries, pins, th, slew) if narrow else {}
+    br = _brackets(lib, entries, pins) if narrow else {}
     for e in (e for e in entries if e.kind in ("constraint", "mpw")):
         r = _ramps(lib, e, th, slew)
         for pr in decks.probes_for(e, r, pins):
@@ -150,7 +148,7 @@ def constraint_probes(lib, entries, pins, th, slew, narrow, refs=None):
                 ref = refs(e, pr) if refs and pr.data else None
                 if ref:
                     pr = decks.probe_for(e, r, pins, (lo, hi))
-                    pr.given_reference(ref or {}, res)
+                    pr.given_reference(ref, res)
                 else:
                     pr.narrow(lo, hi, res)
             probes.append(pr)
