@@ -147,6 +147,51 @@ def test_per_bit_sentence(tmp_path):
                         "CLK->Q is CLK fall -> Q fall, 0.700 ns (dfbbp_1: CLK rise -> Q rise, 0.600 ns).")
 
 
+@pytest.mark.parametrize("text,want", [("0.100 / 0.200", "0.200"), ("0.200 / 0.100", "0.200"),
+                                       ("-0.100 / -0.300", "-0.100"), ("-0.300 / -0.100", "-0.100"),
+                                       ("0.150 / -", "0.150"), ("- / 0.150", "0.150"), ("-", "-")])
+def test_worst_d_edge_is_the_larger(text, want):
+    # unequal D rise / D fall figures in both orders: the worse edge of a setup or hold is the larger
+    assert readme.worst(text) == want
+
+
+def test_results_rows_take_the_worse_d_edge(tmp_path):
+    # the small report: setup 0.100 / 0.200 (larger second), hold 0.100 / -0.100 (larger first)
+    p = tmp_path / "sweep.md"
+    p.write_text(SWEEP)
+    rows = {r.split(" | ")[0]: r for r in readme.results_table(reports.columns(str(p)), reports.units(str(p)),
+                                                                ac.corners())}
+    assert rows["| setup, rising / falling edge, worst D edge (ns)"] == \
+        "| setup, rising / falling edge, worst D edge (ns) | 0.200 / 0.200 | 0.200 / - | 0.200 / 0.200 | 0.200 / - |"
+    assert rows["| hold, rising / falling edge, worst D edge (ns)"] == \
+        "| hold, rising / falling edge, worst D edge (ns) | -0.100 / 0.100 | -0.100 / - | -0.100 / 0.100 | -0.100 / - |"
+
+
+def committed_worst_rows(text):
+    """{(row, column index): 'x'} of README's two 'worst D edge' rows, each cell split at ' / '."""
+    out = {}
+    for ln in text.splitlines():
+        if "worst D edge" in ln:
+            cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+            for i, c in enumerate(cells[1:]):
+                for j, v in enumerate(c.split(" / ")):
+                    out[(cells[0].split(",")[0], i, j)] = v
+    return out
+
+
+def test_readme_worst_rows_are_the_larger_of_each_report_pair():
+    # recomputed here from reports/figures.md without readme.worst: max of each D rise / D fall pair
+    cols = reports.columns(reports.FIGURES)
+    got = committed_worst_rows(open(README).read())
+    want = {}
+    for i, f in enumerate(cols.values()):
+        for what, rows in (("setup", reports.ROW_SETUP), ("hold", reports.ROW_HOLD)):
+            for j, r in enumerate(rows):
+                vals = [float(v) for v in f[r].split(" / ") if v.strip() != "-"]
+                want[(what, i, j)] = f"{max(vals):.3f}" if vals else "-"
+    assert len(got) == len(want) == 4 * len(cols) and got == want
+
+
 def test_report_without_its_bench_point_is_named(tmp_path):
     p = tmp_path / "figures.md"
     shutil.copy(reports.FIGURES, p)
