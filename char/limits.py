@@ -16,8 +16,9 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
+sys.path[:0] = [HERE, os.path.join(HERE, "..", "tools")]
 import libparse as lp  # noqa: E402
+from ardef_common import main_guard  # noqa: E402
 
 # slack for float rounding of one interpolation (1e-6 ps); no margin: a max_capacitance one unit
 # of its 7th significant digit too large moves a 10 ns/pF transition by 1e-7 ns
@@ -163,4 +164,4 @@ def main(args):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main_guard(lambda: main(sys.argv[1:])))

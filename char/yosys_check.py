@@ -20,8 +20,9 @@ import sys
 import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
+sys.path[:0] = [HERE, os.path.join(HERE, "..", "tools")]
 import libparse as lp  # noqa: E402
+from ardef_common import main_guard  # noqa: E402
 
 EDGES = ("posedge", "negedge")
 ASYNC = ("none", "reset", "set", "both")
@@ -101,4 +102,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main_guard(main))

@@ -16,10 +16,11 @@ ports_of() {
     tolower($1) == ".subckt" && $2 == cell { on = 1; for (i = 3; i <= NF; i++) printf " %s", $i }' "$1" | xargs
 }
 
-lay=$1; sch=$2; cell=$3; run=$4; order=${5:-ordered}
-[ "$order" = ordered ] || [ "$order" = by-name ] || { echo "error: lvs.sh: unknown 5th argument '$order' (by-name)" >&2; exit 2; }
 : "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
 [ "$PDK" = "sky130A" ] || { echo "error: nokit: kit '$PDK' is not known to ARDEF (known: sky130A)" >&2; exit 2; }
+[ $# -ge 4 ] || { echo "usage: checks/lvs.sh LAYOUT.spice SCHEMATIC.spice CELL RUNDIR [by-name]" >&2; exit 2; }
+lay=$1; sch=$2; cell=$3; run=$4; order=${5:-ordered}
+[ "$order" = ordered ] || [ "$order" = by-name ] || { echo "error: lvs.sh: unknown 5th argument '$order' (by-name)" >&2; exit 2; }
 for f in "$lay" "$sch"; do [ -s "$f" ] || { echo "error: no netlist $f" >&2; exit 2; }; done
 grep -qi "^\.subckt $cell\b" "$sch" || { echo "error: unknown cell '$cell' in $sch" >&2; exit 2; }
 mkdir -p "$run"; rm -f "$run/report.txt"

@@ -163,8 +163,10 @@ def atomic_write(path, text):
 
 
 def main_guard(fn):
-    """Run fn(); print an ArdefError as 'error: ...' and exit 2."""
+    """Every entry point's start: check the kit (nokit), run fn(); print an ArdefError as 'error: ...'
+    and exit 2. A check of reports or Liberty files reads no kit, but what it judges was made with one."""
     try:
+        check_kit()
         return fn()
     except ArdefError as e:
         print(f"error: {e}", file=sys.stderr)

@@ -19,7 +19,12 @@ tools and the kit come with the `chip` machine this project runs on: Magic 8.3, 
 OpenROAD 26Q2 with OpenSTA, KLayout 0.30, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`
 and `sky130A` in `$PDK_ROOT`; `make setup` stops with a clear error if one is missing. Defaults:
 `PDK_ROOT=/opt/pdk PDK=sky130A PYTHON_EXE=/opt/eda/bin/python3 FLOW_HOME=/opt/orfs/flow`. Any other kit
-stops every entry point with an error that says `nokit` and names it.
+stops every entry point with an error that says `nokit` and names it, before it reads anything: every
+make target, every Python program with a usage line (also those that only judge committed reports or
+Liberty files, since what they judge was measured with the kit) and the shell scripts
+(tests/test_01_kit.py runs each one found). The Tcl scripts are not entry points: make, `layout/run_magic.sh`
+or a Python program runs them after its own check; run alone under Magic, netgen or OpenROAD they do not
+check the kit's name.
 
 ## Cells
 
