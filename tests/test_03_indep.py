@@ -348,3 +348,38 @@ def test_a_value_outside_its_narrowed_bracket_is_measured_over_the_whole_bracket
     before = {e["key"]: e["measured"] for e in json.load(open(measured))["entries"]}
     assert abs(got[key][0] - before[key]) <= 0.0025 and "floor" not in got[key][1], (got[key], before[key])  # resolutions
     assert os.path.exists(os.path.join(folder, "full0.sp")) and not indep.judge(entries[0], 2 * before[key], got[key][0])[0]
+
+
+class _P:
+    """A probe as the bisection reader sees it: key and bracket ends (s)."""
+
+    def __init__(self, key, lo, hi):
+        self.key, self.lo, self.hi = key, lo, hi
+
+
+# ngspice echoes RESULT's ends with 6 significant digits: an end never moved (2.733796e-10 written)
+# reads back as 2.7338E-10, so only the MOVED line tells whether the boundary lay inside the bracket
+@pytest.mark.parametrize("moved,value,bracketed", [
+    ("1 1", 2.7641e-10, True),                # both ends moved: the boundary inside
+    ("0 1", 2.733796e-10, False),             # lo never moved: passes at lo (floor), measure again
+    ("1 0", None, False),                     # hi never moved: fails up to hi, measure again
+    ("0 0", None, False)])
+def test_bisection_reader_takes_the_moves_not_the_echoed_ends(moved, value, bracketed):
+    p = _P("D<-CLK setup_rising rise_constraint", 2.733796e-10, 3.699e-10)
+    lo, hi = ("2.7641E-10", "2.7703E-10") if moved == "1 1" else ("2.7338E-10", "2.79411E-10")
+    log = f"RESULT 0 {lo} {hi}\nMOVED 0 {moved}\n"
+    got = indep._bisect_results([log], [[0]], [p])[p.key]
+    assert got[2] is bracketed and (got[0] == value if value is None or not bracketed
+                                   else abs(got[0] - (float(lo) + float(hi)) / 2) < 1e-15), got
+    assert indep._unbracketed([plan.Entry("constraint", p.key, {})], {p.key: got}) == (set() if bracketed else {p.key})
+
+
+def test_bisection_deck_counts_the_moves():
+    lib = liberty.Library(LIB, CELL)
+    pins = spicerun.subckt_pins(NET, CELL)
+    e = next(x for x in plan.plan(lib) if x.kind == "constraint")
+    r = {"*": 1.6e-10, "CLK": 1.6e-10, e.ref["pin"]: 1.6e-10}
+    pr = decks.probes_for(e, r, pins)[0]
+    deck = decks.bisect_deck(["* head"], pins, 1.8, [pr], [r], 5e-15, ends=False)
+    assert "set mlo0 = 0" in deck and "set mhi0 = 1" in deck and "set mlo0 = 1" in deck
+    assert deck.index("echo RESULT 0") < deck.index("echo MOVED 0 $mlo0 $mhi0")

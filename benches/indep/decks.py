@@ -510,11 +510,6 @@ def _group_sig(probes, g):
     return sig
 
 
-def unmoved(value, end):
-    """True when a bisection end still holds the bracket's end as the deck wrote it (never moved)."""
-    return math.isclose(value, float(f"{end:.6e}"), rel_tol=1e-9, abs_tol=1e-21)
-
-
 def _given(k, p, pins):
     """Control lines setting the check times of a probe from its given reference delays
     (Probe.given_reference: {Q: s after the edge})."""
@@ -530,7 +525,8 @@ def bisect_deck(head, pins, vdd, probes, ramps, load, ends=True):
     bits share an instance where they can (share()). Where a probe was narrowed (Probe.narrow), a first
     run at every probe's far offset takes the reference delays. ends: run both ends of every bracket
     first (HI/LO lines); without, the bisection starts in the middle and a boundary outside the bracket
-    shows as an end never moved (RESULT lo or hi still the bracket's)."""
+    shows as an end never moved: 'MOVED k <lo moved> <hi moved>' (0/1) counts the moves, since ngspice
+    echoes RESULT's ends with 6 significant digits and an unmoved end need not read back as written."""
     body, tags = list(head), {}
     far = any(p.far != p.hi and p.ref for p in probes)
     for g in share(probes, ramps):
@@ -546,7 +542,7 @@ def bisect_deck(head, pins, vdd, probes, ramps, load, ends=True):
     tran = f"tran {STEP:g} {tstop:.6e}"
     ctl = [".control"] + ([tran] if far or ends or any(p.ref for p in probes) else [])
     for k, p in enumerate(probes):
-        ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}"]
+        ctl += [f"set lo{k} = {p.lo:.6e}", f"set hi{k} = {p.hi:.6e}", f"set mlo{k} = 0", f"set mhi{k} = 0"]
         if p.ref:
             ctl += _reference(k, p, vdd, pins, tags[k])
         elif p.delay:
@@ -568,6 +564,8 @@ def bisect_deck(head, pins, vdd, probes, ramps, load, ends=True):
     ctl += ["reset", tran]
     for k, p in enumerate(probes):
         ctl += _check(k, p, vdd, pins, tags[k])
-        ctl += [f"if $ok{k} > 0", f'set hi{k} = "$mid{k}"', "else", f'set lo{k} = "$mid{k}"', "end"]
+        ctl += [f"if $ok{k} > 0", f'set hi{k} = "$mid{k}"', f"set mhi{k} = 1", "else", f'set lo{k} = "$mid{k}"',
+                f"set mlo{k} = 1", "end"]
     ctl += ["destroy all", "end"] + [f"echo RESULT {k} $lo{k} $hi{k}" for k in range(len(probes))]
+    ctl += [f"echo MOVED {k} $mlo{k} $mhi{k}" for k in range(len(probes))]
     return "\n".join(body + ctl + [".endc", ".end"]) + "\n"

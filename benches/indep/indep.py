@@ -207,11 +207,12 @@ def _bisect_results(logs, split, probes):
         flags = {(m.group(1), int(m.group(2))): m.group(3) for m in re.finditer(r"^(HI|LO) (\d+) (\S+)", log, re.M)}
         res = {int(m.group(1)): (float(m.group(2)), float(m.group(3)))
                for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+)", log, re.M)}
+        moved = {int(m.group(1)): (m.group(2), m.group(3)) for m in re.finditer(r"^MOVED (\d+) ([01]) ([01])\s*$", log, re.M)}
         for k, i in enumerate(idx):
             p = probes[i]
-            if ("HI", k) not in flags and k in res:       # no ends run: an end never moved is no boundary
-                flags[("HI", k)] = "0" if decks.unmoved(res[k][1], p.hi) else "1"
-                flags[("LO", k)] = "1" if decks.unmoved(res[k][0], p.lo) else "0"
+            if ("HI", k) not in flags and k in moved:     # no ends run: an end never moved is no boundary
+                flags[("HI", k)] = moved[k][1]            # hi moved: it passed somewhere in the bracket
+                flags[("LO", k)] = "0" if moved[k][0] == "1" else "1"   # lo never moved: it passed at lo
             if flags.get(("HI", k)) != "1":
                 out[p.key] = (None, f"fails even at offset {p.hi * 1e9:.3f} ns (bracket)", False)
             elif flags.get(("LO", k)) == "1":
