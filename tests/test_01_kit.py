@@ -89,7 +89,8 @@ def entry_points(root=ROOT):
     for rel in ls:
         if rel.startswith("tests/") or not os.path.isfile(os.path.join(root, rel)):
             continue
-        if rel.endswith(".sh") or (rel.endswith(".py") and '__name__ == "__main__"' in open(os.path.join(root, rel)).read()):
+        path = os.path.join(root, rel)
+        if rel.endswith(".sh") or (rel.endswith(".py") and '__name__ == "__main__"' in open(path).read()):
             out.append(rel)
     return out
 

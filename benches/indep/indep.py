@@ -207,7 +207,8 @@ def _bisect_results(logs, split, probes):
         flags = {(m.group(1), int(m.group(2))): m.group(3) for m in re.finditer(r"^(HI|LO) (\d+) (\S+)", log, re.M)}
         res = {int(m.group(1)): (float(m.group(2)), float(m.group(3)))
                for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+)", log, re.M)}
-        moved = {int(m.group(1)): (m.group(2), m.group(3)) for m in re.finditer(r"^MOVED (\d+) ([01]) ([01])\s*$", log, re.M)}
+        moved = {int(m.group(1)): (m.group(2), m.group(3))
+                 for m in re.finditer(r"^MOVED (\d+) ([01]) ([01])\s*$", log, re.M)}
         for k, i in enumerate(idx):
             p = probes[i]
             if ("HI", k) not in flags and k in moved:     # no ends run: an end never moved is no boundary
