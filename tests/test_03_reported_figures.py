@@ -10,7 +10,12 @@ Failing cases, judged against the stored measurement (no new simulation): each f
 rising/falling-edge swap, a rise/fall swap, setup for hold, the best bit for the worst, a figure left
 out ('-') and one given for an edge the cell does not use, a CLK->Q of a cell that captures on both
 edges reported for one only, the clock energy a captured bit without its edges factor (all caught
-wherever the two numbers differ by more than the tolerances), and bad input named."""
+wherever the two numbers differ by more than the tolerances), and bad input named.
+figures.md's bench check (dfbbp_1 through this bench next to the kit's own Liberty): its bench columns
+against the same measurement, its kit columns against the kit's Liberty (half a printed unit), its
+ratio lines against measured / kit; failing cases: every figure of the table x2 and x0.5, a kit figure
+one printed unit off, a ratio x2, x0.5 or rise/fall swapped, a stated limit the ratio does not meet, a
+wrong kit corner or cell in a ratio line, a ratio line left out."""
 import copy
 import json
 import os
@@ -235,6 +240,127 @@ def test_a_doubled_figure_in_the_markdown_report_is_caught(tmp_path):
     assert r.returncode == 1 and f"FAIL {os.path.relpath(str(p), ROOT)} {cell} ff_n40C_1v95 cq_rising_r:" in r.stdout, \
         r.stdout[-2000:] + r.stderr
     assert v is not None
+
+
+# ---------------------------------------------------------------- figures.md's bench check
+def bench_fails(text, tmp_path):
+    """FAIL lines of the bench check (bench columns, kit columns, ratio lines) of a copy of figures.md
+    holding text, against the stored measurement."""
+    p = tmp_path / "figures.md"
+    p.write_text(text)
+    bc = figcheck.bench_figures(str(p))
+    lines, _ = figcheck.compare({"b#bench": {(REF, c): f for c, f in bc["bench"].items()}}, stored())
+    more, _ = figcheck.judge_bench("b#kit", bc, stored(), *figcheck.point(str(p)))
+    return [ln for ln in lines + more if ln.startswith("FAIL")]
+
+
+def bench_cells():
+    """[(row name, column header, cell text)] of every figure of the committed bench-check table."""
+    head, rows = next((h, r) for h, r in figcheck.rp.tables(REPORTS[0]) if figcheck.is_bench(h))
+    return [(r[0], h, r[i]) for r in rows for i, h in enumerate(head[2:], 2)]
+
+
+def edited(row, col, fn):
+    """figures.md with one figure of the bench-check table (row, column header) replaced by fn(text)."""
+    lines = open(REPORTS[0]).read().splitlines()
+    k = next(k for k, ln in enumerate(lines) if ln.startswith("| figure | unit | bench "))
+    head = [c.strip() for c in lines[k].strip().strip("|").split("|")]
+    i = head.index(col)
+    r = next(j for j in range(k, len(lines)) if lines[j].startswith(f"| {row} |"))
+    cells_ = [c.strip() for c in lines[r].strip().strip("|").split("|")]
+    cells_[i] = fn(cells_[i])
+    lines[r] = "| " + " | ".join(cells_) + " |"
+    return "\n".join(lines) + "\n"
+
+
+def scaled(text, factor):
+    """A figure's text ('a / b' or 'a') with each number times factor, printed with its own digits."""
+    def one(t):
+        d = len(t.split(".")[1]) if "." in t else 0
+        return f"{float(t) * factor:.{d}f}"
+    return " / ".join(one(t.strip()) for t in text.split("/"))
+
+
+def test_bench_check_is_judged(tmp_path):
+    """The committed bench check passes, every figure of it judged (bench, kit and ratio lines)."""
+    assert bench_fails(open(REPORTS[0]).read(), tmp_path) == []
+    p = subprocess.run(FIGCHECK + ["--report", REPORTS[0], "--measured", RUN], capture_output=True, text=True)
+    bc = figcheck.bench_figures(REPORTS[0])
+    assert len(bc["bench"]) == len(bc["kit"]) == len(bc["ratios"]) == 3
+    for corner, kc in bc["pairs"].items():
+        for key in ("area", "cq_rising_r", "setup_rising_f", "hold_rising_r", "e_cycle", "clk_cap", "leak"):
+            assert f"PASS reports/figures.md#bench {REF} {corner} {key}:" in p.stdout
+            assert f"PASS reports/figures.md#kit {REF} {kc} {key}:" in p.stdout
+        assert f"PASS reports/figures.md#kit {REF} {corner} ratio cq_rising_f:" in p.stdout
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_bench_check_figure_scaled_is_caught(tmp_path, factor):
+    # every figure of the bench and kit columns, x2 and x0.5 (the shared case c-bench-check: a bench
+    # ss CLK->Q doubled, tests/test_06_cases.py)
+    missed = [(row, col) for row, col, text in bench_cells()
+              if not bench_fails(edited(row, col, lambda t: scaled(t, factor)), tmp_path)]
+    assert not missed and len(bench_cells()) == 42
+
+
+def test_a_kit_figure_one_printed_unit_off_is_caught(tmp_path):
+    # the kit columns are the kit's Liberty to half a printed unit: one unit up or down fails, except
+    # where the Liberty's value lies on a rounding tie (1.525 fF prints as 1.52 or 1.53 alike)
+    slew, load = figcheck.point(REPORTS[0])
+    kit = {row: {} for row, _, _ in bench_cells()}
+    for row, col, text in bench_cells():
+        if col.startswith("kit "):
+            key = figcheck.row_keys(row, [("D", "Q")])[0]
+            kit[row][col] = (text, figcheck.kit_figures(col.split()[1], slew, load)[key])
+    tried, missed = 0, []
+    for row, cols in kit.items():
+        for col, (text, want) in cols.items():
+            first = text.split("/")[0].strip()
+            d = len(first.split(".")[1]) if "." in first else 0
+            for step in (1, -1):
+                new = float(first) + step * 10 ** -d
+                if abs(new - want) <= 0.5 * 10 ** -d + 1e-9:
+                    continue                                   # a tie: this rounding is right too
+                tried += 1
+                if not bench_fails(edited(row, col, lambda t: t.replace(first, f"{new:.{d}f}", 1)), tmp_path):
+                    missed.append((row, col, step))
+    assert not missed and tried >= 40, (tried, missed)
+
+
+def ratio_edit(old, new):
+    """figures.md with the first ratio line holding old changed to new."""
+    text = open(REPORTS[0]).read()
+    line = next(ln for ln in text.splitlines() if ln.startswith("- ") and "of the kit's" in ln and old in ln)
+    return text.replace(line, line.replace(old, new, 1), 1)
+
+
+@pytest.mark.parametrize("old,new,what", [
+    ("x0.970 / x0.858", "x1.940 / x0.858", "ratio cq_rising_r"),          # x2
+    ("x0.970 / x0.858", "x0.858 / x0.970", "ratio cq_rising_r"),          # rise and fall swapped
+    ("x1.088 / x1.034", "x0.544 / x1.034", "ratio cq_rising_r"),          # x0.5
+    ("(limit 10 %)", "(limit 5 %)", "ratio cq_rising_r limit"),           # a limit the ratio does not meet
+    ("of the kit's ss_n40C_1v60 Liberty", "of the kit's ss_n40C_1v40 Liberty", "ratio cell and kit corner"),
+    ("- ff_n40C_1v95: dfbbp_1", "- ff_n40C_1v95: dfxbp_1", "ratio cell and kit corner")])
+def test_a_wrong_ratio_line_is_caught(tmp_path, old, new, what):
+    fails = bench_fails(ratio_edit(old, new), tmp_path)
+    assert any(f" {what}:" in ln for ln in fails), fails
+
+
+def test_a_missing_ratio_line_is_caught(tmp_path):
+    text = open(REPORTS[0]).read()
+    line = next(ln for ln in text.splitlines() if ln.startswith("- ss_n40C_1v60: ") and "of the kit's" in ln)
+    fails = bench_fails(text.replace(line + "\n", ""), tmp_path)
+    assert any("ss_n40C_1v60 ratio: 0 " in ln for ln in fails), fails
+
+
+def test_a_bench_check_without_its_kit_column_is_named(tmp_path):
+    p = tmp_path / "figures.md"
+    p.write_text(open(REPORTS[0]).read().replace("| kit ss_n40C_1v60 |", "| bench ss_n40C_1v60 |"))
+    with pytest.raises(ac.ArdefError, match="has no kit column"):
+        figcheck.bench_figures(str(p))
+    p.write_text(open(REPORTS[0]).read().replace("| kit ss_n40C_1v60 |", "| kit ss_n99C_9v99 |"))
+    with pytest.raises(ac.ArdefError, match="ss_n99C_9v99"):
+        bench_fails(p.read_text(), tmp_path)
 
 
 # ---------------------------------------------------------------- bad input

@@ -48,7 +48,8 @@ def tables(path):
 
 def columns(path):
     """{(short cell, corner): {row name: text}} of the report's main table, the first one headed
-    'figure | unit | <cell> <corner> | ...' (later tables, e.g. the bench check, are not figures)."""
+    'figure | unit | <cell> <corner> | ...' (the bench check after it, dfbbp_1 next to the kit's own
+    Liberty, is read by benches/indep/figcheck.py: bench_figures)."""
     for head, rows in tables(path):
         if head[:2] != ["figure", "unit"]:
             continue

@@ -29,6 +29,12 @@ Measured at the reports' point (their 'Point: CLK and D slew S ns (20-80 %), loa
   leakage      the mean over 10 states: CLK, D, Q each 0 / 1 with SET_B = RESET_B = 1, set held, reset held
   area         the LEF's SIZE (ours: cells/<cell>/<cell>.lef; the reference: the kit's LEF); area a bit
                = area / measured bits
+The bench check of a report (figures.md's table 'bench <corner> | kit <kit corner>' and its lines
+'- <corner>: dfbbp_1 CLK->Q x<r> / x<f> of the kit's <kit corner> Liberty (limit P % | not checked)'):
+the bench columns are judged as dfbbp_1's columns, figure by figure against the same measurement; the
+kit columns within half a unit of their last printed digit of the kit's own Liberty at the point
+(interpolated by benches/verilog/liberty.py); each bench column has one ratio line, naming the table's
+kit corner, each ratio within the CLK->Q tolerance of measured / kit, and within the limit it states.
 Of a cell of several bits, CLK->Q, setup and hold are the worst (largest) over the bits; each bit's
 own figure is checked too. Tolerances (plan.TOL): CLK->Q 5 % or 2 ps; setup and hold 10 % or 10 ps;
 energy within the D = 0 / D = 1 span widened by 6 %; capacitance 20 %; leakage 10 %; area 0.006 um2
@@ -38,6 +44,7 @@ Exit 1 when a figure fails, 2 on bad input (unknown cell or corner, a report wit
 a row the check does not know, a missing netlist).
 """
 import argparse
+import functools
 import json
 import math
 import os
@@ -46,9 +53,10 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
-sys.path[:0] = [HERE, os.path.join(ROOT, "tools")]
+sys.path[:0] = [HERE, os.path.join(ROOT, "tools"), os.path.join(ROOT, "benches", "verilog")]
 import decks  # noqa: E402
 import indep  # noqa: E402
+import liberty  # noqa: E402
 import plan as planmod  # noqa: E402
 import reports as rp  # noqa: E402
 import spicerun  # noqa: E402
@@ -57,6 +65,7 @@ from ardef_common import ArdefError, atomic_write, main_guard  # noqa: E402
 
 REF = rp.REF_CELL
 REF_LEF = ("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+KIT_LIB = ("libs.ref", "sky130_fd_sc_hd", "lib")     # the kit's Liberty: sky130_fd_sc_hd__<corner>.lib
 AREA_TOL = 0.006                       # um2: the reports print two decimals
 TH = dict(v_in=0.5, v_out=0.5, s_lo=0.2, s_hi=0.8, derate=1.0)   # the kit's Liberty thresholds
 EDGES = ("rising", "falling")
@@ -104,10 +113,12 @@ def md_figures(path):
     """{(cell, corner): {key: value or None}} of a markdown report's main and per-bit tables."""
     out, seen = {}, set()
     for head, rows in rp.tables(path):
-        # the first table of each kind (a later 'figure | unit' table is the bench check against the
-        # kit's own Liberty: the kit's numbers, not ours)
-        if head[:2] not in (["figure", "unit"], ["bit figure", "unit"]) or head[0] in seen:
+        if is_bench(head):                    # the bench check: bench_figures() reads it
             continue
+        if head[:2] not in (["figure", "unit"], ["bit figure", "unit"]):
+            continue
+        if head[0] in seen:
+            raise ArdefError(f"report '{path}': a second '{head[0]}' table the figure check does not know")
         seen.add(head[0])
         for i, h in enumerate(head[2:], 2):
             w = h.split()
@@ -123,6 +134,127 @@ def md_figures(path):
     if not out:
         raise ArdefError(f"report '{path}' has no table headed 'figure | unit | ...'")
     return out
+
+
+def is_bench(head):
+    """True for the bench-check table's header: 'figure | unit | bench <corner> | kit <kit corner> ...'."""
+    return head[:2] == ["figure", "unit"] and len(head) > 2 and all(h.split()[0] in ("bench", "kit") for h in head[2:])
+
+
+RATIO = re.compile(r"^- (\S+): (\S+) CLK->Q x([\d.]+) / x([\d.]+) of the kit's (\S+) Liberty "
+                   r"\((?:limit ([\d.]+) %|not checked)\)$")
+
+
+def half_unit(text):
+    """Half a unit of the last printed digit of a figure ('0.529 / 0.460' -> 0.0005)."""
+    return max(0.5 * 10 ** -len(t.split(".")[1]) if "." in t else 0.5 for t in text.replace("/", " ").split())
+
+
+def bench_figures(path):
+    """The report's bench check (dfbbp_1 through this bench next to the kit's own Liberty), or None:
+    dict(bench={corner: figures}, kit={kit corner: {key: (value, half a printed unit)}},
+    pairs={corner: kit corner} (each bench column and the kit column after it), ratios=[(corner, cell,
+    rise, fall, kit corner, limit % or None)] of its 'CLK->Q x.. / x.. of the kit's .. Liberty' lines)."""
+    heads = [(h, rows) for h, rows in rp.tables(path) if is_bench(h)]
+    if not heads:
+        return None
+    if len(heads) > 1:
+        raise ArdefError(f"report '{path}': more than one bench-check table")
+    head, rows = heads[0]
+    out = dict(bench={}, kit={}, pairs={}, ratios=[])
+    cols = [h.split() for h in head[2:]]
+    for i, (kind, name) in enumerate(cols):
+        if kind == "bench":
+            corner = ac.corner(name)["name"]
+            if i + 1 >= len(cols) or cols[i + 1][0] != "kit":
+                raise ArdefError(f"report '{path}': bench column '{name}' has no kit column after it")
+            out["pairs"][corner] = cols[i + 1][1]
+    for r in rows:
+        keys = row_keys(r[0], [("D", "Q")])
+        for i, (kind, name) in enumerate(cols, 2):
+            vals = rp.pair(r[i]) if len(keys) == 2 else (rp.number(r[i]),)
+            if kind == "bench":
+                out["bench"].setdefault(name, {}).update(zip(keys, vals))
+            else:
+                out["kit"].setdefault(name, {}).update((k, (v, half_unit(r[i]))) for k, v in zip(keys, vals))
+    for line in open(path).read().splitlines():
+        m = RATIO.match(line)
+        if m:
+            lim = float(m.group(6)) if m.group(6) else None
+            out["ratios"].append((m.group(1), m.group(2), float(m.group(3)), float(m.group(4)), m.group(5), lim))
+    return out
+
+
+@functools.lru_cache(maxsize=None)
+def kit_figures(kit_corner, slew, load):
+    """dfbbp_1's figures in the kit's own Liberty at the point, read by benches/verilog/liberty.py (not
+    char/): CLK rise -> Q, setup and hold at the rising edge, clock energy a cycle (CLK's internal
+    power, rise + fall), CLK capacitance, cell leakage and area, in the reports' units."""
+    pdk_root, pdk = ac.check_kit()
+    path = os.path.join(pdk_root, pdk, *KIT_LIB, f"sky130_fd_sc_hd__{kit_corner}.lib")
+    if not re.fullmatch(r"[a-z]{2}_(n?\d+)C_\dv\d\d", kit_corner) or not os.path.isfile(path):
+        raise ArdefError(f"kit corner '{kit_corner}': the kit has no Liberty {path}")
+    try:
+        lib = liberty.Library(path, REF)
+        t, ns = slew / lib.t_unit, lib.t_unit * 1e9
+        pt = dict(input_net_transition=t, total_output_net_capacitance=load / lib.c_unit, related_pin_transition=t,
+                  constrained_pin_transition=t, input_transition_time=t)
+        f, cq = {"area": float(lib.cell.attrs["area"])}, lib.timing("Q", "CLK", "rising_edge")
+        f["cq_rising_r"], f["cq_rising_f"] = (lib.table(cq, x).at(**pt) * ns for x in ("cell_rise", "cell_fall"))
+        for kind in ("setup", "hold"):
+            g = lib.timing("D", "CLK", f"{kind}_rising")
+            f[f"{kind}_rising_r"], f[f"{kind}_rising_f"] = (lib.table(g, x).at(**pt) * ns
+                                                           for x in ("rise_constraint", "fall_constraint"))
+        clk = lib.pin("CLK")
+        ip, = clk.find("internal_power")
+        f["e_cycle"] = sum(lib.table(ip, x).at(**pt) for x in ("rise_power", "fall_power")) * lib.e_unit * 1e15
+        f["clk_cap"] = float(clk.attrs["capacitance"]) * lib.c_unit * 1e15
+        f["leak"] = float(lib.cell.attrs["cell_leakage_power"]) * lib.p_unit * 1e9
+    except (liberty.LibertyError, KeyError, ValueError) as e:
+        raise ArdefError(f"kit Liberty {path}: {e}")
+    return f
+
+
+def judge_bench(name, bc, measured, slew, load):
+    """Report lines and failures of a bench check's kit columns (each within half a printed unit of the
+    kit's Liberty) and its ratio lines (each bench column's one line, its kit corner the table's, its
+    CLK->Q ratio within the delay tolerance of measured / kit, and within its limit where it states one)."""
+    lines, bad, kits = [], 0, {}
+
+    def say(ok, what, text):
+        nonlocal bad
+        bad += not ok
+        lines.append(f"{'PASS' if ok else 'FAIL'} {name} {what}: {text}")
+    for kc, figs in sorted(bc["kit"].items()):
+        kits[kc] = kit_figures(kc, slew, load)
+        for key, (rep, tol) in sorted(figs.items()):
+            want = kits[kc].get(key)
+            ok = rep is not None and want is not None and abs(rep - want) <= tol * (1 + 1e-9)
+            say(ok, f"{REF} {kc} {key}", f"reported {rep}, kit Liberty {want if want is None else f'{want:.6g}'}: "
+                                         f"limit {tol:g} (half a printed unit)")
+    rel, ab = planmod.TOL["delay"][0], planmod.TOL["delay"][1] * 1e9
+    for corner, kc in sorted(bc["pairs"].items()):
+        mine = [x for x in bc["ratios"] if x[0] == corner]
+        if len(mine) != 1:
+            say(False, f"{REF} {corner} ratio", f"{len(mine)} 'CLK->Q x.. / x.. of the kit's .. Liberty' lines, want 1")
+            continue
+        _, cell, r, f, lkc, lim = mine[0]
+        say(cell == rp.short(REF) and lkc == kc, f"{REF} {corner} ratio cell and kit corner",
+            f"line '{cell}' '{lkc}', table '{rp.short(REF)}' '{kc}'")
+        m = measured.get((REF, corner), {}).get("figures", {})
+        for s_, rep in (("r", r), ("f", f)):
+            key, got, kit = f"cq_rising_{s_}", m.get(f"cq_rising_{s_}"), kits.get(lkc, {}).get(f"cq_rising_{s_}")
+            if got is None or kit is None:
+                say(False, f"{REF} {corner} ratio {key}",
+                    f"reported x{rep}, nothing to compare (measured {got}, kit {kit})")
+                continue
+            want = got / kit
+            lim_r = want * max(rel, ab / got) + 0.0005
+            say(abs(rep - want) <= lim_r, f"{REF} {corner} ratio {key}",
+                f"reported x{rep}, measured {got:.6g} / kit {kit:.6g} = x{want:.4f}: limit {lim_r:.4f}")
+            if lim is not None:
+                say(abs(rep - 1) <= lim / 100, f"{REF} {corner} ratio {key} limit", f"reported x{rep}, limit {lim:g} %")
+    return lines, bad
 
 
 def tsv_figures(path):
@@ -470,22 +602,23 @@ def judge(key, rep, meas):
     return abs(rep - meas) <= lim, f"delta {rep - meas:+.4g}, limit {lim:.4g}"
 
 
-def figure_keys(reported, measured):
-    """Keys to judge in one column: every reported one and every measured figure (per bit: of cells of
-    several bits only)."""
-    keys = set(reported) | {k for k, v in measured["figures"].items() if v is not None}
+def figure_keys(reported, measured, every=True):
+    """Keys to judge in one column: every reported one and (every) every measured figure (per bit: of
+    cells of several bits only)."""
+    keys = set(reported) | ({k for k, v in measured["figures"].items() if v is not None} if every else set())
     if len(measured["bits"]) == 1:
         keys = {k for k in keys if "@" not in k}
     return sorted(keys)
 
 
 def compare(sources, measured):
-    """Report lines and the number of failing figures; sources: {name: {(cell, corner): figures}}."""
+    """Report lines and the number of failing figures; sources: {name: {(cell, corner): figures}} (a
+    bench check, name '<report>#bench', gives a selection of figures: only those are judged)."""
     lines, bad = [], 0
     for name, cols in sources.items():
         for col, rep in sorted(cols.items()):
             m = measured[col]
-            for key in figure_keys(rep, m):
+            for key in figure_keys(rep, m, not name.endswith("#bench")):
                 got = m["figures"].get(key)
                 ok, text = judge(key, rep.get(key), got)
                 bad += not ok
@@ -499,6 +632,10 @@ def compare(sources, measured):
 def sources_of(reports, tsv, cells):
     """{source name: {(cell, corner): figures}} of the reports (and the TSV), narrowed to cells."""
     out = {os.path.relpath(p, ROOT): md_figures(p) for p in reports}
+    for p in reports:
+        bc = bench_figures(p)
+        if bc:
+            out[f"{os.path.relpath(p, ROOT)}#bench"] = {(REF, c): f for c, f in bc["bench"].items()}
     if tsv:
         out[os.path.relpath(tsv, ROOT)] = tsv_figures(tsv)
     if cells:
@@ -535,6 +672,11 @@ def main():
                        a.run, slew, load, a.reuse) for cell, corner in keys]
         measured, report = measure(cols, a.jobs), a.out or os.path.join(a.run, "report.txt")
     lines, bad = compare(sources, measured)
+    for p in a.report if not cells or REF in cells else []:
+        bc = bench_figures(p)
+        if bc:
+            more, worse = judge_bench(f"{os.path.relpath(p, ROOT)}#kit", bc, measured, *point(p))
+            lines, bad = lines + more, bad + worse
     total = sum(1 for x in lines)
     verdict = f"{'FAIL' if bad else 'PASS'}: {bad} of {total} reported figures outside tolerance ({len(keys)} columns)"
     if report:

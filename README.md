@@ -131,7 +131,7 @@ build/             everything generated (not committed)
 | `make pdn-zones damage-pdn-zones` | no met2/met3 where the platform's power-grid via stacks land on a cell's rails (zones derived from its pdn.tcl by OpenROAD, plus met2.2/met3.2); a strap across the middle rail is caught |
 | `make liberty-check` | every cell characterized by ngspice on its R+C netlist (a make target a cell and corner) and merged into one library file a corner; each cell within 1 % / 0.5 ps of `lib/`, read by OpenSTA with every arc, outputs within their limits, area = its LEF; `lib/` holds exactly the cells of `cells/cells.tsv` |
 | `make indep verilog-check vcompare` | per cell: independent re-measurement of every Liberty entry type (constraints bisected within 1.5 x their tolerance of the Liberty's value, the whole bracket again where the boundary lies outside; setup and hold pushed out against the CLK->Q of the bench's own delay deck); specify = Liberty; Verilog model = ngspice |
-| `make figures-check` | every figure the reports give (`reports/figures.md`, `reports/sweep.md`, both tables, and `reports/figures.tsv`; the README's results come from them) re-measured by `benches/indep/figcheck.py` on each cell's and dfbbp_1's R+C extraction at its corner: CLK->Q, the CLK edges used and the bits (one capture run), setup and hold, clock energy a cycle and a captured bit, CLK capacitance, leakage, area; within the tolerances of the independent check (`figures-check-<cell>`, `figures-check-ref`). A factor of 2 moves a figure by its own size, so it is caught wherever that size passes the tolerance's floor; on a setup or hold under 10 ps in size (CLK->Q under 2 ps) it is not |
+| `make figures-check` | every figure the reports give (`reports/figures.md`, its three tables, `reports/sweep.md`, both tables, and `reports/figures.tsv`; the README's results come from them) re-measured by `benches/indep/figcheck.py` on each cell's and dfbbp_1's R+C extraction at its corner: CLK->Q, the CLK edges used and the bits (one capture run), setup and hold, clock energy a cycle and a captured bit, CLK capacitance, leakage, area; within the tolerances of the independent check (`figures-check-<cell>`, `figures-check-ref`). figures.md's bench check: its bench columns against the same measurement of dfbbp_1, its kit columns within half a printed unit of the kit's Liberty read by the bench's own reader, each ratio line within the CLK->Q tolerance of measured / kit and inside the limit it states. A factor of 2 moves a figure by its own size, so it is caught wherever that size passes the tolerance's floor; on a setup or hold under 10 ps in size (CLK->Q under 2 ps) it is not |
 | `make selfcheck selfcheck-fault` | the self-checking counter (Ribas et al.) passes; on the planted-fault copy it fails |
 | `make block block-check` | OpenROAD block generated from the cell list (every cell at least four times, one dual-edge counter), each instance under a met4 stripe of the grid; rails, stripes and via stacks, STA at both CI corners, DRC and LVS of the merged GDS |
 | `make damage-lvs damage-drc damage-lef block-damage-lvs` | damaged copies, each caught by its gate (the last: met2 straps across each cell's rail under the grid's stacks, block LVS) |
