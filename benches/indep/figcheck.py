@@ -138,7 +138,8 @@ def md_figures(path):
 
 def is_bench(head):
     """True for the bench-check table's header: 'figure | unit | bench <corner> | kit <kit corner> ...'."""
-    return head[:2] == ["figure", "unit"] and len(head) > 2 and all(h.split()[0] in ("bench", "kit") for h in head[2:])
+    return (head[:2] == ["figure", "unit"] and len(head) > 2
+            and all(h.split()[0] in ("bench", "kit") for h in head[2:]))
 
 
 RATIO = re.compile(r"^- (\S+): (\S+) CLK->Q x([\d.]+) / x([\d.]+) of the kit's (\S+) Liberty "
@@ -603,8 +604,8 @@ def judge(key, rep, meas):
 
 
 def figure_keys(reported, measured, every=True):
-    """Keys to judge in one column: every reported one and (every) every measured figure (per bit: of
-    cells of several bits only)."""
+    """Keys to judge in one column: every reported one and, where every, every measured figure (per
+    bit: of cells of several bits only)."""
     keys = set(reported) | ({k for k, v in measured["figures"].items() if v is not None} if every else set())
     if len(measured["bits"]) == 1:
         keys = {k for k in keys if "@" not in k}
