@@ -14,7 +14,8 @@ wherever the two numbers differ by more than the tolerances), and bad input name
 figures.md's bench check (dfbbp_1 through this bench next to the kit's own Liberty): its bench columns
 against the same measurement, its kit columns against the kit's Liberty (half a printed unit), its
 ratio lines against measured / kit; failing cases: every figure of the table x2 and x0.5, a kit figure
-one printed unit off, a ratio x2, x0.5 or rise/fall swapped, a stated limit the ratio does not meet, a
+one printed unit off, a ratio x2, x0.5 or rise/fall swapped, a ratio just past its tolerance on each
+side (just inside passes), a stated limit the ratio just misses (just met passes), a
 wrong kit corner or cell in a ratio line, a ratio line left out."""
 import copy
 import json
@@ -344,6 +345,25 @@ def ratio_edit(old, new):
 def test_a_wrong_ratio_line_is_caught(tmp_path, old, new, what):
     fails = bench_fails(ratio_edit(old, new), tmp_path)
     assert any(f" {what}:" in ln for ln in fails), fails
+
+
+def test_a_ratio_just_past_its_tolerance_is_caught_on_each_side(tmp_path):
+    # ss CLK rise -> Q ratio (not checked against a limit): measured / kit +- (tolerance +- 2 printed units)
+    slew, load = figcheck.point(REPORTS[0])
+    got = stored()[(REF, "ss_n40C_1v60")]["figures"]["cq_rising_r"]
+    want = got / figcheck.kit_figures("ss_n40C_1v60", slew, load)["cq_rising_r"]
+    lim = want * max(figcheck.planmod.TOL["delay"][0], figcheck.planmod.TOL["delay"][1] * 1e9 / got) + 0.0005
+    for side in (1, -1):
+        for margin, caught in ((0.002, True), (-0.002, False)):
+            fails = bench_fails(ratio_edit("x0.970 /", f"x{want + side * (lim + margin):.3f} /"), tmp_path)
+            assert any(" ss_n40C_1v60 ratio cq_rising_r:" in ln for ln in fails) is caught, (side, margin, fails)
+
+
+@pytest.mark.parametrize("limit,caught", [("8.8", False), ("8.7", True)])
+def test_a_stated_limit_just_met_or_missed(tmp_path, limit, caught):
+    # tt CLK rise -> Q x1.088: a limit of 8.8 % is met, 8.7 % is not
+    fails = bench_fails(ratio_edit("(limit 10 %)", f"(limit {limit} %)"), tmp_path)
+    assert any(" ratio cq_rising_r limit:" in ln for ln in fails) is caught, fails
 
 
 def test_a_missing_ratio_line_is_caught(tmp_path):

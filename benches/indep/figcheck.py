@@ -254,7 +254,8 @@ def judge_bench(name, bc, measured, slew, load):
             say(abs(rep - want) <= lim_r, f"{REF} {corner} ratio {key}",
                 f"reported x{rep}, measured {got:.6g} / kit {kit:.6g} = x{want:.4f}: limit {lim_r:.4f}")
             if lim is not None:
-                say(abs(rep - 1) <= lim / 100, f"{REF} {corner} ratio {key} limit", f"reported x{rep}, limit {lim:g} %")
+                say(abs(rep - 1) <= lim / 100 + 1e-9, f"{REF} {corner} ratio {key} limit",
+                    f"reported x{rep}, limit {lim:g} %")
     return lines, bad
 
 
@@ -630,11 +631,12 @@ def compare(sources, measured):
     return lines, bad
 
 
-def sources_of(reports, tsv, cells):
-    """{source name: {(cell, corner): figures}} of the reports (and the TSV), narrowed to cells."""
+def sources_of(reports, tsv, cells, benches=None):
+    """{source name: {(cell, corner): figures}} of the reports (and the TSV), narrowed to cells;
+    benches: {report: bench_figures(report)}, read here when not given."""
     out = {os.path.relpath(p, ROOT): md_figures(p) for p in reports}
-    for p in reports:
-        bc = bench_figures(p)
+    benches = benches if benches is not None else {p: bench_figures(p) for p in reports}
+    for p, bc in benches.items():
         if bc:
             out[f"{os.path.relpath(p, ROOT)}#bench"] = {(REF, c): f for c, f in bc["bench"].items()}
     if tsv:
@@ -657,7 +659,8 @@ def main():
     ap.add_argument("--reuse", help="the independent Liberty check's run folder (build/indep)")
     a = ap.parse_args()
     cells = [full_name(c) for c in a.cell] if a.cell else None
-    sources = sources_of(a.report, a.tsv, cells)
+    benches = {p: bench_figures(p) for p in a.report}
+    sources = sources_of(a.report, a.tsv, cells, benches)
     keys = sorted({k for cols in sources.values() for k in cols})
     if not keys:
         raise ArdefError(f"no column of {', '.join(cells or [])} in the reports")
@@ -673,8 +676,7 @@ def main():
                        a.run, slew, load, a.reuse) for cell, corner in keys]
         measured, report = measure(cols, a.jobs), a.out or os.path.join(a.run, "report.txt")
     lines, bad = compare(sources, measured)
-    for p in a.report if not cells or REF in cells else []:
-        bc = bench_figures(p)
+    for p, bc in benches.items() if not cells or REF in cells else []:
         if bc:
             more, worse = judge_bench(f"{os.path.relpath(p, ROOT)}#kit", bc, measured, *point(p))
             lines, bad = lines + more, bad + worse
